@@ -1,0 +1,31 @@
+* Kolvar: the macro's top level, as the receiver chip sees it.
+* The core (kolvar_core, with its band bank and DAC) and the bias (kolvar_bias) are NOT included
+* here: a bench takes them from the sign-off netlist; a hand run includes spice/kolvar_core.spice
+* and spice/kolvar_bias.spice itself, before this file.
+.include kolvar_ind.spice
+.include kolvar_wires.spice
+
+.subckt kolvar RF_IN RF_OUT VDD VSS PD B3 B2 B1 B0 F2 F1 F0
+* Lg: with Ls, resonates the input loop (Cblk in series with Ct = Cgs + Cex = 0.81 pF) at
+* 2.09 GHz, a little above the band centre, so S11 is alike at both band edges (sp at tt).
+XLg RF_IN gx kolvar_ind L=7.4n
+* RGATE: M1's gate resistance, which the kit's MOS cards do not carry (rgatemod = 0), R15.
+*   Rg = Rsh Wf / (12 nf L), fingers contacted at both ends, poly Rsh = 48.2 ohm/sq
+*      = 48.2 * 2.0 / (12 * 132 * 0.15) = 0.41 ohm (Wf = 2.0 um, nf = 132, L = 0.15 um)
+*   Seen at G it is scaled by (Cgs/Ct)^2, since Cex (g1 to S) bypasses it:
+*      Cgs = 0.20 pF (intrinsic + overlap, sizing script), Ct = 0.81 pF (sp at tt): 0.061
+*   RGATE = 0.41 * 0.061 = 0.025 ohm
+RGATE gx G 0.025
+* Ls: Re(Zin) = gm Ls / Ct plus the loss of Lg and Ls is 53 to 56 ohm over the bias codes.
+XLs S VSS kolvar_ind L=1.0n
+* VCORE: 0 V monitor, i(VCORE) is the core's supply current through Ld.
+VCORE VDD vdl 0
+* Ld: output tank. Loaded Q = Rp / (w Ld) = 1.56 at mid-code (F = 3), tank at 2.28 GHz, which
+* the input network's slope pulls to an S21 peak at 2.0 GHz (sp at tt).
+XLd vdl D kolvar_ind L=3.25n
+Xcore G S D RF_OUT VDD VSS irc PD B3 B2 B1 B0 F2 F1 F0 kolvar_core
+* VIREF: 0 V monitor between core IREF (irc) and bias IREF (irb): i(VIREF) is IREF.
+VIREF irc irb 0
+Xbias irb VDD VSS PD kolvar_bias
+Xwires G S D RF_OUT VSS kolvar_wires
+.ends kolvar
