@@ -1,0 +1,170 @@
+"""The benches' shared fixture (dut.spice) and the operating-point check (R10).
+
+The fixture is the macro `Xdut`, its supply and its logic pins, plus the RF terminations of one kind:
+- "sp":    ports VP1 and VP2 for `.sp` (50 ohm, noiseless in ngspice).
+- "noise": source Vs with Rsrc = 50 ohm held at T0 = 290 K, and a noiseless 50 ohm load. ngspice
+           45 gives a resistor with an instance `temp=X` (deg C) a noise temperature of X + 300.15 K
+           whatever the circuit temperature (docs/notes/bench.md), so Rsrc is held at 290 K by
+           dtemp = 16.85 - t_meas, with t_meas the temperature of the noise run.
+- "tones": a behavioural source of two tones whose amplitude follows v(lev), a piecewise-linear
+           level in time (stepped levels in one transient), in series with an AC source Vac,
+           Rsrc = 50 ohm and a 50 ohm load.
+Every termination is an ideal element, so every run of a bench sees the same die: the kit's
+mismatch draws come from the macro alone, in the same order.
+
+Logic pins are VCVS from VDD with gain 0 or 1, so a logic 1 follows the supply wherever the supply
+goes (ramp, alter); the trim alters the gains. The supply is `Vdd vdd 0 dc V pwl(0 0 1u V)`: its dc
+value for `op`, a 1 us ramp from 0 for the transient of the operating-point check.
+
+The operating-point check: i(v.xdut.vcore) and i(v.xdut.viref) from `op` must agree within 2% with
+their settled values at the end of a supply-ramp transient, at the trim point and at the measure
+point; a log with ngspice's transient-op fallback fails (kolvar.ngspice.check_log).
+"""
+from pathlib import Path
+
+import numpy as np
+
+from kolvar.ngspice import NgspiceError, read_prints, read_wrdata
+
+VDD_TRIM, TEMP_TRIM = 1.8, 27.0
+OP_TOLERANCE = 0.02          # op against settled transient, relative (R10)
+SETTLED_SPREAD = 0.002       # the transient's last two tenths may differ by 0.2% at most
+
+
+class OpCheckFailed(NgspiceError):
+    """The operating point is not the one the circuit reaches from a supply ramp, or the ramp
+    transient has not settled."""
+
+
+def bits(code, n):
+    """The n bits of code, most significant first."""
+    if not 0 <= code < 2 ** n:
+        raise ValueError(f"code {code} does not fit {n} bits")
+    return [(code >> k) & 1 for k in reversed(range(n))]
+
+
+def fixture(kind, band_code, bias_code, vdd=VDD_TRIM, t_meas=TEMP_TRIM, v_meas=VDD_TRIM):
+    """Text of dut.spice: the macro with supply, pins and terminations of `kind`.
+
+    t_meas and v_meas (the run's measure point) are also given to the .control section as vectors
+    (.csparam), so the decks read them as $&t_meas and $&v_meas."""
+    f2, f1, f0 = bits(band_code, 3)
+    b3, b2, b1, b0 = bits(bias_code, 4)
+    lines = [
+        "* Kolvar bench fixture (written by kolvar/dut.py): the macro, its supply and pins.",
+        f".param t_meas={t_meas:g} v_meas={v_meas:g}",
+        f".csparam t_meas={t_meas:g}",
+        f".csparam v_meas={v_meas:g}",
+        "Xdut rfin rfout vdd 0 pd b3 b2 b1 b0 f2 f1 f0 kolvar",
+        f"Vdd vdd 0 dc {vdd:g} pwl(0 0 1u {vdd:g})   $ op: dc value; transient: 1 us ramp",
+        "* Logic pins: VDD times the bit, so a 1 follows the supply.",
+        "Epd pd 0 vdd 0 0   $ PD = 0: powered",
+        f"Eb3 b3 0 vdd 0 {b3}",
+        f"Eb2 b2 0 vdd 0 {b2}",
+        f"Eb1 b1 0 vdd 0 {b1}",
+        f"Eb0 b0 0 vdd 0 {b0}",
+        f"Ef2 f2 0 vdd 0 {f2}",
+        f"Ef1 f1 0 vdd 0 {f1}",
+        f"Ef0 f0 0 vdd 0 {f0}",
+    ]
+    if kind == "sp":
+        lines += [
+            "VP1 rfin 0 dc 0 ac 1 portnum 1 z0 50",
+            "VP2 rfout 0 dc 0 ac 0 portnum 2 z0 50",
+        ]
+    elif kind == "noise":
+        lines += [
+            "Vs vs 0 dc 0 ac 1",
+            "Rsrc vs rfin 50 dtemp={16.85-t_meas}   $ source at 290 K at the run's temperature",
+            "Rload rfout 0 50 noisy=0                $ noiseless load",
+        ]
+    elif kind == "tones":
+        lines += [
+            "* Two tones of open-circuit amplitude v(lev) each (the second one times v(two));",
+            "* lev and two are stepped in time by the deck's levels.spice. The tones are off until",
+            "* the deck sets Vton to 1 (the ramp transients run without them). Vac: AC stimulus.",
+            "Vton ton 0 dc 0",
+            "Btone vsb 0 v = v(ton) * v(lev) * (sin(6.283185307179586*2.00e9*time)"
+            " + v(two)*sin(6.283185307179586*2.02e9*time))",
+            "Vac vs vsb dc 0 ac 1",
+            "Rsrc vs rfin 50",
+            "Rload rfout 0 50",
+        ]
+    else:
+        raise ValueError(f"no fixture kind {kind!r}")
+    return "\n".join(lines) + "\n"
+
+
+def write_fixture(rundir, kind, band_code, bias_code, t_meas=TEMP_TRIM, v_meas=VDD_TRIM):
+    Path(rundir, "dut.spice").write_text(fixture(kind, band_code, bias_code,
+                                                 t_meas=t_meas, v_meas=v_meas))
+
+
+def settled(path, names=("i(v.xdut.vcore)", "i(v.xdut.viref)")):
+    """Settled values at the end of a supply-ramp transient written by wrdata: the mean of the last
+    tenth of the run. Raises OpCheckFailed when the last two tenths differ by more than 0.2%."""
+    t = read_wrdata(path, ["time", *names])
+    time = t["time"]
+    out = {}
+    for name in names:
+        y = np.abs(t[name])
+        last = time >= time[-1] - 0.1 * (time[-1] - time[0])
+        before = (time >= time[-1] - 0.2 * (time[-1] - time[0])) & ~last
+        a, b = y[last].mean(), y[before].mean()
+        if abs(a - b) > SETTLED_SPREAD * max(a, 1e-12):
+            raise OpCheckFailed(f"{path}: {name} still moves at the end of the ramp transient "
+                                f"({b:.6g} then {a:.6g})")
+        out[name] = a
+    return out
+
+
+def op_check(op_values, settled_values, tol=OP_TOLERANCE, where=""):
+    """Worst relative error between op and settled currents; raises OpCheckFailed above tol."""
+    worst = 0.0
+    for name, ref in settled_values.items():
+        if name not in op_values:
+            raise OpCheckFailed(f"{where}: no operating-point value of {name}")
+        if ref <= 0:
+            raise OpCheckFailed(f"{where}: {name} settles at zero: the circuit did not start")
+        err = abs(abs(op_values[name]) - ref) / ref
+        if err > tol:
+            raise OpCheckFailed(f"{where}: {name} op {abs(op_values[name]):.6g} against settled "
+                                f"{ref:.6g} ({100 * err:.2f}% > {100 * tol:.0f}%)")
+        worst = max(worst, err)
+    return worst
+
+
+def check_point(log, rundir, point):
+    """The op check of one point of a deck. The deck prints `op_core_<point>` and `op_iref_<point>`
+    after `op`, and writes ramp_<point>.txt (time, the two currents) from the ramp transient.
+    Returns (worst relative error, settled values)."""
+    op = read_prints(log, [f"op_core_{point}", f"op_iref_{point}"])
+    op = {"i(v.xdut.vcore)": op[f"op_core_{point}"], "i(v.xdut.viref)": op[f"op_iref_{point}"]}
+    ramp = settled(Path(rundir, f"ramp_{point}.txt"))
+    return op_check(op, ramp, where=f"{rundir}: {point} point"), ramp
+
+
+def measure_point():
+    """(temperature in C, supply in V) of this bench run: SIGNOFF_TEMP and SIGNOFF_VDD."""
+    import os
+    try:
+        return float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise NgspiceError("SIGNOFF_TEMP and SIGNOFF_VDD must be set: run the bench through the "
+                           "sign-off, e.g. signoff sim signoff/kolvar.toml sp --corner tt "
+                           "--at temp=27 --at vdd=1.8") from None
+
+
+def prepare(rundir, deck, kind, trim, t_meas, v_meas):
+    """A run folder for benches/<deck> on the trimmed die: stack.spice, dut.spice at the frozen
+    codes, and a copy of the deck. Output files of an earlier run there are removed."""
+    import shutil
+    from kolvar.ngspice import ROOT, write_stack
+    rundir = Path(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    for old in rundir.glob("*.txt"):
+        old.unlink()
+    write_stack(rundir)
+    write_fixture(rundir, kind, trim.band_code, trim.bias_code, t_meas=t_meas, v_meas=v_meas)
+    shutil.copy(ROOT / "benches" / deck, rundir / deck)
+    return rundir

@@ -1,0 +1,191 @@
+"""Run an ngspice deck in batch mode in its run folder, and read what it wrote.
+
+Every run is one ngspice process on one thread (`set num_threads=1`). The sign-off sets
+SPICE_USERINIT_DIR to its own start-up file; without it, a .spiceinit is written into the run folder.
+No run is bounded in seconds. ngspice has no total step limit (its ITL5 is not implemented), so the
+benches bound each run by counts: the transient's largest step, the iteration limits (itl1, itl4)
+and ngspice's own abort on a time step that gets too small; `run` checks the row count afterwards.
+
+A run fails (raises NgspiceError or a subclass) on: a non-zero exit, an error line, a failed
+`meas` (ngspice keeps the old value and says so only in the log), the transient operating-point
+fallback (R10), an output file that is missing, empty or garbled, and more rows than allowed.
+
+The deck stack of the macro is written by `write_stack`: $SIGNOFF_HEADER (models, corner, seed,
+temperature), $SIGNOFF_NETLIST (kolvar_core with band and DAC, kolvar_bias), spice/kolvar.spice.
+Hand runs go through `signoff sim` too: without SIGNOFF_HEADER there is no stack.
+"""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+# What ngspice 45 prints when the DC operating point fails and it falls back to a transient one
+# (stderr, exit code 0; seen on a current source into a lone capacitor: docs/notes/bench.md).
+FALLBACK = "Transient op started"
+
+
+class NgspiceError(RuntimeError):
+    """ngspice failed, or said something that voids its results."""
+
+
+class OpFallback(NgspiceError):
+    """The operating point is ngspice's transient fallback, not a DC solution (R10)."""
+
+
+class MeasureFailed(NgspiceError):
+    """A `meas` found nothing; ngspice keeps the measure's old value silently."""
+
+
+class OutputError(NgspiceError):
+    """An output that is missing, empty, or has a line that does not parse as numbers."""
+
+
+# (pattern, exception) in the order they are tried on each log line.
+_VOIDING = [
+    (re.compile(re.escape(FALLBACK)), OpFallback),
+    (re.compile(r"^\s*meas\b.*\bfailed!", re.I), MeasureFailed),
+    (re.compile(r"^\s*Error:\s*measure\b", re.I), MeasureFailed),
+    (re.compile(r"\berror\b", re.I), NgspiceError),
+    (re.compile(r"checkvalid|no such vector|not available", re.I), NgspiceError),
+    (re.compile(r"timestep too small|aborted|interrupted|iteration limit reached", re.I),
+     NgspiceError),
+]
+
+
+def check_log(text):
+    """Raise on the first line of an ngspice log that voids the run; return the text."""
+    if not text.strip():
+        raise OutputError("ngspice log is empty")
+    for line in text.splitlines():
+        for pattern, error in _VOIDING:
+            if pattern.search(line):
+                raise error(f"ngspice: {line.strip()}")
+    return text
+
+
+def data_rows(text):
+    """The 'No. of Data Rows' counts that ngspice printed, one per analysis."""
+    return [int(n) for n in re.findall(r"No\. of Data Rows\s*:\s*(\d+)", text)]
+
+
+def run(deck, rundir, max_rows=200_000):
+    """Run `deck` (a file in `rundir`) with ngspice -b; return its log text (stdout + stderr).
+
+    The log is also written to rundir/<deck stem>.log. Raises NgspiceError (or a subclass)."""
+    rundir = Path(rundir)
+    env = dict(os.environ)
+    if not env.get("SPICE_USERINIT_DIR"):
+        (rundir / ".spiceinit").write_text(SPICEINIT)
+        env["SPICE_USERINIT_DIR"] = str(rundir)
+    done = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=rundir, env=env,
+                          capture_output=True, text=True)
+    log = done.stdout + "\n" + done.stderr
+    (rundir / (Path(deck).stem + ".log")).write_text(log)
+    if done.returncode != 0:
+        raise NgspiceError(f"ngspice exit {done.returncode} on {deck}:\n{log[-2000:]}")
+    check_log(log)
+    if not data_rows(log):
+        raise OutputError(f"ngspice ran no analysis in {deck}")
+    if max(data_rows(log)) > max_rows:
+        raise NgspiceError(f"{deck}: {max(data_rows(log))} rows, more than the bound {max_rows}")
+    return log
+
+
+def read_wrdata(path, columns=None):
+    """Read a `wrdata` file written with wr_singlescale and wr_vecnames.
+
+    Returns {name: column} with complex vectors joined (ngspice writes re and im under the same
+    name); a repeated header line (from `set appendwrite`) is skipped. Raises OutputError on a missing or empty file, or on any line that is not all numbers."""
+    path = Path(path)
+    if not path.is_file():
+        raise OutputError(f"{path}: no such output")
+    lines = [ln for ln in path.read_text().splitlines() if ln.strip()]
+    if len(lines) < 2:
+        raise OutputError(f"{path}: empty output")
+    if not rows_ok(lines[0]):
+        raise OutputError(f"{path}:1: not a header of vector names: {lines[0].strip()!r}")
+    names = lines[0].split()
+    rows = []
+    for n, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if fields == names:     # the header again: a file written with `set appendwrite`
+            continue
+        if len(fields) != len(names):
+            raise OutputError(f"{path}:{n}: {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(f) for f in fields])
+        except ValueError:
+            raise OutputError(f"{path}:{n}: not a number: {line.strip()!r}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise OutputError(f"{path}: nan or inf in the output")
+    table, i = {}, 0
+    while i < len(names):
+        if i + 1 < len(names) and names[i + 1] == names[i]:
+            table[names[i]] = data[:, i] + 1j * data[:, i + 1]
+            i += 2
+        else:
+            table[names[i]] = data[:, i]
+            i += 1
+    for name in columns or []:
+        if name not in table:
+            raise OutputError(f"{path}: no column {name}")
+    return table
+
+
+def rows_ok(header):
+    """A wrdata header names vectors; a line of numbers is no header."""
+    return all(not re.fullmatch(_NUMBER, f) for f in header.split())
+
+
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def read_prints(text, names):
+    """Values of `name = number` lines (ngspice `print` or `echo`) for each name in `names`.
+
+    The last line of each name counts. Raises OutputError when a name is missing or its value is
+    not a number."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.M | re.I)
+        if not found:
+            raise OutputError(f"ngspice printed no {name}")
+        if not re.fullmatch(_NUMBER, found[-1].rstrip(",")):
+            raise OutputError(f"ngspice printed {name} = {found[-1]!r}, not a number")
+        values[name] = float(found[-1].rstrip(","))
+    return values
+
+
+def write_stack(rundir):
+    """Write rundir/stack.spice: the sign-off header and netlist, then the macro's top level.
+
+    Raises NgspiceError when SIGNOFF_HEADER or SIGNOFF_NETLIST is unset or names no file."""
+    files = []
+    for var in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = os.environ.get(var)
+        if not value:
+            raise NgspiceError(
+                f"{var} is not set: run the benches through the sign-off, e.g. from the project "
+                "root: signoff sim signoff/kolvar.toml sp --corner tt --at temp=27 --at vdd=1.8")
+        if not Path(value).is_file():
+            raise NgspiceError(f"{var} = {value}: no such file")
+        files.append(Path(value).resolve())
+    files.append(ROOT / "spice" / "kolvar.spice")
+    lines = ["* The macro's deck stack: sign-off header, sign-off netlist, top level."]
+    lines += [f".include {f}" for f in files]
+    Path(rundir, "stack.spice").write_text("\n".join(lines) + "\n")
+    return files
+
+
+def run_dir(name):
+    """A fresh folder for one bench's runs: $SIGNOFF_DIR/<name>, else build/<name>."""
+    base = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build")
+    path = base / name
+    path.mkdir(parents=True, exist_ok=True)
+    return path

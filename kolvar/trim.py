@@ -1,0 +1,163 @@
+"""The production trim, as the tester runs it (docs/trim.md), and the trim deck that runs it on a die.
+
+Tester steps (the architecture, "The trim, as tester steps"):
+1. 27 C, 1.8 V, PD = 0, B = 8. For F = 0..7: S21 from 1.5 to 2.5 GHz in 5 MHz steps. The peak is the
+   largest sample refined by a parabola through it and its neighbours; a peak on the sweep's edge is
+   no peak. Keep the F whose peak lies closest to 2.0 GHz (a tie keeps the lower F).
+2. With that F, for B = 0..15: S21 at 2.0 GHz. Keep the first B with S21 >= 11.0 dB.
+3. Freeze F and B.
+4. The die fails trim (R8), TrimFailed, when no F has a peak, when the kept F is an end code whose
+   peak lies more than half a step (half its distance to its neighbour code's peak) from 2.0 GHz,
+   or when no B reaches 11 dB.
+
+The decisions are pure functions of the measured arrays. `run_trim` runs benches/trim.cir once on
+the die of the sign-off header (same seed for every run of a bench) and decides.
+
+    python3 -m kolvar.trim      (as a sign-off command bench) prints the codes and trim figures.
+"""
+import shutil
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from kolvar import dut
+from kolvar.measure import db20
+from kolvar.ngspice import ROOT, NgspiceError, read_wrdata, run, run_dir, write_stack
+
+SWEEP_START, SWEEP_STOP, SWEEP_STEP = 1.5e9, 2.5e9, 5e6
+TARGET_HZ = 2.0e9
+S21_TRIM_DB = 11.0
+BAND_CODES = range(8)
+BIAS_CODES = range(16)
+START_BIAS = 8
+TIE_HZ = 1e3            # peaks closer than this to the same distance from 2.0 GHz are a tie
+
+
+class TrimFailed(RuntimeError):
+    """The die fails trim (R8): it is scrapped, not measured."""
+
+
+@dataclass
+class Trim:
+    band_code: int
+    bias_code: int
+    peak_hz: float              # S21 peak of the kept band code at B = 8
+    s21_2g_db: float            # S21(2.0 GHz) at the frozen codes, 27 C, 1.8 V
+    peaks_hz: list              # the peak of each band code (None: no peak)
+
+
+def sweep_frequencies():
+    """1.5 to 2.5 GHz in 5 MHz steps: 201 points."""
+    n = int(round((SWEEP_STOP - SWEEP_START) / SWEEP_STEP)) + 1
+    return SWEEP_START + SWEEP_STEP * np.arange(n)
+
+
+def peak(freq, s21_db):
+    """The S21 peak: the largest sample refined by the parabola through it and its two neighbours
+    (even steps h): f = f_i + (h / 2) (y_i-1 - y_i+1) / (y_i-1 - 2 y_i + y_i+1).
+    None when the largest sample is the first or the last of the sweep."""
+    y = np.asarray(s21_db, float)
+    i = int(np.argmax(y))
+    if i == 0 or i == len(y) - 1:
+        return None
+    h = freq[1] - freq[0]
+    curvature = y[i - 1] - 2 * y[i] + y[i + 1]
+    if curvature >= 0:          # flat top of three equal samples: the sample itself
+        return float(freq[i])
+    return float(freq[i] + h / 2 * (y[i - 1] - y[i + 1]) / curvature)
+
+
+def choose_band(peaks_hz):
+    """Step 1's choice from the peak of each band code (None for no peak): the code whose peak lies
+    closest to 2.0 GHz, the lower code on a tie. Raises TrimFailed (R8) when no code has a peak,
+    or when the kept code is an end code (0 or 7) whose peak lies more than half a step from
+    2.0 GHz, the step being the distance from its peak to its neighbour code's peak."""
+    found = [(round(abs(p - TARGET_HZ) / TIE_HZ), f) for f, p in enumerate(peaks_hz) if p is not None]
+    if not found:
+        raise TrimFailed("no band code has an S21 peak inside 1.5 to 2.5 GHz")
+    _, code = min(found)
+    last = len(peaks_hz) - 1
+    if code in (0, last):
+        neighbour = peaks_hz[1 if code == 0 else last - 1]
+        if neighbour is None:
+            raise TrimFailed(f"end band code {code} kept, and its neighbour has no peak to give the step")
+        half_step = abs(peaks_hz[code] - neighbour) / 2
+        if abs(peaks_hz[code] - TARGET_HZ) > half_step:
+            raise TrimFailed(f"end band code {code} kept with its peak at {peaks_hz[code] / 1e9:.4f} GHz, "
+                             f"more than half a step ({half_step / 1e6:.1f} MHz) from 2.0 GHz")
+    return code
+
+
+def choose_bias(s21_2g_db):
+    """Step 2's choice: the first bias code (B = 0, 1, ...) with S21(2.0 GHz) >= 11.0 dB.
+    Raises TrimFailed (R8) when none reaches it."""
+    for code, s21 in enumerate(s21_2g_db):
+        if s21 >= S21_TRIM_DB:
+            return code
+    raise TrimFailed(f"no bias code reaches {S21_TRIM_DB} dB at 2.0 GHz "
+                     f"(best {max(s21_2g_db):.2f} dB)")
+
+
+def decide(freq, band_s21_db, bias_s21_2g_db):
+    """The whole trim from its measurements: band_s21_db[F] is step 1's sweep of band code F at
+    B = 8; bias_s21_2g_db[F][B] is S21(2.0 GHz) at codes F, B. Only the kept F's row is read."""
+    peaks = [peak(freq, s21) for s21 in band_s21_db]
+    band = choose_band(peaks)
+    bias = choose_bias(bias_s21_2g_db[band])
+    return Trim(band, bias, peaks[band], float(bias_s21_2g_db[band][bias]), peaks)
+
+
+def run_trim(rundir=None):
+    """Run benches/trim.cir on the die of the sign-off header, in one ngspice run, and decide.
+
+    The deck sweeps step 1 for every F at B = 8, then S21(2.0 GHz) for every F and B (a tester
+    would measure step 2 for the kept F only; the decision reads only that row). It also runs the
+    operating-point check at B = 8, F = 3 (27 C, 1.8 V). Returns (Trim, op-check worst error).
+    Raises TrimFailed, NgspiceError."""
+    rundir = Path(rundir or run_dir("trim"))
+    rundir.mkdir(parents=True, exist_ok=True)
+    write_stack(rundir)
+    dut.write_fixture(rundir, "sp", band_code=3, bias_code=START_BIAS)
+    shutil.copy(ROOT / "benches" / "trim.cir", rundir / "trim.cir")
+    for old in rundir.glob("*.txt"):
+        old.unlink()
+    log = run("trim.cir", rundir, max_rows=20000)
+    worst, _ = dut.check_point(log, rundir, "trim")
+    freq = sweep_frequencies()
+    band = []
+    for f in BAND_CODES:
+        t = read_wrdata(rundir / f"trim_band_{f}.txt", ["frequency", "s_2_1"])
+        if len(t["frequency"]) != len(freq) or not np.allclose(t["frequency"], freq, rtol=1e-9):
+            raise NgspiceError(f"trim_band_{f}.txt: not the 1.5 to 2.5 GHz sweep in 5 MHz steps")
+        band.append(db20(t["s_2_1"]))
+    t = read_wrdata(rundir / "trim_bias.txt", ["frequency", "s_2_1"])
+    if len(t["s_2_1"]) != len(BAND_CODES) * len(BIAS_CODES):
+        raise NgspiceError(f"trim_bias.txt: {len(t['s_2_1'])} rows, expected 128")
+    bias = db20(t["s_2_1"]).reshape(len(BAND_CODES), len(BIAS_CODES))
+    return decide(freq, band, bias), worst
+
+
+def check_same_die(trim, s21_2g_db, where):
+    """A measurement run re-measures S21(2.0 GHz) at 27 C, 1.8 V with the frozen codes: it must
+    equal the trim run's value within 0.01 dB, or the run is not on the trimmed die."""
+    if abs(s21_2g_db - trim.s21_2g_db) > 0.01:
+        raise NgspiceError(f"{where}: S21(2.0 GHz) at the trim point is {s21_2g_db:.4f} dB, the trim "
+                           f"run gave {trim.s21_2g_db:.4f} dB: not the same die")
+
+
+def main():
+    try:
+        trim, worst = run_trim()
+    except (TrimFailed, NgspiceError) as error:
+        sys.exit(f"trim: {error}")
+    print(f"band_code = {trim.band_code}")
+    print(f"bias_code = {trim.bias_code}")
+    print(f"trim_peak_ghz = {trim.peak_hz / 1e9:.4f}")
+    print(f"s21_2g_trim_db = {trim.s21_2g_db:.4f}")
+    print(f"trim_op_err_pct = {100 * worst:.3f}")
+
+
+if __name__ == "__main__":
+    main()
