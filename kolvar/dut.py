@@ -9,6 +9,8 @@ The fixture is the macro `Xdut`, its supply and its logic pins, plus the RF term
 - "tones": a behavioural source of two tones whose amplitude follows v(lev), a piecewise-linear
            level in time (stepped levels in one transient), in series with an AC source Vac,
            Rsrc = 50 ohm and a 50 ohm load.
+- "startup": no RF drive; each RF port tied to 0.9 V through 10 kOhm, and PD stepped in time by
+           the deck (v(pdctl) times the supply).
 Every termination is an ideal element, so every run of a bench sees the same die: the kit's
 mismatch draws come from the macro alone, in the same order.
 
@@ -28,7 +30,8 @@ from kolvar.ngspice import NgspiceError, read_prints, read_wrdata
 
 VDD_TRIM, TEMP_TRIM = 1.8, 27.0
 OP_TOLERANCE = 0.02          # op against settled transient, relative (R10)
-SETTLED_SPREAD = 0.002       # the transient's last two tenths may differ by 0.2% at most
+SETTLED_SPREAD = 0.002       # the transient's last two tenths may differ by 0.2% at most,
+SETTLED_FLOOR_A = 1e-9       # or by 1 nA (a circuit that stays off drifts in pA to nA)
 
 
 class OpCheckFailed(NgspiceError):
@@ -58,7 +61,10 @@ def fixture(kind, band_code, bias_code, vdd=VDD_TRIM, t_meas=TEMP_TRIM, v_meas=V
         "Xdut rfin rfout vdd 0 pd b3 b2 b1 b0 f2 f1 f0 kolvar",
         f"Vdd vdd 0 dc {vdd:g} pwl(0 0 1u {vdd:g})   $ op: dc value; transient: 1 us ramp",
         "* Logic pins: VDD times the bit, so a 1 follows the supply.",
-        "Epd pd 0 vdd 0 0   $ PD = 0: powered",
+        *(["* PD follows v(pdctl) (0 or 1) times the supply: the start-up bench steps it in time.",
+           "Bpd pd 0 v = v(vdd) * v(pdctl)",
+           "Vpdctl pdctl 0 dc 0 pwl(0 0 1 0)   $ dc: op; pwl: set by the deck"]
+          if kind == "startup" else ["Epd pd 0 vdd 0 0   $ PD = 0: powered"]),
         f"Eb3 b3 0 vdd 0 {b3}",
         f"Eb2 b2 0 vdd 0 {b2}",
         f"Eb1 b1 0 vdd 0 {b1}",
@@ -90,6 +96,14 @@ def fixture(kind, band_code, bias_code, vdd=VDD_TRIM, t_meas=TEMP_TRIM, v_meas=V
             "Rsrc vs rfin 50",
             "Rload rfout 0 50",
         ]
+    elif kind == "startup":
+        lines += [
+            "* Each RF port tied to 0.9 V through 10 kOhm, as a mixer input biased there would tie",
+            "* it: a DC path from a port to any rail moves it from 0.9 V (second review, case 1).",
+            "Vpbias pbias 0 dc 0.9",
+            "Rpin rfin pbias 10k",
+            "Rpout rfout pbias 10k",
+        ]
     else:
         raise ValueError(f"no fixture kind {kind!r}")
     return "\n".join(lines) + "\n"
@@ -111,7 +125,7 @@ def settled(path, names=("i(v.xdut.vcore)", "i(v.xdut.viref)")):
         last = time >= time[-1] - 0.1 * (time[-1] - time[0])
         before = (time >= time[-1] - 0.2 * (time[-1] - time[0])) & ~last
         a, b = y[last].mean(), y[before].mean()
-        if abs(a - b) > SETTLED_SPREAD * max(a, 1e-12):
+        if abs(a - b) > max(SETTLED_SPREAD * a, SETTLED_FLOOR_A):
             raise OpCheckFailed(f"{path}: {name} still moves at the end of the ramp transient "
                                 f"({b:.6g} then {a:.6g})")
         out[name] = a
@@ -134,14 +148,28 @@ def op_check(op_values, settled_values, tol=OP_TOLERANCE, where=""):
     return worst
 
 
-def check_point(log, rundir, point):
-    """The op check of one point of a deck. The deck prints `op_core_<point>` and `op_iref_<point>`
-    after `op`, and writes ramp_<point>.txt (time, the two currents) from the ramp transient.
-    Returns (worst relative error, settled values)."""
+def point_values(log, rundir, point):
+    """(op currents, settled ramp currents) of one point of a deck. The deck prints
+    `op_core_<point>` and `op_iref_<point>` after `op`, and writes ramp_<point>.txt (time, the two
+    currents) from the ramp transient."""
     op = read_prints(log, [f"op_core_{point}", f"op_iref_{point}"])
     op = {"i(v.xdut.vcore)": op[f"op_core_{point}"], "i(v.xdut.viref)": op[f"op_iref_{point}"]}
-    ramp = settled(Path(rundir, f"ramp_{point}.txt"))
+    return op, settled(Path(rundir, f"ramp_{point}.txt"))
+
+
+def check_point(log, rundir, point):
+    """The op check of one point of a deck (see point_values); raises OpCheckFailed.
+    Returns (worst relative error, settled values)."""
+    op, ramp = point_values(log, rundir, point)
     return op_check(op, ramp, where=f"{rundir}: {point} point"), ramp
+
+
+def point_error(log, rundir, point):
+    """The op check of one point as a figure, without raising on a large error: the worst
+    relative error between op and settled currents (1.0 or more when the ramp leaves the circuit
+    off). For the start-up bench, whose rows judge the transients themselves."""
+    op, ramp = point_values(log, rundir, point)
+    return max(abs(abs(op[name]) - ref) / max(ref, SETTLED_FLOOR_A) for name, ref in ramp.items())
 
 
 def measure_point():

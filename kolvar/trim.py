@@ -109,13 +109,14 @@ def decide(freq, band_s21_db, bias_s21_2g_db):
     return Trim(band, bias, peaks[band], float(bias_s21_2g_db[band][bias]), peaks)
 
 
-def run_trim(rundir=None):
+def run_trim(rundir=None, strict_op=True):
     """Run benches/trim.cir on the die of the sign-off header, in one ngspice run, and decide.
 
     The deck sweeps step 1 for every F at B = 8, then S21(2.0 GHz) for every F and B (a tester
     would measure step 2 for the kept F only; the decision reads only that row). It also runs the
-    operating-point check at B = 8, F = 3 (27 C, 1.8 V). Returns (Trim, op-check worst error).
-    Raises TrimFailed, NgspiceError."""
+    operating-point check at B = 8, F = 3 (27 C, 1.8 V), which raises OpCheckFailed; with
+    strict_op False (the start-up bench, whose rows judge the transients themselves) it only
+    reports the error. Returns (Trim, op-check worst error). Raises TrimFailed, NgspiceError."""
     rundir = Path(rundir or run_dir("trim"))
     rundir.mkdir(parents=True, exist_ok=True)
     write_stack(rundir)
@@ -124,7 +125,10 @@ def run_trim(rundir=None):
     for old in rundir.glob("*.txt"):
         old.unlink()
     log = run("trim.cir", rundir, max_rows=20000)
-    worst, _ = dut.check_point(log, rundir, "trim")
+    if strict_op:
+        worst, _ = dut.check_point(log, rundir, "trim")
+    else:
+        worst = dut.point_error(log, rundir, "trim")
     freq = sweep_frequencies()
     band = []
     for f in BAND_CODES:

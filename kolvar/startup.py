@@ -1,0 +1,152 @@
+"""The start-up bench: trim the die, then supply ramps, power-down and its release, codes frozen.
+
+    python3 -m kolvar.startup   (a sign-off command bench: SIGNOFF_* set, run from the project root)
+
+Runs, all on the die of $SIGNOFF_HEADER:
+  trim/       benches/trim.cir         the tester's trim at 27 C, 1.8 V (kolvar/trim.py)
+  events/     benches/startup.cir      the sign-off netlist with a 0 V monitor in the start-up
+                                       branch's ground return; op, 1 us and 100 us supply ramps, a
+                                       power-down cycle, the band bank's end codes
+  reference/  benches/startup_ref.cir  the sign-off netlist with the start-up branch (XSTART)
+                                       removed and the loop kicked on by an ideal current pulse
+
+start_ratio (R9) is IREF settled after each event (1 us ramp, 100 us ramp, PD release) over IREF
+settled in the reference run, printed once per event. A kick that leaves the loop off leaves no
+reference, and the bench exits non-zero. pd_ua is the supply current 18 to 25 us after PD rose,
+with its slope checked (R6). The operating-point check (R10) is printed as op_err_pct and judged by
+the project's row op_start rather than ending the run: a die that does not start from a ramp
+disagrees with its operating point, and the start row must still see its start_ratio (R9).
+Prints only figure lines; exits non-zero on any other failure.
+"""
+import re
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kolvar import dut
+from kolvar.ngspice import ROOT, NgspiceError, read_prints, read_wrdata, run, run_dir, write_stack
+from kolvar.trim import TrimFailed, run_trim
+
+PORT_BIAS_V = 0.9           # the fixture ties each RF port to 0.9 V through 10 kOhm
+KICK = "IKICK VSS kick PULSE(0 10u 10u 10n 10n 2u 1)"   # +10 uA into kick, 2 us, from 10 us
+KICK_MIN_A = 1e-6           # a loop that was kicked on carries IREF of several uA; off, pA to nA
+PD_WINDOWS = ((38e-6, 40e-6), (43e-6, 45e-6))            # PD rises at 20 us, falls at 45 us
+PD_SLOPE_A = 0.05e-6        # the two PD windows may differ by 0.05 uA or 10%, whichever is more
+
+
+def start_line(text):
+    """Index of the one XSTART line (the start-up branch) inside kolvar_bias."""
+    lines = text.split("\n")
+    body = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt kolvar_bias ")]
+    if len(body) != 1:
+        raise NgspiceError("the netlist holds no single .subckt kolvar_bias")
+    end = next(i for i in range(body[0], len(lines)) if lines[i].lower().startswith(".ends"))
+    found = [i for i in range(body[0], end) if re.match(r"xstart\s", lines[i], re.I)]
+    if len(found) != 1:
+        raise NgspiceError(f"kolvar_bias holds {len(found)} XSTART lines, not one")
+    return lines, found[0]
+
+
+def with_monitor(text):
+    """The netlist with XSTART's ground return through VSUMON, a 0 V monitor."""
+    lines, i = start_line(text)
+    fields = lines[i].split()
+    if len(fields) != 7 or fields[4].upper() != "VSS":
+        raise NgspiceError(f"XSTART's fourth port is not VSS: {lines[i]!r}")
+    fields[4] = "vss_su"
+    lines[i] = " ".join(fields) + "\nVSUMON vss_su VSS 0   $ start-up branch's current (bench)"
+    return "\n".join(lines)
+
+
+def without_start(text):
+    """The netlist with the start-up branch removed and the kick pulse in its place."""
+    lines, i = start_line(text)
+    lines[i] = KICK + "   $ reference run: start-up branch removed (bench)"
+    return "\n".join(lines)
+
+
+def prepare(folder, deck, trim, t_meas, v_meas, transform):
+    """A run folder whose stack includes a transformed copy of the sign-off netlist."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("*.txt"):
+        old.unlink()
+    header, netlist, top = write_stack(folder)
+    (folder / "cells.spice").write_text(transform(netlist.read_text()))
+    (folder / "stack.spice").write_text(
+        "* The macro's deck stack: sign-off header, the bench's copy of the sign-off netlist,"
+        f" top level.\n.include {header}\n.include cells.spice\n.include {top}\n")
+    dut.write_fixture(folder, "startup", trim.band_code, trim.bias_code, t_meas=t_meas, v_meas=v_meas)
+    shutil.copy(ROOT / "benches" / deck, folder / deck)
+    return folder
+
+
+def window(table, name, t0, t1):
+    time = table["time"]
+    inside = (time >= t0) & (time <= t1)
+    if inside.sum() < 3:
+        raise NgspiceError(f"fewer than 3 samples of {name} between {t0:g} and {t1:g} s")
+    return float(np.mean(table[name][inside]))
+
+
+def measure():
+    t_meas, v_meas = dut.measure_point()
+    base = run_dir("startup_bench")
+    trim, err_trim_run = run_trim(base / "trim", strict_op=False)
+
+    events = prepare(base / "events", "startup.cir", trim, t_meas, v_meas, with_monitor)
+    log = run("startup.cir", events, max_rows=50_000)
+    err_meas = dut.point_error(log, events, "meas")
+    names = ("i(v.xdut.viref)", "i(v.xdut.vcore)", "i(vdd)", "i(v.xdut.xbias.vsumon)")
+    ramp1 = dut.settled(events / "ramp_meas.txt", names)
+    ramp100 = dut.settled(events / "ramp100.txt", names[:2])
+    pdcycle = dut.settled(events / "pdcycle.txt", names[:2])
+    ramp_table = read_wrdata(events / "ramp_meas.txt", ["time", "v(rfin)", "v(rfout)"])
+    pd_table = read_wrdata(events / "pdcycle.txt", ["time", "i(vdd)", "v(rfin)", "v(rfout)"])
+
+    reference = prepare(base / "reference", "startup_ref.cir", trim, t_meas, v_meas, without_start)
+    run("startup_ref.cir", reference, max_rows=50_000)
+    iref_ref = dut.settled(reference / "kick.txt", names[:2])["i(v.xdut.viref)"]
+    if iref_ref < KICK_MIN_A:
+        raise NgspiceError(f"the kick left the loop off (IREF {iref_ref:.3g} A): no reference")
+
+    pd_early, pd_late = (-window(pd_table, "i(vdd)", *w) for w in PD_WINDOWS)
+    if abs(pd_late - pd_early) > max(PD_SLOPE_A, 0.1 * abs(pd_late)):
+        raise NgspiceError(f"power-down current still moves at its read time: {pd_early:.4g} A, "
+                           f"then {pd_late:.4g} A")
+
+    shifts = [abs(ramp_table[n][-1] - PORT_BIAS_V) for n in ("v(rfin)", "v(rfout)")]
+    shifts += [abs(window(pd_table, n, *PD_WINDOWS[1]) - PORT_BIAS_V) for n in ("v(rfin)", "v(rfout)")]
+
+    bank = read_prints(log, ["bank_f0_pd0", "bank_f7_pd0", "bank_f0_pd1", "bank_f7_pd1"])
+    return [
+        ("start_ratio", ramp1["i(v.xdut.viref)"] / iref_ref),      # after a 1 us supply ramp
+        ("start_ratio", ramp100["i(v.xdut.viref)"] / iref_ref),    # after a 100 us supply ramp
+        ("start_ratio", pdcycle["i(v.xdut.viref)"] / iref_ref),    # after power-down is released
+        ("iref_ua", 1e6 * ramp1["i(v.xdut.viref)"]),
+        ("iref_reference_ua", 1e6 * iref_ref),
+        ("core_ma", 1e3 * ramp1["i(v.xdut.vcore)"]),
+        ("power_mw", 1e3 * v_meas * ramp1["i(vdd)"]),
+        ("pd_ua", 1e6 * pd_late),
+        ("startup_branch_ua", 1e6 * ramp1["i(v.xdut.xbias.vsumon)"]),
+        ("port_dc_shift_mv", 1e3 * max(shifts)),
+        ("bank_dc_delta_ua", 1e6 * abs(bank["bank_f0_pd0"] - bank["bank_f7_pd0"])),
+        ("bank_pd_delta_ua", 1e6 * abs(bank["bank_f0_pd1"] - bank["bank_f7_pd1"])),
+        ("band_code", trim.band_code),
+        ("bias_code", trim.bias_code),
+        ("op_err_pct", 100 * max(err_trim_run, err_meas)),
+    ]
+
+
+def main():
+    try:
+        figures = measure()
+    except (TrimFailed, NgspiceError, ValueError) as error:
+        sys.exit(f"startup bench: {type(error).__name__}: {error}")
+    for name, value in figures:
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
