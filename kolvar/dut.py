@@ -114,9 +114,11 @@ def write_fixture(rundir, kind, band_code, bias_code, t_meas=TEMP_TRIM, v_meas=V
                                                  t_meas=t_meas, v_meas=v_meas))
 
 
-def settled(path, names=("i(v.xdut.vcore)", "i(v.xdut.viref)")):
+def settled(path, names=("i(v.xdut.vcore)", "i(v.xdut.viref)"), strict=True):
     """Settled values at the end of a supply-ramp transient written by wrdata: the mean of the last
-    tenth of the run. Raises OpCheckFailed when the last two tenths differ by more than 0.2%."""
+    tenth of the run. Raises OpCheckFailed when the last two tenths differ by more than 0.2% (or
+    1 nA); with strict False, it returns the last tenth's mean all the same (the start-up bench reads
+    its events at a fixed time, and a loop still starting there is what its row judges)."""
     t = read_wrdata(path, ["time", *names])
     time = t["time"]
     out = {}
@@ -125,7 +127,7 @@ def settled(path, names=("i(v.xdut.vcore)", "i(v.xdut.viref)")):
         last = time >= time[-1] - 0.1 * (time[-1] - time[0])
         before = (time >= time[-1] - 0.2 * (time[-1] - time[0])) & ~last
         a, b = y[last].mean(), y[before].mean()
-        if abs(a - b) > max(SETTLED_SPREAD * a, SETTLED_FLOOR_A):
+        if strict and abs(a - b) > max(SETTLED_SPREAD * a, SETTLED_FLOOR_A):
             raise OpCheckFailed(f"{path}: {name} still moves at the end of the ramp transient "
                                 f"({b:.6g} then {a:.6g})")
         out[name] = a
@@ -148,13 +150,13 @@ def op_check(op_values, settled_values, tol=OP_TOLERANCE, where=""):
     return worst
 
 
-def point_values(log, rundir, point):
+def point_values(log, rundir, point, strict=True):
     """(op currents, settled ramp currents) of one point of a deck. The deck prints
     `op_core_<point>` and `op_iref_<point>` after `op`, and writes ramp_<point>.txt (time, the two
     currents) from the ramp transient."""
     op = read_prints(log, [f"op_core_{point}", f"op_iref_{point}"])
     op = {"i(v.xdut.vcore)": op[f"op_core_{point}"], "i(v.xdut.viref)": op[f"op_iref_{point}"]}
-    return op, settled(Path(rundir, f"ramp_{point}.txt"))
+    return op, settled(Path(rundir, f"ramp_{point}.txt"), strict=strict)
 
 
 def check_point(log, rundir, point):
@@ -168,7 +170,7 @@ def point_error(log, rundir, point):
     """The op check of one point as a figure, without raising on a large error: the worst
     relative error between op and settled currents (1.0 or more when the ramp leaves the circuit
     off). For the start-up bench, whose rows judge the transients themselves."""
-    op, ramp = point_values(log, rundir, point)
+    op, ramp = point_values(log, rundir, point, strict=False)
     return max(abs(abs(op[name]) - ref) / max(ref, SETTLED_FLOOR_A) for name, ref in ramp.items())
 
 

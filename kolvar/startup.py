@@ -99,9 +99,10 @@ def measure():
     log = run("startup.cir", events, max_rows=50_000)
     err_meas = dut.point_error(log, events, "meas")
     names = ("i(v.xdut.viref)", "i(v.xdut.vcore)", "i(vdd)", "i(v.xdut.xbias.vsumon)")
-    ramp1 = dut.settled(events / "ramp_meas.txt", names)
-    ramp100 = dut.settled(events / "ramp100.txt", names[:2])
-    pdcycle = dut.settled(events / "pdcycle.txt", names[:2])
+    # Each event is read at its fixed time (the last tenth of its run), settled or not.
+    ramp1 = dut.settled(events / "ramp_meas.txt", names, strict=False)
+    ramp100 = dut.settled(events / "ramp100.txt", names[:2], strict=False)
+    pdcycle = dut.settled(events / "pdcycle.txt", names[:2], strict=False)
     ramp_table = read_wrdata(events / "ramp_meas.txt", ["time", "v(rfin)", "v(rfout)"])
     pd_table = read_wrdata(events / "pdcycle.txt", ["time", "i(vdd)", "v(rfin)", "v(rfout)"])
 
