@@ -43,7 +43,7 @@ wrdata ramp_meas.txt i(v.xdut.vcore) i(v.xdut.viref)
 alter @vdd[pwl] = [ 0 $&v_meas 1 $&v_meas ]
 alter vton dc=1
 * IM3 lies 80 dB under the tones at the lower level: tighter tolerances for this transient only
-* (reltol 1e-3 read IIP3 0.18 dB higher than 1e-5 at tt; docs/notes/bench.md).
+* (reltol 1e-3 read IIP3 0.18 dB higher than 1e-5 at tt; "Kolvar benches: design and ngspice facts").
 option reltol=1e-5 abstol=1e-14 vntol=1e-8
 tran 5p $&t_stop 0 5p
 wrdata tones.txt v(lev) v(rfout) v(xdut.g) v(xdut.xcore.g1) v(xdut.s) v(xdut.xcore.x) v(xdut.d) v(vdd)

@@ -1,4 +1,4 @@
-Kolvar trim: the tester's measurements at 27 C, 1.8 V, PD = 0 (docs/trim.md)
+Kolvar trim: the tester's measurements at 27 C, 1.8 V, PD = 0 ("Kolvar: the production trim")
 * Run folder (prepared by kolvar/trim.py): stack.spice (sign-off header, sign-off netlist, top level)
 * and dut.spice (fixture "sp", written at B = 8, F = 3). By hand: cd RUNDIR && ngspice -b trim.cir
 * Writes: op_*_trim lines and ramp_trim.txt (op check, R10); trim_band_F.txt, S21 from 1.5 to

@@ -3,7 +3,7 @@ Kolvar: cases from the second review of the plan
 
 The cases of the second review (found by reading the plan and the specification, nothing simulated),
 each in short, with what the project did. The project's own review table for the first review's
-findings R1 to R15 is docs/review.md.
+findings R1 to R15 is "Kolvar: review table" (docs folder).
 
 1. RF_OUT promised DC-free, but Rmu tied it to VSS
 --------------------------------------------------
@@ -28,7 +28,7 @@ roughly 8 to 13 per volt across the DAC's range, where a MOSFET's gm3 changes si
 fitted from DC gm3/gm1 then expands at low codes and has no 1 dB compression point, and its IIP3 runs
 to infinity near the crossing, while both model rows are ungated.
 
-Not built yet. The rule is written into the model's description (docs/model.md, Rules for the
+Not built yet. The rule is written into the model's description ("Kolvar behavioural model: plan", Rules for the
 build): IIP3 and P1dB per code from large-signal transients of the circuit, a limiting term in the
 model, and a model bench that fails when any code lacks a finite P1dB. The case stands on
 signoff/pending until the model is built.

@@ -4,7 +4,7 @@ The fixture is the macro `Xdut`, its supply and its logic pins, plus the RF term
 - "sp":    ports VP1 and VP2 for `.sp` (50 ohm, noiseless in ngspice).
 - "noise": source Vs with Rsrc = 50 ohm held at T0 = 290 K, and a noiseless 50 ohm load. ngspice
            45 gives a resistor with an instance `temp=X` (deg C) a noise temperature of X + 300.15 K
-           whatever the circuit temperature (docs/notes/bench.md), so Rsrc is held at 290 K by
+           whatever the circuit temperature ("Kolvar benches: design and ngspice facts"), so Rsrc is held at 290 K by
            dtemp = 16.85 - t_meas, with t_meas the temperature of the noise run.
 - "tones": a behavioural source of two tones whose amplitude follows v(lev), a piecewise-linear
            level in time (stepped levels in one transient), in series with an AC source Vac,

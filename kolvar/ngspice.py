@@ -25,7 +25,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 # What ngspice 45 prints when the DC operating point fails and it falls back to a transient one
-# (stderr, exit code 0; seen on a current source into a lone capacitor: docs/notes/bench.md).
+# (stderr, exit code 0; seen on a current source into a lone capacitor: "Kolvar benches: design and ngspice facts")
 FALLBACK = "Transient op started"
 
 

@@ -46,6 +46,8 @@ import tempfile
 
 import numpy as np
 
+from kolvar.ngspice import SPICEINIT
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTDIR = os.path.join(ROOT, 'docs', 'sizing')
 
@@ -74,10 +76,10 @@ C_WIRE_D, C_WIRE_O = 40e-15, 30e-15
 
 
 def header():
-    """The tt model header: $SIGNOFF_HEADER, the machine's tt header, or the kit's files."""
-    for p in (os.environ.get('SIGNOFF_HEADER'), '/tmp/kolvar_headers/tt.spice'):
-        if p and os.path.exists(p):
-            return '.include %s\n' % p
+    """The tt model header: $SIGNOFF_HEADER when the sign-off runs this, else the kit's tt files."""
+    p = os.environ.get('SIGNOFF_HEADER')
+    if p and os.path.exists(p):
+        return '.include %s\n' % p
     pdk = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'sky130A', 'libs.tech', 'combined')
     if not os.path.isdir(pdk):
         sys.exit('sizing: no model header ($SIGNOFF_HEADER) and no kit under $PDK_ROOT')
@@ -97,8 +99,11 @@ def ngspice(deck, outputs, workdir):
     with open(fn, 'w') as f:
         f.write(deck)
     env = dict(os.environ)
-    r = subprocess.run(['ngspice', '-b', fn], cwd=workdir, env=env, capture_output=True,
-                       text=True, timeout=600)
+    if not env.get('SPICE_USERINIT_DIR'):      # one thread, the kit's compatibility mode
+        with open(os.path.join(workdir, '.spiceinit'), 'w') as f:
+            f.write(SPICEINIT)
+        env['SPICE_USERINIT_DIR'] = workdir
+    r = subprocess.run(['ngspice', '-b', fn], cwd=workdir, env=env, capture_output=True, text=True)
     if r.returncode != 0 or not r.stdout.strip():
         sys.stderr.write(r.stdout[-3000:] + r.stderr[-3000:])
         sys.exit('sizing: ngspice failed (exit %d) or printed nothing' % r.returncode)

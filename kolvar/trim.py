@@ -1,4 +1,4 @@
-"""The production trim, as the tester runs it (docs/trim.md), and the trim deck that runs it on a die.
+"""The production trim, as the tester runs it ("Kolvar: the production trim"), and the trim deck that runs it on a die.
 
 Tester steps (the architecture, "The trim, as tester steps"):
 1. 27 C, 1.8 V, PD = 0, B = 8. For F = 0..7: S21 from 1.5 to 2.5 GHz in 5 MHz steps. The peak is the

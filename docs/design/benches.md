@@ -1,0 +1,165 @@
+# Kolvar benches: design and ngspice facts
+
+Each bench is a Python driver (kolvar/) around plain ngspice decks (benches/) that a designer can
+also run by hand in the bench's run folder (`ngspice -b DECK`). Benches run through `signoff sim`
+(`make bench`, `make trim`), so they see the sign-off's own corner header and netlist. Every bench
+trims its own die first, as the tester does (Kolvar: the production trim), freezes the codes, then
+measures at its point (SIGNOFF_TEMP, SIGNOFF_VDD). A failed trim, a failed run or a failed check
+makes the bench exit non-zero and print no figures.
+
+| bench | driver | decks | prints |
+|---|---|---|---|
+| trim | kolvar/trim.py | trim.cir | band_code, bias_code, trim_peak_ghz, s21_2g_trim_db, trim_op_err_pct |
+| sp | kolvar/sp.py | trim.cir, sp.cir, noise.cir | s21_min_db, s21_2g_db, s21_drift_db, s21_droop_db, nf_max_db, nf_max_norg_db, s11_max_db, mu_min, mu_min_ghz, core_ma, band_code, bias_code, op_err_pct |
+| iip3 | kolvar/iip3.py | trim.cir, iip3.cir | iip3_dbm, iip3_hi_dbm, im3_slope, p1db_dbm, vmax_v, gain_db, band_code, bias_code, op_err_pct |
+| startup | kolvar/startup.py | trim.cir, startup.cir, startup_ref.cir | start_ratio (once per event), iref_ua, iref_reference_ua, core_ma, power_mw, pd_ua, startup_branch_ua, port_dc_shift_mv, bank_dc_delta_ua, bank_pd_delta_ua, band_code, bias_code, op_err_pct |
+
+## The runner (kolvar/ngspice.py)
+
+- The deck stack is $SIGNOFF_HEADER, $SIGNOFF_NETLIST (kolvar_core with band bank and DAC,
+  kolvar_bias), then spice/kolvar.spice; without SIGNOFF_HEADER there is no stack and the run fails.
+- One ngspice process on one thread a run (`set num_threads=1`).
+- A run fails on a non-zero exit, an error line, a failed `meas`, the transient operating-point
+  fallback ("Transient op started"), a missing, empty or garbled output, and more rows than allowed.
+- No run is bounded in seconds. ngspice has no total step limit, so runs are bounded by counts: a
+  fixed largest step in every transient, the iteration limits, ngspice's own abort on a too-small
+  step, and the row count checked afterwards (`run(max_rows=...)`).
+
+## The fixture and the same-die check (kolvar/dut.py)
+
+- The fixture is `Xdut rfin rfout vdd 0 pd b3 b2 b1 b0 f2 f1 f0 kolvar`, its supply
+  `Vdd vdd 0 dc V pwl(0 0 1u V)` (the dc value for `op`, a 1 us ramp for the transients) and its
+  logic pins, VCVS from VDD with gain 0 or 1, so a logic 1 follows the supply through the ramp and
+  an alter of VDD. The trim alters the gains; the circuit stays the same.
+- Terminations by kind: `sp`, ports VP1 and VP2 (50 ohm, `portnum`, `z0 50`); `noise`, see below;
+  `tones`, a behavioural two-tone source gated by Vton, an AC source Vac, a 50 ohm source and load;
+  `startup`, each RF port tied to 0.9 V through 10 kOhm, and PD = v(pdctl) times the supply.
+- Every termination is an ideal element, so the kit's mismatch draws come from the macro alone, in
+  the same order: every run of a bench sees the same die, whichever terminations it uses.
+- Same-die check: each measurement run first re-measures S21(2.0 GHz) at 27 C, 1.8 V with the frozen
+  codes; it must equal the trim run's value within 0.01 dB, or the bench fails. Only then does the
+  run move to its own temperature (`option temp`) and supply (an alter of VDD). The check was run by
+  hand on a mismatch sample (tt, seed 1): the sp and noise runs each re-measured S21(2.0 GHz) within
+  0.01 dB of the trim run, and the same noise deck with the seed set to 2 fell outside it (figures
+  below).
+- Operating-point check (the design review of the plan, R10): the core current and IREF from `op`
+  must agree within 2% with the settled values of a supply-ramp transient, at the trim point (every
+  trim run) and at the measure point (sp, iip3 and startup runs). Settled is the mean of the
+  transient's last tenth, which must agree with the tenth before it within 0.2% (or 1 nA): transient
+  currents are read as window means, never as point samples (Kolvar design failures, the
+  trapezoidal ringing). The sp, iip3 and trim benches end their run on a failed check; the start-up
+  bench prints the error as op_err_pct for the row op_start.
+
+## The noise fixture
+
+- The source is `Vs` with `Rsrc vs rfin 50 dtemp={16.85-t_meas}`, t_meas being the noise run's
+  temperature: the source resistor makes noise at 290 K at every run temperature. The load is
+  `Rload rfout 0 50 noisy=0`.
+- NF = 10 log10(inoise^2 / (4 k T0 Rs)) with T0 = 290 K fixed (kolvar/measure.py; the design review,
+  R11). The port sources of `.sp` carry a noiseless 50 ohm, so NF is not taken with the ports.
+- The source is held at 290 K by `dtemp`, not by an instance `temp=16.85` as the architecture
+  (Benches and sign-off) writes it: in ngspice 45 an instance temp does not set the noise
+  temperature (see ngspice 45 facts). The tests test_fixture_source_is_at_t0_at_every_temperature
+  and test_instance_temp_is_no_noise_temperature_in_ngspice run both forms.
+- The noise run alters RGATE to 1 mohm for a second sweep: nf_max_norg_db is NF without the
+  gate-resistance estimate (R15).
+
+## The iip3 measurement
+
+- One transient with a 5 ps largest step (100 points a period at 2 GHz): two tones at 2.00 and
+  2.02 GHz at -35 and -25 dBm per tone (each 10 ns of settling, then one 50 ns beat period), then one
+  tone from -30 to +6 dBm in 1 dB steps (each 3 ns of settling, then a 5 ns window). Input powers are
+  the available power of the 50 ohm source per tone.
+- The tones sit on FFT bins (20 MHz bins over 50 ns, 200 MHz over 5 ns), so no window function is
+  used. The two-tone windows must have even steps (2% spread allowed), since IM3 lies 80 dB under
+  the tones at the lower level; the one-tone windows (one strong tone, its own amplitude only) may
+  have uneven steps near compression and are interpolated onto an even grid.
+- IIP3 is read at the lower level; the IM3 slope between the two levels must lie in 2 to 4 dB/dB or
+  the bench fails (not the cubic term).
+- The stepped P1dB reads compression 3 ns after each step: the slow shift of M1's gate bias through
+  Rbig (about 0.5 us) is not in it.
+- The tone transient alone runs at reltol 1e-5, abstol 1e-14, vntol 1e-8. The tones are off (Vton)
+  until that transient, so the op-check ramps do not run at RF steps. The row bound is
+  2 x t_stop / 5 ps.
+- vmax_v is the largest voltage between any two terminals of M1, M2, Cex, Cblk and C1 at the input
+  1 dB compression point (R14).
+
+## The start-up bench (kolvar/startup.py)
+
+- Events run (benches/startup.cir) on a copy of the sign-off netlist in which XSTART's ground return
+  passes through `VSUMON`, a 0 V monitor: `i(v.xdut.xbias.vsumon)` is the start-up branch's current.
+  In order, with gear integration, at the measure point: `op`; a 1 us supply ramp (0 to 20 us:
+  settled IREF, core and supply current, start-up branch current, the RF ports' DC); a 100 us ramp
+  (0 to 130 us); a power-down cycle (1 us ramp, PD high from 20 to 45 us, then released; the supply
+  current and the ports' DC read at 38 to 40 us and 43 to 45 us, whose two readings must agree
+  within 0.05 uA or 10%); and the supply current at band codes F = 0 and F = 7, powered and in
+  power-down (the design review, R7).
+- The reference run (benches/startup_ref.cir) removes the XSTART line and kicks node `kick` with
+  +10 uA for 2 us from 10 us, after a 1 us ramp (Kolvar bias and bias DAC: design, The kick node and
+  the reference run).
+- start_ratio (R9) is IREF settled after each event (1 us ramp, 100 us ramp, power-down release)
+  over IREF settled in the reference run. A kick that leaves the loop off leaves no reference and
+  the bench exits non-zero.
+
+## ngspice 45 facts
+
+- **Transient operating-point fallback.** A current source into a lone capacitor (`i1 0 1 1`,
+  `c1 1 0 1n`, `op`) has no DC solution. ngspice prints on stderr, in order: "Warning: singular
+  matrix", the notes and warnings of dynamic gmin, true gmin and source stepping failing, then
+  "Note: Transient op started", "Note: Transient op finished successfully", prints v(1) = 1e4 and
+  exits 0. The runner fails on "Transient op started"; test_fallback_of_a_real_run_fails runs that
+  deck.
+- **A failed meas.** `meas tran x when v(2)=5 rise=1` that never happens: stdout has
+  "meas tran x when ... failed!", stderr "Error: measure  x  when(WHEN) : out of interval", exit 0,
+  and later uses of the vector give "Warning from checkvalid: vector x is not available". The
+  runner fails on the first two and on any line with the word "error".
+- **No total step limit.** ITL5 (total transient iterations) is documented as not implemented.
+- **A resistor's instance temp is no noise temperature.** A resistor with `temp=X` takes its value
+  at X deg C (tc1 honoured), but its thermal noise is computed at X + 300.15 K whatever the circuit
+  temperature, with or without ngbehavior=hsa: `Rsrc 50 temp=16.85` into a noiseless 50 ohm load
+  gives F = 1.0931 (317.0 / 290, 0.39 dB) at -40, 27 and 105 C. `dtemp=D` gives noise at the
+  circuit temperature plus D, so `dtemp = 16.85 - T` gives F = 1.0000 at -40, 27 and 105 C (the two
+  tests named in The noise fixture).
+- **Port sources** (`portnum`, `z0`) carry their 50 ohm in every analysis (op, ac, noise, tran), and
+  that resistance makes no noise.
+- **Element names are case-insensitive:** `Rl` and `RL` in one deck is "device already exists", an
+  error line, and the run fails. The same holds for nodes: an inner node `g` of a subcircuit with a
+  port `G` is that port.
+- **nutmeg variables in file names:** `wrdata trim_band_{$fc}.txt` works; `trim_band_$fc.txt` reads
+  a variable "fc.txt" (an error), and `trim_band_${fc}.txt` writes a file literally named
+  "trim_band_$fc.txt".
+- **After `noise`** the current plot is the integrated-noise plot; `setplot previous` reaches the
+  spectral densities (inoise_spectrum).
+- **`.csparam` values** reach `.control` as vectors ($&t_meas) after any number of analyses;
+  `alter @vdd[pwl] = [ 0 0 1e-6 $&v_meas ]`, `alter eb3 gain=1` (a VCVS) and
+  `alter r.xdut.rgate = 1e-3` all work.
+- **`set appendwrite`** with wrdata repeats the header for each append; the reader skips a repeated
+  header.
+- **Trapezoidal integration** rings on a current into a capacitive node (the DAC's IREF line): a
+  point sample can be 6% off while the window mean is right. The start-up decks use
+  `option method=gear`.
+
+## Run times
+
+From `signoff sim signoff/kolvar.toml BENCH --corner tt --at temp=27 --at vdd=1.8 --samples 0` on
+the schematic: trim about 2 s, sp about 7 s, iip3 about 77 s. The figures of these runs are in
+Kolvar core: design, Figures from the benches.
+
+## First-cut figures from design-time scratch runs (decks not kept in the repository)
+
+Not sign-off figures. Both at tt, 27 C, 1.8 V, on the schematic.
+
+- Same-die check, run by hand through kolvar/sp.py with a mismatch-sample model header (tt, seed 1)
+  that is not in the repository: the sp and noise runs each re-measured S21(2.0 GHz) at 27 C, 1.8 V
+  within 0.01 dB of the trim run and the bench passed (s21_2g_db = 11.0429 dB). The same noise deck
+  with the header's seed set to 2 read S21(2.0 GHz) = 11.1239 dB against 11.0429 dB.
+- IIP3 against the transient's tolerances, same tt die and deck: reltol 1e-3 read 5.67 / 4.43 dBm
+  at -35 / -25 dBm per tone; reltol 1e-5 (abstol 1e-14, vntol 1e-8), the tolerances the deck now
+  sets for the tone transient, read 5.49 / 4.33 dBm.
+
+## Open points
+
+- The bench figures of this page are at tt; those of every corner, from the sign-off run, are in
+  Kolvar core: design (Figures at the corners) and Kolvar: review table.
+- The iip3 bench's P1dB leaves out the slow shift of M1's gate bias through Rbig (about 0.5 us).
+- The noise of the bias and the DAC is inside the sp bench's NF but is not reported on its own.

@@ -1,0 +1,95 @@
+# Kolvar design failures of the first cut, by block: what failed, its cause, its fix
+
+Figures are those of the design-time runs that met each failure. Where they name ss or ff, those
+runs used design-time corner headers built from the same kit sections as the sign-off's ss and ff
+corners (the kit's ss or ff devices with high or low resistors and capacitors).
+
+## Core: M1's gate shorted to the G port
+- **What failed:** M1's gate was tied to the G port (Cblk bypassed; DC current in Lg).
+- **Cause:** the inner node was named `g`; SPICE names are case-insensitive, so it was the port `G`.
+- **Fix:** inner gate node `g1`.
+
+## Core input: input Q far below target
+- **What failed:** with Cex = 0.86 pF, Qin (vgs/vs at 2 GHz) was 0.59 and S21 3 dB low.
+- **Cause:** the device's part of Ct was guessed as Cgs + 2 Cgd = 0.5 pF; the stage's Zin gives about 0.21 to 0.27 pF.
+- **Fix:** Ct read from Zin (AC), Cex = 0.60 pF; the sizing script corrects Cex with an AC run of the stage until Ct meets the kept Qin.
+
+## Core input: a lower input Q made the noise worse
+- **What failed:** Cex = 0.70 pF (Qin near 0.88) raised the worst NF from 2.30 to 2.45 dB and the trimmed current to 5.0 mA.
+- **Cause:** the device term grows as 1/Qin^2 faster than the Lg loss falls (the optimum is near Qin = 1).
+- **Fix:** back to Cex = 0.60 pF.
+
+## Core reference mirror: top code short of its current
+- **What failed:** with N = 41 the top code gave 7.6 mA, not about 8.5 mA.
+- **Cause:** Ls's series loss (1.26 ohm) degenerates M1 by up to 10 mV.
+- **Fix:** N = 44 (132 : 3 fingers): 8.12 mA.
+
+## Output tank: band centred on the tank
+- **What failed:** with the tank at 2.0 to 2.2 GHz, the mid-code S21 peak was at 1.84 to 1.90 GHz.
+- **Cause:** the input network's slope pulls the peak 12 to 15% below the tank at Qin near 1 (more than the 7 to 11% of the design review, R3).
+- **Fix:** Ld 4.0 -> 3.25 nH and C1 tuned; the tank sits at 2.28 GHz at F = 3 for a 2.0 GHz peak.
+
+## Band bank: the ss die failed the trim
+- **What failed:** with 0.15 pF units and C1 = 2.0 pF the ss die kept the end code F = 0 (peak 2.01 GHz) and reached only 10.57 dB at B = 15 (no trim).
+- **Cause:** the high-F codes are compressed (the input network sets the peak when the tank is far above it), the ss MIM corner (+11.5%) moves the peak down about 5%, and the constant-gm IREF is 14% low at ss.
+- **Fix:** 0.165 pF units (S21-peak range +-9%), C1 1.8 pF, Ld 3.25 nH: ss trims at F = 1, B = 13; ff at F = 5.
+
+## Core output loss: mu short at ss
+- **What failed:** mu was 1.065 at 0.1 GHz at ss with Rmu = 1.40 kOhm.
+- **Cause:** the high-resistance corner raises Rmu and lowers the output loss.
+- **Fix:** Rmu = 1.30 kOhm (mu 1.079 at tt, 1.072 at ss).
+
+## Core MIM capacitors: above the generator's size
+- **What failed:** Cblk, Cmu and the decoupling were single MIMs of 50 to 70 um.
+- **Cause:** the kit's cap_mim_m3_1 generator stops at 30 x 30 um.
+- **Fix:** units of 28.72 um with m.
+
+## Band bank, bias and bias DAC: minimum-length logic leaked in power-down
+- **What failed:** in power-down the bank's bit inverters at L = 0.15 drew 0.35 uA (ff, 105 C, F = 7); in the bias and DAC each PD and bit inverter at L = 0.15 leaked 75 nA (ff, 105 C, 1.98 V), six of them 0.45 uA.
+- **Cause:** off-state leakage of minimum-length devices at 105 C (the PMOS in the bank's inverters; subthreshold nfet leakage in the bias and DAC, where the same leakage in the clamps XMND, XMPD, XMPU and the pull-ups XU<k> would also have pulled on the running loop).
+- **Fix:** L = 0.5 on the bank's inverters (24 to 43 nA) and on every logic, clamp, pass and pull-up device of the bias and DAC (0.87 nA for bias + DAC at ff, 105 C, 1.98 V; XMND's leakage into the running loop 9 pA).
+
+## Bias loop: IREF moved 9% over supply
+- **What failed:** the first loop (NMOS unit w=4 l=1, PMOS w=16 l=2) moved IREF 9% over 1.62 to 1.98 V at tt, the loop itself 6%.
+- **Cause:** output conductance: XMP1's Vsd and XMN2's Vds follow VDD, and XMNO's Vds swings from 0.33 to 0.83 V.
+- **Fix:** L = 4 on all loop devices (NMOS w=16, PMOS w=32, the same W/L): -2.4 / +2.2%. A cascode does not fit at 1.62 V (pfet_01v8 needs 1.25 to 1.3 V of Vsg at -40 C).
+
+## Bias start-up branch: a pfet of l=40 did not load
+- **What failed:** the start-up pull-up written as one w=0.42 l=40 pfet stopped ngspice with "could not find a valid modelname".
+- **Cause:** the kit's pfet_01v8 bins stop at L = 20.
+- **Fix:** L = 20 devices in series.
+
+## Bias start-up branch: thin margin on its settled current
+- **What failed:** with two L = 20 pull-ups in series the settled start-up branch current was 82 nA at ff, 105 C, 1.98 V, within 20% of the 0.1 uA target.
+- **Cause:** the pull-up's Vsg is VDD - V(kick), 1.4 V there.
+- **Fix:** three in series (L = 60): 54 nA at worst; start-up at ss, -40 C, 1.62 V, run again, still takes 1.6 us.
+
+## Benches: trapezoidal integration rang on the IREF monitor (a bench hazard, not a circuit fault)
+- **What failed:** in a transient, the IREF monitor current alternated sample by sample between 9.46 and 10.59 uA while v(kick) and v(pg) were constant; the window average (10.02 uA) was right, a point sample 6% off.
+- **Cause:** trapezoidal ringing on the current into a capacitive node (the DAC's IREF line, about 25 pF of gate).
+- **Fix:** gear integration (`option method=gear`) in the start-up decks; the other benches read op-check currents as the mean of the ramp's last tenth, never a point sample.
+
+## Trim bench: no per-band-code output file
+- **What failed:** the trim deck wrote no trim_band_F.txt.
+- **Cause:** `wrdata trim_band_$fc.txt` takes "fc.txt" as the variable's name, and `${fc}` is not substituted.
+- **Fix:** `trim_band_{$fc}.txt`. The runner caught it (an error line, then "no such output").
+
+## iip3 bench: tones on during the supply ramps
+- **What failed:** the first iip3 run (with an ideal stand-in bias) took 8 minutes and failed its row bound (1.37 M rows).
+- **Cause:** the tone source was on during the supply-ramp transients of the op check, so those 20 us ran at RF steps.
+- **Fix:** the tones are gated by Vton, set to 1 only before the tone transient.
+
+## iip3 bench: uneven time steps with the tighter tolerances
+- **What failed:** with the tighter tolerances the bench failed "uneven time steps in the FFT window" in a one-tone window near compression (steps of 2.1 to 5 ps).
+- **Cause:** ngspice cuts its step where the waveform bends hard.
+- **Fix:** one-tone windows (one strong tone, its own amplitude only) accept uneven steps and are interpolated onto an even grid; two-tone windows must still be even; the tone run's row bound went from 1.2 to 2 times t_stop / 5 ps.
+
+## Noise-figure test: expected value of the attenuator at 27 C
+- **What failed:** the 27 C attenuator test's expected value was written as 10 log(1 + (L - 1) T/T0) = 6.11 dB; ngspice gave 6.149 dB.
+- **Cause:** the source resistor is at T too, so inoise^2 = 4 k T Rs L and NF = 10 log(L T / T0) = 6.149 dB.
+- **Fix:** the test's formula (the 6.13 dB of the design review, R11, is the other form).
+
+## Noise fixture: the source resistor was not at 290 K
+- **What failed:** the noise fixture's source at instance `temp=16.85` read 0.39 dB of NF by itself.
+- **Cause:** ngspice 45 takes a resistor's instance temp X as X + 300.15 K for its noise, whatever the circuit temperature.
+- **Fix:** `dtemp = 16.85 - t_meas`, with t_meas the noise run's temperature (kolvar/dut.py).
