@@ -198,3 +198,17 @@ def prepare(rundir, deck, kind, trim, t_meas, v_meas):
     write_fixture(rundir, kind, trim.band_code, trim.bias_code, t_meas=t_meas, v_meas=v_meas)
     shutil.copy(ROOT / "benches" / deck, rundir / deck)
     return rundir
+
+
+def bench_main(name, measure, fmt=".4f"):
+    """A command bench's entry: run measure() and print its figures, `name = number` lines only
+    (an int as it is); any failure (TrimFailed, NgspiceError and its kinds, ValueError) exits
+    non-zero with the reason on stderr and no figure."""
+    import sys
+    try:
+        figures = measure()
+    except (RuntimeError, ValueError) as error:
+        sys.exit(f"{name} bench: {type(error).__name__}: {error}")
+    for key, value in (figures.items() if isinstance(figures, dict) else figures):
+        print(f"{key} = {value}" if isinstance(value, int) else f"{key} = {value:{fmt}}")
+

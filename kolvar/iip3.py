@@ -23,8 +23,8 @@ import numpy as np
 
 from kolvar import dut
 from kolvar.measure import iip3_dbm, load_dbm, p1db_dbm, tones, two_tone
-from kolvar.ngspice import ROOT, NgspiceError, OutputError, read_prints, read_wrdata, run, run_dir
-from kolvar.trim import TrimFailed, check_same_die, run_trim
+from kolvar.ngspice import ROOT, OutputError, read_prints, read_wrdata, run, run_dir
+from kolvar.trim import check_same_die, run_trim
 
 F1, F2 = 2.00e9, 2.02e9
 BEAT = 1 / (F2 - F1)                              # 50 ns
@@ -174,12 +174,7 @@ def measure():
 
 
 def main():
-    try:
-        figures = measure()
-    except (TrimFailed, NgspiceError, ValueError) as error:
-        sys.exit(f"iip3 bench: {type(error).__name__}: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    dut.bench_main("iip3", measure)
 
 
 if __name__ == "__main__":

@@ -10,14 +10,13 @@ Runs, all on the die of $SIGNOFF_HEADER (same seed, same circuit):
                              the band with RGATE and with RGATE at 1 mohm (R15)
 Prints only figure lines `name = number`; exits non-zero on any failure (a failed trim too, R8).
 """
-import sys
 
 import numpy as np
 
 from kolvar import dut
 from kolvar.measure import band, db20, least, mu, nf_db, read_sp
 from kolvar.ngspice import NgspiceError, read_prints, read_wrdata, run, run_dir
-from kolvar.trim import TrimFailed, check_same_die, run_trim
+from kolvar.trim import check_same_die, run_trim
 
 BAND_LO, BAND_HI, F_CENTRE = 1.83e9, 2.17e9, 2.0e9
 
@@ -71,12 +70,7 @@ def measure():
 
 
 def main():
-    try:
-        figures = measure()
-    except (TrimFailed, NgspiceError, ValueError) as error:
-        sys.exit(f"sp bench: {type(error).__name__}: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    dut.bench_main("sp", measure)
 
 
 if __name__ == "__main__":

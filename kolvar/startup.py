@@ -20,14 +20,12 @@ Prints only figure lines; exits non-zero on any other failure.
 """
 import re
 import shutil
-import sys
-from pathlib import Path
 
 import numpy as np
 
 from kolvar import dut
 from kolvar.ngspice import ROOT, NgspiceError, read_prints, read_wrdata, run, run_dir, write_stack
-from kolvar.trim import TrimFailed, run_trim
+from kolvar.trim import run_trim
 
 PORT_BIAS_V = 0.9           # the fixture ties each RF port to 0.9 V through 10 kOhm
 KICK = "IKICK VSS kick PULSE(0 10u 10u 10n 10n 2u 1)"   # +10 uA into kick, 2 us, from 10 us
@@ -141,12 +139,7 @@ def measure():
 
 
 def main():
-    try:
-        figures = measure()
-    except (TrimFailed, NgspiceError, ValueError) as error:
-        sys.exit(f"startup bench: {type(error).__name__}: {error}")
-    for name, value in figures:
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    dut.bench_main("startup", measure, fmt=".6g")
 
 
 if __name__ == "__main__":
