@@ -19,7 +19,7 @@ another run; "tests" are `make pytest` (part of `make test`).
 | R10 the small-signal rows sit on a checked operating point | every bench compares op currents (core and IREF) with the settled values of a supply-ramp transient, within 2%, at the trim and at the measure point, and fails on ngspice's transient-op fallback line ("Transient op started"); tests/test_ngspice_output.py feeds the log check a log with the fallback line, and runs a deck whose op falls back | tests pass; the op check held in every run (worst 0.20%, tt at -40 C, 1.98 V); the start-up bench prints its op check as a row (op_start) so that a die that does not start still reaches the start row |
 | R11 the attenuator NF test at T0 | tests/test_noise_figure.py: a matched 6 dB pad simulated at 16.85 C reads its loss; T0 = 290 K fixed in kolvar/measure.py; the benches hold the source resistor at 290 K with dtemp (Design: benches, noise fixture) | passes (tests): 6.000 dB |
 | R12 input Q, noise and match | the sizing sweep (make sizing; docs/sizing, generated), and sp at ff with S11 over the band | the sweep keeps Qin = 0.95 (noise falls towards Qin = 1.0); S11 at ff -11.0 to -10.9 dB over its nine points (row -8, stretch -10: both met); Rbig = 100 kOhm |
-| R13 the model bench must finish in CI | the sign-off's timing of the model bench | pending: part not built (the model issue) |
+| R13 the model bench must finish in CI | the sign-off's timing of the model bench | pending: part not built (the model and its bench, third in the architecture's order of issues) |
 | R14 no stress limit; vmax reported | iip3 bench prints vmax_v, the largest voltage across two terminals of a core device at the input P1dB | vmax_v 3.20 V at tt (P1dB -0.6 dBm), 2.79 V at ss, 3.45 V at ff |
 | R15 gate resistance carried as an estimate | the top level carries RGATE with its calculation; sp prints nf_max_db and nf_max_norg_db (RGATE near 0) | tt: 2.367 dB with, 2.365 dB without: fingers of 2 um contacted at both ends leave 0.025 ohm at G |
 
