@@ -185,16 +185,23 @@ def measure_point():
                            "--at temp=27 --at vdd=1.8") from None
 
 
-def prepare(rundir, deck, kind, trim, t_meas, v_meas):
+def prepare(rundir, deck, kind, trim, t_meas, v_meas, netlist=None):
     """A run folder for benches/<deck> on the trimmed die: stack.spice, dut.spice at the frozen
-    codes, and a copy of the deck. Output files of an earlier run there are removed."""
+    codes, and a copy of the deck. Output files of an earlier run there are removed. `netlist`, a
+    function of the sign-off netlist's text, gives the bench its own copy (cells.spice) in the
+    stack (the start-up bench's monitor and reference run)."""
     import shutil
     from kolvar.ngspice import ROOT, write_stack
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     for old in rundir.glob("*.txt"):
         old.unlink()
-    write_stack(rundir)
+    header, cells, top = write_stack(rundir)
+    if netlist is not None:
+        (rundir / "cells.spice").write_text(netlist(cells.read_text()))
+        (rundir / "stack.spice").write_text(
+            "* The macro's deck stack: sign-off header, the bench's copy of the sign-off netlist,"
+            f" top level.\n.include {header}\n.include cells.spice\n.include {top}\n")
     write_fixture(rundir, kind, trim.band_code, trim.bias_code, t_meas=t_meas, v_meas=v_meas)
     shutil.copy(ROOT / "benches" / deck, rundir / deck)
     return rundir

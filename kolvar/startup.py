@@ -19,12 +19,11 @@ disagrees with its operating point, and the start row must still see its start_r
 Prints only figure lines; exits non-zero on any other failure.
 """
 import re
-import shutil
 
 import numpy as np
 
 from kolvar import dut
-from kolvar.ngspice import ROOT, NgspiceError, read_prints, read_wrdata, run, run_dir, write_stack
+from kolvar.ngspice import NgspiceError, read_prints, read_wrdata, run, run_dir
 from kolvar.trim import run_trim
 
 PORT_BIAS_V = 0.9           # the fixture ties each RF port to 0.9 V through 10 kOhm
@@ -65,21 +64,6 @@ def without_start(text):
     return "\n".join(lines)
 
 
-def prepare(folder, deck, trim, t_meas, v_meas, transform):
-    """A run folder whose stack includes a transformed copy of the sign-off netlist."""
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("*.txt"):
-        old.unlink()
-    header, netlist, top = write_stack(folder)
-    (folder / "cells.spice").write_text(transform(netlist.read_text()))
-    (folder / "stack.spice").write_text(
-        "* The macro's deck stack: sign-off header, the bench's copy of the sign-off netlist,"
-        f" top level.\n.include {header}\n.include cells.spice\n.include {top}\n")
-    dut.write_fixture(folder, "startup", trim.band_code, trim.bias_code, t_meas=t_meas, v_meas=v_meas)
-    shutil.copy(ROOT / "benches" / deck, folder / deck)
-    return folder
-
-
 def window(table, name, t0, t1):
     time = table["time"]
     inside = (time >= t0) & (time <= t1)
@@ -93,7 +77,8 @@ def measure():
     base = run_dir("startup_bench")
     trim, err_trim_run = run_trim(base / "trim", strict_op=False)
 
-    events = prepare(base / "events", "startup.cir", trim, t_meas, v_meas, with_monitor)
+    events = dut.prepare(base / "events", "startup.cir", "startup", trim, t_meas, v_meas,
+                         netlist=with_monitor)
     log = run("startup.cir", events, max_rows=50_000)
     err_meas = dut.point_error(log, events, "meas")
     names = ("i(v.xdut.viref)", "i(v.xdut.vcore)", "i(vdd)", "i(v.xdut.xbias.vsumon)")
@@ -104,7 +89,8 @@ def measure():
     ramp_table = read_wrdata(events / "ramp_meas.txt", ["time", "v(rfin)", "v(rfout)"])
     pd_table = read_wrdata(events / "pdcycle.txt", ["time", "i(vdd)", "v(rfin)", "v(rfout)"])
 
-    reference = prepare(base / "reference", "startup_ref.cir", trim, t_meas, v_meas, without_start)
+    reference = dut.prepare(base / "reference", "startup_ref.cir", "startup", trim, t_meas, v_meas,
+                            netlist=without_start)
     run("startup_ref.cir", reference, max_rows=50_000)
     iref_ref = dut.settled(reference / "kick.txt", names[:2])["i(v.xdut.viref)"]
     if iref_ref < KICK_MIN_A:
