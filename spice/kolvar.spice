@@ -9,15 +9,26 @@
 * Lg: with Ls, resonates the input loop (Cblk in series with Ct = Cgs + Cex = 0.81 pF) at
 * 2.09 GHz, a little above the band centre, so S11 is alike at both band edges (sp at tt).
 XLg RF_IN gx kolvar_ind L=7.4n
-* RGATE: M1's gate resistance, which the kit's MOS cards do not carry (rgatemod = 0), R15.
-*   Rg = Rsh Wf / (12 nf L), fingers contacted at both ends, poly Rsh = 48.2 ohm/sq
+* RGATE: M1's gate resistance, which the kit's MOS cards do not carry (rgatemod = 0), R15, with the
+* resistance of the metal straps inside the core, which a C-only extraction leaves out too (R17).
+*   Poly: Rg = Rsh Wf / (12 nf L), fingers contacted at both ends, poly Rsh = 48.2 ohm/sq
 *      = 48.2 * 2.0 / (12 * 132 * 0.15) = 0.41 ohm (Wf = 2.0 um, nf = 132, L = 0.15 um)
-*   Seen at G it is scaled by (Cgs/Ct)^2, since Cex (g1 to S) bypasses it:
-*      Cgs = 0.20 pF (intrinsic + overlap, sizing script), Ct = 0.81 pF (sp at tt): 0.061
-*   RGATE = 0.41 * 0.061 = 0.025 ohm
-RGATE gx G 0.025
+*   g1 strap (metal1 over both poly bars, 65 um long, 1 um wide, halves in parallel, fed from the
+*      middle): 0.125 ohm/sq * 32.5 / 1 / 2 / 2 = 1.0 ohm, taken whole (no distribution credit)
+*   Both sit between Cex's node and M1's gates, so at G they are scaled by (Cgs/Ct)^2, since Cex
+*   (g1 to S) bypasses them: Cgs = 0.20 pF (intrinsic + overlap, sizing script), Ct = 0.81 pF (sp
+*   at tt): 0.061.  (0.41 + 1.0) * 0.061 = 0.086 ohm
+*   G strap (the G pin to Cblk's bottom plate, metal3, 40 um long, 8 um wide): 0.047 ohm/sq * 5 sq
+*      = 0.24 ohm, in series with Lg whole, and the via stack to it (via3 arrays): 0.06 ohm
+*   RGATE = 0.086 + 0.24 + 0.06 = 0.39 ohm
+RGATE gx G 0.39
+* RSTRAP: M1's source strap to the S pin, which the C-only extraction leaves out (R17):
+*   metal3 bus 40 um long, 10 um wide: 0.047 ohm/sq * 4 sq = 0.19 ohm; via2/via1 pairs to each of
+*   the 67 source stripes (about 2.5 ohm a stripe) and their metal1 (1 ohm a stripe), in
+*   parallel: 3.5 / 67 = 0.05 ohm; via3 to the pin: 0.06 ohm.  RSTRAP = 0.30 ohm
+RSTRAP S sl 0.30
 * Ls: Re(Zin) = gm Ls / Ct plus the loss of Lg and Ls is 53 to 56 ohm over the bias codes.
-XLs S VSS kolvar_ind L=1.0n
+XLs sl VSS kolvar_ind L=1.0n
 * VCORE: 0 V monitor, i(VCORE) is the core's supply current through Ld.
 VCORE VDD vdl 0
 * Ld: output tank. Loaded Q = Rp / (w Ld) = 1.56 at mid-code (F = 3), tank at 2.28 GHz, which
@@ -27,5 +38,5 @@ Xcore G S D RF_OUT VDD VSS irc PD B3 B2 B1 B0 F2 F1 F0 kolvar_core
 * VIREF: 0 V monitor between core IREF (irc) and bias IREF (irb): i(VIREF) is IREF.
 VIREF irc irb 0
 Xbias irb VDD VSS PD kolvar_bias
-Xwires G S D RF_OUT VSS kolvar_wires
+Xwires G xcore.g1 xcore.x S D RF_OUT VSS kolvar_wires
 .ends kolvar

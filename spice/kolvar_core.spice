@@ -7,12 +7,16 @@
 * First sizes come from the sizing script (python3 -m kolvar.sizing), refined by sp and noise runs
 * of the top level at tt with the trim; the reason is beside each device.
 * MIM units are at most 30 x 30 um (the kit's generator); larger capacitors are m units.
+* MIM pins: top plate (metal4) first, bottom plate (metal3) second. The bottom plate carries
+* its capacitance to the substrate, so it sits on the node that absorbs it (review R17): Cblk's on
+* G (Lg absorbs it), Cex's on S, C1's on D (the bank absorbs it), the bank units' on their switch
+* drains, and the grounded side of C2's branch, Cmu and the decoupling.
 * Junctions: every contacted diffusion is 0.29 um long, so ad = as = 0.29 um x (width of the
 * regions on that side) and pd, ps are their perimeters without the gate edge.
 .subckt kolvar_core G S D OUT VDD VSS IREF PD B3 B2 B1 B0 F2 F1 F0
 
 * --- input: DC block, added gate-source capacitor, bias feed
-XCBLK G g1 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 m=3 $ 3 x 1.667 pF = 5.0 pF (units <= 30 um): 16 ohm at 2 GHz, Lg absorbs it
+XCBLK g1 G sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 m=3 $ 3 x 1.667 pF = 5.0 pF (units <= 30 um): 16 ohm at 2 GHz, Lg absorbs it; bottom plate on G
 XCEX g1 S sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17 $ 0.60 pF: Ct = Cgs + Cex = 0.81 pF (sp, tt), Qin = 1/(2 w Ct Rs) = 0.98
 XRBIG nr g1 VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm: adds < 0.02 dB NF (>= 50 kOhm, R12)
 
@@ -42,7 +46,7 @@ XBAND D VDD VSS F2 F1 F0 kolvar_band
 * --- capacitive tap to the 50 ohm output and the stability loss (review R2)
 * C1 (D to OUT) sets the load seen by the tank: Rp = 72.5 ohm, loaded Q = Rp / (w Ld) = 1.56 at
 * mid-code (tank analysis at tt); it also blocks DC from D.
-XC1 D OUT sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85 $ 1.8 pF
+XC1 OUT D sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85 $ 1.8 pF; bottom plate on D
 * C2 with R2 in series (OUT to VSS): the high-frequency loss. A few ohms in series towards OUT
 * would need about 20 res_high_po devices in parallel (59 ohm head at 5.73 um), so the loss sits
 * in series with C2, where 100 ohm (one device) works: at 10 GHz C2 is 80 ohm and the branch is
