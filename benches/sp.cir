@@ -5,7 +5,8 @@ Kolvar sp bench: S-parameters 0.1 to 10 GHz at the measure point, codes frozen b
 * 1. Trim point (27 C, 1.8 V): the operating-point check (R10) and S21(2.0 GHz), which must equal
 *    the trim run's value on the same die.
 * 2. Measure point (t_meas, v_meas; a logic 1 follows the supply): the operating-point check, the
-*    idle core current from the ramp transient, and .sp from 0.1 to 10 GHz in 10 MHz steps.
+*    idle core current from the ramp transient, .sp from 0.1 to 10 GHz in 10 MHz steps, and .sp
+*    from 0.01 to 20 GHz at 100 points a decade (the wide mu, R20).
 .include stack.spice
 .include dut.spice
 
@@ -39,5 +40,8 @@ tran 20n 20u 0 20n
 wrdata ramp_meas.txt i(v.xdut.vcore) i(v.xdut.viref)
 sp lin 991 0.1e9 10e9
 wrdata sp_meas.txt s_1_1 s_1_2 s_2_1 s_2_2
+* mu far outside the row's range too (R20): 0.01 to 20 GHz, 100 points a decade
+sp dec 100 0.01e9 20e9
+wrdata sp_wide.txt s_1_1 s_1_2 s_2_1 s_2_2
 .endc
 .end

@@ -8,9 +8,9 @@ transient at 5 ps steps holds, in order:
   two tones at 2.00 and 2.02 GHz, TWO_TONE_DBM per tone, each level 10 ns of settling and one
   whole 50 ns beat period for the FFT;
   one tone at 2.00 GHz, ONE_TONE_DBM level by level, each 3 ns of settling and 5 ns for the FFT.
-Input powers are the available power of the 50 ohm source per tone. The two-tone windows must have
-even steps (IM3 is 80 dB under the tones); the one-tone windows may not, near compression, and are
-put on an even grid by interpolation. IIP3 is taken at the lower
+Input powers are the available power of the 50 ohm source per tone. Every window is measured by a
+least-squares fit on the simulator's own time points (kolvar.measure.tones), so cut or uneven steps
+need no resampling (R23). IIP3 is taken at the lower
 two-tone level; the IM3 slope between the two levels must lie between 2 and 4 dB/dB, or the IM3
 is not the cubic term (numerical floor, or higher orders) and the bench fails.
 Prints only figure lines; exits non-zero on any failure.
@@ -148,7 +148,7 @@ def measure():
             im3_dbm.append(load_dbm(im3))
             intercepts.append(iip3_dbm(p, fund_dbm[-1], im3_dbm[-1]))
         else:
-            a = tones(t, out, [F1], start, window, max_step_spread=None)[0]
+            a = tones(t, out, [F1], start, window)[0]
             one_pin.append(p)
             one_gain.append(load_dbm(a) - p)
             one_vmax.append(vmax(table, nodes, start, start + window))

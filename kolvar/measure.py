@@ -34,8 +34,15 @@ def network(freq, s11, s12, s21, s22, z0=Z0):
 
 
 def read_sp(path):
-    """The two-port that a `.sp` deck wrote with `wrdata FILE s_1_1 s_1_2 s_2_1 s_2_2`."""
+    """The two-port that a `.sp` deck wrote with `wrdata FILE s_1_1 s_1_2 s_2_1 s_2_2`.
+    Its frequencies must rise strictly: a repeated or unordered frequency is two sweeps in one
+    file, or no sweep at all, and fails (R24)."""
     t = read_wrdata(path, ["frequency", "s_1_1", "s_1_2", "s_2_1", "s_2_2"])
+    steps = np.diff(t["frequency"].real)
+    if steps.size and not np.all(steps > 0):
+        bad = int(np.argmin(steps > 0))
+        raise OutputError(f"{path}: frequencies do not rise strictly (row {bad + 2}: "
+                          f"{t['frequency'][bad].real:g} then {t['frequency'][bad + 1].real:g} Hz)")
     for name in ("s_1_1", "s_1_2", "s_2_1", "s_2_2"):
         if not np.iscomplexobj(t[name]):
             raise OutputError(f"{path}: {name} is not complex")
@@ -92,35 +99,38 @@ def load_dbm(amplitude, rl=Z0):
     return db10(np.asarray(amplitude) ** 2 / (2 * rl) / 1e-3)
 
 
-def tones(t, v, freqs, t_start, period, max_step_spread=0.02):
-    """Peak amplitudes of `freqs` in v(t), from an FFT over one whole period [t_start, +period).
+def tones(t, v, freqs, t_start, period, harmonics=4):
+    """Peak amplitudes of `freqs` in v(t) over the window [t_start, t_start + period], by least
+    squares on the simulator's own time points (R23): v is fitted with a constant and a cosine and
+    a sine at every multiple of 1/period up to `harmonics` times the highest frequency asked, so
+    each mixing product in that range has its own term and no resampling adds or moves any.
+    Cut, uneven or off-grid time steps need no grid.
 
-    Every frequency must be a whole multiple of 1/period (a beat period for two tones), so each
-    falls on one bin and no window is needed. The simulator's steps inside the window must be even
-    (within max_step_spread): the samples are put on an even grid of the same count by linear
-    interpolation, which on an even grid is a fixed filter and adds no frequency. With
-    max_step_spread=None uneven steps are accepted (the grid then takes the median step): good
-    for a strong tone's own amplitude, not for products 80 dB under it. Raises OutputError on a
-    window not covered by t, or on uneven steps."""
+    Every frequency must be a whole multiple of 1/period (a beat period for two tones). Raises
+    OutputError when the window is not covered by the data, or when a step inside it is too long
+    to resolve the highest term (more than a quarter of its period); ValueError on a frequency
+    that is not a multiple of 1/period."""
     t, v = np.asarray(t, float), np.asarray(v, float)
     t_end = t_start + period
-    inside = (t >= t_start) & (t <= t_end)
-    if t[0] > t_start or t[-1] < t_end * (1 - 1e-12) or inside.sum() < 16:
-        raise OutputError(f"the FFT window {t_start:g}..{t_end:g} s is not covered by the data")
-    steps = np.diff(t[inside])
-    if max_step_spread is not None and steps.max() > (1 + max_step_spread) * np.median(steps):
-        raise OutputError(f"uneven time steps in the FFT window {t_start:g}..{t_end:g} s "
-                          f"({steps.min():.3g} to {steps.max():.3g} s)")
-    n = int(round(period / np.median(steps)))
-    grid = t_start + period * np.arange(n) / n
-    spectrum = np.fft.rfft(np.interp(grid, t, v)) / n
-    amplitudes = []
+    if t[0] > t_start or t[-1] < t_end * (1 - 1e-12):
+        raise OutputError(f"the window {t_start:g}..{t_end:g} s is not covered by the data")
+    bins = []
     for f in np.atleast_1d(freqs):
         k = f * period
-        if abs(k - round(k)) > 1e-6 or not 0 < round(k) < n // 2:
-            raise ValueError(f"{f:g} Hz is not a bin of a {period:g} s window of {n} samples")
-        amplitudes.append(2 * abs(spectrum[int(round(k))]))
-    return np.array(amplitudes)
+        if abs(k - round(k)) > 1e-6 or round(k) < 1:
+            raise ValueError(f"{f:g} Hz is not a multiple of 1/{period:g} s")
+        bins.append(int(round(k)))
+    top = harmonics * max(bins)
+    inside = (t >= t_start) & (t <= t_end)
+    tw = t[inside] - t_start
+    longest = np.diff(tw).max() if tw.size > 1 else period
+    if longest > period / top / 4 or tw.size < 2 * (2 * top + 1):
+        raise OutputError(f"the window {t_start:g}..{t_end:g} s has {tw.size} points, steps up to "
+                          f"{longest:.3g} s: too few to resolve {top / period:.3g} Hz")
+    phase = 2 * np.pi * np.outer(tw / period, np.arange(1, top + 1))
+    basis = np.hstack([np.ones((tw.size, 1)), np.cos(phase), np.sin(phase)])
+    coef, *_ = np.linalg.lstsq(basis, v[inside], rcond=None)
+    return np.array([np.hypot(coef[k], coef[top + k]) for k in bins])
 
 
 def two_tone(t, v, f1, f2, t_start, beat_periods=1):

@@ -96,11 +96,14 @@ def run(deck, rundir, max_rows=200_000):
     return log
 
 
-def read_wrdata(path, columns=None):
+def read_wrdata(path, columns=None, appended=False):
     """Read a `wrdata` file written with wr_singlescale and wr_vecnames.
 
     Returns {name: column} with complex vectors joined (ngspice writes re and im under the same
-    name); a repeated header line (from `set appendwrite`) is skipped. Raises OutputError on a missing or empty file, or on any line that is not all numbers."""
+    name). A repeated header line is accepted only with appended=True, for a file that a deck
+    writes on purpose one analysis at a time with `set appendwrite` (the trim's S21 table);
+    elsewhere it means two runs in one file and fails (R24). Raises OutputError on a missing or
+    empty file, or on any line that is not all numbers."""
     path = Path(path)
     if not path.is_file():
         raise OutputError(f"{path}: no such output")
@@ -113,7 +116,9 @@ def read_wrdata(path, columns=None):
     rows = []
     for n, line in enumerate(lines[1:], start=2):
         fields = line.split()
-        if fields == names:     # the header again: a file written with `set appendwrite`
+        if fields == names:
+            if not appended:
+                raise OutputError(f"{path}:{n}: the header again: two runs written to one file")
             continue
         if len(fields) != len(names):
             raise OutputError(f"{path}:{n}: {len(fields)} fields, header has {len(names)}")

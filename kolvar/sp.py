@@ -5,7 +5,8 @@
 Runs, all on the die of $SIGNOFF_HEADER (same seed, same circuit):
   trim/   benches/trim.cir   the tester's trim at 27 C, 1.8 V (kolvar/trim.py)
   sp/     benches/sp.cir     op check at the trim and measure points, S21(2.0 GHz) at the trim point
-                             (same die), idle core current from the ramp transient, .sp 0.1-10 GHz
+                             (same die), idle core current from the ramp transient, .sp 0.1-10 GHz,
+                             .sp 0.01-20 GHz for the wide mu (R20)
   noise/  benches/noise.cir  S21(2.0 GHz) at the trim point (same die), op currents, .noise over
                              the band with RGATE and with RGATE at 1 mohm (R15)
 Prints only figure lines `name = number`; exits non-zero on any failure (a failed trim too, R8).
@@ -32,6 +33,7 @@ def measure():
     err_meas, ramp = dut.check_point(log, folder, "meas")
     check_same_die(trim, read_prints(log, ["s21_trim_db"])["s21_trim_db"], "sp run")
     ntwk = read_sp(folder / "sp_meas.txt")
+    wide = read_sp(folder / "sp_wide.txt")
 
     folder = dut.prepare(base / "noise", "noise.cir", "noise", trim, t_meas, v_meas)
     log = run("noise.cir", folder, max_rows=1000)
@@ -52,6 +54,7 @@ def measure():
         raise NgspiceError("the .sp sweep has no point at 2.0 GHz")
     s21_2g = float(db20(ntwk.s[centre, 1, 0]))
     mu_min, mu_f = least(ntwk.f, mu(ntwk))
+    mu_wide, mu_wide_f = least(wide.f, mu(wide))
     return {
         "s21_min_db": float(s21_band.min()),
         "s21_2g_db": s21_2g,
@@ -62,9 +65,14 @@ def measure():
         "s11_max_db": float(db20(inband.s[:, 0, 0]).max()),
         "mu_min": mu_min,
         "mu_min_ghz": mu_f / 1e9,
+        "mu_wide_min": mu_wide,
+        "mu_wide_ghz": mu_wide_f / 1e9,
+        "s22_max_db": float(db20(inband.s[:, 1, 1]).max()),
         "core_ma": 1e3 * ramp["i(v.xdut.vcore)"],
         "band_code": trim.band_code,
         "bias_code": trim.bias_code,
+        "final_peak_ghz": trim.final_peak_hz / 1e9,
+        "final_peak_reported": int(trim.final_peak_reported),
         "op_err_pct": 100 * max(err_trim_run, err_trim, err_meas),
     }
 

@@ -6,7 +6,10 @@ Tester steps (the architecture, "The trim, as tester steps"):
    no peak. Keep the F whose peak lies closest to 2.0 GHz (a tie keeps the lower F).
 2. With that F, for B = 0..15: S21 at 2.0 GHz. Keep the first B with S21 >= 11.0 dB.
 3. Freeze F and B.
-4. The die fails trim (R8), TrimFailed, when no F has a peak, when the kept F is an end code whose
+4. Print the S21 peak at the final codes (R22): the peak moves with the bias code, so the die is
+   swept again at F and B. A die whose final peak lies more than half a band step from 2.0 GHz is
+   reported (final_peak_reported = 1), not failed: its codes are the tester's.
+5. The die fails trim (R8), TrimFailed, when no F has a peak, when the kept F is an end code whose
    peak lies more than half a step (half its distance to its neighbour code's peak) from 2.0 GHz,
    or when no B reaches 11 dB.
 
@@ -46,6 +49,13 @@ class Trim:
     peak_hz: float              # S21 peak of the kept band code at B = 8
     s21_2g_db: float            # S21(2.0 GHz) at the frozen codes, 27 C, 1.8 V
     peaks_hz: list              # the peak of each band code (None: no peak)
+    final_peak_hz: float = None  # S21 peak at the frozen codes F, B (step 4)
+    half_step_hz: float = None   # half the band step around the kept F (step 4's bound)
+
+    @property
+    def final_peak_reported(self):
+        """Step 4: the final peak lies more than half a band step from 2.0 GHz."""
+        return abs(self.final_peak_hz - TARGET_HZ) > self.half_step_hz
 
 
 def sweep_frequencies():
@@ -100,13 +110,35 @@ def choose_bias(s21_2g_db):
                      f"(best {max(s21_2g_db):.2f} dB)")
 
 
+def half_band_step(peaks_hz, code):
+    """Half the band step around `code`: half the smaller distance from its peak to a neighbour
+    code's peak (step 4's bound)."""
+    near = [abs(peaks_hz[code] - peaks_hz[n]) for n in (code - 1, code + 1)
+            if 0 <= n < len(peaks_hz) and peaks_hz[n] is not None]
+    if not near:
+        raise TrimFailed(f"band code {code} has no neighbour with a peak: no band step")
+    return min(near) / 2
+
+
 def decide(freq, band_s21_db, bias_s21_2g_db):
-    """The whole trim from its measurements: band_s21_db[F] is step 1's sweep of band code F at
+    """Steps 1 to 3 from their measurements: band_s21_db[F] is step 1's sweep of band code F at
     B = 8; bias_s21_2g_db[F][B] is S21(2.0 GHz) at codes F, B. Only the kept F's row is read."""
     peaks = [peak(freq, s21) for s21 in band_s21_db]
     band = choose_band(peaks)
     bias = choose_bias(bias_s21_2g_db[band])
-    return Trim(band, bias, peaks[band], float(bias_s21_2g_db[band][bias]), peaks)
+    return Trim(band, bias, peaks[band], float(bias_s21_2g_db[band][bias]), peaks,
+                half_step_hz=half_band_step(peaks, band))
+
+
+def final_peak(trim, freq, s21_db):
+    """Step 4: the peak of the sweep at the frozen codes; TrimFailed when it has none (a die with
+    no S21 peak at its own codes is no trimmed die)."""
+    found = peak(freq, s21_db)
+    if found is None:
+        raise TrimFailed(f"no S21 peak inside 1.5 to 2.5 GHz at the final codes F = {trim.band_code}, "
+                         f"B = {trim.bias_code}")
+    trim.final_peak_hz = found
+    return trim
 
 
 def run_trim(rundir=None, strict_op=True):
@@ -136,11 +168,22 @@ def run_trim(rundir=None, strict_op=True):
         if len(t["frequency"]) != len(freq) or not np.allclose(t["frequency"], freq, rtol=1e-9):
             raise NgspiceError(f"trim_band_{f}.txt: not the 1.5 to 2.5 GHz sweep in 5 MHz steps")
         band.append(db20(t["s_2_1"]))
-    t = read_wrdata(rundir / "trim_bias.txt", ["frequency", "s_2_1"])
+    t = read_wrdata(rundir / "trim_bias.txt", ["frequency", "s_2_1"], appended=True)
     if len(t["s_2_1"]) != len(BAND_CODES) * len(BIAS_CODES):
         raise NgspiceError(f"trim_bias.txt: {len(t['s_2_1'])} rows, expected 128")
     bias = db20(t["s_2_1"]).reshape(len(BAND_CODES), len(BIAS_CODES))
-    return decide(freq, band, bias), worst
+    trim = decide(freq, band, bias)
+
+    # Step 4: the peak at the final codes, in a run of its own on the same die.
+    dut.write_fixture(rundir, "sp", band_code=trim.band_code, bias_code=trim.bias_code)
+    shutil.copy(ROOT / "benches" / "trim_final.cir", rundir / "trim_final.cir")
+    run("trim_final.cir", rundir, max_rows=1000)
+    t = read_wrdata(rundir / "trim_final.txt", ["frequency", "s_2_1"])
+    if len(t["frequency"]) != len(freq) or not np.allclose(t["frequency"], freq, rtol=1e-9):
+        raise NgspiceError("trim_final.txt: not the 1.5 to 2.5 GHz sweep in 5 MHz steps")
+    s21 = db20(t["s_2_1"])
+    check_same_die(trim, float(s21[np.argmin(np.abs(freq - TARGET_HZ))]), "trim, step 4")
+    return final_peak(trim, freq, s21), worst
 
 
 def check_same_die(trim, s21_2g_db, where):
@@ -160,6 +203,12 @@ def main():
     print(f"bias_code = {trim.bias_code}")
     print(f"trim_peak_ghz = {trim.peak_hz / 1e9:.4f}")
     print(f"s21_2g_trim_db = {trim.s21_2g_db:.4f}")
+    print(f"final_peak_ghz = {trim.final_peak_hz / 1e9:.4f}")
+    print(f"half_step_mhz = {trim.half_step_hz / 1e6:.1f}")
+    print(f"final_peak_reported = {int(trim.final_peak_reported)}")
+    if trim.final_peak_reported:
+        sys.stderr.write(f"trim: reported: the final S21 peak {trim.final_peak_hz / 1e9:.4f} GHz lies "
+                         f"more than half a band step ({trim.half_step_hz / 1e6:.1f} MHz) from 2.0 GHz\n")
     print(f"trim_op_err_pct = {100 * worst:.3f}")
 
 

@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 DIE = re.compile(r"(?P<corner>[a-z]+)(?:_seed(?P<seed>[1-9]\d*))?")
-FIGURE = re.compile(r"^\s*(band_code|bias_code|s21_2g_trim_db|trim_peak_ghz)\s*=\s*(\S+)\s*$", re.M)
+FIGURE = re.compile(r"^\s*(band_code|bias_code|s21_2g_trim_db|trim_peak_ghz|final_peak_ghz|final_peak_reported)\s*=\s*(\S+)\s*$", re.M)
 
 
 def main(argv):
@@ -42,7 +42,8 @@ def main(argv):
         sys.stderr.write(log[-3000:])
         sys.exit(f"trim of {die}: the die failed trim or the bench printed no codes; see {runs[0]}/command.log")
     print(f"die {die}: corner {corner}, mismatch sample {seed or 'none'}, trimmed at 27 C and 1.8 V")
-    for key in ("band_code", "bias_code", "trim_peak_ghz", "s21_2g_trim_db"):
+    for key in ("band_code", "bias_code", "trim_peak_ghz", "s21_2g_trim_db", "final_peak_ghz",
+                "final_peak_reported"):
         if key in codes:
             print(f"  {key} = {codes[key]}")
 

@@ -48,8 +48,45 @@ def test_p1db_needs_compression():
         p1db_dbm([-30, -20, -10], [12.0, 11.9, 11.5])
 
 
-def test_uneven_steps_and_off_bin_tones_fail():
-    t = np.sort(np.random.default_rng(1).uniform(0, BEAT, 5000))
+def ngspice_like_steps(t_stop, rng, share=0.03):
+    """Time points as ngspice's transient gives them at a 5 ps largest step: mostly 5 ps, but at a
+    share of the points the step is cut (to 0.3 to 0.9 of itself), and the following steps go on
+    from there, off the 5 ps grid: the window then neither lies on an even grid nor divides into
+    whole steps (the design review of the first cut, R23)."""
+    steps = np.full(int(1.05 * t_stop / STEP), STEP)
+    cut = rng.random(steps.size) < share
+    steps[cut] *= rng.uniform(0.3, 0.9, cut.sum())
+    t = np.concatenate([[0.0], np.cumsum(steps)])
+    return t[t <= t_stop + STEP]
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_im3_with_cut_steps(seed):
+    """The cubic's IM3 and tones from time points cut the way ngspice cuts them: within 0.1%."""
+    a = 0.01 * np.sqrt(4 * A1 / (3 * abs(A3)))
+    t = ngspice_like_steps(2 * BEAT, np.random.default_rng(seed))
+    y = cubic(a * (np.cos(2 * np.pi * F1 * t) + np.cos(2 * np.pi * F2 * t)))
+    fund, im3 = two_tone(t, y, F1, F2, t_start=10e-9)
+    assert np.isclose(im3, 0.75 * abs(A3) * a ** 3, rtol=1e-3)
+    assert np.isclose(fund, A1 * a + 2.25 * A3 * a ** 3, rtol=1e-3)
+
+
+def test_im3_behind_an_output_pole_with_even_steps_that_do_not_divide_the_window():
+    """Each product with its own phase shift, as an output pole gives, plus strong second and third
+    harmonics, sampled at 4.9 ps (no whole number of steps in the 50 ns window): every amplitude
+    within 0.1%."""
+    t = 4.9e-12 * np.arange(int(2 * BEAT / 4.9e-12) + 1)
+    parts = {F1: (1.0, 0.3), F2: (0.98, 0.35), 2 * F1 - F2: (2e-4, 1.1), 2 * F2 - F1: (3e-4, -0.7),
+             2 * F1: (0.1, 0.2), F1 + F2: (0.2, 2.0), 3 * F1: (0.05, 0.5), F2 - F1: (0.01, 0.0)}
+    y = sum(amp * np.cos(2 * np.pi * f * t + ph) for f, (amp, ph) in parts.items())
+    got = tones(t, y, list(parts), 10e-9, BEAT)
+    assert np.allclose(got, [amp for amp, _ in parts.values()], rtol=1e-3)
+
+
+def test_sparse_window_and_off_bin_tones_fail():
+    """A window whose steps are too long to resolve the fitted terms fails; so does a frequency
+    that is no multiple of 1/window, and a window beyond the data."""
+    t = np.sort(np.random.default_rng(1).uniform(0, BEAT, 400))
     with pytest.raises(OutputError):
         tones(t, np.cos(2 * np.pi * F1 * t), [F1], 0.0, BEAT / 2)
     t = STEP * np.arange(int(BEAT / STEP) + 1)

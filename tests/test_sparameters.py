@@ -4,9 +4,11 @@ The two-port is a series R-L from port 1 to node m and a shunt C from m to groun
 not symmetric, so swapping the ports must swap S11 with S22. ngspice's `.sp` is compared with the
 answer from its ABCD matrix, [[1, Z], [0, 1]] [[1, 0], [Y, 1]], through scikit-rf."""
 import numpy as np
+import pytest
 import skrf
 
 from kolvar.measure import mu, network, read_sp
+from kolvar.ngspice import OutputError
 
 R, L, C = 20.0, 5e-9, 2e-12
 FREQ = np.linspace(0.5e9, 5e9, 10)
@@ -63,3 +65,29 @@ def test_mu_of_a_lossless_and_a_lossy_two_port():
     assert np.allclose(mu(lossless), 1.0)
     pad = network(f, np.array([0j]), np.array([0.5]), np.array([0.5]), np.array([0j]))
     assert np.allclose(mu(pad), 4.0)
+
+
+def write_sp(path, freq, header_again_at=None):
+    """A `.sp` output file as ngspice writes it (wr_singlescale, wr_vecnames)."""
+    head = " frequency" + "".join(f" {n} {n}" for n in ("s_1_1", "s_1_2", "s_2_1", "s_2_2"))
+    rows = [head]
+    for i, f in enumerate(freq):
+        if i == header_again_at:
+            rows.append(head)
+        rows.append(f" {f:.6e}" + " 0.1 0.0" * 4)
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_two_sweeps_appended_to_one_file_fail(tmp_path):
+    """Two sweeps in one file (set appendwrite): a repeated header, every frequency twice (R24)."""
+    write_sp(tmp_path / "sp.txt", list(FREQ) + list(FREQ), header_again_at=len(FREQ))
+    with pytest.raises(OutputError):
+        read_sp(tmp_path / "sp.txt")
+
+
+@pytest.mark.parametrize("freq", [[1e9, 2e9, 2e9, 3e9], [1e9, 3e9, 2e9, 4e9]],
+                         ids=["repeated", "unordered"])
+def test_frequencies_that_do_not_rise_strictly_fail(tmp_path, freq):
+    write_sp(tmp_path / "sp.txt", freq)
+    with pytest.raises(OutputError):
+        read_sp(tmp_path / "sp.txt")

@@ -2,7 +2,8 @@
 import numpy as np
 import pytest
 
-from kolvar.trim import (TrimFailed, choose_band, choose_bias, decide, peak, sweep_frequencies)
+from kolvar.trim import (TrimFailed, choose_band, choose_bias, decide, final_peak, peak,
+                         sweep_frequencies)
 
 FREQ = sweep_frequencies()
 
@@ -85,3 +86,15 @@ def test_bench_exits_nonzero_and_prints_nothing_on_a_failed_trim(monkeypatch, ca
         sp.main()
     assert done.value.code not in (0, None)
     assert capsys.readouterr().out == ""
+
+
+def test_final_peak_is_reported_beyond_half_a_band_step():
+    """Step 4 (R22): the peak at the final codes is measured again; one that lies more than half a
+    band step from 2.0 GHz is reported, one inside is not, and no peak at all fails the trim."""
+    trim = decide(FREQ, band(3.4), bias_table(first_b=5))
+    assert trim.half_step_hz > 0
+    s21 = lambda centre: 10 - ((FREQ - centre) / 0.2e9) ** 2
+    assert not final_peak(trim, FREQ, s21(2.0e9 + 0.5 * trim.half_step_hz)).final_peak_reported
+    assert final_peak(trim, FREQ, s21(2.0e9 + 1.5 * trim.half_step_hz)).final_peak_reported
+    with pytest.raises(TrimFailed):
+        final_peak(trim, FREQ, FREQ / 1e9)
