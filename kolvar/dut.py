@@ -46,8 +46,10 @@ def bits(code, n):
     return [(code >> k) & 1 for k in reversed(range(n))]
 
 
-def fixture(kind, band_code, bias_code, vdd=VDD_TRIM, t_meas=TEMP_TRIM, v_meas=VDD_TRIM):
-    """Text of dut.spice: the macro with supply, pins and terminations of `kind`.
+def fixture(kind, band_code, bias_code, vdd=VDD_TRIM, t_meas=TEMP_TRIM, v_meas=VDD_TRIM,
+            inductors=None):
+    """Text of dut.spice: the macro with supply, pins and terminations of `kind`. `inductors`
+    ({"lg": henry, ...}) overrides the top level's off-core inductor values (R19).
 
     t_meas and v_meas (the run's measure point) are also given to the .control section as vectors
     (.csparam), so the decks read them as $&t_meas and $&v_meas."""
@@ -58,7 +60,8 @@ def fixture(kind, band_code, bias_code, vdd=VDD_TRIM, t_meas=TEMP_TRIM, v_meas=V
         f".param t_meas={t_meas:g} v_meas={v_meas:g}",
         f".csparam t_meas={t_meas:g}",
         f".csparam v_meas={v_meas:g}",
-        "Xdut rfin rfout vdd 0 pd b3 b2 b1 b0 f2 f1 f0 kolvar",
+        "Xdut rfin rfout vdd 0 pd b3 b2 b1 b0 f2 f1 f0 kolvar"
+        + "".join(f" {name}={value:.6g}" for name, value in sorted((inductors or {}).items())),
         f"Vdd vdd 0 dc {vdd:g} pwl(0 0 1u {vdd:g})   $ op: dc value; transient: 1 us ramp",
         "* Logic pins: VDD times the bit, so a 1 follows the supply.",
         *(["* PD follows v(pdctl) (0 or 1) times the supply: the start-up bench steps it in time.",
@@ -109,9 +112,10 @@ def fixture(kind, band_code, bias_code, vdd=VDD_TRIM, t_meas=TEMP_TRIM, v_meas=V
     return "\n".join(lines) + "\n"
 
 
-def write_fixture(rundir, kind, band_code, bias_code, t_meas=TEMP_TRIM, v_meas=VDD_TRIM):
-    Path(rundir, "dut.spice").write_text(fixture(kind, band_code, bias_code,
-                                                 t_meas=t_meas, v_meas=v_meas))
+def write_fixture(rundir, kind, band_code, bias_code, t_meas=TEMP_TRIM, v_meas=VDD_TRIM,
+                  inductors=None):
+    Path(rundir, "dut.spice").write_text(fixture(kind, band_code, bias_code, t_meas=t_meas,
+                                                 v_meas=v_meas, inductors=inductors))
 
 
 def settled(path, names=("i(v.xdut.vcore)", "i(v.xdut.viref)"), strict=True):
@@ -187,7 +191,8 @@ def measure_point():
 
 def prepare(rundir, deck, kind, trim, t_meas, v_meas, netlist=None):
     """A run folder for benches/<deck> on the trimmed die: stack.spice, dut.spice at the frozen
-    codes, and a copy of the deck. Output files of an earlier run there are removed. `netlist`, a
+    codes (with the trim's inductor values), and a copy of the deck. Output files of an earlier run
+    there are removed. `netlist`, a
     function of the sign-off netlist's text, gives the bench its own copy (cells.spice) in the
     stack (the start-up bench's monitor and reference run)."""
     import shutil
@@ -202,7 +207,8 @@ def prepare(rundir, deck, kind, trim, t_meas, v_meas, netlist=None):
         (rundir / "stack.spice").write_text(
             "* The macro's deck stack: sign-off header, the bench's copy of the sign-off netlist,"
             f" top level.\n.include {header}\n.include cells.spice\n.include {top}\n")
-    write_fixture(rundir, kind, trim.band_code, trim.bias_code, t_meas=t_meas, v_meas=v_meas)
+    write_fixture(rundir, kind, trim.band_code, trim.bias_code, t_meas=t_meas, v_meas=v_meas,
+                  inductors=trim.inductors)
     shutil.copy(ROOT / "benches" / deck, rundir / deck)
     return rundir
 

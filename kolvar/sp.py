@@ -22,10 +22,12 @@ from kolvar.trim import check_same_die, run_trim
 BAND_LO, BAND_HI, F_CENTRE = 1.83e9, 2.17e9, 2.0e9
 
 
-def measure():
+def measure(base=None, inductors=None):
+    """The sp bench's figures in run folders under `base` (default: $SIGNOFF_DIR/sp_bench);
+    `inductors` trims and measures a die with other off-core inductor values (R19)."""
     t_meas, v_meas = dut.measure_point()
-    base = run_dir("sp_bench")
-    trim, err_trim_run = run_trim(base / "trim")
+    base = base or run_dir("sp_bench")
+    trim, err_trim_run = run_trim(base / "trim", inductors=inductors)
 
     folder = dut.prepare(base / "sp", "sp.cir", "sp", trim, t_meas, v_meas)
     log = run("sp.cir", folder, max_rows=20000)

@@ -51,6 +51,7 @@ class Trim:
     peaks_hz: list              # the peak of each band code (None: no peak)
     final_peak_hz: float = None  # S21 peak at the frozen codes F, B (step 4)
     half_step_hz: float = None   # half the band step around the kept F (step 4's bound)
+    inductors: dict = None       # off-core inductor values other than the design's (R19)
 
     @property
     def final_peak_reported(self):
@@ -141,18 +142,20 @@ def final_peak(trim, freq, s21_db):
     return trim
 
 
-def run_trim(rundir=None, strict_op=True):
+def run_trim(rundir=None, strict_op=True, inductors=None):
     """Run benches/trim.cir on the die of the sign-off header, in one ngspice run, and decide.
 
     The deck sweeps step 1 for every F at B = 8, then S21(2.0 GHz) for every F and B (a tester
     would measure step 2 for the kept F only; the decision reads only that row). It also runs the
     operating-point check at B = 8, F = 3 (27 C, 1.8 V), which raises OpCheckFailed; with
     strict_op False (the start-up bench, whose rows judge the transients themselves) it only
-    reports the error. Returns (Trim, op-check worst error). Raises TrimFailed, NgspiceError."""
+    reports the error. `inductors` ({"lg": henry, ...}) trims a die whose off-core inductors
+    differ from the design's; the Trim carries them to the measurement runs.
+    Returns (Trim, op-check worst error). Raises TrimFailed, NgspiceError."""
     rundir = Path(rundir or run_dir("trim"))
     rundir.mkdir(parents=True, exist_ok=True)
     write_stack(rundir)
-    dut.write_fixture(rundir, "sp", band_code=3, bias_code=START_BIAS)
+    dut.write_fixture(rundir, "sp", band_code=3, bias_code=START_BIAS, inductors=inductors)
     shutil.copy(ROOT / "benches" / "trim.cir", rundir / "trim.cir")
     for old in rundir.glob("*.txt"):
         old.unlink()
@@ -173,9 +176,11 @@ def run_trim(rundir=None, strict_op=True):
         raise NgspiceError(f"trim_bias.txt: {len(t['s_2_1'])} rows, expected 128")
     bias = db20(t["s_2_1"]).reshape(len(BAND_CODES), len(BIAS_CODES))
     trim = decide(freq, band, bias)
+    trim.inductors = inductors
 
     # Step 4: the peak at the final codes, in a run of its own on the same die.
-    dut.write_fixture(rundir, "sp", band_code=trim.band_code, bias_code=trim.bias_code)
+    dut.write_fixture(rundir, "sp", band_code=trim.band_code, bias_code=trim.bias_code,
+                      inductors=inductors)
     shutil.copy(ROOT / "benches" / "trim_final.cir", rundir / "trim_final.cir")
     run("trim_final.cir", rundir, max_rows=1000)
     t = read_wrdata(rundir / "trim_final.txt", ["frequency", "s_2_1"])

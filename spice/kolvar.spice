@@ -5,10 +5,12 @@
 .include kolvar_ind.spice
 .include kolvar_wires.spice
 
-.subckt kolvar RF_IN RF_OUT VDD VSS PD B3 B2 B1 B0 F2 F1 F0
+.subckt kolvar RF_IN RF_OUT VDD VSS PD B3 B2 B1 B0 F2 F1 F0 lg=7.4n ls=1.0n ld=3.25n
+* lg, ls, ld: the off-core inductors, the integrator's parts; the values here are the design's
+* (their tolerance held after trim is in "Kolvar core: design", R19).
 * Lg: with Ls, resonates the input loop (Cblk in series with Ct = Cgs + Cex = 0.81 pF) at
 * 2.09 GHz, a little above the band centre, so S11 is alike at both band edges (sp at tt).
-XLg RF_IN gx kolvar_ind L=7.4n
+XLg RF_IN gx kolvar_ind L={lg}
 * RGATE: M1's gate resistance, which the kit's MOS cards do not carry (rgatemod = 0), R15, with the
 * resistance of the metal straps inside the core, which a C-only extraction leaves out too (R17).
 *   Poly: Rg = Rsh Wf / (12 nf L), fingers contacted at both ends, poly Rsh = 48.2 ohm/sq
@@ -28,12 +30,12 @@ RGATE gx G 0.39
 *   parallel: 3.5 / 67 = 0.05 ohm; via3 to the pin: 0.06 ohm.  RSTRAP = 0.30 ohm
 RSTRAP S sl 0.30
 * Ls: Re(Zin) = gm Ls / Ct plus the loss of Lg and Ls is 53 to 56 ohm over the bias codes.
-XLs sl VSS kolvar_ind L=1.0n
+XLs sl VSS kolvar_ind L={ls}
 * VCORE: 0 V monitor, i(VCORE) is the core's supply current through Ld.
 VCORE VDD vdl 0
 * Ld: output tank. Loaded Q = Rp / (w Ld) = 1.56 at mid-code (F = 3), tank at 2.28 GHz, which
 * the input network's slope pulls to an S21 peak at 2.0 GHz (sp at tt).
-XLd vdl D kolvar_ind L=3.25n
+XLd vdl D kolvar_ind L={ld}
 Xcore G S D RF_OUT VDD VSS irc PD B3 B2 B1 B0 F2 F1 F0 kolvar_core
 * VIREF: 0 V monitor between core IREF (irc) and bias IREF (irb): i(VIREF) is IREF.
 VIREF irc irb 0
