@@ -5,8 +5,11 @@
 #   make trim [DIE=tt | DIE=ff_seed3]      trim one simulated die at 27 C, 1.8 V; print its codes
 #   make sizing                            the core's sizing sweep (docs/sizing/)
 #   make test                              pytest, then the whole sign-off run
-#   make signoff                           the whole sign-off run alone
-#   make layout extract model datasheet    not built yet: each fails and says so (signoff/pending)
+#   make layout                            the core drawn by Magic (layout/kolvar_core.tcl) into build/layout
+#   make extract                           the sign-off's extraction of the drawn core (build/extracted)
+#   make layout-png                        doc/kolvar_core_layout.png, the layout's picture (committed)
+#   make signoff                           the layout, then both sign-off runs (core, then macro)
+#   make model datasheet                   not built yet: each fails and says so (signoff/pending)
 
 PYTHON  ?= python3
 CONFIG  := signoff/kolvar.toml
@@ -16,7 +19,7 @@ T       ?= 27
 DIE     ?= tt
 DEPS    := build/.deps
 
-.PHONY: bench trim sizing test pytest signoff layout extract model datasheet clean
+.PHONY: bench trim sizing test pytest signoff layout extract layout-png model datasheet clean
 
 # Python packages install on first use (and again when requirements.txt changes).
 $(DEPS): requirements.txt
@@ -38,10 +41,29 @@ pytest: $(DEPS)
 
 test: pytest signoff
 
-signoff: $(DEPS)
+# Both configurations: the drawn core alone (DRC, LVS, extraction, its own row), then the macro,
+# whose benches simulate the extracted core. The layout is built first: the sign-off builds nothing.
+signoff: $(DEPS) layout
+	signoff run signoff/kolvar_core.toml
 	signoff run $(CONFIG)
 
-layout extract model datasheet:
+# The core drawn by its script from the kit's generators; Magic writes every cell into build/layout.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_SRC := $(wildcard layout/*.tcl)
+layout: build/layout/kolvar_core.mag
+build/layout/kolvar_core.mag: $(LAYOUT_SRC)
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/kolvar_core.tcl > magic.log 2>&1 \
+	  || { tail -n 30 magic.log >&2; exit 1; }
+	@grep -q "^kolvar_core built" build/layout/magic.log || { tail -n 30 build/layout/magic.log >&2; exit 1; }
+
+extract: layout
+	signoff extract signoff/kolvar_core.toml kolvar_core
+
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/png.py build/layout/kolvar_core.gds doc/kolvar_core_layout.png
+
+model datasheet:
 	@echo "make $@: not built yet; it stands on signoff/pending (see README, Status)" >&2
 	@exit 1
 
