@@ -27,14 +27,15 @@ XRBIG nr g1 VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm: adds < 0.02 dB 
 XM1 x g1 S VSS sky130_fd_pr__nfet_01v8 w=264 l=0.15 nf=132 ad=38.3 as=38.9 pd=38.3 ps=42.9
 * M2: same fingers as M1, drawn as one pair with it (x is shared diffusion, counted on M1);
 * its gm near M1's keeps the Miller gain of M1's Cgd near 1.
-XM2 D VDD x VSS sky130_fd_pr__nfet_01v8 w=264 l=0.15 nf=132 ad=38.3 as=1 pd=38.3 ps=1
+XM2 D vc x VSS sky130_fd_pr__nfet_01v8 w=264 l=0.15 nf=132 ad=38.3 as=1 pd=38.3 ps=1
 
 * --- reference mirror: Mref is an NMOS diode with M1's finger width, N = 132 / 3 = 44
 * IOUT(B) = (6 + B) x 10 uA. Ls's series loss (1.26 ohm) degenerates M1 by 3 to 10 mV, so the
 * mirror gives 43.5 at the tt trim (B = 3, 3.9 mA) and 38.7 at the top code (B = 15, 8.1 mA,
 * under the 8.5 mA budget); the ss die trims at B = 13 (op and trim runs with kolvar_dac, kolvar_bias).
-XMREF nr nr VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=1.16 ps=5.16
-XDAC IREF nr VDD VSS PD B3 B2 B1 B0 kolvar_dac
+XMREF nm nr VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8
+XMRC nr vc nm VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8
+XDAC IREF nr vc VDD VSS PD B3 B2 B1 B0 kolvar_dac
 
 * --- power-down clamps (PD = 1): M1's gate (g1) and Mref's gate/drain to VSS; M2's gate stays at VDD
 XMCG g1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small: adds < 2 fF at g1
@@ -59,5 +60,5 @@ XRMU OUT cmu VSS sky130_fd_pr__res_high_po_1p41 l=4.43 $ 1.30 kOhm (1.48 kOhm at
 XCMU cmu VSS sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 m=6 $ 6 x 1.667 pF = 10 pF: 160 ohm at 0.1 GHz, << Rmu
 
 * --- local decoupling: keeps VDD (M2's gate) an AC ground at the core
-XCDEC VDD VSS sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 m=6 $ 6 x 1.667 pF = 10 pF
+XCDEC vc VSS sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 m=6 $ 6 x 1.667 pF = 10 pF
 .ends kolvar_core

@@ -18,7 +18,10 @@
 * (75 nA per minimum-length inverter at ff, 105 C) to well under 1 nA.
 * PD = 1: every gate line, the diode's included, goes to VDD: IOUT = 0, IREF = 0, no DC path.
 
-.subckt kolvar_dac IREF IOUT VDD VSS PD B3 B2 B1 B0
+.subckt kolvar_dac IREF IOUT VC VDD VSS PD B3 B2 B1 B0
+XLVC VC IREF VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
+XMVC VC VC vcs VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XRVC vcs VSS VSS sky130_fd_pr__res_high_po_0p35 l=34
 * PD inverter
 XMIP pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  $ PMOS twice as wide: mid-rail trip point
 XMIN pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
@@ -26,12 +29,12 @@ XMIN pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 XMD  IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7  $ the unit; takes IREF
 XMPU IREF pdb  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  $ PD: IREF gate line to VDD
 * Base: 6 units on the IREF line (off in PD through XMPU)
-XLB0 IOUT IREF VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
-XLB1 IOUT IREF VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
-XLB2 IOUT IREF VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
-XLB3 IOUT IREF VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
-XLB4 IOUT IREF VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
-XLB5 IOUT IREF VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
+XLB0 IOUT IREF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=10 ad=11.60 as=13.92 pd=82.90 ps=99.48
+XLB1 IOUT IREF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=10 ad=11.60 as=13.92 pd=82.90 ps=99.48
+XLB2 IOUT IREF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=10 ad=11.60 as=13.92 pd=82.90 ps=99.48
+XLB3 IOUT IREF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=10 ad=11.60 as=13.92 pd=82.90 ps=99.48
+XLB4 IOUT IREF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=10 ad=11.60 as=13.92 pd=82.90 ps=99.48
+XLB5 IOUT IREF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=10 ad=11.60 as=13.92 pd=82.90 ps=99.48
 * Bit 0: 1 unit on gate line g0
 XNP0A enb0 B0  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  $ NAND2(B0, pdb)
 XNP0B enb0 pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
@@ -41,7 +44,7 @@ XIP0  en0  enb0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  $ en0 = B0 AND NOT
 XIN0  en0  enb0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 XS0   g0 en0 IREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  $ pass: g0 to the IREF line when enabled
 XU0   g0 en0 VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  $ pull-up: g0 to VDD when disabled
-XL0_0 IOUT g0 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
+XL0_0 IOUT g0 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=10 ad=11.60 as=13.92 pd=82.90 ps=99.48
 * Bit 1: 2 units on gate line g1
 XNP1A enb1 B1  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  $ NAND2(B1, pdb)
 XNP1B enb1 pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
@@ -51,8 +54,8 @@ XIP1  en1  enb1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  $ en1 = B1 AND NOT
 XIN1  en1  enb1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 XS1   g1 en1 IREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  $ pass: g1 to the IREF line when enabled
 XU1   g1 en1 VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  $ pull-up: g1 to VDD when disabled
-XL1_0 IOUT g1 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
-XL1_1 IOUT g1 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
+XL1_0 IOUT g1 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=10 ad=11.60 as=13.92 pd=82.90 ps=99.48
+XL1_1 IOUT g1 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=10 ad=11.60 as=13.92 pd=82.90 ps=99.48
 * Bit 2: 4 units on gate line g2
 XNP2A enb2 B2  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  $ NAND2(B2, pdb)
 XNP2B enb2 pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
@@ -62,10 +65,10 @@ XIP2  en2  enb2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  $ en2 = B2 AND NOT
 XIN2  en2  enb2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 XS2   g2 en2 IREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  $ pass: g2 to the IREF line when enabled
 XU2   g2 en2 VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  $ pull-up: g2 to VDD when disabled
-XL2_0 IOUT g2 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
-XL2_1 IOUT g2 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
-XL2_2 IOUT g2 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
-XL2_3 IOUT g2 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
+XL2_0 IOUT g2 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=10 ad=11.60 as=13.92 pd=82.90 ps=99.48
+XL2_1 IOUT g2 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=10 ad=11.60 as=13.92 pd=82.90 ps=99.48
+XL2_2 IOUT g2 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=10 ad=11.60 as=13.92 pd=82.90 ps=99.48
+XL2_3 IOUT g2 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=10 ad=11.60 as=13.92 pd=82.90 ps=99.48
 * Bit 3: 8 units on gate line g3
 XNP3A enb3 B3  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  $ NAND2(B3, pdb)
 XNP3B enb3 pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
@@ -75,12 +78,12 @@ XIP3  en3  enb3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  $ en3 = B3 AND NOT
 XIN3  en3  enb3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 XS3   g3 en3 IREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  $ pass: g3 to the IREF line when enabled
 XU3   g3 en3 VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  $ pull-up: g3 to VDD when disabled
-XL3_0 IOUT g3 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
-XL3_1 IOUT g3 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
-XL3_2 IOUT g3 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
-XL3_3 IOUT g3 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
-XL3_4 IOUT g3 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
-XL3_5 IOUT g3 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
-XL3_6 IOUT g3 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
-XL3_7 IOUT g3 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
+XL3_0 IOUT g3 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=10 ad=11.60 as=13.92 pd=82.90 ps=99.48
+XL3_1 IOUT g3 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=10 ad=11.60 as=13.92 pd=82.90 ps=99.48
+XL3_2 IOUT g3 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=10 ad=11.60 as=13.92 pd=82.90 ps=99.48
+XL3_3 IOUT g3 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=10 ad=11.60 as=13.92 pd=82.90 ps=99.48
+XL3_4 IOUT g3 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=10 ad=11.60 as=13.92 pd=82.90 ps=99.48
+XL3_5 IOUT g3 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=10 ad=11.60 as=13.92 pd=82.90 ps=99.48
+XL3_6 IOUT g3 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=10 ad=11.60 as=13.92 pd=82.90 ps=99.48
+XL3_7 IOUT g3 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=10 ad=11.60 as=13.92 pd=82.90 ps=99.48
 .ends kolvar_dac
