@@ -33,8 +33,8 @@ XM2 D vc x VSS sky130_fd_pr__nfet_01v8 w=264 l=0.15 nf=132 ad=38.3 as=1 pd=38.3 
 * IOUT(B) = (6 + B) x 10 uA. Ls's series loss (1.26 ohm) degenerates M1 by 3 to 10 mV, so the
 * mirror gives 43.5 at the tt trim (B = 3, 3.9 mA) and 38.7 at the top code (B = 15, 8.1 mA,
 * under the 8.5 mA budget); the ss die trims at B = 13 (op and trim runs with kolvar_dac, kolvar_bias).
-XMREF nm nr VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8
-XMRC nr vc nm VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8
+XMREF nm nr VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=7
+XMRC nr vc nm VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=7
 XDAC IREF nr vc VDD VSS PD B3 B2 B1 B0 kolvar_dac
 
 * --- power-down clamps (PD = 1): M1's gate (g1) and Mref's gate/drain to VSS; M2's gate stays at VDD

@@ -34,8 +34,6 @@ XLB0 IOUT IREF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=10 ad=11.60 as=13.92 
 XLB1 IOUT IREF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=10 ad=11.60 as=13.92 pd=82.90 ps=99.48
 XLB2 IOUT IREF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=10 ad=11.60 as=13.92 pd=82.90 ps=99.48
 XLB3 IOUT IREF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=10 ad=11.60 as=13.92 pd=82.90 ps=99.48
-XLB4 IOUT IREF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=10 ad=11.60 as=13.92 pd=82.90 ps=99.48
-XLB5 IOUT IREF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=10 ad=11.60 as=13.92 pd=82.90 ps=99.48
 * Bit 0: 1 unit on gate line g0
 XNP0A enb0 B0  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  $ NAND2(B0, pdb)
 XNP0B enb0 pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
