@@ -14,7 +14,7 @@ Kolvar iip3 bench: two-tone IIP3 and input P1dB at the measure point, codes froz
 .control
 set wr_singlescale
 set wr_vecnames
-save i(v.xdut.vcore) i(v.xdut.viref) v(vs) v(lev) v(rfout) v(rfin) v(xdut.g) v(xdut.xcore.g1) v(xdut.s) v(xdut.xcore.x) v(xdut.d) v(vdd)
+save i(v.xdut.vcore) i(v.xdut.viref) v(vs) v(lev) v(rfout) v(rfin) v(xdut.g) v(xdut.xcore.g1) v(xdut.s) v(xdut.xcore.x) v(xdut.d) v(xdut.xcore.vc) v(vdd)
 
 * --- 1. trim point
 option temp=27
@@ -46,6 +46,6 @@ alter vton dc=1
 * (reltol 1e-3 read IIP3 0.18 dB higher than 1e-5 at tt; "Kolvar benches: design and ngspice facts").
 option reltol=1e-5 abstol=1e-14 vntol=1e-8
 tran 5p $&t_stop 0 5p
-wrdata tones.txt v(lev) v(rfout) v(xdut.g) v(xdut.xcore.g1) v(xdut.s) v(xdut.xcore.x) v(xdut.d) v(vdd)
+wrdata tones.txt v(lev) v(rfout) v(xdut.g) v(xdut.xcore.g1) v(xdut.s) v(xdut.xcore.x) v(xdut.d) v(xdut.xcore.vc) v(vdd)
 .endc
 .end
