@@ -21,7 +21,7 @@
 .subckt kolvar_dac IREF IOUT VC VDD VSS PD B3 B2 B1 B0
 XLVC VC IREF VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
 XMVC VC VC vcs VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XRVC vcs VSS VSS sky130_fd_pr__res_high_po_0p35 l=32
+XRVC vcs VSS VSS sky130_fd_pr__res_high_po_0p35 l=36
 XMCV VC PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 * PD inverter
 XMIP pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  $ PMOS twice as wide: mid-rail trip point
