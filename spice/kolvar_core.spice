@@ -2,7 +2,7 @@
 .include kolvar_dac.spice
 * Kolvar: the LNA core (the cell that is drawn): inductively degenerated cascode with an added
 * gate-source MIM Cex that sets the input Q, the reference mirror with its DAC, the band bank, the
-* capacitive output tap with its stability loss, power-down clamps and local decoupling.
+* capacitive output tap with its stability loss, power-down clamps and VC's decoupling.
 * Off-core: Lg (RF_IN to G, through RGATE), Ls (S to VSS), Ld (VDD to D), in the top level.
 * First sizes come from the sizing script (python3 -m kolvar.sizing), refined by sp and noise runs
 * of the top level at tt with the trim; the reason is beside each device.
@@ -20,24 +20,43 @@ XCBLK g1 G sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 m=3 $ 3 x 1.667 pF = 5.0 p
 XCEX g1 S sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17 $ 0.60 pF: Ct = Cgs + Cex = 0.81 pF (sp, tt), Qin = 1/(2 w Ct Rs) = 0.98
 XRBIG nr g1 VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm: adds < 0.02 dB NF (>= 50 kOhm, R12)
 
-* --- cascode pair: M1 common source, M2 common gate (gate on VDD, decoupled below)
+* --- cascode pair: M1 common source, M2 common gate (gate on VC, decoupled below)
 * M1: 264 um as 132 fingers of 2.0 um (gate contacted at both ends, R15), L = 0.15. At the tt
 * trim (3.9 mA) gm/Id = 12.2 and gm = 48 mS (op), within 0.05 dB of the noise optimum of the
 * sizing script's sweep (flat above about 250 um). 67 source and 66 drain regions (even nf).
 XM1 x g1 S VSS sky130_fd_pr__nfet_01v8 w=264 l=0.15 nf=132 ad=38.3 as=38.9 pd=38.3 ps=42.9
 * M2: same fingers as M1, drawn as one pair with it (x is shared diffusion, counted on M1);
-* its gm near M1's keeps the Miller gain of M1's Cgd near 1.
+* its gm near M1's keeps the Miller gain of M1's Cgd near 1. Its gate is VC (from kolvar_dac), not
+* VDD (review R16): x = VC - Vgs(M2) no longer follows the supply, and XMRC below copies it onto
+* Mref's drain. x sits at 0.44 V at the tt trim (0.32 to 0.64 V over corners, codes, -40 to 105 C
+* and 1.62 to 1.98 V; DC op runs with kolvar_dac and kolvar_bias), M1's Vds - Vdsat >= 0.20 V.
 XM2 D vc x VSS sky130_fd_pr__nfet_01v8 w=264 l=0.15 nf=132 ad=38.3 as=1 pd=38.3 ps=1
 
-* --- reference mirror: Mref is an NMOS diode with M1's finger width, N = 132 / 3 = 44
-* IOUT(B) = (6 + B) x 10 uA. Ls's series loss (1.26 ohm) degenerates M1 by 3 to 10 mV, so the
-* mirror gives 43.5 at the tt trim (B = 3, 3.9 mA) and 38.7 at the top code (B = 15, 8.1 mA,
-* under the 8.5 mA budget); the ss die trims at B = 13 (op and trim runs with kolvar_dac, kolvar_bias).
-XMREF nm nr VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=7
-XMRC nr vc nm VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=7
+* --- reference mirror (review R16, R18): a wide-swing cascode mirror, N = 132 / 7 = 18.9
+* The DAC sources IOUT into nr. XMRC (a replica of M2: same 2 um fingers and L, fingers scaled with
+* Mref by the mirror ratio, gate on VC) carries it down to nm, Mref's drain; Mref's gate is nr. So
+* nm = VC - Vgs(XMRC) sits where M1's drain x = VC - Vgs(M2) sits, whatever VDD does: 0.05 V below
+* it (XMRC's Vds is smaller than M2's, so its threshold is higher by drain-induced barrier lowering).
+* The core current then follows IOUT, i.e. IREF: over 1.62 to 1.98 V the mirror ratio moves
+* +-0.3 to 0.45% and IOUT / IREF +-0.14%; the rest is IREF's own supply sensitivity (kolvar_bias,
+* -2.4 / +2.2% at 27 C, -3.1 / +2.7% at -40 C): core current -2.9 / +2.6% at 27 C and
+* -3.6 / +3.2% at -40 C (tt, B = 8). Nr feeds M1's gate through Rbig (no DC current), so Mref's
+* Vgs is M1's.
+* Mref: 7 fingers (was 3) for matching: the mirror ratio's sigma over 30 mismatch samples falls from
+* 5.9% to 3.4% (DC op at a fixed code, tt); larger costs DAC current (IOUT = core / 17.6).
+* Mref and XMRC are drawn as one pair like M1 and M2 (nm is shared diffusion, counted on Mref).
+* XMRC's Vds = Vgs(Mref) - nm: >= 0.06 V over Vdsat at the worst point (ff, 105 C, 1.98 V, B = 0),
+* >= 0.3 V at the codes the dies trim to; Mref's Vds - Vdsat >= 0.16 V (ff, -40 C, 1.62 V, B = 15).
+XMREF nm nr VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=7 ad=2.32 as=2.32 pd=2.32 ps=6.32
+XMRC nr vc nm VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=7 ad=2.32 as=0.05 pd=2.32 ps=0.05
+* IOUT(B) = (4 + B) x 2.5 x IREF: 100 uA at B = 0 to 475 uA at B = 15 (IREF = 10 uA). Core current
+* at tt, 27 C, 1.8 V: 1.88 mA at B = 0, 5.29 mA at B = 8 (the tt trim), 8.15 mA at B = 15 (under the
+* 8.5 mA budget). Ls's series loss degenerates M1 a little, so the ratio falls from 18.8 at B = 0
+* to 17.2 at B = 15. VC comes from the DAC (its VC generator).
 XDAC IREF nr vc VDD VSS PD B3 B2 B1 B0 kolvar_dac
 
-* --- power-down clamps (PD = 1): M1's gate (g1) and Mref's gate/drain to VSS; M2's gate stays at VDD
+* --- power-down clamps (PD = 1): M1's gate (g1) and Mref's gate (nr) to VSS; the DAC clamps VC to
+* VSS, so M1, M2, Mref and XMRC are all off and x and nm sit between off devices (no DC path)
 XMCG g1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small: adds < 2 fF at g1
 XMCR nr PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -59,6 +78,12 @@ XR2 c2 VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.5 $ 101 ohm
 XRMU OUT cmu VSS sky130_fd_pr__res_high_po_1p41 l=4.43 $ 1.30 kOhm (1.48 kOhm at ss, mu >= 1.07 there)
 XCMU cmu VSS sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 m=6 $ 6 x 1.667 pF = 10 pF: 160 ohm at 0.1 GHz, << Rmu
 
-* --- local decoupling: keeps VDD (M2's gate) an AC ground at the core
-XCDEC vc VSS sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 m=6 $ 6 x 1.667 pF = 10 pF
+* --- local decoupling of VC, M2's gate: the core's 10 pF, moved from VDD (review R16)
+* VC is a high-impedance node (the DAC's VC generator, about 40 kOhm), and M2's gate must be an AC
+* ground at 2 GHz: 10 pF is 8 ohm there, against M2's Cgs of about 0.3 pF (265 ohm); 1 nF in a
+* design-time AC run (ss, 27 C) gained only 0.02 dB of S21. VDD keeps no local capacitor: no RF
+* current returns through the core's VDD pin (Ld, the tank's supply end, is off-core and decoupled
+* by the receiver chip), and the DAC and the bit inverters on VDD are static. Top plate on VC,
+* bottom plate on VSS.
+XCDEC vc VSS sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 m=6 $ 6 x 1.667 pF = 10 pF; 10 pF at 10 uA charges in 1.3 us
 .ends kolvar_core
