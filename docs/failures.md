@@ -34,6 +34,31 @@ corners (the kit's ss or ff devices with high or low resistors and capacitors).
 - **Cause:** the high-F codes are compressed (the input network sets the peak when the tank is far above it), the ss MIM corner (+11.5%) moves the peak down about 5%, and the constant-gm IREF is 14% low at ss.
 - **Fix:** 0.165 pF units (S21-peak range +-9%), C1 1.8 pF, Ld 3.25 nH: ss trims at F = 1, B = 13; ff at F = 5.
 
+## Core reference mirror: the ss die no longer trims (found after the R17 estimates)
+- **What failed:** `signoff sim signoff/kolvar.toml trim --corner ss --samples 0` exits with "no bias code reaches 11.0 dB at 2.0 GHz": best 10.44 dB at F = 0, B = 15 on the first cut with the R17 estimates (commit 9f52982), 10.24 dB after the wide-swing mirror and the re-centred DAC. Every bench at ss then fails its trim.
+- **Cause:** at its band code (F = 0, the bank's end code, where the input network rather than the tank sets the S21 peak) the ss die needs about 11.7 mA of core current for 11.0 dB at 27 C (design-time AC runs with extra current into nr), 2.2 times the tt die's trimmed 5.29 mA; IREF is 15% lower at ss, so 2.6 times in DAC steps. The constant-gm bias lowers gm with the high resistors, and the high MIM corner lowers Qin, at the same corner. The architecture's budget (core at most 8.5 mA at the top code at tt) allows 1.54 times the tt trim at B = 15 (8.15 mA at tt, 7.0 mA at ss); with a mid-code tt die and 0.3 dB steps no linear 4-bit DAC spans 2.6 times.
+- **Fix:** none in the DAC alone; open for the lead. Lg at 7.0 or 6.6 nH (design-time trims) puts tt at F = 3 and ss at F = 1 and adds about 0.5 dB at ss, still short (10.74 and 10.78 dB at B = 15); it is not kept.
+
+## Core reference mirror: the VC generator as one low-W/L diode tracked temperature the wrong way
+- **What failed:** with VC from a single nfet_01v8 diode of w = 0.42 and l = 1.85 on one DAC unit, the cascode node x moved from 0.21 to 0.62 V over corners, codes, temperature and supply, leaving Mref 0.07 V, XMRC 0.09 V and the VC leg 0.02 V over Vdsat at their worst points (design-time DC op runs of the macro with the first cut's DAC).
+- **Cause:** 1.3 V from one diode at 10 uA needs strong inversion, and under the constant-gm current its Vgs rises about 1.9 mV/K, while the limits on x (XMRC's saturation, the VC leg's compliance) fall with temperature.
+- **Fix:** a diode of M2's length (w = 0.42, l = 0.15) near M2's current density, whose Vgs follows M2's and is nearly flat in temperature, on a res_high_po of 36.5 kOhm: VC +1.1 mV/K, x 0.32 to 0.64 V, margins 0.16 V (Mref), 0.06 V (XMRC, at B = 0), 0.02 V (VC leg at 105 C, 1.62 V; 0.23 V at -40 C).
+
+## Core reference mirror: a low cascode node costs gain, noise and compression
+- **What failed:** with x at 0.39 V (VC resistor 32 um) the ss die read 0.19 dB less S21 at equal current than with x at 0.58 V, and the tt die's input P1dB fell from -2.25 dBm (first cut, x 0.88 V) to -7.15 dBm, NF +0.1 dB.
+- **Cause:** M1 at a lower Vds has less gm at a given current and leaves the saturation region sooner under a large gate swing.
+- **Fix:** VC raised as far as XMRC's saturation and the VC leg's compliance allow (resistor 36 um, x 0.44 V at the tt trim): P1dB -6.47 dBm, NF 2.70 dB at tt. The rest is the wide-swing topology's: x must stay under Vgs(Mref) - Vdsat(XMRC).
+
+## Core reference mirror: the core current still moves over 3% at -40 C
+- **What failed:** over 1.62 to 1.98 V at -40 C the core current moves -3.6 / +3.2% (tt) and -3.7 / +3.3% (ff), over the +-3% target; at 27 C and 105 C it holds (ff at 27 C: -3.05%).
+- **Cause:** IREF itself moves -3.1 / +2.7% at -40 C (output conductance in kolvar_bias, where no cascode fits at 1.62 V); the wide-swing mirror adds +-0.3 to 0.45% and the DAC +-0.14%.
+- **Fix:** none in the core or the DAC; open (kolvar_bias). S21 drift stays at most 0.29 dB.
+
+## Core reference mirror: the core current's mismatch after trim stays near 3%
+- **What failed:** a 7-finger Mref (3 before) left the core current's sigma/mean over 30 trimmed samples at tt at 2.8% (3.1% before), not near 1%.
+- **Cause:** IREF's own mismatch (1.9%) reaches the core unchanged, and the trim's step (about 8% of current) spreads the dies over three codes; the mirror's part falls only as 1/sqrt(fingers) (3.4% at 7 fingers) and each finger costs DAC current (0.30 mA at the tt trim).
+- **Fix:** none beyond 7 fingers; open.
+
 ## Core output loss: mu short at ss
 - **What failed:** mu was 1.065 at 0.1 GHz at ss with Rmu = 1.40 kOhm.
 - **Cause:** the high-resistance corner raises Rmu and lowers the output loss.
@@ -93,3 +118,8 @@ corners (the kit's ss or ff devices with high or low resistors and capacitors).
 - **What failed:** the noise fixture's source at instance `temp=16.85` read 0.39 dB of NF by itself.
 - **Cause:** ngspice 45 takes a resistor's instance temp X as X + 300.15 K for its noise, whatever the circuit temperature.
 - **Fix:** `dtemp = 16.85 - t_meas`, with t_meas the noise run's temperature (kolvar/dut.py).
+
+## iip3 bench: no column for M2's gate after it moved to VC
+- **What failed:** the iip3 bench stopped with "tones.txt: no column v(xdut.xcore.vc)".
+- **Cause:** the bench reads the terminals of M1, M2, Cex, Cblk and C1 from the core's netlist, and M2's gate is now the inner node vc, which the deck did not save.
+- **Fix:** benches/iip3.cir saves and writes v(xdut.xcore.vc).

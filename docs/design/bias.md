@@ -3,8 +3,9 @@
 `kolvar_bias` (spice/kolvar_bias.spice) is a constant-gm beta multiplier with its start-up branch
 `kolvar_bias_start`; it sinks IREF = 10 uA (tt, 27 C, 1.8 V) from its IREF pin. `kolvar_dac`
 (spice/kolvar_dac.spice, inside the core) is a 4-bit PMOS current DAC: its diode takes IREF from VDD
-and its legs source IOUT(B) = (6 + B) x IREF into the core's reference diode Mref (Kolvar core:
-design, Mirror ratio).
+and its legs source IOUT(B) = (4 + B) x 2.5 x IREF into the core's reference branch (XMRC and Mref;
+Kolvar core: design, Reference mirror). It also makes VC, the gate bias of the core's cascodes M2
+and XMRC.
 
 ## kolvar_bias: the loop
 
@@ -44,20 +45,56 @@ One line in kolvar_bias, `XSTART pg kick VDD VSS PD kolvar_bias_start` (ports `P
 
 ## kolvar_dac
 
-- The PMOS unit is w=32 l=4 nf=4: W/L = 8 puts it in moderate inversion at 10 uA (small Vsd,sat, so
-  a leg keeps its current with about 0.65 V across it at 1.62 V); L = 4 keeps the output conductance
-  low, since the legs' Vsd (VDD - V(Mref)) differs from the diode's Vsg.
-- XMD, the diode, is one unit on the IREF line. Six base units (XLB0..5) are always on; bits B0..B3
-  switch 1, 2, 4 and 8 units (XL0_0 .. XL3_7). All 22 units are separate instances, none with m
-  (copies made with m share one mismatch draw), placed common-centroid with dummies when drawn.
+- XMD, the diode, is one unit (w=32 l=4 nf=4) on the IREF line: W/L = 8 puts it in moderate
+  inversion at 10 uA. A leg is 2.5 units (w=80 l=4 nf=10: the unit's 8 um fingers and L, so the
+  same inversion level and Vsd,sat, 0.13 V at -40 C). Four base legs (XLB0..3) are always on; bits
+  B0..B3 switch 1, 2, 4 and 8 legs (XL0_0 .. XL3_7). All 19 legs are separate instances, none
+  with m (copies made with m share one mismatch draw), placed common-centroid with dummies when
+  drawn. L = 4 keeps the output conductance low, since the legs' Vsd (VDD - nr) differs from the
+  diode's Vsg: IOUT / IREF moves +-0.14% over 1.62 to 1.98 V.
+- Re-centring (review R18): the first cut's DAC (6 base units of IREF, 1 unit a step, into a 3-finger
+  Mref) left the tt die at B = 3 and the ff die at B = 0. With Mref at 7 fingers (Kolvar core:
+  design, Reference mirror) a step of 2.5 units on 4 base legs puts the tt die at B = 8 with its
+  trim S21(2.0 GHz) half a step above 11.0 dB, the ff die at B = 3, steps of 0.21 to 0.24 dB near
+  B = 8, and 8.15 mA of core current at the top code (tt, 27 C, 1.8 V; budget 8.5 mA). The ss die
+  does not trim (below, Open points).
 - Switching is on the gates. An NMOS pass device joins a bit's gate line g<k> to the IREF line when
   the bit is on (that line sits 0.3 to 1 V above VSS, too low for a PMOS pass device); a PMOS pulls
   g<k> to VDD when it is off. en<k> = B<k> AND NOT PD, from a NAND2 and an inverter. No switch sits
-  in a leg's drain path, so nothing eats the compliance.
+  in a leg's drain path, so nothing eats the compliance: a leg has 0.69 V across it at ss, -40 C,
+  1.62 V, B = 15.
 - All logic, pass and pull-up devices are narrow with L = 0.5: static, so speed does not matter, and
   the long gate cuts their off-state leakage at 105 C (Kolvar design failures).
-- Power-down: XMPU pulls the IREF line (the diode's and the base legs' gates) to VDD and every en<k>
-  goes low, so every gate line sits at VDD: IOUT = 0, IREF = 0, no DC path.
+- Power-down: XMPU pulls the IREF line (the diode's, the base legs' and the VC leg's gates) to VDD
+  and every en<k> goes low, so every gate line sits at VDD: IOUT = 0, IREF = 0; XMCV clamps VC to
+  VSS. No DC path.
+
+## The VC generator (review R16)
+
+VC biases the gates of M2 and XMRC, so that M1's drain x = VC - Vgs(M2) and Mref's drain
+nm = VC - Vgs(XMRC) sit together whatever VDD does. One more unit on the IREF line, XLVC (10 uA),
+feeds XMVC, an nfet_01v8 diode of w = 0.42, l = 0.15, whose source sits on XRVC, a res_high_po_0p35
+of l = 36 (36.5 kOhm): VC = Vgs(XMVC) + IREF x R = 0.93 + 0.37 = 1.30 V at tt, 27 C. XMCV
+(w=0.42 l=0.5) clamps VC to VSS in power-down.
+
+- Level. x must leave M1 and Mref in saturation with margin and XMRC (Vds = Vgs(Mref) - nm) in
+  saturation, and VC must leave the VC leg its compliance at 1.62 V. The result, over tt, ss, ff,
+  B = 0 to 15, -40 to 105 C and 1.62 to 1.98 V (design-time DC op runs of the macro): x 0.32 to
+  0.64 V; Vds - Vdsat at least 0.20 V on M1, 0.16 V on Mref (ff, -40 C, 1.62 V, B = 15), 0.06 V on
+  XMRC (ff, 105 C, 1.98 V, B = 0), 0.93 V on M2; the VC leg keeps 0.23 V over its Vsd,sat at -40 C,
+  1.62 V and 0.02 V at 105 C, 1.62 V (there a small loss of leg current only lowers x and nm
+  together).
+- Temperature. XMVC has M2's length and runs near M2's current density (24 against 20 uA/um at the
+  tt trim), so its Vgs follows M2's over process and is nearly flat over temperature under the
+  constant-gm current. Only the resistor's drop rises with IREF: VC 1.23 / 1.30 / 1.39 V and
+  x 0.37 / 0.44 / 0.52 V at -40 / 27 / 105 C (tt, B = 8).
+- Why not one diode of low W/L (the first choice): to reach 1.3 V such a diode runs in strong
+  inversion, and under the constant-gm current its Vgs rises about 1.9 mV/K. The best length
+  (w = 0.42, l = 1.85) moved x from 0.21 to 0.62 V and left Mref 0.07 V, XMRC 0.09 V and the VC
+  leg 0.02 V over Vdsat at their worst points (design-time DC runs, first cut's DAC); the diode on
+  a resistor leaves twice that (Kolvar design failures).
+- VC is decoupled by the core's 10 pF (XCDEC, moved from VDD): 8 ohm at 2 GHz against about 40 kOhm
+  of source; it charges in about 1.3 us after power-down is released.
 
 ## The kick node and the reference run
 
@@ -96,7 +133,7 @@ section with the low ones). Corners: tt at 27 C, 1.8 V; ss at -40 C, 1.62 V; ff 
   -40 to 105 C and 1.62 to 1.98 V.
 - Start-up branch, settled: at most 54 nA at any corner (ff, 105 C, 1.98 V), under 0.1 uA and 0.4%
   of that corner's IREF; the injector at most 4.4 pA.
-- DAC (DC op, all 16 codes): IOUT 59.93 uA (B = 0) to 209.57 uA (B = 15) at tt with an ideal 10 uA
+- First-cut DAC (6 base units, one unit a step; DC op, all 16 codes): IOUT 59.93 uA (B = 0) to 209.57 uA (B = 15) at tt with an ideal 10 uA
   sink; the largest ratio error |IOUT / (IREF (6 + B)) - 1| is 0.48% (ss, ideal IREF); every code
   is monotonic at tt, ss and ff. At ss, B = 15, Mref sits at 0.953 V and the legs have 0.67 V.
 - Mismatch (tt, 27 C, 1.8 V, 30 samples, seeds 1 to 30): IREF mean 9.94 uA, sigma/mean 1.65%;
@@ -119,6 +156,23 @@ section with the low ones). Corners: tt at 27 C, 1.8 V; ss at -40 C, 1.62 V; ff 
 - Whole macro (B = 4, F = 3, 50 ohm to ground at both ports): core current 4.2849 mA (tt),
   2.5985 mA (ss), 6.8447 mA (ff), equal in op and after a 1 us ramp; IREF 10.023, 6.785, 15.023 uA.
 
+## Figures of the DAC and the VC generator (design-time DC op runs, decks not kept)
+
+DC op of the macro (spice/kolvar.spice with kolvar_core, kolvar_dac and kolvar_bias of this
+revision) under the sign-off's corner headers (tt, ss, ff; the headers `signoff sim` writes),
+at -40, 27, 105 C and 1.62, 1.8, 1.98 V; not sign-off figures.
+
+- IOUT / IREF: 9.989 at B = 0 to 47.40 at B = 15 at tt, 27 C, 1.8 V, 2.492 to 2.496 per step
+  (monotonic); over 1.62 to 1.98 V it moves -0.15 / +0.12% at every corner and temperature (B = 8).
+- Core current at tt, 27 C, 1.8 V: 1.880 mA (B = 0), 5.293 mA (B = 8), 8.154 mA (B = 15).
+- VC: 1.23 / 1.30 / 1.39 V at -40 / 27 / 105 C (tt, 1.8 V); it rises 26 to 37 mV from 1.62 to
+  1.98 V, which x and Mref's drain follow together.
+- Mismatch (tt, 27 C, 1.8 V, B = 8, seeds 1 to 30): IREF sigma/mean 1.9%, IOUT 1.9%, mirror ratio
+  3.4%, core current 3.6% before the trim.
+- Power-down (startup bench, `signoff sim signoff/kolvar.toml startup --corner tt` and `--corner
+  ff`, schematic): pd_ua 0.0005 uA at tt and 0.010 uA at ff, 105 C; supply power 10.14 mW at tt
+  after trim (B = 8); start_ratio 1.000 at every event at both corners.
+
 ## Open points
 
 - IREF's supply sensitivity (about +-2.3% over 1.62 to 1.98 V, first-cut runs) is set by output
@@ -137,3 +191,8 @@ section with the low ones). Corners: tt at 27 C, 1.8 V; ss at -40 C, 1.62 V; ff 
   reference, and start_ratio 1.000 for every event; the other figures above have not been run
   through the benches.
 - Supply ramps slower than 100 us, and a supply that dips and recovers, have not been run.
+- The core current now follows IREF over the supply (Kolvar core: design, Reference mirror), so
+  IREF's supply sensitivity is the core's: -3.1 / +2.7% at -40 C (tt) takes the core current past
+  the +-3% target there (-3.6 / +3.2%).
+- IREF's mismatch (1.9%, seeds 1 to 30 with this revision's netlist) reaches the core current
+  unchanged; with the mirror's 3.4% it keeps the trimmed core current's sigma/mean at 2.8%.
