@@ -14,6 +14,9 @@ Kolvar iip3 bench: two-tone IIP3 and input P1dB at the measure point, codes froz
 .control
 set wr_singlescale
 set wr_vecnames
+* Gear integration for the supply-ramp transients: trapezoidal integration rings on the IREF
+* monitor, whose line carries the DAC's gate capacitance ("Kolvar design failures", benches).
+option method=gear
 save i(v.xdut.vcore) i(v.xdut.viref) v(vs) v(lev) v(rfout) v(rfin) v(xdut.g) v(xdut.xcore.g1) v(xdut.s) v(xdut.xcore.x) v(xdut.d) v(xdut.xcore.vc) v(vdd)
 
 * --- 1. trim point
@@ -45,6 +48,8 @@ alter vton dc=1
 * IM3 lies 80 dB under the tones at the lower level: tighter tolerances for this transient only
 * (reltol 1e-3 read IIP3 0.18 dB higher than 1e-5 at tt; "Kolvar benches: design and ngspice facts").
 option reltol=1e-5 abstol=1e-14 vntol=1e-8
+* the tones: trapezoidal integration, which adds no numerical damping at 100 points a period
+option method=trap
 tran 5p $&t_stop 0 5p
 wrdata tones.txt v(lev) v(rfout) v(xdut.g) v(xdut.xcore.g1) v(xdut.s) v(xdut.xcore.x) v(xdut.d) v(xdut.xcore.vc) v(vdd)
 .endc

@@ -13,6 +13,9 @@ Kolvar sp bench: S-parameters 0.1 to 10 GHz at the measure point, codes frozen b
 .control
 set wr_singlescale
 set wr_vecnames
+* Gear integration for the supply-ramp transients: trapezoidal integration rings on the IREF
+* monitor, whose line carries the DAC's gate capacitance ("Kolvar design failures", benches).
+option method=gear
 
 * --- 1. trim point
 option temp=27

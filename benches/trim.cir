@@ -10,6 +10,9 @@ Kolvar trim: the tester's measurements at 27 C, 1.8 V, PD = 0 ("Kolvar: the prod
 .control
 set wr_singlescale
 set wr_vecnames
+* Gear integration for the supply-ramp transients: trapezoidal integration rings on the IREF
+* monitor, whose line carries the DAC's gate capacitance ("Kolvar design failures", benches).
+option method=gear
 option temp=27
 alter vdd dc=1.8
 alter @vdd[pwl] = [ 0 0 1e-6 1.8 ]

@@ -10,7 +10,7 @@ S11. A die that fails its trim fails the bench (a scrapped die is no measurement
 from kolvar import dut, sp
 from kolvar.ngspice import run_dir
 
-DESIGN = {"lg": 7.4e-9, "ls": 1.0e-9, "ld": 3.25e-9}     # spice/kolvar.spice, the top level's values
+DESIGN = {"lg": 6.6e-9, "ls": 1.0e-9, "ld": 3.25e-9}     # spice/kolvar.spice, the top level's values
 TOLERANCE = 0.05
 
 

@@ -10,10 +10,8 @@
 
 namespace eval kolvar_out {
     variable vcnet VC        ;# top-plate net of XCDEC (M2's cascode bias; VDD in the first cut)
-    variable lmu   4.43      ;# XRMU length (1.30 kOhm); may still move by a few um
-    # XR2 length as in the schematic; at l = 0.5 the generator draws 0.34 um of body: one Magic DRC
-    # error (P+ poly.1a asks 0.35); l = 0.51 is clean. Left for the schematic's owner to decide.
-    variable lr2   0.5
+    variable lmu   3.5       ;# XRMU length (1.09 kOhm)
+    variable lr2   0.51      ;# XR2 length (the generator draws l = 0.5 0.01 um under poly.1a)
     # XCMU west, under Rmu (its top plate cmu meets Rmu's foot); XCDEC east, so that its top net
     # leaves at the east end of the north edge, away from C1 and the D terminal
     variable xa    31.68                          ;# XCMU centre (gen 2 x 3 array: +-31.18, +-45.48)

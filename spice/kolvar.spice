@@ -5,11 +5,14 @@
 .include kolvar_ind.spice
 .include kolvar_wires.spice
 
-.subckt kolvar RF_IN RF_OUT VDD VSS PD B3 B2 B1 B0 F2 F1 F0 lg=7.4n ls=1.0n ld=3.25n
+.subckt kolvar RF_IN RF_OUT VDD VSS PD B3 B2 B1 B0 F2 F1 F0 lg=6.6n ls=1.0n ld=3.25n
 * lg, ls, ld: the off-core inductors, the integrator's parts; the values here are the design's
 * (their tolerance held after trim is in "Kolvar core: design", R19).
-* Lg: with Ls, resonates the input loop (Cblk in series with Ct = Cgs + Cex = 0.81 pF) at
-* 2.09 GHz, a little above the band centre, so S11 is alike at both band edges (sp at tt).
+* Lg: with Ls, resonates the input loop (Cblk in series with Ct = Cgs + Cex + wiring, about
+* 0.81 pF) at 2.15 GHz at tt, above the band centre: the input network is not trimmed, and at the
+* high-capacitance corner (MIM +10%) it falls to about 2.1 GHz, still above 2.0 GHz, so the band
+* trim does not have to stagger the tank against it (7.4 nH left the ss die no code: Kolvar design
+* failures). S11 is then worst at the band's low edge (sp at tt and ff).
 XLg RF_IN gx kolvar_ind L={lg}
 * RGATE: M1's gate resistance, which the kit's MOS cards do not carry (rgatemod = 0), R15, with the
 * resistance of the metal straps inside the core, which a C-only extraction leaves out too (R17).
@@ -29,7 +32,8 @@ RGATE gx G 0.39
 *   the 67 source stripes (about 2.5 ohm a stripe) and their metal1 (1 ohm a stripe), in
 *   parallel: 3.5 / 67 = 0.05 ohm; via3 to the pin: 0.06 ohm.  RSTRAP = 0.30 ohm
 RSTRAP S sl 0.30
-* Ls: Re(Zin) = gm Ls / Ct plus the loss of Lg and Ls is 53 to 56 ohm over the bias codes.
+* Ls: Re(Zin) = gm Ls / Ct plus the loss of Lg and Ls is 37 to 42 ohm at the trimmed codes (sp at
+* tt, ss, ff): 1.15 or 1.3 nH brings it nearer 50 ohm but leaves the ss die no code (failures page).
 XLs sl VSS kolvar_ind L={ls}
 * VCORE: 0 V monitor, i(VCORE) is the core's supply current through Ld.
 VCORE VDD vdl 0

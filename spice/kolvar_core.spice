@@ -17,7 +17,7 @@
 
 * --- input: DC block, added gate-source capacitor, bias feed
 XCBLK g1 G sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 m=3 $ 3 x 1.667 pF = 5.0 pF (units <= 30 um): 16 ohm at 2 GHz, Lg absorbs it; bottom plate on G
-XCEX g1 S sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17 $ 0.60 pF: Ct = Cgs + Cex = 0.81 pF (sp, tt), Qin = 1/(2 w Ct Rs) = 0.98
+XCEX g1 S sky130_fd_pr__cap_mim_m3_1 w=15.97 l=15.97 $ 0.52 pF: the 0.08 pF that the wiring at g1 adds (R17: g1 wires, the g1-x Miller term) given back, so Ct = Cgs + Cex + wiring stays near 0.81 pF and Qin = 1/(2 w Ct Rs) near 0.98; 0.60 pF left the ss die no code (Kolvar design failures)
 XRBIG nr g1 VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm: adds < 0.02 dB NF (>= 50 kOhm, R12)
 
 * --- cascode pair: M1 common source, M2 common gate (gate on VC, decoupled below)
@@ -72,10 +72,10 @@ XC1 OUT D sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85 $ 1.8 pF; bottom plate on D
 * in series with C2, where 100 ohm (one device) works: at 10 GHz C2 is 80 ohm and the branch is
 * lossy; at 2 GHz C2 is 400 ohm and the branch costs about 0.1 dB.
 XC2 OUT c2 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.20 pF
-XR2 c2 VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.5 $ 101 ohm
+XR2 c2 VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.51 $ 102 ohm; l = 0.51, since the generator draws l = 0.5 0.01 um under the poly rule
 * Rmu with CMU in series (OUT to VSS): the low-frequency loss (mu at 0.1 GHz). CMU keeps OUT
 * DC-free: no DC path from RF_OUT to any rail (a mixer input biased at 0.9 V stays there).
-XRMU OUT cmu VSS sky130_fd_pr__res_high_po_1p41 l=4.43 $ 1.30 kOhm (1.48 kOhm at ss, mu >= 1.07 there)
+XRMU OUT cmu VSS sky130_fd_pr__res_high_po_1p41 l=3.5 $ 1.09 kOhm (about 1.24 kOhm at the high-resistance corner): mu >= 1.08 at ss, 105 C, 1.62 V, where mu is least (R20); 1.30 kOhm gave 1.068
 XCMU cmu VSS sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 m=6 $ 6 x 1.667 pF = 10 pF: 160 ohm at 0.1 GHz, << Rmu
 
 * --- local decoupling of VC, M2's gate: the core's 10 pF, moved from VDD (review R16)
