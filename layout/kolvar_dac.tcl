@@ -19,17 +19,18 @@
 
 namespace eval kolvar_dac {
     # --- the schematic's numbers: each is one edit when spice/kolvar_dac.spice changes
-    variable unit  {32 4 4}     ;# the matched PMOS unit: total w, l, nf, as in the netlist
-    variable nbase 6            ;# base units on the IREF line (always on)
+    variable unit  {40 2 5}     ;# the matched PMOS unit: total w, l, nf, as in the netlist
+    variable nbase 2            ;# base units on the IREF line (always on)
     variable mult  1            ;# units per LSB: bit k has mult * 2^k units
-    variable vc    0            ;# 1: the VC leg XLVC (a unit on the IREF line) and its diode XMVC
-    variable vcdev {0.42 0.15}  ;# XMVC, the diode-connected nfet_01v8 that makes VC: w, l
-    variable vcres 0            ;# XRVC length (res_high_po_0p35, XMVC's source to VSS); 0: none
-    variable vcclamp 0          ;# 1: XMCV, VC to VSS in power-down (nfet_01v8 w 0.42 l 0.5)
-    # --- the array: inner columns and rows (the dummy ring adds one all round). 4 x 6 holds 22
-    #     units (23 with XLVC); 5 x 5 puts the diode in a true centre slot but is 18 um wider.
-    variable ci 4
-    variable ri 6
+    variable vc    1            ;# 1: the VC leg XLVC (a unit on the IREF line) and its diode XMVC
+    variable vcdev {1.05 0.15}  ;# XMVC, the diode-connected nfet_01v8 that makes VC: w, l
+    variable vcres 14.4         ;# XRVC length (res_high_po_0p35, XMVC's source to VSS); 0: none
+    variable vcclamp 1          ;# 1: XMCV, VC to VSS in power-down (nfet_01v8 w 0.42 l 0.5)
+    # --- the array: inner columns and rows (the dummy ring adds one all round). 5 x 4 holds the
+    #     19 units (diode, VC leg, 2 base legs, 15 bit legs) and one inner dummy, and is as wide as
+    #     the logic row above it.
+    variable ci 5
+    variable ri 4
     # --- the logic's devices: w of each (l = 0.5 for all), as in the netlist
     variable ldw {XMIP 0.84 XMIN 0.42 XMPU 0.42 NP 0.84 NN 0.84 IP 0.84 IN 0.42 S 0.42 U 0.42}
     variable bitpitch 12.8      ;# one bit: four columns 3.0 apart and the gaps for its verticals

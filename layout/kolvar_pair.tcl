@@ -2,7 +2,7 @@
 # Devices (kolvar_core, with the cascode bias VC and the mirror's replica cascode XMRC):
 #   XM1 x g1 S VSS, XM2 D VC x VSS: nfet_01v8 132 x 2.0 / 0.15 each, one pair in one guard ring
 #   XMREF nm nr VSS VSS, XMRC nr VC nm VSS: nfet_01v8 nref, nrc x 2.0 / 0.15, beside M1 and M2
-#   XCEX g1 S (17.17 um), XCBLK g1 G (3 x 28.72 um): cap_mim_m3_1, top plate first
+#   XCEX g1 S (15.97 um), XCBLK g1 G (3 x 28.72 um): cap_mim_m3_1, top plate first
 #   XRBIG nr g1 VSS: res_high_po_0p35 l = 100;  XMCG g1 PD VSS VSS, XMCR nr PD VSS VSS: 1 / 0.15
 # Terminals: G west (metal3), S south (metal4), D north (metal4), VC, nr, PD, VSS east (metal2).
 # Sourcing this file defines procs and the two finger counts only. The caller sets `units
@@ -17,8 +17,8 @@
 # 4 um long); bias and logic nets are metal1/metal2.
 
 namespace eval kolvar_pair {
-    variable nref 12   ;# XMREF fingers of 2.0 um (chosen in the bias branch, 3 to 32)
-    variable nrc 12    ;# XMRC fingers of 2.0 um (chosen in the bias branch, 3 to 32)
+    variable nref 7   ;# XMREF fingers of 2.0 um (chosen in the bias branch, 3 to 32)
+    variable nrc 7    ;# XMRC fingers of 2.0 um (chosen in the bias branch, 3 to 32)
 }
 
 # Coordinates shared by the build and the terminal list (microns, cell origin lower-left).
@@ -68,14 +68,17 @@ proc build_kolvar_pair {} {
 
     # ---- Cex (g1 to S), west, turned so that its bottom-plate strip (S) faces south and its
     # top plate (g1) faces both the g1 column (west) and M1's gate hub (east).
-    set cx 11.6; set cy 42.6
-    set cd [dev XCEX sky130_fd_pr__cap_mim_m3_1 $cx $cy {w 17.17 l 17.17}]
+    # centre placed so that its east and south edges stay where the wiring meets them (drawn
+    # first at 17.17 um: the centre moves by half the change in side)
+    set cex 15.97
+    set cx [expr {11.6 + (17.17 - $cex) / 2}]; set cy [expr {42.6 - (17.17 - $cex) / 2}]
+    set cd [dev XCEX sky130_fd_pr__cap_mim_m3_1 $cx $cy [list w $cex l $cex]]
     select cell XCEX; delete
     box $cx $cy $cx $cy; getcell $cd 90 child 0 0; identify XCEX
 
     # ---- g1 column: Cblk's bar -> Rbig's west end -> Cex's top plate (metal4, west edge)
     rect metal4 0.4 29.4 2.4 40.0
-    rect metal4 0.4 37.0 4.0 40.0      ;# onto Cex's top plate
+    rect metal4 0.4 37.0 5.5 40.0      ;# onto Cex's top plate
     rect metal1 1.36 31.15 3.465 31.76 ;# Rbig's west pad up to metal4
     rect metal2 1.36 31.15 3.465 31.76
     rect metal3 1.36 31.15 2.4 31.76
