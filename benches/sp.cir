@@ -16,6 +16,8 @@ set wr_vecnames
 * Gear integration for the supply-ramp transients: trapezoidal integration rings on the IREF
 * monitor, whose line carries the DAC's gate capacitance ("Kolvar design failures", benches).
 option method=gear
+* The transients keep only their two monitor currents (`save`, then `delete all` for the .sp
+* analyses), and each plot is destroyed once written: the extracted core has thousands of nodes.
 
 * --- 1. trim point
 option temp=27
@@ -25,8 +27,11 @@ op
 let op_core_trim = i(v.xdut.vcore)
 let op_iref_trim = i(v.xdut.viref)
 print op_core_trim op_iref_trim
+save i(v.xdut.vcore) i(v.xdut.viref)
 tran 20n 20u 0 20n
 wrdata ramp_trim.txt i(v.xdut.vcore) i(v.xdut.viref)
+delete all
+destroy all
 sp lin 1 2e9 2e9
 let s21_trim_db = db(s_2_1)
 print s21_trim_db
@@ -39,10 +44,14 @@ op
 let op_core_meas = i(v.xdut.vcore)
 let op_iref_meas = i(v.xdut.viref)
 print op_core_meas op_iref_meas
+save i(v.xdut.vcore) i(v.xdut.viref)
 tran 20n 20u 0 20n
 wrdata ramp_meas.txt i(v.xdut.vcore) i(v.xdut.viref)
+delete all
+destroy all
 sp lin 991 0.1e9 10e9
 wrdata sp_meas.txt s_1_1 s_1_2 s_2_1 s_2_2
+destroy all
 * mu far outside the row's range too (R20): 0.01 to 20 GHz, 100 points a decade
 sp dec 100 0.01e9 20e9
 wrdata sp_wide.txt s_1_1 s_1_2 s_2_1 s_2_2

@@ -10,6 +10,9 @@ Kolvar start-up bench, reference run: the start-up branch removed, the loop kick
 set wr_singlescale
 set wr_vecnames
 option method=gear
+* Only the vectors written or printed are kept: the extracted core has thousands of nodes,
+* and every node of every transient step would fill ngspice's memory.
+save i(v.xdut.vcore) i(v.xdut.viref)
 option temp=$&t_meas
 alter vdd dc=$&v_meas
 alter @vdd[pwl] = [ 0 0 1e-6 $&v_meas ]

@@ -1,9 +1,10 @@
-Kolvar trim: the tester's measurements at 27 C, 1.8 V, PD = 0 ("Kolvar: the production trim")
+Kolvar trim, step 1: the band sweep at 27 C, 1.8 V, PD = 0 ("Kolvar: the production trim")
 * Run folder (prepared by kolvar/trim.py): stack.spice (sign-off header, sign-off netlist, top level)
 * and dut.spice (fixture "sp", written at B = 8, F = 3). By hand: cd RUNDIR && ngspice -b trim.cir
 * Writes: op_*_trim lines and ramp_trim.txt (op check, R10); trim_band_F.txt, S21 from 1.5 to
-* 2.5 GHz in 5 MHz steps at B = 8 for F = 0..7; trim_bias.txt, S21(2.0 GHz) for F = 0..7 (outer)
-* and B = 0..15 (inner). kolvar/trim.py decides F and B from them.
+* 2.5 GHz in 5 MHz steps at B = 8 for F = 0..7. kolvar/trim.py keeps F from them, then runs
+* benches/trim_bias.cir at that F. Each plot is destroyed once written: with the extracted core a
+* plot holds some 20,000 vectors.
 .include stack.spice
 .include dut.spice
 
@@ -22,8 +23,13 @@ op
 let op_core_trim = i(v.xdut.vcore)
 let op_iref_trim = i(v.xdut.viref)
 print op_core_trim op_iref_trim
+* only the two monitor currents are kept from the transient (the extracted core has thousands of
+* nodes); `delete all` lets the .sp analyses keep their S-parameters again
+save i(v.xdut.vcore) i(v.xdut.viref)
 tran 20n 20u 0 20n
 wrdata ramp_trim.txt i(v.xdut.vcore) i(v.xdut.viref)
+delete all
+destroy all
 
 * Step 1: B = 8 (1000), each band code F = 0..7, S21 from 1.5 to 2.5 GHz in 5 MHz steps.
 alter eb3 gain=1
@@ -40,33 +46,8 @@ foreach fc 0 1 2 3 4 5 6 7
   alter ef0 gain=$&kf0
   sp lin 201 1.5e9 2.5e9
   wrdata trim_band_{$fc}.txt s_2_1
+  destroy all
 end
 
-* Step 2's measurements: S21 at 2.0 GHz for every F and B, appended one row at a time.
-shell rm -f trim_bias.txt
-set appendwrite
-foreach fc 0 1 2 3 4 5 6 7
-  let k = $fc
-  let kf2 = floor(k/4)
-  let kf1 = floor(k/2) - 2*floor(k/4)
-  let kf0 = k - 2*floor(k/2)
-  alter ef2 gain=$&kf2
-  alter ef1 gain=$&kf1
-  alter ef0 gain=$&kf0
-  foreach bc 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let k = $bc
-    let kb3 = floor(k/8)
-    let kb2 = floor(k/4) - 2*floor(k/8)
-    let kb1 = floor(k/2) - 2*floor(k/4)
-    let kb0 = k - 2*floor(k/2)
-    alter eb3 gain=$&kb3
-    alter eb2 gain=$&kb2
-    alter eb1 gain=$&kb1
-    alter eb0 gain=$&kb0
-    sp lin 1 2e9 2e9
-    wrdata trim_bias.txt s_2_1
-  end
-end
-unset appendwrite
 .endc
 .end

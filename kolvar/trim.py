@@ -6,15 +6,18 @@ Tester steps (the architecture, "The trim, as tester steps"):
    no peak. Keep the F whose peak lies closest to 2.0 GHz (a tie keeps the lower F).
 2. With that F, for B = 0..15: S21 at 2.0 GHz. Keep the first B with S21 >= 11.0 dB.
 3. Freeze F and B.
-4. Print the S21 peak at the final codes (R22): the peak moves with the bias code, so the die is
-   swept again at F and B. A die whose final peak lies more than half a band step from 2.0 GHz is
-   reported (final_peak_reported = 1), not failed: its codes are the tester's.
+4. Print the S21 peak at the final codes (R22): the peak moves with the bias code, so the one found
+   at B = 8 in step 1 is not the die's. Step 2 is measured as a sweep (1.5 to 2.5 GHz, 5 MHz steps)
+   at each B, whose 2.0 GHz sample is step 2's S21 and whose peak at the kept B is step 4's. A die
+   whose final peak lies more than half a band step from 2.0 GHz is reported
+   (final_peak_reported = 1), not failed: its codes are the tester's.
 5. The die fails trim (R8), TrimFailed, when no F has a peak, when the kept F is an end code whose
    peak lies more than half a step (half its distance to its neighbour code's peak) from 2.0 GHz,
-   or when no B reaches 11 dB.
+   when no B reaches 11 dB, or when the kept codes' sweep has no peak.
 
-The decisions are pure functions of the measured arrays. `run_trim` runs benches/trim.cir once on
-the die of the sign-off header (same seed for every run of a bench) and decides.
+The decisions are pure functions of the measured arrays. `run_trim` runs benches/trim.cir (step 1)
+and, at the kept F, benches/trim_bias.cir (steps 2 and 4) on the die of the sign-off header (same
+seed for every run of a bench) and decides.
 
     python3 -m kolvar.trim      (as a sign-off command bench) prints the codes and trim figures.
 """
@@ -45,7 +48,7 @@ class TrimFailed(RuntimeError):
 @dataclass
 class Trim:
     band_code: int
-    bias_code: int
+    bias_code: int              # None until step 2
     peak_hz: float              # S21 peak of the kept band code at B = 8
     s21_2g_db: float            # S21(2.0 GHz) at the frozen codes, 27 C, 1.8 V
     peaks_hz: list              # the peak of each band code (None: no peak)
@@ -121,74 +124,81 @@ def half_band_step(peaks_hz, code):
     return min(near) / 2
 
 
-def decide(freq, band_s21_db, bias_s21_2g_db):
-    """Steps 1 to 3 from their measurements: band_s21_db[F] is step 1's sweep of band code F at
-    B = 8; bias_s21_2g_db[F][B] is S21(2.0 GHz) at codes F, B. Only the kept F's row is read."""
+def decide_band(freq, band_s21_db):
+    """Step 1 from its measurements: band_s21_db[F] is the sweep of band code F at B = 8.
+    Returns a Trim with the kept F, its peak, every code's peak and the half band step; the bias
+    fields are set by decide_bias."""
     peaks = [peak(freq, s21) for s21 in band_s21_db]
     band = choose_band(peaks)
-    bias = choose_bias(bias_s21_2g_db[band])
-    return Trim(band, bias, peaks[band], float(bias_s21_2g_db[band][bias]), peaks,
-                half_step_hz=half_band_step(peaks, band))
+    return Trim(band, None, peaks[band], None, peaks, half_step_hz=half_band_step(peaks, band))
 
 
-def final_peak(trim, freq, s21_db):
-    """Step 4: the peak of the sweep at the frozen codes; TrimFailed when it has none (a die with
-    no S21 peak at its own codes is no trimmed die)."""
-    found = peak(freq, s21_db)
-    if found is None:
+def decide_bias(trim, freq, bias_s21_db):
+    """Steps 2 and 4 from their measurements at the kept F: bias_s21_db[B] is the sweep (1.5 to
+    2.5 GHz) at bias code B. S21(2.0 GHz) of each code is its 2.0 GHz sample; the final peak is the
+    peak of the kept code's sweep (TrimFailed when it has none: a die with no S21 peak at its own
+    codes is no trimmed die)."""
+    centre = int(np.argmin(np.abs(np.asarray(freq) - TARGET_HZ)))
+    if abs(freq[centre] - TARGET_HZ) > 1.0:
+        raise NgspiceError("the trim's sweep has no point at 2.0 GHz")
+    s21_2g = [float(sweep[centre]) for sweep in bias_s21_db]
+    trim.bias_code = choose_bias(s21_2g)
+    trim.s21_2g_db = s21_2g[trim.bias_code]
+    trim.final_peak_hz = peak(freq, bias_s21_db[trim.bias_code])
+    if trim.final_peak_hz is None:
         raise TrimFailed(f"no S21 peak inside 1.5 to 2.5 GHz at the final codes F = {trim.band_code}, "
                          f"B = {trim.bias_code}")
-    trim.final_peak_hz = found
     return trim
 
 
-def run_trim(rundir=None, strict_op=True, inductors=None):
-    """Run benches/trim.cir on the die of the sign-off header, in one ngspice run, and decide.
+def decide(freq, band_s21_db, bias_s21_db):
+    """The whole trim from its measurements (steps 1, 2 and 4): decide_band, then decide_bias on
+    the sweeps bias_s21_db[B] measured at the kept F."""
+    return decide_bias(decide_band(freq, band_s21_db), freq, bias_s21_db)
 
-    The deck sweeps step 1 for every F at B = 8, then S21(2.0 GHz) for every F and B (a tester
-    would measure step 2 for the kept F only; the decision reads only that row). It also runs the
-    operating-point check at B = 8, F = 3 (27 C, 1.8 V), which raises OpCheckFailed; with
-    strict_op False (the start-up bench, whose rows judge the transients themselves) it only
-    reports the error. `inductors` ({"lg": henry, ...}) trims a die whose off-core inductors
-    differ from the design's; the Trim carries them to the measurement runs.
+
+def read_sweep(path, freq):
+    """S21 in dB of a trim sweep file (wrdata frequency s_2_1), which must be the 1.5 to 2.5 GHz
+    sweep in 5 MHz steps."""
+    t = read_wrdata(path, ["frequency", "s_2_1"])
+    if len(t["frequency"]) != len(freq) or not np.allclose(t["frequency"], freq, rtol=1e-9):
+        raise NgspiceError(f"{path}: not the 1.5 to 2.5 GHz sweep in 5 MHz steps")
+    return db20(t["s_2_1"])
+
+
+def run_trim(rundir=None, strict_op=True, inductors=None):
+    """Run the trim on the die of the sign-off header (same seed for both runs) and decide.
+
+    benches/trim.cir: the operating-point check at B = 8, F = 3 (27 C, 1.8 V), which raises
+    OpCheckFailed (with strict_op False, for the start-up bench whose rows judge the transients
+    themselves, it only reports the error), and step 1's sweep of every F at B = 8. Then, at the
+    kept F, benches/trim_bias.cir sweeps every B (steps 2 and 4), as the tester measures step 2 for
+    the kept F only. `inductors` ({"lg": henry, ...}) trims a die whose off-core inductors differ
+    from the design's; the Trim carries them to the measurement runs.
     Returns (Trim, op-check worst error). Raises TrimFailed, NgspiceError."""
     rundir = Path(rundir or run_dir("trim"))
     rundir.mkdir(parents=True, exist_ok=True)
     write_stack(rundir)
-    dut.write_fixture(rundir, "sp", band_code=3, bias_code=START_BIAS, inductors=inductors)
-    shutil.copy(ROOT / "benches" / "trim.cir", rundir / "trim.cir")
     for old in rundir.glob("*.txt"):
         old.unlink()
+    freq = sweep_frequencies()
+
+    dut.write_fixture(rundir, "sp", band_code=3, bias_code=START_BIAS, inductors=inductors)
+    shutil.copy(ROOT / "benches" / "trim.cir", rundir / "trim.cir")
     log = run("trim.cir", rundir, max_rows=20000)
     if strict_op:
         worst, _ = dut.check_point(log, rundir, "trim")
     else:
         worst = dut.point_error(log, rundir, "trim")
-    freq = sweep_frequencies()
-    band = []
-    for f in BAND_CODES:
-        t = read_wrdata(rundir / f"trim_band_{f}.txt", ["frequency", "s_2_1"])
-        if len(t["frequency"]) != len(freq) or not np.allclose(t["frequency"], freq, rtol=1e-9):
-            raise NgspiceError(f"trim_band_{f}.txt: not the 1.5 to 2.5 GHz sweep in 5 MHz steps")
-        band.append(db20(t["s_2_1"]))
-    t = read_wrdata(rundir / "trim_bias.txt", ["frequency", "s_2_1"], appended=True)
-    if len(t["s_2_1"]) != len(BAND_CODES) * len(BIAS_CODES):
-        raise NgspiceError(f"trim_bias.txt: {len(t['s_2_1'])} rows, expected 128")
-    bias = db20(t["s_2_1"]).reshape(len(BAND_CODES), len(BIAS_CODES))
-    trim = decide(freq, band, bias)
+    trim = decide_band(freq, [read_sweep(rundir / f"trim_band_{f}.txt", freq) for f in BAND_CODES])
     trim.inductors = inductors
 
-    # Step 4: the peak at the final codes, in a run of its own on the same die.
-    dut.write_fixture(rundir, "sp", band_code=trim.band_code, bias_code=trim.bias_code,
+    dut.write_fixture(rundir, "sp", band_code=trim.band_code, bias_code=START_BIAS,
                       inductors=inductors)
-    shutil.copy(ROOT / "benches" / "trim_final.cir", rundir / "trim_final.cir")
-    run("trim_final.cir", rundir, max_rows=1000)
-    t = read_wrdata(rundir / "trim_final.txt", ["frequency", "s_2_1"])
-    if len(t["frequency"]) != len(freq) or not np.allclose(t["frequency"], freq, rtol=1e-9):
-        raise NgspiceError("trim_final.txt: not the 1.5 to 2.5 GHz sweep in 5 MHz steps")
-    s21 = db20(t["s_2_1"])
-    check_same_die(trim, float(s21[np.argmin(np.abs(freq - TARGET_HZ))]), "trim, step 4")
-    return final_peak(trim, freq, s21), worst
+    shutil.copy(ROOT / "benches" / "trim_bias.cir", rundir / "trim_bias.cir")
+    run("trim_bias.cir", rundir, max_rows=1000)
+    sweeps = [read_sweep(rundir / f"trim_bias_{b}.txt", freq) for b in BIAS_CODES]
+    return decide_bias(trim, freq, sweeps), worst
 
 
 def check_same_die(trim, s21_2g_db, where):

@@ -2,7 +2,7 @@
 # Devices (kolvar_core, with the cascode bias VC and the mirror's replica cascode XMRC):
 #   XM1 x g1 S VSS, XM2 D VC x VSS: nfet_01v8 132 x 2.0 / 0.15 each, one pair in one guard ring
 #   XMREF nm nr VSS VSS, XMRC nr VC nm VSS: nfet_01v8 nref, nrc x 2.0 / 0.15, beside M1 and M2
-#   XCEX g1 S (15.97 um), XCBLK g1 G (3 x 28.72 um): cap_mim_m3_1, top plate first
+#   XCEX g1 S (15.18 um), XCBLK g1 G (3 x 28.72 um): cap_mim_m3_1, top plate first
 #   XRBIG nr g1 VSS: res_high_po_0p35 l = 100;  XMCG g1 PD VSS VSS, XMCR nr PD VSS VSS: 1 / 0.15
 # Terminals: G west (metal3), S south (metal4), D north (metal4), VC, nr, PD, VSS east (metal2).
 # Sourcing this file defines procs and the two finger counts only. The caller sets `units
@@ -70,7 +70,7 @@ proc build_kolvar_pair {} {
     # top plate (g1) faces both the g1 column (west) and M1's gate hub (east).
     # centre placed so that its east and south edges stay where the wiring meets them (drawn
     # first at 17.17 um: the centre moves by half the change in side)
-    set cex 15.97
+    set cex 15.18
     set cx [expr {11.6 + (17.17 - $cex) / 2}]; set cy [expr {42.6 - (17.17 - $cex) / 2}]
     set cd [dev XCEX sky130_fd_pr__cap_mim_m3_1 $cx $cy [list w $cex l $cex]]
     select cell XCEX; delete

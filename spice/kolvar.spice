@@ -3,7 +3,6 @@
 * here: a bench takes them from the sign-off netlist; a hand run includes spice/kolvar_core.spice
 * and spice/kolvar_bias.spice itself, before this file.
 .include kolvar_ind.spice
-.include kolvar_wires.spice
 
 .subckt kolvar RF_IN RF_OUT VDD VSS PD B3 B2 B1 B0 F2 F1 F0 lg=6.6n ls=1.0n ld=3.25n
 * lg, ls, ld: the off-core inductors, the integrator's parts; the values here are the design's
@@ -44,5 +43,4 @@ Xcore G S D RF_OUT VDD VSS irc PD B3 B2 B1 B0 F2 F1 F0 kolvar_core
 * VIREF: 0 V monitor between core IREF (irc) and bias IREF (irb): i(VIREF) is IREF.
 VIREF irc irb 0
 Xbias irb VDD VSS PD kolvar_bias
-Xwires G xcore.g1 xcore.x S D RF_OUT VSS kolvar_wires
 .ends kolvar

@@ -17,7 +17,7 @@
 
 * --- input: DC block, added gate-source capacitor, bias feed
 XCBLK g1 G sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 m=3 $ 3 x 1.667 pF = 5.0 pF (units <= 30 um): 16 ohm at 2 GHz, Lg absorbs it; bottom plate on G
-XCEX g1 S sky130_fd_pr__cap_mim_m3_1 w=15.97 l=15.97 $ 0.52 pF: the 0.08 pF that the wiring at g1 adds (R17: g1 wires, the g1-x Miller term) given back, so Ct = Cgs + Cex + wiring stays near 0.81 pF and Qin = 1/(2 w Ct Rs) near 0.98; 0.60 pF left the ss die no code (Kolvar design failures)
+XCEX g1 S sky130_fd_pr__cap_mim_m3_1 w=15.18 l=15.18 $ 0.47 pF: sets Ct = Cgs + Cex + the drawn core's wiring at g1 near 0.81 pF, so Qin = 1/(2 w Ct Rs) stays near 0.98; the extraction adds about 0.13 pF at g1 (58 fF of it to S, over Cex's plates), so Cex gives it back (0.60 pF before R17 left the ss die no code; 0.52 pF on the R17 estimate: Kolvar design failures)
 XRBIG nr g1 VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm: adds < 0.02 dB NF (>= 50 kOhm, R12)
 
 * --- cascode pair: M1 common source, M2 common gate (gate on VC, decoupled below)

@@ -2,8 +2,8 @@
 import numpy as np
 import pytest
 
-from kolvar.trim import (TrimFailed, choose_band, choose_bias, decide, final_peak, peak,
-                         sweep_frequencies)
+from kolvar.trim import (TrimFailed, choose_band, choose_bias, decide, decide_band, decide_bias,
+                         peak, sweep_frequencies)
 
 FREQ = sweep_frequencies()
 
@@ -17,8 +17,12 @@ def band(centre_code=3.4):
     return [tank(2.0e9 * 1.027 ** (centre_code - f)) for f in range(8)]
 
 
-def bias_table(first_b=5):
-    return [[11.05 + 0.3 * (b - first_b) for b in range(16)] for _ in range(8)]
+def bias_sweeps(first_b=5, peak_hz=2.0e9, step_db=0.3):
+    """Step 2's sweeps at the kept F, one a bias code: a parabola in frequency peaking at peak_hz
+    whose 2.0 GHz value is 11.05 dB at B = first_b and step_db more a code."""
+    shape = -((FREQ - peak_hz) / 0.3e9) ** 2
+    centre = np.argmin(np.abs(FREQ - 2.0e9))
+    return [shape - shape[centre] + 11.05 + step_db * (b - first_b) for b in range(16)]
 
 
 def test_sweep_is_201_points_of_5_mhz():
@@ -35,7 +39,7 @@ def test_parabola_refines_the_peak():
 
 
 def test_normal_die_keeps_the_closest_code_and_the_first_b():
-    trim = decide(FREQ, band(3.4), bias_table(first_b=5))
+    trim = decide(FREQ, band(3.4), bias_sweeps(first_b=5))
     assert trim.band_code == 3
     assert trim.bias_code == 5
     assert abs(trim.peak_hz - 2.0e9) < 0.5 * 0.027 * 2.0e9
@@ -50,14 +54,13 @@ def test_tie_keeps_the_lower_code():
 def test_no_peak_fails():
     """R8: a response with no peak (S21 rising over the whole sweep, for every code)."""
     with pytest.raises(TrimFailed, match="no band code"):
-        decide(FREQ, [FREQ / 1e9 + f for f in range(8)], bias_table())
+        decide(FREQ, [FREQ / 1e9 + f for f in range(8)], bias_sweeps())
 
 
 def test_never_reaching_11_db_fails():
     """R8: no bias code reaches 11 dB (a B = 15 die at 10.6 dB)."""
-    s21 = [[9.0 + 0.1 * b for b in range(16)] for _ in range(8)]
     with pytest.raises(TrimFailed, match="11.0 dB"):
-        decide(FREQ, band(3.4), s21)
+        decide(FREQ, band(3.4), bias_sweeps(first_b=25, step_db=0.1))   # 10.6 dB at B = 15
     with pytest.raises(TrimFailed):
         choose_bias([10.99] * 16)
 
@@ -65,11 +68,11 @@ def test_never_reaching_11_db_fails():
 def test_end_code_far_from_2ghz_fails():
     """R8: the kept code is an end code whose peak lies more than half a step from 2.0 GHz."""
     with pytest.raises(TrimFailed, match="end band code 7"):
-        decide(FREQ, band(9.0), bias_table())      # all peaks well above 2.0 GHz: F = 7 kept
+        decide(FREQ, band(9.0), bias_sweeps())      # all peaks well above 2.0 GHz: F = 7 kept
     with pytest.raises(TrimFailed, match="end band code 0"):
-        decide(FREQ, band(-2.0), bias_table())     # all peaks well below: F = 0 kept
+        decide(FREQ, band(-2.0), bias_sweeps())     # all peaks well below: F = 0 kept
     # an end code within half a step of 2.0 GHz is a good trim
-    assert decide(FREQ, band(7.2), bias_table()).band_code == 7
+    assert decide(FREQ, band(7.2), bias_sweeps()).band_code == 7
 
 
 def test_bench_exits_nonzero_and_prints_nothing_on_a_failed_trim(monkeypatch, capsys, tmp_path):
@@ -89,12 +92,14 @@ def test_bench_exits_nonzero_and_prints_nothing_on_a_failed_trim(monkeypatch, ca
 
 
 def test_final_peak_is_reported_beyond_half_a_band_step():
-    """Step 4 (R22): the peak at the final codes is measured again; one that lies more than half a
-    band step from 2.0 GHz is reported, one inside is not, and no peak at all fails the trim."""
-    trim = decide(FREQ, band(3.4), bias_table(first_b=5))
-    assert trim.half_step_hz > 0
-    s21 = lambda centre: 10 - ((FREQ - centre) / 0.2e9) ** 2
-    assert not final_peak(trim, FREQ, s21(2.0e9 + 0.5 * trim.half_step_hz)).final_peak_reported
-    assert final_peak(trim, FREQ, s21(2.0e9 + 1.5 * trim.half_step_hz)).final_peak_reported
-    with pytest.raises(TrimFailed):
-        final_peak(trim, FREQ, FREQ / 1e9)
+    """Step 4 (R22): the peak of the kept codes' sweep is the final peak; one that lies more than
+    half a band step from 2.0 GHz is reported, one inside is not, and no peak at all fails the
+    trim."""
+    step = decide_band(FREQ, band(3.4)).half_step_hz
+    assert step > 0
+    near = decide(FREQ, band(3.4), bias_sweeps(peak_hz=2.0e9 + 0.5 * step))
+    assert abs(near.final_peak_hz - (2.0e9 + 0.5 * step)) < 1e3 and not near.final_peak_reported
+    assert decide(FREQ, band(3.4), bias_sweeps(peak_hz=2.0e9 + 1.5 * step)).final_peak_reported
+    rising = [FREQ / 1e9 * 5 + 1.05 + 0.3 * b for b in range(16)]   # 11.05 dB at 2 GHz at B = 0
+    with pytest.raises(TrimFailed, match="no S21 peak"):
+        decide_bias(decide_band(FREQ, band(3.4)), FREQ, rising)
