@@ -192,21 +192,15 @@ def measure_point():
 def prepare(rundir, deck, kind, trim, t_meas, v_meas, netlist=None):
     """A run folder for benches/<deck> on the trimmed die: stack.spice, dut.spice at the frozen
     codes (with the trim's inductor values), and a copy of the deck. Output files of an earlier run
-    there are removed. `netlist`, a
-    function of the sign-off netlist's text, gives the bench its own copy (cells.spice) in the
-    stack (the start-up bench's monitor and reference run)."""
+    there are removed. `netlist`, a function of the sign-off netlist's text, gives the bench its
+    own copy (kolvar.ngspice.write_stack)."""
     import shutil
     from kolvar.ngspice import ROOT, write_stack
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     for old in rundir.glob("*.txt"):
         old.unlink()
-    header, cells, top = write_stack(rundir)
-    if netlist is not None:
-        (rundir / "cells.spice").write_text(netlist(cells.read_text()))
-        (rundir / "stack.spice").write_text(
-            "* The macro's deck stack: sign-off header, the bench's copy of the sign-off netlist,"
-            f" top level.\n.include {header}\n.include cells.spice\n.include {top}\n")
+    write_stack(rundir, netlist)
     write_fixture(rundir, kind, trim.band_code, trim.bias_code, t_meas=t_meas, v_meas=v_meas,
                   inductors=trim.inductors)
     shutil.copy(ROOT / "benches" / deck, rundir / deck)

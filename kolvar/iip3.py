@@ -3,6 +3,9 @@ P1dB (R14), at the measure point with the codes frozen.
 
     python3 -m kolvar.iip3   (a sign-off command bench: SIGNOFF_* set, run from the project root)
 
+The specification takes IIP3 on the schematic: both runs replace the sign-off netlist's core (the
+extracted one, once drawn) with spice/kolvar_core.spice (kolvar.ngspice.schematic_core), and the die
+is trimmed on that netlist too.
 Runs, on the die of $SIGNOFF_HEADER: trim/ (benches/trim.cir) and iip3/ (benches/iip3.cir). One
 transient at 5 ps steps holds, in order:
   two tones at 2.00 and 2.02 GHz, TWO_TONE_DBM per tone, each level 10 ns of settling and one
@@ -23,7 +26,8 @@ import numpy as np
 
 from kolvar import dut
 from kolvar.measure import iip3_dbm, load_dbm, p1db_dbm, tones, two_tone
-from kolvar.ngspice import ROOT, OutputError, read_prints, read_wrdata, run, run_dir
+from kolvar.ngspice import (ROOT, OutputError, read_prints, read_wrdata, run, run_dir,
+                            schematic_core)
 from kolvar.trim import check_same_die, run_trim
 
 F1, F2 = 2.00e9, 2.02e9
@@ -123,11 +127,12 @@ def vmax(table, nodes, start, stop):
 def measure():
     t_meas, v_meas = dut.measure_point()
     base = run_dir("iip3_bench")
-    trim, err_trim_run = run_trim(base / "trim")
+    trim, err_trim_run = run_trim(base / "trim", netlist=schematic_core)
     nodes = device_nodes()
     segments, t_stop = plan()
 
-    folder = dut.prepare(base / "iip3", "iip3.cir", "tones", trim, t_meas, v_meas)
+    folder = dut.prepare(base / "iip3", "iip3.cir", "tones", trim, t_meas, v_meas,
+                         netlist=schematic_core)
     (folder / "levels.spice").write_text(levels_spice(segments, t_stop))
     (folder / "plan.json").write_text(json.dumps(segments, indent=1))
     log = run("iip3.cir", folder, max_rows=int(2 * t_stop / 5e-12))

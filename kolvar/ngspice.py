@@ -167,9 +167,12 @@ def read_prints(text, names):
     return values
 
 
-def write_stack(rundir):
+def write_stack(rundir, netlist=None):
     """Write rundir/stack.spice: the sign-off header and netlist, then the macro's top level.
 
+    `netlist`, a function of the sign-off netlist's text, gives the run its own copy
+    (rundir/cells.spice) in place of the sign-off's file: the start-up bench's monitor and reference
+    run, the iip3 bench's schematic core. Returns (header, netlist file used, top level).
     Raises NgspiceError when SIGNOFF_HEADER or SIGNOFF_NETLIST is unset or names no file."""
     files = []
     for var in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
@@ -181,11 +184,42 @@ def write_stack(rundir):
         if not Path(value).is_file():
             raise NgspiceError(f"{var} = {value}: no such file")
         files.append(Path(value).resolve())
+    if netlist is not None:
+        own = Path(rundir, "cells.spice").resolve()
+        own.write_text(netlist(files[1].read_text()))
+        files[1] = own
     files.append(ROOT / "spice" / "kolvar.spice")
-    lines = ["* The macro's deck stack: sign-off header, sign-off netlist, top level."]
+    lines = ["* The macro's deck stack: sign-off header, sign-off netlist (or the run's own copy of"
+             " it), top level."]
     lines += [f".include {f}" for f in files]
     Path(rundir, "stack.spice").write_text("\n".join(lines) + "\n")
     return files
+
+
+def schematic_core(text):
+    """The sign-off netlist with kolvar_core (and its band bank and DAC) as drawn in the schematic,
+    spice/kolvar_core.spice with its included files, in place of whatever the netlist holds for
+    them (the extracted core): for rows that the specification takes on the schematic (IIP3)."""
+    cells = ("kolvar_core", "kolvar_band", "kolvar_dac")
+    kept, skip = [], False
+    for line in text.splitlines():
+        head = line.split()
+        if len(head) > 1 and head[0].lower() == ".subckt" and head[1].lower() in cells:
+            skip = True
+        if not skip:
+            kept.append(line)
+        elif head and head[0].lower() == ".ends":
+            skip = False
+    if len(kept) == len(text.splitlines()):
+        raise NgspiceError("the sign-off netlist holds no .subckt kolvar_core")
+
+    def inline(path):
+        out = [f"* {path.name} (schematic), inlined by kolvar.ngspice.schematic_core"]
+        for line in path.read_text().splitlines():
+            m = re.match(r"^\s*\.include\s+(\S+)", line, re.I)
+            out += inline(path.parent / m.group(1)) if m else [line]
+        return out
+    return "\n".join(kept + inline(ROOT / "spice" / "kolvar_core.spice")) + "\n"
 
 
 def run_dir(name):

@@ -166,7 +166,7 @@ def read_sweep(path, freq):
     return db20(t["s_2_1"])
 
 
-def run_trim(rundir=None, strict_op=True, inductors=None):
+def run_trim(rundir=None, strict_op=True, inductors=None, netlist=None):
     """Run the trim on the die of the sign-off header (same seed for both runs) and decide.
 
     benches/trim.cir: the operating-point check at B = 8, F = 3 (27 C, 1.8 V), which raises
@@ -174,11 +174,12 @@ def run_trim(rundir=None, strict_op=True, inductors=None):
     themselves, it only reports the error), and step 1's sweep of every F at B = 8. Then, at the
     kept F, benches/trim_bias.cir sweeps every B (steps 2 and 4), as the tester measures step 2 for
     the kept F only. `inductors` ({"lg": henry, ...}) trims a die whose off-core inductors differ
-    from the design's; the Trim carries them to the measurement runs.
-    Returns (Trim, op-check worst error). Raises TrimFailed, NgspiceError."""
+    from the design's; the Trim carries them to the measurement runs. `netlist` is
+    kolvar.ngspice.write_stack's: the bench's own copy of the netlist, so that it trims the die it
+    measures. Returns (Trim, op-check worst error). Raises TrimFailed, NgspiceError."""
     rundir = Path(rundir or run_dir("trim"))
     rundir.mkdir(parents=True, exist_ok=True)
-    write_stack(rundir)
+    write_stack(rundir, netlist)
     for old in rundir.glob("*.txt"):
         old.unlink()
     freq = sweep_frequencies()

@@ -101,5 +101,5 @@ extracted core), the Verilog-A model and its bench, `make layout extract`, `make
 
 Documents: "Kolvar: the production trim" (the tester steps), "Kolvar: review table" (the design
 review's findings and the test or run for each), "Kolvar core: design", "Kolvar bias and bias DAC:
-design", "Kolvar benches: design and ngspice facts", "Kolvar design failures of the first cut",
+design", "Kolvar benches: design and ngspice facts", "Kolvar design failures",
 "Kolvar behavioural model: plan", and "Kolvar: cases from the second review of the plan".

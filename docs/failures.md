@@ -1,4 +1,4 @@
-# Kolvar design failures of the first cut, by block: what failed, its cause, its fix
+# Kolvar design failures, by block: what failed, its cause, its fix
 
 Figures are those of the design-time runs that met each failure. Where they name ss or ff, those
 runs used design-time corner headers built from the same kit sections as the sign-off's ss and ff
@@ -37,7 +37,7 @@ corners (the kit's ss or ff devices with high or low resistors and capacitors).
 ## Core reference mirror: the ss die no longer trims (found after the R17 estimates)
 - **What failed:** `signoff sim signoff/kolvar.toml trim --corner ss --samples 0` exits with "no bias code reaches 11.0 dB at 2.0 GHz": best 10.44 dB at F = 0, B = 15 on the first cut with the R17 estimates (commit 9f52982), 10.24 dB after the wide-swing mirror and the re-centred DAC. Every bench at ss then fails its trim.
 - **Cause:** at its band code (F = 0, the bank's end code, where the input network rather than the tank sets the S21 peak) the ss die needs about 11.7 mA of core current for 11.0 dB at 27 C (design-time AC runs with extra current into nr), 2.2 times the tt die's trimmed 5.29 mA; IREF is 15% lower at ss, so 2.6 times in DAC steps. The constant-gm bias lowers gm with the high resistors, and the high MIM corner lowers Qin, at the same corner. The architecture's budget (core at most 8.5 mA at the top code at tt) allows 1.54 times the tt trim at B = 15 (8.15 mA at tt, 7.0 mA at ss); with a mid-code tt die and 0.3 dB steps no linear 4-bit DAC spans 2.6 times.
-- **Fix:** none in the DAC alone; open for the lead. Lg at 7.0 or 6.6 nH (design-time trims) puts tt at F = 3 and ss at F = 1 and adds about 0.5 dB at ss, still short (10.74 and 10.78 dB at B = 15); it is not kept.
+- **Fix (lead, after a split by corner):** a design-time trim of the tt die with the ss devices alone kept B = 6 (tt B = 5), and with the high resistors and capacitors alone B = 12: the passive corner is the cause. The high MIM corner lowers the untrimmed input network's resonance below the band; the band rule (peak closest to 2.0 GHz) then picks a higher tank, and the stagger costs 0.7 to 1 dB where S21 per bias code is already flat. Cex 0.60 -> 0.52 pF (Ct back near 0.81 pF with the R17 wiring) and Lg 7.4 -> 6.6 nH put the input resonance at 2.15 GHz at tt and about 2.1 GHz at the high MIM corner; the ss die then needs 1.7 times the tt die's legs, and 2 base legs (4 before) put tt at B = 7, ss at B = 13, ff at B = 4 (`signoff sim signoff/kolvar.toml trim --corner tt|ss|ff`, schematic). Lg 6.2 nH or Cex 0.56 pF moved nothing further.
 
 ## Core reference mirror: the VC generator as one low-W/L diode tracked temperature the wrong way
 - **What failed:** with VC from a single nfet_01v8 diode of w = 0.42 and l = 1.85 on one DAC unit, the cascode node x moved from 0.21 to 0.62 V over corners, codes, temperature and supply, leaving Mref 0.07 V, XMRC 0.09 V and the VC leg 0.02 V over Vdsat at their worst points (design-time DC op runs of the macro with the first cut's DAC).
@@ -123,3 +123,44 @@ corners (the kit's ss or ff devices with high or low resistors and capacitors).
 - **What failed:** the iip3 bench stopped with "tones.txt: no column v(xdut.xcore.vc)".
 - **Cause:** the bench reads the terminals of M1, M2, Cex, Cblk and C1 from the core's netlist, and M2's gate is now the inner node vc, which the deck did not save.
 - **Fix:** benches/iip3.cir saves and writes v(xdut.xcore.vc).
+
+## Core input: S11 at the ff corner short of its -10 dB target (three attempts, open)
+- **What failed:** with Lg 6.6 nH the input resonance sits at 2.15 GHz (tt) to 2.2 GHz (ff) and Re(Zin) at 37 to 42 ohm, so S11 is worst at 1.83 GHz: -8.5 dB at ff, -10.1 dB at tt (sp at the nine points of each corner, schematic); the row (-8 dB) holds, the stretch and the design target (-10 dB) do not.
+- **Cause:** the resonance is placed above the band for the ss die's gain (entry above); Re(Zin) = gm Ls / Ct plus the inductors' loss stays under 50 ohm.
+- **Attempts (design-time sp at tt, ss, ff, schematic):** 1. Lg 6.9 nH, Ls 1.15 nH: S11 -11.2 (tt), -9.7 dB (ff), but the ss die has no code (10.93 dB at B = 15). 2. Lg 6.6, Ls 1.15: ff -8.8 dB, ss no code. 3. Lg 6.6 or 6.9, Ls 1.3: ff -8.7 and -9.6 dB, ss no code (10.43 dB). Every step towards 50 ohm costs the ss die the gain it trims for.
+- **Fix:** none kept; the figure stands on signoff/pending with its best value.
+
+## Core output loss: mu short of 1.08 at the high-resistance corner
+- **What failed:** mu least 1.068 at ss, 105 C, 1.62 V, at 0.1 GHz, with Rmu 1.30 kOhm (R20's target is 1.08).
+- **Cause:** at 0.1 GHz C1 looks into Ld, nearly a short, and only Rmu loads OUT; the high-resistance corner raises it 14%.
+- **Fix:** Rmu 1.09 kOhm (l = 3.5): mu 1.082 there, for 0.05 dB of S21.
+
+## Bias DAC: legs of 2.5 units shared no unit with the diode
+- **What failed:** the re-centred DAC had legs of w = 80, nf = 10 beside a diode and VC leg of w = 32, nf = 4: no one unit for a common-centroid array, and 19 legs of 320 um2 of gate (about 50 pF on the IREF line).
+- **Cause:** the larger Mref needed 2.5 times the leg current, taken by widening the legs only.
+- **Fix:** one unit for the diode, the VC leg and every leg, w = 40, l = 2, nf = 5 (W/L 20 at 25 uA: the first cut's inversion level), with the bias's output device at 2.5 of its units so that IREF = 25 uA; the array is a quarter of the area and of the IREF line's capacitance.
+
+## Benches: the ramp transient's IREF did not settle at ss, -40 C, 1.98 V
+- **What failed:** `sp` at ss, -40 C, 1.98 V stopped with "i(v.xdut.viref) still moves at the end of the ramp transient": IREF read 9.4 falling to 8.8 uA over 14 us against 7.20 uA from `op`, while the start-up bench (gear) settled at 7.204 uA.
+- **Cause:** trapezoidal ringing on the IREF monitor (the entry above), made larger by the DAC's wider legs on the IREF line.
+- **Fix:** gear integration for the supply-ramp transients of the trim, sp and iip3 decks; the iip3 tone transient stays trapezoidal.
+
+## Benches: the extracted core filled ngspice's memory
+- **What failed:** on the extracted core nine of 27 sp runs were killed (exit -9) and others warned "approaching max data size: 4185 MB"; the trim alone took 69 s and 4.8 GB.
+- **Cause:** the trim deck kept every plot of its 137 .sp analyses, each with some 20,000 vectors of the extracted core's nodes and device internals, and the ramp transients kept every node.
+- **Fix:** transients `save` only the currents they write (then `delete all` for the .sp analyses), every plot is destroyed once written, and step 2 is measured as the tester does, at the kept band code only (16 sweeps, which also give step 4's peak): the sp bench takes 46 s and 0.56 GB at tt.
+
+## Core input: the extraction left the ss die at the top bias code
+- **What failed:** on the first extracted core the ss die trimmed at F = 1, B = 15 (tt 2/8, ff 4/4).
+- **Cause:** the extraction put 58 fF between g1 and S (over Cex's plates and the g1 straps over the S plate), which the wire-load estimate did not carry, and 18 fF g1-x: Ct rose about 0.05 pF more than estimated.
+- **Fix:** Cex 0.52 -> 0.47 pF, given back as the technique intends: tt F = 3, B = 7; ss 1, 13; ff 4, 4 on the extracted core.
+
+## Layout: a smaller Cex broke the pair block's wiring
+- **What failed:** Cex redrawn at 15.97 um on its old centre: LVS "port S lacks 1 cap_mim_m3_1 bottom plate", g1 split in two nets, and met4, capm spacing errors.
+- **Cause:** the straps meet Cex at fixed coordinates on its east and south edges, which moved 0.6 um inwards.
+- **Fix:** the centre moves by half the change in side, so the east and south edges stay put, and the west g1 link reaches 1.5 um further; DRC and LVS pass at 15.97 and 15.18 um (14.5 um opens g1 again: not used).
+
+## Layout: the kit's generator draws res_high_po l = 0.5 under its rule
+- **What failed:** XR2 (res_high_po_5p73, l = 0.5) gave one Magic DRC error (P+ poly.1a asks 0.35 um of body, the generator draws 0.34).
+- **Cause:** the generator's rounding at the shortest length.
+- **Fix:** l = 0.51 in the schematic and the layout (R2 up about 1%).
