@@ -1,5 +1,6 @@
 # Kolvar LNA: make targets. Every simulation goes through the sign-off's own corner header
-# (`signoff sim`), so a bench by hand sees the same models, corner passives and seed as sign-off.
+# (`signoff sim`), so a bench by hand sees the same models, corner passives and seed as sign-off,
+# and the same netlist: the drawn core's extraction (so the benches need `make layout` first).
 #
 #   make bench [CORNER=tt VDD=1.8 T=27]   trim, then sp (S-parameters, NF, mu) and iip3 at one point
 #   make trim [DIE=tt | DIE=ff_seed3]      trim one simulated die at 27 C, 1.8 V; print its codes
@@ -7,7 +8,7 @@
 #   make test                              pytest, then the whole sign-off run
 #   make layout                            the core drawn by Magic (layout/kolvar_core.tcl) into build/layout
 #   make extract                           the sign-off's extraction of the drawn core (build/extracted)
-#   make layout-png                        doc/kolvar_core_layout.png, the layout's picture (committed)
+#   make layout-png                        docs/kolvar_core_layout.png, the layout's picture (committed)
 #   make signoff                           the layout, then both sign-off runs (core, then macro)
 #   make model datasheet                   not built yet: each fails and says so (signoff/pending)
 
@@ -26,11 +27,11 @@ $(DEPS): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@mkdir -p $(dir $@) && touch $@
 
-bench: $(DEPS)
+bench: $(DEPS) layout
 	signoff sim $(CONFIG) sp iip3 --corner $(CORNER) --at temp=$(T) --at vdd=$(VDD) --samples 0
 
 # DIE is a process corner, optionally with a mismatch sample: tt, ss, ff, tt_seed3, ff_seed3 ...
-trim: $(DEPS)
+trim: $(DEPS) layout
 	@$(PYTHON) -m kolvar.trim_die $(CONFIG) $(DIE)
 
 sizing: $(DEPS)
@@ -61,7 +62,7 @@ extract: layout
 	signoff extract signoff/kolvar_core.toml kolvar_core
 
 layout-png: layout
-	$${PYTHON_EXE:-python3} layout/png.py build/layout/kolvar_core.gds doc/kolvar_core_layout.png
+	$${PYTHON_EXE:-python3} layout/png.py build/layout/kolvar_core.gds docs/kolvar_core_layout.png
 
 model datasheet:
 	@echo "make $@: not built yet; it stands on signoff/pending (see README, Status)" >&2
