@@ -6,100 +6,139 @@ constant-gm bias, a 4-bit bias trim, a 3-bit band trim and power-down. 50 ohm in
 (1.62 to 1.98 V), -40 to 105 C.
 
 ```
- VDD ──────────────┬──────────────────────────────────────────────┐
-                   │                                         Ld (off-core, Q = 10)
- RF_IN ── Lg ──► G ┤ kolvar_core                                  │
- (off-core, Q=10)  │  G ─ Cblk ─ g1 ─┬─ M1 ─ M2 ─────────────────── D ─┬─ band bank F[2:0] ── VSS
-   RGATE (R15) ────┘                 │     (gate at VDD, decoupled)    └─ C1 ─ OUT = RF_OUT
+ VDD ──────────────┬─────────────────────────────────────────────────┐
+                   │                                            Ld (off-core, Q = 10)
+ RF_IN ── Lg ──► G ┤ kolvar_core (drawn)                             │
+ (off-core, Q=10)  │  G ─ Cblk ─ g1 ─┬─ M1 ─ x ─ M2 ───────────────── D ─┬─ band bank F[2:0] ── VSS
+   RGATE ──────────┘                 │         (gate on VC)             └─ C1 ─ OUT = RF_OUT
                    │                Cex                                       ├─ C2 ─ R2 ── VSS
-                   │  S ─────────────┘ (M1 source)                           └─ Rmu ─ Cmu ── VSS
-                   │  g1 ── Rbig ── Mref ◄── IOUT ── DAC B[3:0] (PMOS legs) ◄── IREF
-                   │  PD: clamps g1 and Mref to VSS, DAC gates to VDD          ▲
-                   └────────────────────────────────────────────────────┬────┘
- S ── Ls (off-core, Q = 10) ── VSS                        IREF (sunk)    │
-                                      kolvar_bias: beta multiplier, start-up, PD
+                   │  S ─────────────┘ (M1 source, RSTRAP to Ls)              └─ Rmu ─ Cmu ── VSS
+                   │  g1 ── Rbig ── nr ◄── IOUT ── DAC B[3:0] (PMOS unit legs) ◄── IREF
+                   │                nr ─ XMRC (gate on VC) ─ nm ─ Mref (gate nr)   │
+                   │  VC ◄── one DAC unit into a diode on a resistor; 10 pF to VSS  │
+                   │  PD: clamps g1, nr and VC to VSS, DAC gates to VDD             ▲
+                   └──────────────────────────────────────────────────────┬───────┘
+ S ── Ls (off-core, Q = 10) ── VSS                          IREF (sunk)    │
+                                      kolvar_bias: beta multiplier, start-up, PD (schematic)
 ```
+
+![the drawn core, 248.7 x 163.0 um](docs/kolvar_core_layout.png)
+
+The drawn core (above; `make layout`, picture from `make layout-png`) is 248.7 x 163.0 um
+(40,541 um2). It holds the cascode pair with the reference mirror, Cex and Cblk, the band bank, the
+output tap and loss, VC's decoupling and the DAC, as four blocks placed from the kit's generators by
+Magic Tcl scripts. `signoff run signoff/kolvar_core.toml` ends SIGNOFF PASS: DRC clean (Magic's full
+rules and the kit's KLayout deck), LVS matched, extracted, and its own row met.
 
 ## Results
 
-After the trim (27 C, 1.8 V; each bench trims its own die and freezes the codes), on the
-**schematic** netlist: the core is not drawn yet, so no row is on the extracted core. Typical is
-tt at 27 C and 1.8 V, from `make bench` (`signoff sim signoff/kolvar.toml sp iip3 --corner tt --at
-temp=27 --at vdd=1.8 --samples 0`) and `signoff sim signoff/kolvar.toml startup --corner tt --at
-temp=27 --at vdd=1.8 --samples 0`. Worst is over the corners tt, ss and ff and, for the rows that ask
-it, every combination of -40, 27, 105 C with 1.62, 1.8, 1.98 V, from `signoff run
-signoff/kolvar.toml` (2026-12-24).
+After the trim (27 C, 1.8 V; each bench trims its own die and freezes the codes). Worst is over the
+corners tt, ss and ff and, for the rows that ask it, every combination of -40, 27, 105 C with
+1.62, 1.8, 1.98 V; typical is tt at 27 C, 1.8 V. All from `make signoff` of 2026-12-24, that is
+`signoff run signoff/kolvar_core.toml` then `signoff run signoff/kolvar.toml`, whose benches
+simulate the drawn core as Magic extracted it (capacitance only, the straps' resistance as the top
+level's estimate) with kolvar_bias, which the specification does not draw, from its schematic.
+The sign-off's table labels every row "on the schematic" for that reason: it takes the label of the
+least-extracted cell it lists. IIP3 is on the schematic core, as the specification takes it. The
+last column is the same sp bench at the same 27 points with the core's schematic
+(`signoff sim signoff/kolvar.toml sp --corner tt|ss|ff --at temp=-40,27,105 --at vdd=1.62,1.8,1.98
+--samples 0 --schematic`): the schematic lacks the 0.13 pF of wiring at M1's gate that the
+extraction adds and Cex leaves room for, so its input resonates higher, and S11 at ff is worse there.
 
-| row | limit | typical | worst | where the worst is |
-|---|---|---|---|---|
-| S21, least over 1.83 to 2.17 GHz | >= 10 dB | 10.75 dB | 10.04 dB | tt, -40 C, 1.62 V |
-| NF, most over the band | <= 4.0 dB | 2.37 dB | 3.08 dB | ss, 105 C, 1.62 V |
-| S11, most over the band | <= -8 dB | -13.6 dB | -10.9 dB | ff, -40 C, 1.62 V |
-| stability factor mu, 0.1 to 10 GHz | >= 1.05 | 1.079 | 1.068 | ss, 105 C, 1.62 V (at 0.1 GHz) |
-| S21(2.0 GHz) drift from its trimmed value | <= 1.5 dB | 0 dB | 0.72 dB | ff, -40 C, 1.62 V |
-| IIP3, tones at 2.00 and 2.02 GHz | >= -12 dBm | +5.5 dBm | +4.1 dBm | ss |
-| supply power (typical only) | <= 16 mW | 7.26 mW | | |
-| start-up ratio, each event | 0.9 to 1.1 | 1.000 | 1.000 | all three corners |
-| S21 over the band, 30 mismatch samples at tt | >= 10 dB | | 10.65 dB | sample 20 |
-| model S21 against the extracted core | <= 0.5 dB | pending | pending | model not built |
-| stretch: NF at typical | <= 3.0 dB | 2.37 dB | | |
-| stretch: S11 | <= -10 dB | -13.6 dB | -10.9 dB | ff, -40 C, 1.62 V |
-| reported: power-down current, ff at 105 C | | | 0.030 uA | ff |
-| reported: core current sigma/mean, 30 samples | | | 3.1 % | tt |
-| reported: model IIP3 and P1dB against the circuit | | pending | pending | model not built |
-| own row: RF port DC shift from 0.9 V via 10 kOhm | <= 10 mV | < 1 uV | < 1 uV | |
-| own row: start-up bench operating point against its ramp | <= 2 % | 0.01 % | 0.06 % | ff |
+| row | limit | typical | worst, extracted core | where | worst, schematic core |
+|---|---|---|---|---|---|
+| S21, least over 1.83 to 2.17 GHz | >= 10 dB | 10.84 dB | 10.61 dB | ss, 105 C, 1.62 V | 10.33 dB (ff, -40 C, 1.62 V) |
+| NF, most over the band | <= 4.0 dB | 2.33 dB | 2.92 dB | ss, 105 C, 1.62 V | 2.68 dB |
+| S11, most over the band | <= -8 dB | -10.10 dB | -8.57 dB | ff, -40 C, 1.62 V | -5.99 dB (ff) |
+| stability factor mu, 0.1 to 10 GHz | >= 1.05 | 1.095 | 1.082 | ss, 105 C, 1.62 V (at 0.1 GHz) | 1.082 |
+| S21(2.0 GHz) drift from its trimmed value | <= 1.5 dB | 0 dB | 0.29 dB | ff, -40 C, 1.62 V | 0.30 dB |
+| IIP3, tones at 2.00 and 2.02 GHz (schematic core) | >= -12 dBm | +3.4 dBm | +1.8 dBm | ss | |
+| supply power (typical only) | <= 16 mW | 7.80 mW | | | |
+| start-up ratio, each event | 0.9 to 1.1 | 1.000 | 1.000 | all three corners | |
+| S21 over the band, 30 mismatch samples at tt | >= 10 dB | | 10.56 dB | sample 19 | |
+| model S21 against the extracted core | <= 0.5 dB | pending | pending | model not built | |
+| stretch: NF at typical | <= 3.0 dB | 2.33 dB | | | |
+| stretch: S11 | <= -10 dB | -10.10 dB | -8.57 dB (missed) | ff, -40 C, 1.62 V | |
+| reported: power-down current, ff at 105 C | | | 0.012 uA | ff | |
+| reported: core current sigma/mean, 30 samples | | | 4.1 % | tt | |
+| reported: model IIP3 and P1dB against the circuit | | pending | pending | model not built | |
+| own row: S21, 30 mismatch samples at each corner, -40 C, 1.62 V | >= 10 dB | | 10.24 dB | ff, sample 22 | |
+| own row: RF port DC shift from 0.9 V via 10 kOhm | <= 10 mV | < 1 uV | < 1 uV | | |
+| own row: start-up bench operating point against its ramp | <= 2 % | 0.000 % | 0.0002 % | ss | |
+| core alone (kolvar_core.toml): S21(2.0 GHz) at B = 15, ideal parts | >= 11 dB | 12.59 dB | met at tt, ss, ff | | |
 
-The typical die trims to band code F = 3 (S21 peak at 2.001 GHz) and bias code B = 3 (core 3.91 mA).
-Further typical figures of the same runs: S21 at 2.0 GHz 11.10 dB, band-edge droop 0.35 dB, NF
-without the gate-resistance estimate 2.365 dB, input P1dB -0.6 dBm, IREF 10.02 uA, power-down current
-0.6 nA. The design pages below give the figures per corner.
+Further figures of the same runs (extracted core unless stated):
+
+- Trimmed codes, F and B: tt 3 and 7 (core 4.04 mA), ss 1 and 13, ff 4 and 4. The 30 mismatch
+  dies of each corner kept B = 5 to 8 (tt), 11 to 14 (ss), 3 to 4 (ff) and F = 1 to 4.
+- S22 over the band (no row, review R21): worst -2.88 dB (ss), -4.13 dB (tt), -4.48 dB (ff).
+  Matching the output at the tank's loaded Q would cost about 2 dB of S21, which the gain window
+  cannot give.
+- mu from 0.01 to 20 GHz: least 1.025 (ff), 1.031 (tt), 1.037 (ss), always at 0.01 GHz, where Cmu
+  no longer lets Rmu load the output; above 1 everywhere.
+- The off-core inductors: each of Lg, Ls and Ld at -5% and +5%, every case trimmed on its own, at tt
+  and ss, -40 C, 1.62 V (`signoff sim signoff/kolvar.toml inductors --corner tt|ss --at temp=-40
+  --at vdd=1.62 --samples 0`): S21 least 10.37 dB, S11 worst -9.15 dB. The macro holds +-5% on
+  each inductor after trim.
+- Input P1dB (schematic core): -5.4 dBm at tt, -8.1 dBm at ss, -1.5 dBm at ff; the largest voltage
+  across two terminals of a core device there: 2.57, 2.14, 3.22 V.
+- Core current over 1.62 to 1.98 V: -3.0 / +2.7% at tt, 27 C; -3.8 / +3.4% at worst (ff, -40 C),
+  where IREF itself moves about as much (on the pending list against the +-3% target).
+- Times on this machine's 8 cores: `make layout` 4 s; `signoff run signoff/kolvar_core.toml` 22 s;
+  `signoff run signoff/kolvar.toml` 17 min 28 s (about 150 sp runs of 46 s each on the extracted
+  core, most of them the mismatch rows); the whole CI run is the sum of these and pytest (10 s).
 
 ## Set-up
 
-On a fresh machine (ngspice, the SKY130 kit under `$PDK_ROOT` and the `signoff` command are the
-machine's; Python packages install on first use):
+On a fresh machine (ngspice, Magic, netgen, the SKY130 kit under `$PDK_ROOT` and the `signoff`
+command are the machine's; Python packages install on first use):
 
-    make bench      # the main job: trim, then S-parameters, NF, mu and IIP3 at tt, 27 C, 1.8 V
-    make test       # the tests (pytest), then the whole sign-off run
+    make bench      # the main job: the layout, then trim, S-parameters, NF, mu and IIP3 at tt, 27 C, 1.8 V
+    make test       # the tests (pytest), then the layout and both sign-off runs
 
 The project needs the machine's `signoff` command: it is the project's sign-off, and its last line
 decides. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands on the
-pending list, `signoff/pending`, which CI prints. Today the run ends SIGNOFF OPEN: the model row is
-not built yet.
+pending list, `signoff/pending`, which CI prints. Today the core's run ends SIGNOFF PASS and the
+macro's SIGNOFF OPEN: the model row is not built yet.
 
 Other targets:
 
     make bench CORNER=ss VDD=1.62 T=-40   # one bench point at another corner
     make trim DIE=ff_seed3                # trim one simulated die (corner, mismatch sample); prints F and B
     make sizing                           # the core's sizing sweep (docs/sizing, generated)
-    make signoff                          # the whole sign-off run alone
-    make layout extract model datasheet   # not built yet: each fails and says so
+    make layout                           # the drawn core into build/layout (Magic; never committed)
+    make extract                          # the sign-off's extraction of the core (build/extracted)
+    make layout-png                       # docs/kolvar_core_layout.png, the layout's picture
+    make signoff                          # the layout and both sign-off runs alone
+    make model datasheet                  # not built yet: each fails and says so
 
 ## Status
 
-Built (first cut, every block as transistors, working at every corner on the schematic): the core
-with its band bank and bias DAC, the constant-gm bias with start-up and power-down, the top level
-with the off-core inductor models (Q = 10 at 2 GHz), the gate-resistance estimate and the wire-load
-estimate; the sizing script; the trim; the benches sp, iip3, startup and trim; the measurement code
-and its tests; a planted fault (the start-up branch disconnected) that the start row catches.
+Built: every block as transistors; the core drawn in Magic from the kit's generators (DRC, LVS and
+extraction through the sign-off), and every row of the macro taken on its extraction; the top level
+with the off-core inductors as parameters (Q = 10 at 2 GHz) and the gate and source strap
+estimates; the sizing script; the trim; the benches sp, iip3, startup, trim and inductors; the
+measurement code and its tests; a planted fault (the start-up branch disconnected) that the start
+row catches.
 
-Not built yet, each on `signoff/pending`: the drawn core (Magic, DRC, LVS, extraction, rows on the
-extracted core), the Verilog-A model and its bench, `make layout extract`, `make model`,
-`make datasheet`.
+Not built yet, each on `signoff/pending`: the Verilog-A model and its bench, `make model`,
+`make datasheet`. Also on that list, with their best figures: the design targets of this issue
+that three attempts did not reach (S11 of -10 dB at ff, the core current within +-3% over supply at
+-40 C, sigma/mean near 1%, the ss mismatch dies within B = 2 to 13).
 
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
-| spice/ | one block a file: kolvar_core, kolvar_band, kolvar_dac, kolvar_bias, kolvar_ind, kolvar_wires, and the top level kolvar |
-| benches/ | plain ngspice decks: trim, sp, noise, iip3, startup, startup_ref |
-| kolvar/ | Python: the bench drivers (sp, iip3, startup, trim), measurement, the ngspice runner, the fixture, sizing |
-| tests/ | pytest: the specification's four measurement cases, the trim's failures, the log checks, the device list; tests/faults holds the planted fault |
-| signoff/ | the sign-off configuration, the locked limits' copy, the pending list |
+| spice/ | one block a file: kolvar_core, kolvar_band, kolvar_dac, kolvar_bias, kolvar_ind, and the top level kolvar |
+| layout/ | the core's Magic Tcl: kolvar_core.tcl joins the blocks kolvar_pair, kolvar_dac, kolvar_band, kolvar_out; common.tcl, the three drawing steps; png.py, the picture |
+| benches/ | plain ngspice decks: trim, trim_bias, sp, noise, iip3, startup, startup_ref, and core (the core alone, for kolvar_core.toml) |
+| kolvar/ | Python: the bench drivers (sp, iip3, startup, trim, inductors), measurement, the ngspice runner, the fixture, sizing |
+| tests/ | pytest: the specification's four measurement cases, the trim's decisions, the log and reader checks, the device list; tests/faults holds the planted fault |
+| signoff/ | the sign-off configurations (kolvar.toml, kolvar_core.toml), the locked limits' copy, the pending list |
 | docs/, doc/ | the documents below; docs/sizing holds the sizing sweep (generated) |
 
 Documents: "Kolvar: the production trim" (the tester steps), "Kolvar: review table" (the design
-review's findings and the test or run for each), "Kolvar core: design", "Kolvar bias and bias DAC:
-design", "Kolvar benches: design and ngspice facts", "Kolvar design failures",
+review's findings and the test or run for each), "Kolvar core: design" (with the layout), "Kolvar
+bias and bias DAC: design", "Kolvar benches: design and ngspice facts", "Kolvar design failures",
 "Kolvar behavioural model: plan", and "Kolvar: cases from the second review of the plan".

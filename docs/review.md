@@ -1,26 +1,43 @@
 # Kolvar: review table
 
-The design review of the plan found R1 to R15 (the design review, by finding). Each has a test or a
-run that shows it handled, named here with its result. Results are on the schematic netlist (the
-core is not drawn yet), from `signoff run signoff/kolvar.toml` of 2026-12-24 unless a row names
-another run; "tests" are `make pytest` (part of `make test`).
+The design review of the plan found R1 to R15, and its review of the first cut R16 to R24 (the
+design review, by finding). Each has a test or a run that shows it handled, named here with its
+result. Results are from `make signoff` of 2026-12-24 (second issue): `signoff run
+signoff/kolvar_core.toml`, then `signoff run signoff/kolvar.toml`, whose benches simulate the drawn
+core as Magic extracted it (capacitance only) with kolvar_bias from its schematic, unless a row
+names another run; IIP3 is on the schematic core, as the specification takes it. "tests" are
+`make pytest` (part of `make test`).
 
 | finding | test or run | result |
 |---|---|---|
-| R1 gain window: band edge against S21(2.0 GHz), and drift | sp bench at every corner and every supply and temperature: prints s21_droop_db (S21(2.0 GHz) less the band's least S21) beside s21_min_db and s21_drift_db | tt 27 C 1.8 V: droop 0.35 dB, S21 least 10.75 dB; tt 105 C 1.62 V: droop 0.39 dB, S21 least 10.23 dB. Droop is 0.28 to 0.39 dB at tt and ss, 0.51 to 0.57 dB at ff (over the 0.4 dB design target there; the row holds: least S21 10.45 dB at ff). s21 row met everywhere, worst 10.04 dB (tt, -40 C, 1.62 V); drift at most 0.72 dB |
-| R2 mu at both ends of 0.1 to 10 GHz | sp bench at every point: mu_min and mu_min_ghz (the frequency of the minimum) | mu row met at every point: 1.068 to 1.093, the minimum at 0.1 GHz everywhere; the high end is held by R2 in series with C2 at the output (Design: core) |
-| R3 band bank centred on the S21 peak | trim at tt, ss and ff (every bench trims): band_code | tt F = 3 (peak 2.001 GHz), ss F = 1, ff F = 5: an inner code at each corner |
-| R4 DAC reaches 11 dB at the slow corner | trim at ss: bias_code below 15 | ss B = 13 (two codes of margin); the datasheet's S21(2.0 GHz) against B is not built yet (pending: make datasheet) |
-| R5 pfet only where no NMOS form exists | tests/test_devices.py: lists the devices of each block; the RF path uses nfet_01v8, cap_mim_m3_1 and res_high_po only, pfet only in the bias, the DAC and the band bank's bit inverters, no ideal element in a cell | passes (tests) |
-| R6 power-down leaves nothing floating | startup bench, power-down phase: pd_ua read 18 to 25 us after PD rises, the bench fails when the current still moves (0.05 uA or 10%) | pd_ua 0.0006 uA at tt, 0.0003 uA at ss, 0.030 uA at ff (105 C); the slope check held at every corner |
+| R1 gain window: band edge against S21(2.0 GHz), and drift | sp bench at every corner and every supply and temperature: prints s21_droop_db (S21(2.0 GHz) less the band's least S21) beside s21_min_db and s21_drift_db | s21 row met everywhere, least 10.614 dB (ss, 105 C, 1.62 V), over the 10.3 dB design target; droop 0.32 to 0.36 dB at ss, 0.42 to 0.48 dB at tt and ff (over the 0.4 dB target there); drift at most 0.293 dB (ff, -40 C, 1.62 V) |
+| R2 mu at both ends of 0.1 to 10 GHz | sp bench at every point: mu_min and mu_min_ghz (the frequency of the minimum) | mu row met at every point: 1.0817 (ss, 105 C, 1.62 V) to 1.1115, the minimum at 0.1 GHz everywhere; the high end is held by R2 in series with C2 at the output (Kolvar core: design) |
+| R3 band bank centred on the S21 peak | trim at tt, ss and ff (every bench trims): band_code | tt F = 3, ss F = 1, ff F = 4 on the extracted core: inner codes; the mismatch dies at -40 C, 1.62 V kept F = 1 to 4 (stretch row band_code_mismatch) |
+| R4 DAC reaches 11 dB at the slow corner | trim at ss: bias_code below 15 | ss B = 13 on the extracted core; its 30 mismatch dies kept B = 11 to 14. After the R17 estimate the ss die had no code at all; the input network's fix is in Kolvar design failures. The datasheet's S21(2.0 GHz) against B is not built yet (pending: make datasheet) |
+| R5 pfet only where no NMOS form exists | tests/test_devices.py: lists the devices of each block; the RF path uses nfet_01v8, cap_mim_m3_1 and res_high_po only, pfet only in the bias, the DAC (its legs, diode, VC leg and logic) and the band bank's bit inverters, no ideal element in a cell | passes (tests) |
+| R6 power-down leaves nothing floating | startup bench, power-down phase: pd_ua read 18 to 25 us after PD rises, the bench fails when the current still moves (0.05 uA or 10%) | pd_ua 0.0007 uA at tt, 0.0006 uA at ss, 0.0118 uA at ff (105 C); the slope check held at every corner |
 | R7 band-bank hold resistors draw no current | startup bench: supply current at F = 0 against F = 7, powered (bank_dc_delta_ua) and in power-down (bank_pd_delta_ua) | differences of 0.0001 uA at tt, under 0.0001 uA at ss, 0.019 uA at ff (105 C): leakage only |
 | R8 a die that fails trim is not measured | tests/test_trim.py: a response with no peak, one that never reaches 11 dB, an end code far from 2.0 GHz each raise TrimFailed, and the sp bench exits non-zero with no figures; `make bench` and `make trim` go through `signoff sim` (the sign-off's corner header) | passes (tests); the Makefile's bench and trim targets call `signoff sim` |
-| R9 the start row sees a start-up branch that never turns off or never starts | the locked row is 0.9 to 1.1; the startup bench's reference run removes the start-up branch and kicks the loop, and exits non-zero when the kick leaves the loop off; it prints startup_branch_ua; the planted fault tests/faults/startup_disconnected.patch must fail spec:start (sign-off faults check) | start_ratio 1.000 for every event at every corner; startup_branch_ua 0.012 uA at tt, 0.054 uA at ff (under 1% of IREF); the fault is caught by spec:start (start_ratio down to 2.4e-7 at ss) |
+| R9 the start row sees a start-up branch that never turns off or never starts | the locked row is 0.9 to 1.1; the startup bench's reference run removes the start-up branch and kicks the loop, and exits non-zero when the kick leaves the loop off; it prints startup_branch_ua; the planted fault tests/faults/startup_disconnected.patch must fail spec:start (sign-off faults check) | start_ratio 1.000 for every event at every corner; startup_branch_ua 0.012 uA at tt, 0.054 uA at ff (IREF 25 uA); the fault is caught by spec:start (faults check passed) |
 | R10 the small-signal rows sit on a checked operating point | every bench compares op currents (core and IREF) with the settled values of a supply-ramp transient, within 2%, at the trim and at the measure point, and fails on ngspice's transient-op fallback line ("Transient op started"); tests/test_ngspice_output.py feeds the log check a log with the fallback line, and runs a deck whose op falls back | tests pass; the op check held in every run (worst 0.20%, tt at -40 C, 1.98 V); the start-up bench prints its op check as a row (op_start) so that a die that does not start still reaches the start row |
 | R11 the attenuator NF test at T0 | tests/test_noise_figure.py: a matched 6 dB pad simulated at 16.85 C reads its loss; T0 = 290 K fixed in kolvar/measure.py; the benches hold the source resistor at 290 K with dtemp (Design: benches, noise fixture) | passes (tests): 6.000 dB |
-| R12 input Q, noise and match | the sizing sweep (make sizing; docs/sizing, generated), and sp at ff with S11 over the band | the sweep keeps Qin = 0.95 (noise falls towards Qin = 1.0); S11 at ff -11.0 to -10.9 dB over its nine points (row -8, stretch -10: both met); Rbig = 100 kOhm |
+| R12 input Q, noise and match | the sizing sweep (make sizing; docs/sizing, generated), and sp at ff with S11 over the band | Cex gives back the wiring's capacitance so that Ct stays near 0.81 pF (Qin near 0.98); S11 at ff -8.57 to -8.72 dB over its nine points (row -8 met; stretch -10 missed, on pending with three attempts); Rbig = 100 kOhm |
 | R13 the model bench must finish in CI | the sign-off's timing of the model bench | pending: part not built (the model and its bench, third in the architecture's order of issues) |
-| R14 no stress limit; vmax reported | iip3 bench prints vmax_v, the largest voltage across two terminals of a core device at the input P1dB | vmax_v 3.20 V at tt (P1dB -0.6 dBm), 2.79 V at ss, 3.45 V at ff |
-| R15 gate resistance carried as an estimate | the top level carries RGATE with its calculation; sp prints nf_max_db and nf_max_norg_db (RGATE near 0) | tt: 2.367 dB with, 2.365 dB without: fingers of 2 um contacted at both ends leave 0.025 ohm at G |
+| R14 no stress limit; vmax reported | iip3 bench prints vmax_v, the largest voltage across two terminals of a core device at the input P1dB | schematic core: vmax_v 2.57 V at tt (P1dB -5.4 dBm), 2.14 V at ss (-8.1 dBm), 3.22 V at ff (-1.5 dBm) |
+| R15 gate resistance carried as an estimate | the top level carries RGATE with its calculation (poly and g1 strap scaled by (Cgs/Ct)^2, the G strap whole) and RSTRAP; sp prints nf_max_db and nf_max_norg_db (RGATE at 1 mohm) | tt, 27 C, 1.8 V: 2.329 dB with, 2.294 dB without; worst point 2.919 dB with, 2.879 dB without (ss, 105 C, 1.62 V) |
 
 The second review's cases are in "Kolvar: cases from the second review of the plan".
+
+## Review of the first cut: R16 to R24
+
+| finding | test or run | result |
+|---|---|---|
+| R16 the reference mirror made gain follow the supply | wide-swing cascode mirror: M2's and XMRC's gates on VC, which does not follow VDD (Kolvar core: design, Reference mirror); sp at the nine supply and temperature points of each corner prints core_ma and s21_drift_db | drift at most 0.293 dB (target 0.5, first cut 0.72); core current over 1.62 to 1.98 V: -2.5 / +2.3% to -3.1 / +2.8% at 27 and 105 C, -3.6 / +3.3% to -3.8 / +3.4% at -40 C, over the +-3% target there: IREF itself moves about that much (kolvar_bias; on pending) |
+| R17 the extraction would take the S21 margin | MIM bottom plates on the absorbing node, g1 and x in the wire-load estimate, RGATE and RSTRAP with their calculation; then sp at every point on the extracted core | S21 least 10.614 dB on the extracted core (target 10.3); the extraction added about 0.13 pF at g1, given back by Cex (0.52 -> 0.47 pF) so that tt, ss and ff keep the schematic's codes (3/7, 1/13, 4/4) |
+| R18 the DAC range was not centred on where dies trim | trim codes of 30 mismatch dies at each corner at -40 C, 1.62 V (project rows s21_mismatch_cold, bias_code_mismatch, band_code_mismatch); a larger Mref (7 fingers) | nominal dies: tt B = 7, ss 13, ff 4 (target tt 6 to 9: met); mismatch dies: tt B = 5 to 8, ss 11 to 14, ff 3 to 4, every die a code to spare each way (the 2 to 13 target is missed by ss dies at 14: on pending); least S21 of the 90 dies 10.24 dB (ff, sample 22), row met; core current sigma/mean 4.0% after trim at tt (the trim's steps spread dies over 4 codes; IREF's own mismatch 1.9%): the "near 1%" target is missed (on pending) |
+| R19 the off-core inductors' tolerance | the inductors bench: trim and sp with each of Lg, Ls and Ld at -5% and +5%, at tt and ss, measured at -40 C, 1.62 V | every case trims (`signoff sim signoff/kolvar.toml inductors --corner tt|ss --at temp=-40 --at vdd=1.62 --samples 0`, extracted core): S21 least 10.37 dB at tt (Ld -5%) and 10.58 dB at ss (Lg -5%), over the 10 dB design target; S11 worst -9.15 dB (tt, Lg -5%); codes tt F = 2 to 3, B = 7; ss F = 1 to 2, B = 11 to 14. The macro holds +-5% on each off-core inductor after trim (Kolvar core: design, Inductor tolerance) |
+| R20 mu rests on one resistor, at the sweep's edge | Rmu sized at the high-resistance corner (1.30 -> 1.09 kOhm); sp prints mu_min (0.1 to 10 GHz) and mu_wide_min (0.01 to 20 GHz) | mu_min 1.0817 at worst (ss, 105 C, 1.62 V; target 1.08 met); mu_wide_min 1.025 to 1.037, always at 0.01 GHz, where Cmu (10 pF, 1.6 kOhm) no longer lets Rmu load OUT: above 1 everywhere, but close to it below 0.1 GHz |
+| R21 the output port is poorly matched | sp prints s22_max_db (the worst S22 over the band); no row | S22 worst -2.88 dB (ss), -4.13 dB (tt), -4.48 dB (ff); in the README, with the reason: matching it would cost the S21 window about 2 dB |
+| R22 the band was searched at B = 8 while dies finish elsewhere | the trim measures step 2 as a sweep at each B and prints the final peak and final_peak_reported; tests/test_trim.py | tt, 27 C: final peak 1.971 GHz (half a band step is 29 MHz: not reported); ss 2.023 GHz, ff 1.990 GHz; 12 of the 30 tt mismatch dies were reported (their final peak more than half a step from 2.0 GHz, 30 to 40 MHz off) and 0 of the ss and ff dies; the typical die trims at B = 7, next to the search code 8 |
+| R23 the two-tone reading depended on the time-step pattern | kolvar.measure.tones fits the mixing products by least squares on ngspice's own time points; tests/test_im3.py: cut steps the way ngspice cuts them (3 seeds), even steps that do not divide the window with phase-shifted products and strong harmonics, a window too sparse to resolve its terms | passes (tests): every amplitude within 0.1% |
+| R24 the S-parameter reader accepted repeated or unordered frequencies | read_sp refuses frequencies that do not rise strictly; read_wrdata accepts a repeated header only where a deck appends on purpose; tests/test_sparameters.py: two sweeps appended to one file, a repeated frequency, unordered frequencies | passes (tests) |

@@ -15,22 +15,29 @@ runs them itself on its own die before it measures.
    tie keeps the lower F.
 2. With that F, for B = 0 to 15: S21 at 2.0 GHz. Keep the first B with S21 >= 11.0 dB.
 3. Freeze F and B.
-4. The die fails trim and is scrapped (R8) when:
+4. Print the S21 peak at the final codes (R22); a die whose final peak lies more than half a band
+   step (half the smaller distance from the kept F's peak to a neighbour's, in step 1) from
+   2.0 GHz is reported (`final_peak_reported = 1`), not failed.
+5. The die fails trim and is scrapped (R8) when:
    - no F has a peak;
    - the kept F is an end code (0 or 7) whose peak lies more than half a step from 2.0 GHz. The
      step is the band step of this die: the distance from the end code's peak to the peak of its
      neighbour code (1 or 6). An end code with no neighbour peak fails too;
-   - no B reaches 11.0 dB.
+   - no B reaches 11.0 dB;
+   - the kept codes' sweep has no peak.
    A failed trim raises `TrimFailed`; a bench then exits non-zero and prints no figures.
 
 ## How the benches run it
 
-`benches/trim.cir` is one ngspice run on the die of the sign-off header (process corner, mismatch
-sample, seed). It writes step 1's eight sweeps (`trim_band_F.txt`) and, for every F, S21(2.0 GHz)
-at B = 0 to 15 (`trim_bias.txt`). A tester measures step 2 for the kept F only; the deck measures
-all eight rows in the same run because the kept F is decided afterwards in Python, and the decision
-reads the kept F's row alone, so the result is the tester's. The codes are applied by altering the
-gains of the fixture's logic sources (VCVS from VDD with gain 0 or 1), so the circuit stays the same.
+Two ngspice runs on the die of the sign-off header (process corner, mismatch sample, seed):
+`benches/trim.cir` writes step 1's eight sweeps (`trim_band_F.txt`, B = 8); `kolvar/trim.py` keeps
+F; then `benches/trim_bias.cir`, at that F, writes a sweep from 1.5 to 2.5 GHz at each B = 0 to 15
+(`trim_bias_B.txt`). Step 2 reads each sweep's 2.0 GHz sample (the 101st point, 1.5 GHz + 100 x
+5 MHz); step 4's final peak is the kept B's sweep's peak. So the deck measures step 2 at the kept F
+only, as the tester does. (The first cut measured S21(2.0 GHz) at every F and B in one run: 137 .sp
+analyses, whose plots filled 4.8 GB once the core was extracted; Kolvar design failures.) The codes
+are applied by altering the gains of the fixture's logic sources (VCVS from VDD with gain 0 or 1),
+so the circuit stays the same. Every plot is destroyed once written.
 
 The trim run also checks its operating point at B = 8, F = 3 (R10): the core current and IREF from
 `op` against the settled values of a 20 us supply-ramp transient, within 2%; a log with ngspice's
@@ -54,8 +61,10 @@ Outside the sign-off (no SIGNOFF_HEADER) the trim refuses to run.
 | `peak(freq, s21_db)` | the refined peak, or None on the sweep's edge | |
 | `choose_band(peaks_hz)` | step 1's F | TrimFailed |
 | `choose_bias(s21_2g_db)` | step 2's B | TrimFailed |
-| `decide(freq, band_s21_db, bias_s21_2g_db)` | the whole decision, a `Trim` | TrimFailed |
-| `run_trim(rundir)` | runs benches/trim.cir and decides: (`Trim`, op-check error) | TrimFailed, NgspiceError |
+| `decide_band(freq, band_s21_db)` | step 1: a `Trim` with F, the peaks and the half band step | TrimFailed |
+| `decide_bias(trim, freq, bias_s21_db)` | steps 2 and 4 from the sweeps at the kept F: B, S21(2.0 GHz), the final peak | TrimFailed |
+| `decide(freq, band_s21_db, bias_s21_db)` | both | TrimFailed |
+| `run_trim(rundir, strict_op, inductors, netlist)` | runs benches/trim.cir and benches/trim_bias.cir and decides: (`Trim`, op-check error) | TrimFailed, NgspiceError |
 | `check_same_die(trim, s21_2g_db, where)` | the measurement run's same-die check | NgspiceError |
 
 `python3 -m kolvar.trim` is the trim as a sign-off command bench; it prints `band_code`,

@@ -163,3 +163,24 @@ Not sign-off figures. Both at tt, 27 C, 1.8 V, on the schematic.
   Kolvar core: design (Figures at the corners) and Kolvar: review table.
 - The iip3 bench's P1dB leaves out the slow shift of M1's gate bias through Rbig (about 0.5 us).
 - The noise of the bias and the DAC is inside the sp bench's NF but is not reported on its own.
+
+## On the extracted core (second issue)
+
+Once the core is drawn, `signoff/kolvar.toml` gives kolvar_core its layout key: the sign-off
+netlist every command bench includes holds the core as Magic extracted it (capacitance only, about
+480 finger devices and 270 capacitors; its nets keep the schematic's names: g1, x, vc, nr, S, D).
+The strap resistances that a C-only extraction leaves out stay as estimates in the top level
+(RGATE, RSTRAP), and the wire-load estimate (kolvar_wires) has left it. What changed in the benches:
+
+- Memory. A plot of the extracted core holds some 20,000 vectors. Transients `save` only the
+  currents they write and then `delete all` (a save list also drops the S-parameters of later .sp
+  analyses); every plot is destroyed once written. The sp bench at tt then needs 0.56 GB and 46 s
+  (trim 28 s in two runs, sp 16 s, noise 2 s), from 4.8 GB and 69 s for the first cut's trim deck
+  alone, which nine parallel runs turned into kills (Kolvar design failures).
+- The trim measures step 2 at the kept band code only, in a second run (Kolvar: the production trim).
+- Gear integration for every supply-ramp transient (trim, sp, iip3, startup): trapezoidal ramps rang
+  on the IREF monitor once the DAC's legs grew. The iip3 tone transient stays trapezoidal.
+- The specification takes IIP3 on the schematic: the iip3 bench gives its trim and its tone run
+  their own netlist copy with spice/kolvar_core.spice in place of the extracted core
+  (kolvar.ngspice.schematic_core), so the die it trims is the die it measures. On the extracted
+  core the tone transient had run over 10 minutes at tt before it was stopped.

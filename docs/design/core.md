@@ -10,8 +10,8 @@ loss, power-down clamps and local decoupling. Lg, Ls and Ld stay off the core, i
 | spice/kolvar_core.spice | `kolvar_core`: the core; includes the band bank and the DAC (the DAC is described in Kolvar bias and bias DAC: design) |
 | spice/kolvar_band.spice | `kolvar_band`: the 3-bit band bank with its own bit inverters |
 | spice/kolvar_ind.spice | `kolvar_ind`: an off-core inductor, L in series with R = 2 pi (2 GHz) L / 10 (Q = 10 at 2 GHz; a plain resistor, noisy at the simulated temperature, no temperature coefficient) |
-| spice/kolvar_wires.spice | `kolvar_wires`: estimated wire capacitance of the core's RF nets, kept out of the core so that LVS never sees it |
-| spice/kolvar.spice | `kolvar`: the macro's top level: Lg (RF_IN to gx), RGATE (gx to G), Ls, Ld, the 0 V monitors VCORE (core supply current through Ld) and VIREF (IREF), Xcore, Xbias, Xwires |
+| spice/kolvar.spice | `kolvar`: the macro's top level, with the off-core inductors as parameters (lg, ls, ld): Lg (RF_IN to gx), RGATE (gx to G), RSTRAP (S to Ls), Ls, Ld, the 0 V monitors VCORE (core supply current through Ld) and VIREF (IREF), Xcore, Xbias |
+| layout/kolvar_core.tcl | the drawn core: its four blocks (layout/kolvar_pair.tcl, kolvar_dac.tcl, kolvar_band.tcl, kolvar_out.tcl) placed and wired (see Layout) |
 | kolvar/sizing.py | the sizing script (`make sizing`); writes docs/sizing/sizing.csv and docs/sizing/sizing.png |
 
 ## Sizes and why
@@ -25,21 +25,22 @@ m units. Every contacted diffusion carries ad, as, pd and ps, so drain capacitan
 | M2 | nfet_01v8, 264 um = 132 x 2.0 um, gate on VC | drawn as one pair with M1 (shared diffusion x); its gm near M1's keeps the Miller gain of M1's Cgd near 1; its gate on VC (not VDD) holds x = VC - Vgs(M2) still when the supply moves (see Reference mirror) |
 | Mref | nfet_01v8, 14 um = 7 x 2.0 um | M1's finger width and L; N = 132 / 7 = 18.9 drawn (17.6 at the tt trim); 7 fingers rather than 3 for matching (see Reference mirror) |
 | XMRC | nfet_01v8, 14 um = 7 x 2.0 um, gate on VC | replica of M2 with Mref's finger count, drawn as one pair with Mref (shared diffusion nm): holds Mref's drain at M1's drain voltage (review R16) |
-| Cex | 0.60 pF MIM, 17.17 x 17.17 um | sets Ct = Cgs + Cex and so Qin = 1 / (2 w Ct Rs) near 1, where the noise optimum lies inside the window 0.8 to 1.0 (the architecture, Design budgets, Gain and Noise); Ct is read from the stage's Zin in an AC run, not estimated as Cgs + 2 Cgd (Kolvar design failures) |
+| Cex | 0.47 pF MIM, 15.18 x 15.18 um | sets Ct = Cgs + Cex + the drawn core's wiring at g1 near 0.81 pF, so Qin = 1 / (2 w Ct Rs) stays near 0.98, where the noise optimum lies inside the window 0.8 to 1.0 (the architecture, Design budgets); the extraction adds about 0.13 pF at g1 (58 fF of it to S), which Cex gives back (0.60 pF in the first cut, 0.52 pF on the R17 estimate; see Input network after R17 and the extraction) |
 | Cblk | 5.0 pF MIM, 3 units of 28.72 um | DC block at G: 16 ohm at 2 GHz, absorbed by Lg |
 | Rbig | res_high_po_0p35, l = 100: 100 kOhm | bias feed from Mref to M1's gate; at least 50 kOhm (the design review, R12) |
-| Lg | 7.4 nH, Q = 10 | with Ls, resonates the input loop a little above the band centre, so that S11 is alike at both band edges |
-| Ls | 1.0 nH, Q = 10 | Re(Zin) = gm Ls / Ct, plus the loss of Lg and Ls, near 50 ohm over the bias codes |
+| Lg | 6.6 nH, Q = 10 | with Ls, resonates the input loop at 2.15 GHz at tt, above the band: at the high MIM corner it falls to about 2.1 GHz, still above 2.0 GHz, so that the band trim does not stagger the tank against it (see Input network) |
+| Ls | 1.0 nH, Q = 10 | Re(Zin) = gm Ls / Ct plus the loss of Lg and Ls: 37 to 42 ohm at the trimmed codes; 1.15 or 1.3 nH brings it nearer 50 ohm but leaves the ss die no code (Kolvar design failures) |
 | Ld | 3.25 nH, Q = 10 | with the bank, a tank above the band: the input network's slope pulls the S21 peak below the tank, so the tank sits above 2.0 GHz for a 2.0 GHz peak at F = 3 (the design review, R3) |
-| RGATE | 0.025 ohm, top level, gx to G | M1's gate resistance, which the kit's MOS cards leave out (R15): Rg = Rsh Wf / (12 nf L) = 48.2 x 2.0 / (12 x 132 x 0.15) = 0.41 ohm, seen at G scaled by (Cgs/Ct)^2 = (0.20/0.81)^2 since Cex bypasses it (Cgs from the sizing script, Ct from a design-time AC run of the input stage); the calculation sits beside RGATE |
+| RGATE | 0.39 ohm, top level, gx to G | what the kit's MOS cards and a C-only extraction leave out (R15, R17): M1's poly, Rg = Rsh Wf / (12 nf L) = 0.41 ohm, and the g1 strap, 1.0 ohm, both bypassed by Cex and so scaled by (Cgs/Ct)^2 = 0.061 at G (0.086 ohm), plus the G strap to Cblk's bottom plate and its vias (0.30 ohm, in series with Lg whole); the calculation sits beside RGATE |
+| RSTRAP | 0.30 ohm, top level, S to Ls | M1's source strap (R17): a metal3 bus of 4 squares (0.19 ohm), the vias and metal1 of the 67 source stripes in parallel (0.05 ohm), the via3 to the pin (0.06 ohm); the drawn pair's own grid solve of its S strap gives 0.20 ohm (helper's estimate, not extracted) |
 | C1 | 1.8 pF MIM, 29.85 um | the tap from D to OUT: sets the load the tank sees, for a loaded Q near 1.5 (the architecture, Design budgets, Gain); blocks DC from D |
-| C2 + R2 | 0.20 pF MIM + res_high_po_5p73 l = 0.5 (101 ohm), OUT to VSS | the high-frequency stability loss (see Output tap) |
-| Rmu + Cmu | res_high_po_1p41 l = 4.43 (1.30 kOhm) + 10 pF MIM (6 units), OUT to VSS | the low-frequency stability loss; Cmu keeps OUT DC-free |
+| C2 + R2 | 0.20 pF MIM + res_high_po_5p73 l = 0.51 (102 ohm), OUT to VSS | the high-frequency stability loss (see Output tap); l = 0.51 since the generator draws l = 0.5 0.01 um under its poly rule |
+| Rmu + Cmu | res_high_po_1p41 l = 3.5 (1.09 kOhm) + 10 pF MIM (6 units), OUT to VSS | the low-frequency stability loss: mu >= 1.08 at the high-resistance corner (R20); Cmu keeps OUT DC-free |
 | band bank | 1, 2, 4 units of 0.165 pF MIM (8.93 um); nfet switches 24 / 48 / 96 um; hold res_high_po_0p35 l = 50 (51 kOhm) from each switch drain to the bit's inverse | the unit sets the S21-peak steps and a range wide enough for the ss and ff dies to trim to inner codes; the hold resistors return to the inverted bit, so no state has a DC path (the design review, R7); unit switch Ron about 33 ohm, a unit branch Q near 15 at 2 GHz |
 | bank inverters | pfet 0.84 / 0.5, nfet 0.42 / 0.5 | L = 0.5 for low leakage in power-down at ff, 105 C |
 | PD clamps | nfet 1 / 0.15 from g1 and from Mref's gate to VSS; VC's clamp is in the DAC | power-down; small (under 2 fF at g1); M1, M2, Mref and XMRC are all off |
 | decoupling | 10 pF MIM (6 units), VC to VSS (top plate on VC) | keeps M2's gate an AC ground: 8 ohm at 2 GHz against VC's 40 kOhm source; moved from VDD, which carries no RF current in the core (see Reference mirror) |
-| wires | G 30 fF, S 40 fF, D 40 fF, OUT 30 fF | first estimate (straps of 50 to 100 um in a core of 250 x 250 um), not yet checked against a layout |
+| wires | none | the wire-load estimate (kolvar_wires) left the top level once the core was drawn: the benches simulate the extraction |
 
 ## Reference mirror (review R16) and mirror ratio (review R18)
 
@@ -56,13 +57,14 @@ at Vds = Vgs, and the core current moved +-11% over 1.62 to 1.98 V.
   -40 C, 1.62 V, B = 15), XMRC >= 0.06 V (ff, 105 C, 1.98 V, B = 0; >= 0.3 V at the codes the dies
   trim to), M2 >= 0.93 V. nm sits 0.05 V below x: XMRC's Vds (Vgs(Mref) - nm, about 0.5 V) is
   smaller than M2's (VDD - x), so drain-induced barrier lowering leaves its threshold higher.
-- Over 1.62 to 1.98 V the mirror ratio moves +-0.3 to 0.45% and the DAC's IOUT / IREF +-0.14%; the
-  rest of the core current's supply sensitivity is IREF's own (kolvar_bias): -2.4 / +2.2% at 27 C,
-  -3.1 / +2.7% at -40 C (tt). See Figures at the corners for the core current at each point.
+- Over 1.62 to 1.98 V the mirror ratio moves +-0.3 to 0.45% (design-time DC op of the first
+  re-centring); the rest of the core current's supply sensitivity is IREF's own (kolvar_bias). See
+  Figures on the extracted core for the core current at each point.
 - x is held low by the topology: it must stay under Vgs(Mref) - Vdsat(XMRC), and VC under the VC
   leg's compliance at 1.62 V. M1 at lower Vds has a little less gm at a given current, and
-  compresses sooner (see Figures at the corners): at tt the input P1dB went from -2.25 dBm (first
-  cut with the R17 estimates) to -6.5 dBm, IIP3 from +3.2 to +2.3 dBm. VC sits as high as XMRC and
+  compresses sooner: at tt the input P1dB went from -2.25 dBm (first cut with the R17 estimates) to
+  -6.5 dBm and IIP3 from +3.2 to +2.3 dBm in the first re-centring (-5.4 dBm and +3.4 dBm now, on
+  the schematic core). VC sits as high as XMRC and
   the VC leg allow: a VC 0.14 V higher (x 0.58 V) read -4.6 dBm and 0.06 dB less NF, but leaves
   XMRC out of saturation at ff, 105 C, B = 0, and the VC leg in triode at 105 C, 1.62 V.
 - The 10 pF decoupling moved from VDD to VC: VC comes from about 40 kOhm and M2's gate must be an AC
@@ -70,16 +72,16 @@ at Vds = Vgs, and the core current moved +-11% over 1.62 to 1.98 V.
   current returns through the core's VDD pin: Ld is off-core and the DAC and bit inverters are
   static.
 - Power-down: the DAC's VC leg turns off with the other legs and its clamp XMCV takes VC to VSS; g1
-  and nr are clamped; x and nm sit between off devices. No DC path: pd_ua 0.0005 uA at tt, 0.010 uA
-  at ff (105 C), and the port_dc row holds (startup bench; see Figures from the benches).
+  and nr are clamped; x and nm sit between off devices. No DC path: pd_ua 0.0007 uA at tt, 0.012 uA
+  at ff (105 C), and the port_dc row holds (startup bench, `make signoff` of 2026-12-24).
 
 Mirror ratio: N = 132 / 7 = 18.9 drawn; Ls's series loss (1.26 ohm) and RSTRAP degenerate M1 a
-little, so the ratio is 18.8 at B = 0, 17.6 at the tt trim (B = 8) and 17.2 at B = 15. The DAC
-sources IOUT(B) = (4 + B) x 2.5 x IREF: at tt, 27 C, 1.8 V the core takes 1.88 mA at B = 0,
-5.29 mA at B = 8 and 8.15 mA at B = 15 (the architecture's budget: at most 8.5 mA at the top code).
-Mref has 7 fingers (3 in the first cut): the mirror ratio's sigma over 30 mismatch samples falls
-from 5.9% to 3.4% (design-time DC op at a fixed code, tt, seeds 1 to 30). More fingers cost DAC
-current (IOUT is the core current over 17.6: 0.30 mA at the tt trim) and area.
+little, so the ratio falls a little with the code (17.6 at B = 8 in the first re-centring). The
+DAC sources IOUT(B) = (2 + B) x IREF with IREF = 25 uA (Kolvar bias and bias DAC: design): the tt
+die trims at B = 7 with 4.04 mA of core current (extracted core, 27 C, 1.8 V). Mref has 7 fingers
+(3 in the first cut): the mirror ratio's sigma over 30 mismatch samples falls from 5.9% to 3.4%
+(design-time DC op at a fixed code, tt, seeds 1 to 30). More fingers cost DAC current (IOUT is the
+core current over about 18) and area.
 
 ## Output tap, stability loss and the DC-free RF_OUT
 
@@ -91,7 +93,7 @@ R2 = 101 ohm (one 5.73 um device) in series with C2 = 0.2 pF does the same job: 
 the low end: the least mu lies at 0.1 GHz in every run listed on this page.
 
 RF_OUT is DC-free (the second review of the plan, case 1): Rmu returns to VSS through Cmu = 10 pF
-(160 ohm at 0.1 GHz, small against 1.3 kOhm), R2 through C2, and C1 blocks D. RF_OUT has no DC path
+(160 ohm at 0.1 GHz, small against Rmu's 1.09 kOhm), R2 through C2, and C1 blocks D. RF_OUT has no DC path
 to any rail, in power-down too, so a mixer input biased at 0.9 V stays there. The start-up bench
 reads this as port_dc_shift_mv (the project's row port_dc).
 
@@ -114,96 +116,127 @@ optimum. The curve is flat: at Qin = 0.95 the expression's NF is 1.56 dB at 260 
 | value | derived | netlist |
 |---|---|---|
 | M1 width | 308 um | 264 um |
-| Cex | 0.51 pF | 0.60 pF |
-| Lg / Ls / Ld | 8.0 / 0.83 / 3.0 nH | 7.4 / 1.0 / 3.25 nH |
+| Cex | 0.51 pF | 0.47 pF (with the drawn core's 0.13 pF of wiring at g1) |
+| Lg / Ls / Ld | 8.0 / 0.83 / 3.0 nH | 6.6 / 1.0 / 3.25 nH |
 | C1 | 2.0 pF | 1.8 pF |
 | bank unit | 0.18 pF | 0.165 pF |
-| RGATE | 0.026 ohm | 0.025 ohm |
+| RGATE (poly only) | 0.026 ohm | 0.025 ohm of the top level's 0.39 ohm, which adds the straps (R17) |
 
-The netlist keeps the values of the full-circuit runs: the input resonance sits a little above
-2.0 GHz so that S11 is alike at both band edges, and the output values were moved by the ss and ff
-trims (Kolvar design failures, the band bank's ss die). The expression's NF at the kept point is
-1.53 dB; the circuit reads more (2.37 dB worst in band, see below), since the expression leaves out
+The netlist keeps the values of the full-circuit runs: the input resonance sits above the band so
+that the high-capacitance corner keeps its trim (see Input network after R17 and the extraction),
+and the output values were moved by the ss and ff trims (Kolvar design failures, the band bank's ss
+die). The expression's NF at the kept point is 1.53 dB; the circuit reads more (2.33 dB worst in
+band at tt, extracted core), since the expression leaves out
 the cascode device, the output-side noise (Ld, bank switches, Rmu, R2) and the body-resistance noise.
 
-## Figures from the benches (schematic, tt)
+## Input network after R17 and the extraction
 
-Run: `signoff sim signoff/kolvar.toml sp --corner tt --at temp=27 --at vdd=1.8 --samples 0`, and the
-same with `iip3` and `startup` in place of `sp`, from the project root (the project's benches on the
-schematic netlist, with the R17 estimates; not a sign-off run), after the reference mirror and DAC
-of review R16 and R18. Each bench trims its own die first (Kolvar: the production trim).
+The input network is not trimmed. With the R17 parasitic estimate (g1's wiring and the g1-x Miller
+term, about 0.08 pF more Ct) the ss die lost its trim: no bias code reached 11.0 dB. A split of the
+ss corner (design-time trims with scratch corners, not committed: the ss devices alone kept B = 6
+against tt's 5; the high resistors and capacitors alone kept B = 12) put the cause in the passive
+corner. The high MIM corner lowers the untrimmed input resonance below the band. The band rule
+(peak closest to 2.0 GHz) then picks a higher tank, and the stagger costs 0.7 to 1 dB, where S21
+per bias code is already flat. Two changes mend it:
 
-| bench | figures at tt, 27 C, 1.8 V |
-|---|---|
-| trim | F = 2, B = 8; S21 peak at B = 8: 2.0136 GHz; S21(2.0 GHz) 11.126 dB (B = 7: 10.88 dB, B = 9: 11.34 dB) |
-| sp | S21 least in band 10.763 dB (droop 0.363 dB); NF worst in band 2.704 dB (2.670 dB with RGATE at 1 mohm); S11 worst -14.46 dB; mu least 1.079 at 0.1 GHz; core current 5.293 mA |
-| iip3 | IIP3 2.28 dBm, IM3 slope 2.99 dB/dB; input P1dB -6.47 dBm; largest device voltage at P1dB 2.51 V; gain 11.12 dB |
-| startup | supply power 10.14 mW; start_ratio 1.000 at every event; pd_ua 0.0005 uA; port DC shift < 1 uV |
+- Cex gives back what the wiring adds, so that Ct and Qin stay where the sizing put them (the
+  technique's purpose): 0.52 pF on the estimate, 0.47 pF on the extraction, which adds about
+  0.13 pF at g1 (58 fF of it between g1 and S, over Cex's plates and under the g1 straps; the
+  pair's helper noted that Magic may count the plate-to-plate coupling of a MIM on top of the
+  kit's MIM model; the rows are taken on the extraction as it is).
+- Lg 7.4 -> 6.6 nH: the input resonance sits at 2.15 GHz at tt (Zin's reactance crosses zero
+  there; sp at tt, 27 C, 1.8 V, schematic) and near 2.1 GHz at the high MIM corner.
 
-The same runs on the netlist before R16 and R18 (the first cut with the R17 estimates, commit
-9f52982): F = 2, B = 6, core 4.924 mA, S21 least 10.780 dB, NF 2.611 dB, IIP3 3.19 dBm, input P1dB
--2.25 dBm. The lower cascode node (x 0.44 V against 0.88 V) costs compression and about 0.1 dB of NF
-at equal S21 (Reference mirror).
+The price is S11 at the band's low edge, where the input is below resonance: -8.64 dB at worst (ff,
+extracted), short of the -10 dB target and stretch row; the row's -8 dB holds. The three attempts to
+bring Re(Zin) nearer 50 ohm with a larger Ls each left the ss die no code (Kolvar design failures).
 
-## Figures at the corners (schematic)
+## Layout
 
-Run: `signoff sim signoff/kolvar.toml sp --corner CORNER --at temp=-40,27,105 --at vdd=1.62,1.8,1.98
---samples 0 -j 2` for CORNER tt, ff and ss (the project's benches on the schematic netlist with the
-R17 estimates; not a sign-off run): every point on its own trimmed die, codes frozen at 27 C, 1.8 V.
+`make layout` runs layout/kolvar_core.tcl in Magic (batch, about 4 s) and writes every cell and
+kolvar_core.gds into build/layout (never committed). Four blocks, each a script of its own that
+places the kit's generators and wires them rectangle by rectangle, and the core's script that
+places the blocks and draws the wires between their terminals and the pins on the edges:
 
-| corner | F, B | core current at -40 C (1.62 / 1.8 / 1.98 V) | at 27 C | at 105 C | S21 least | drift most | NF worst | S11 worst | mu least |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 2, 8 | 4.206 / 4.362 / 4.501 mA (-3.6 / +3.2%) | 5.140 / 5.293 / 5.430 mA (-2.9 / +2.6%) | 6.140 / 6.292 / 6.428 mA (-2.4 / +2.2%) | 10.613 dB (-40 C, 1.62 V) | 0.152 dB | 3.28 dB (105 C, 1.62 V) | -13.93 dB | 1.076 |
-| ff | 4, 3 | 3.071 / 3.188 / 3.292 mA (-3.7 / +3.3%) | 3.765 / 3.883 / 3.987 mA (-3.0 / +2.7%) | 4.508 / 4.629 / 4.734 mA (-2.6 / +2.3%) | 10.664 dB (-40 C, 1.62 V) | 0.290 dB | 3.11 dB (105 C, 1.62 V) | -12.66 dB | 1.088 |
-| ss | fails trim | 5.583 / 5.786 / 5.969 mA (-3.5 / +3.2%) at B = 15 | 6.832 / 7.031 / 7.210 mA (-2.8 / +2.6%) at B = 15 | 8.176 / 8.371 / 8.547 mA (-2.3 / +2.1%) at B = 15 | no code reaches 11.0 dB: 10.24 dB at F = 0, B = 15 | | | | |
-
-The ss die fails the trim at every point (TrimFailed: no bias code reaches 11.0 dB at 2.0 GHz, best
-10.24 dB): it is scrapped, so the benches give no ss figures. Its row above comes from a design-time
-DC op and AC run of the macro at F = 0, B = 15 (the ss sign-off header, 27 C trim point): S21(2.0 GHz)
-there moves at most 0.17 dB over the nine points. The first cut's ss die (before R17) trimmed at
-F = 1, B = 13; see Kolvar design failures and Open points.
-
-Over the supply the core current now moves with IREF: the mirror ratio adds +-0.3 to 0.45% and the
-DAC +-0.14%; IREF itself moves -3.1 / +2.7% at -40 C and -2.4 / +2.2% at 27 C (tt), so the
-+-3% target holds at 27 C (tt; ff -3.05%) and 105 C but not at -40 C. Drift of S21(2.0 GHz) is
-at most 0.15 dB at tt and 0.29 dB at ff (first cut: 0.61 dB at tt, -40 C, 1.62 V).
-
-Mismatch: `signoff sim signoff/kolvar.toml sp --corner tt --at temp=27 --at vdd=1.8 --samples 30 -j 2`:
-S21 least 10.643 dB (the s21_mismatch row), bias codes 7 to 9, core current sigma/mean 2.8%
-(bias_mismatch; the first cut read 3.1%). Within one code the core current spreads 2.5 to 3.8%:
-IREF's own mismatch (1.9% over seeds 1 to 30 in a design-time DC op run) and the mirror's (3.4%).
-
-Inductors at +-5% (`signoff sim signoff/kolvar.toml sp --corner tt,ff --at temp=27 --at vdd=1.8
---samples 0 -j 2` with one inductor of spice/kolvar.spice changed at a time; design-time, not kept):
-
-| inductor | tt: F, B, S21 least | ff: F, B, S21 least |
+| block | holds | size (um) |
 |---|---|---|
-| Lg 7.03 nH | 3, 6, 10.605 dB | 4, 3, 10.910 dB |
-| Lg 7.77 nH | 2, 8, 10.757 dB | 4, 3, 10.870 dB |
-| Ls 0.95 nH | 2, 7, 10.700 dB | 4, 2, 10.578 dB |
-| Ls 1.05 nH | 2, 9, 10.788 dB | 4, 3, 10.796 dB |
-| Ld 3.0875 nH | 3, 8, 10.762 dB | 5, 3, 10.866 dB |
-| Ld 3.4125 nH | 1, 8, 10.707 dB | 3, 3, 10.991 dB |
+| kolvar_pair | M1 and M2 as one pair in one guard ring (M2 one finger pitch east, so each of its sources sits on an M1 drain: x is 66 short metal2 stubs); poly bars along both contact rows of M1 and of M2 (every finger fed from both ends, R15); Mref and XMRC beside M1's and M2's east end fingers, same rows and orientation; Cex at the west, its top plate at M1's gate hub; Cblk along the south edge, its bottom plate (G) to the west edge; Rbig one 106 um bar; the two PD clamps | 107.0 x 52.6 |
+| kolvar_dac | the 19 units (diode at the centre, each bit's units in point-symmetric pairs) in a 5 x 4 array inside a ring of dummy units; the logic row (L = 0.5) north of it, away from IOUT; the VC generator | 88.8 x 69.6 |
+| kolvar_band | the three bits' MIM units side by side over their switches (short, wide switch drains), the hold resistors under the unit row, the bit inverters | 97.3 x 23.2 |
+| kolvar_out | C1 next to the D terminal; C2 over R2 and Rmu; Cmu and the VC decoupling as two 2 x 3 arrays on one VSS plane | 126.7 x 128.3 |
+
+The core is 248.7 x 163.0 um (40,541 um2): kolvar_pair at the origin (G on the west edge, S on the
+south edge), kolvar_out east of it (OUT on the east edge), kolvar_band over kolvar_out and the DAC
+over kolvar_pair. A 15 um gap between kolvar_pair and kolvar_out carries the risers (nr and VC on
+metal3, PD and VSS on metal3) and the D bus (metal4, 8 um wide) from M2's drains to C1, the band
+bank and the D pin on the north edge; D leaves the pair on the side away from M1's gate bars. The
+logic pins and VDD are on the north edge. Every crossing changes layer. MIM bottom plates: Cblk's
+on G, Cex's on S, C1's on D, the bank units' on their switch drains, Cmu's and the decoupling's on
+VSS (R17). The picture (docs/kolvar_core_layout.png, `make layout-png`):
+
+![kolvar_core layout](../kolvar_core_layout.png)
+
+`signoff run signoff/kolvar_core.toml` (2026-12-24): DRC clean (Magic's full rules and the kit's
+KLayout deck), LVS matched, extracted (capacitance only: 3.1 pF of wiring in all, most of it across
+the MIMs' plates), and the core's own row met at every corner (S21(2.0 GHz) 12.59 dB at tt at
+F = 3, B = 15 with an ideal 25 uA reference). Extracted capacitance on the RF nets (fF, from its
+netlist): G-g1 226 (across Cblk), g1-S 58, g1-VSS 47, g1-x 18; x-D 53, x-S 53; D-OUT 79 (across C1),
+D-VSS 60; S-VSS 36; G-VSS 42; OUT-VSS 16.
+
+## Figures on the extracted core
+
+Run: `make signoff` (2026-12-24): the sp bench at each corner's nine supply and temperature points,
+every point on its own trimmed die (codes frozen at 27 C, 1.8 V), the core as Magic extracted it,
+kolvar_bias from its schematic. Ranges over the nine points; each run's figures are in its
+command.log under build/signoff/kolvar/spec/sp/.
+
+| corner | F, B | core current | S21 least in band | droop | drift | NF worst in band | S11 worst | mu least | S22 worst |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 3, 7 | 3.21 to 4.91 mA | 10.62 to 10.99 dB | 0.42 to 0.48 dB | <= 0.21 dB | 1.85 to 2.86 dB | -10.07 dB | 1.092 | -4.13 dB |
+| ss | 1, 13 | 4.43 to 6.80 mA | 10.61 to 10.95 dB | 0.32 to 0.36 dB | <= 0.21 dB | 1.88 to 2.92 dB | -11.48 dB | 1.082 | -2.88 dB |
+| ff | 4, 4 | 2.68 to 4.14 mA | 10.68 to 11.13 dB | 0.43 to 0.47 dB | <= 0.29 dB | 1.74 to 2.71 dB | -8.57 dB | 1.105 | -4.48 dB |
+
+Core current over 1.62 / 1.8 / 1.98 V: tt at 27 C 3.916 / 4.038 / 4.147 mA (-3.0 / +2.7%), at
+-40 C -3.7 / +3.3%, at 105 C -2.5 / +2.3%; ss and ff alike, -3.8 / +3.4% at worst (ff, -40 C).
+IREF moves about that much itself (Kolvar bias and bias DAC: design). At tt, 27 C, 1.8 V: S21(2.0
+GHz) 11.29 dB, NF 2.33 dB (2.29 dB with RGATE at 1 mohm), S11 -10.10 dB, final S21 peak 1.971 GHz.
+
+## Inductor tolerance (review R19)
+
+Run: `signoff sim signoff/kolvar.toml inductors --corner tt|ss --at temp=-40 --at vdd=1.62
+--samples 0` (extracted core): each of Lg, Ls and Ld at -5% and +5% of its design value, every case
+trimmed on its own at 27 C, 1.8 V and measured at -40 C, 1.62 V, the nominal dies' least-S21 point.
+
+| case | tt: F, B | tt: S21 least | tt: S11 worst | ss: F, B | ss: S21 least | ss: S11 worst |
+|---|---|---|---|---|---|---|
+| Lg -5% | 3, 7 | 10.66 dB | -9.15 dB | 2, 11 | 10.58 dB | -10.60 dB |
+| Lg +5% | 2, 7 | 10.46 dB | -11.16 dB | 1, 13 | 10.76 dB | -12.97 dB |
+| Ls -5% | 2, 7 | 10.57 dB | -9.93 dB | 1, 12 | 10.72 dB | -11.61 dB |
+| Ls +5% | 3, 7 | 10.47 dB | -10.21 dB | 1, 14 | 10.70 dB | -11.50 dB |
+| Ld -5% | 3, 7 | 10.37 dB | -10.07 dB | 2, 13 | 10.75 dB | -11.64 dB |
+| Ld +5% | 2, 7 | 10.77 dB | -10.09 dB | 1, 11 | 10.64 dB | -11.75 dB |
+
+Every case trims and keeps S21 >= 10 dB (least 10.37 dB): the macro holds +-5% on each off-core
+inductor after trim. Ls +5% takes the ss die to B = 14, one code from the top.
 
 ## Open points
 
-- The ss die does not trim: at its band code (F = 0, the band bank's end code) it needs about
-  11.7 mA for S21(2.0 GHz) = 11.0 dB at 27 C, 2.2 times the tt die's trimmed current (2.6 times in
-  DAC steps, as IREF is 15% lower at ss), while the top code gives 7.0 mA at ss (8.15 mA at tt, the
-  8.5 mA budget). No linear 4-bit DAC meets the budget, a mid-code tt die, 0.3 dB steps and an
-  inner ss code together. Lg at 7.0 or 6.6 nH (design-time trims with a DAC of the same top-code
-  current) moves tt to F = 3 and ss to F = 1 and adds about 0.5 dB at ss, still short (10.74 and
-  10.78 dB at B = 15). Kolvar design failures has the numbers.
-- The core current's supply sensitivity at -40 C (-3.6 / +3.2% at tt) is IREF's own (-3.1 /
-  +2.7%, kolvar_bias); the core and the DAC add +-0.5%.
-- NF worst is 3.28 dB at tt and 3.11 dB at ff (105 C, 1.62 V), over the 3.0 dB design target; the
-  first cut with the R17 estimates read 3.31 dB at tt. The DAC does not move it.
-- The wide-swing mirror holds x at 0.32 to 0.64 V; M1 compresses sooner (input P1dB -6.5 dBm at tt
-  against -2.25 dBm before). No row bounds P1dB; IIP3 keeps +2.3 dBm.
-- S22 is poor (-2 to -7 dB at 2 GHz in design-time runs of the top level); the specification sets
-  no output-match row.
-- NF is worst at the band's upper edge: 2.70 dB at tt, 27 C, 1.8 V, above the 2.0 dB typical
-  target of the architecture (Design budgets, Noise).
-- MIM models carry no series resistance or bottom-plate capacitance: Cblk's and Cex's bottom plates
-  will add capacitance at G and g1 after extraction.
-- The wire loads are a first estimate, to be replaced by the drawn core's extraction.
+- S11 at ff is -8.57 dB at worst, short of the -10 dB target and stretch row (the row's -8 dB
+  holds): the input resonates above the band for the ss die's gain, and every step towards 50 ohm
+  with a larger Ls left the ss die no code (Kolvar design failures). On signoff/pending.
+- The core current's supply sensitivity at -40 C (-3.8 / +3.4% at worst) is IREF's own
+  (kolvar_bias, where no cascode fits at 1.62 V); the mirror and the DAC add little. On pending.
+- Core current sigma/mean after trim is 4.1% at tt (30 samples): the trim's steps of about 11%
+  spread the dies over four codes, and IREF's own mismatch (1.9%) passes straight through. On pending.
+- The wide-swing mirror holds x near 0.44 V; M1 compresses sooner than in the first cut (input P1dB
+  -5.4 dBm at tt on the schematic core, -2.25 dBm before). No row bounds P1dB; IIP3 keeps +1.8 dBm
+  at worst.
+- S22 is poor (-2.9 to -4.5 dB over the band); the specification sets no output-match row (R21).
+- NF is worst at the band's upper edge: 2.33 dB at tt, 27 C, 1.8 V, above the 2.0 dB typical
+  target of the architecture (Design budgets, Noise); the limit (4.0) and the stretch (3.0 at
+  typical) hold.
+- Magic's extraction puts 58 fF between g1 and S, part of it over Cex's plates, where the kit's MIM
+  model may already count it (noted by the pair's helper; not settled). The rows are taken on the
+  extraction as it is; Cex was sized on it.
+- The strap resistances (RGATE, RSTRAP) stay estimates: the extraction is capacitance only. The
+  drawn S strap's own grid estimate (0.20 ohm) is under RSTRAP's 0.30 ohm.
