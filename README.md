@@ -86,7 +86,9 @@ Further figures of the same runs (extracted core unless stated):
   where IREF itself moves about as much (on the pending list against the +-3% target).
 - Times on this machine's 8 cores: `make layout` 4 s; `signoff run signoff/kolvar_core.toml` 22 s;
   `signoff run signoff/kolvar.toml` 17 min 28 s (about 150 sp runs of 46 s each on the extracted
-  core, most of them the mismatch rows); the whole CI run is the sum of these and pytest (10 s).
+  core, most of them the mismatch rows); the whole CI run (`.ci/run` on a clean clone with an empty
+  HOME, 2026-12-24) took 14 min 18 s: 41 tests passed, the core SIGNOFF PASS, the macro SIGNOFF OPEN
+  (the model row only).
 
 ## Set-up
 
