@@ -37,10 +37,10 @@ XM2 D vc x VSS sky130_fd_pr__nfet_01v8 w=264 l=0.15 nf=132 ad=38.3 as=1 pd=38.3 
 * Mref by the mirror ratio, gate on VC) carries it down to nm, Mref's drain; Mref's gate is nr. So
 * nm = VC - Vgs(XMRC) sits where M1's drain x = VC - Vgs(M2) sits, whatever VDD does: 0.05 V below
 * it (XMRC's Vds is smaller than M2's, so its threshold is higher by drain-induced barrier lowering).
-* The core current then follows IOUT, i.e. IREF: over 1.62 to 1.98 V the mirror ratio moves
-* +-0.3 to 0.45% and IOUT / IREF +-0.14%; the rest is IREF's own supply sensitivity (kolvar_bias,
-* -2.4 / +2.2% at 27 C, -3.1 / +2.7% at -40 C): core current -2.9 / +2.6% at 27 C and
-* -3.6 / +3.2% at -40 C (tt, B = 8). Nr feeds M1's gate through Rbig (no DC current), so Mref's
+* The core current then follows IOUT, i.e. IREF: the mirror adds +-0.3 to 0.45% over 1.62 to
+* 1.98 V, the rest is IREF's own supply sensitivity (kolvar_bias): core current -3.0 / +2.7% at
+* 27 C and -3.7 / +3.3% at -40 C (tt, B = 7, extracted core, make signoff). Nr feeds M1's gate
+* through Rbig (no DC current), so Mref's
 * Vgs is M1's.
 * Mref: 7 fingers (was 3) for matching: the mirror ratio's sigma over 30 mismatch samples falls from
 * 5.9% to 3.4% (DC op at a fixed code, tt); larger costs DAC current (IOUT = core / 17.6).
@@ -49,10 +49,11 @@ XM2 D vc x VSS sky130_fd_pr__nfet_01v8 w=264 l=0.15 nf=132 ad=38.3 as=1 pd=38.3 
 * >= 0.3 V at the codes the dies trim to; Mref's Vds - Vdsat >= 0.16 V (ff, -40 C, 1.62 V, B = 15).
 XMREF nm nr VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=7 ad=2.32 as=2.32 pd=2.32 ps=6.32
 XMRC nr vc nm VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=7 ad=2.32 as=0.05 pd=2.32 ps=0.05
-* IOUT(B) = (4 + B) x 2.5 x IREF: 100 uA at B = 0 to 475 uA at B = 15 (IREF = 10 uA). Core current
-* at tt, 27 C, 1.8 V: 1.88 mA at B = 0, 5.29 mA at B = 8 (the tt trim), 8.15 mA at B = 15 (under the
-* 8.5 mA budget). Ls's series loss degenerates M1 a little, so the ratio falls from 18.8 at B = 0
-* to 17.2 at B = 15. VC comes from the DAC (its VC generator).
+* IOUT(B) = (2 + B) x IREF, IREF = 25 uA: 50 uA at B = 0 to 425 uA at B = 15. The tt die trims at
+* B = 7 with 4.04 mA of core current (extracted core, make signoff); the top code gives 7.47 mA at
+* tt with an ideal 25 uA IREF (benches/core.cir, under the 8.5 mA budget). Ls's series loss
+* degenerates M1 a little, so the ratio falls slightly with the code. VC comes from the DAC (its VC
+* generator).
 XDAC IREF nr vc VDD VSS PD B3 B2 B1 B0 kolvar_dac
 
 * --- power-down clamps (PD = 1): M1's gate (g1) and Mref's gate (nr) to VSS; the DAC clamps VC to
@@ -85,5 +86,5 @@ XCMU cmu VSS sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 m=6 $ 6 x 1.667 pF = 10 
 * current returns through the core's VDD pin (Ld, the tank's supply end, is off-core and decoupled
 * by the receiver chip), and the DAC and the bit inverters on VDD are static. Top plate on VC,
 * bottom plate on VSS.
-XCDEC vc VSS sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 m=6 $ 6 x 1.667 pF = 10 pF; 10 pF at 10 uA charges in 1.3 us
+XCDEC vc VSS sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 m=6 $ 6 x 1.667 pF = 10 pF; 10 pF at 25 uA charges to 1.3 V in about 0.5 us
 .ends kolvar_core

@@ -7,7 +7,7 @@
 * into the core's reference branch (XMRC and Mref; nr at 0.75 to 0.95 V over codes and corners).
 * Centring (review R18): the tt die trims at B = 7, the ss die at B = 13 and the ff die at B = 4
 * (27 C, 1.8 V, each on its own corner: `signoff sim signoff/kolvar.toml trim`). The ss die needs
-* 1.9 times the tt die's legs (its IREF is 16% low with the high resistors and its Qin low with the
+* 1.7 times the tt die's legs (15 against 9) (its IREF is 16% low with the high resistors and its Qin low with the
 * high MIM corner), so the base is 2 legs: a step near the tt code is 1 leg in 9, 0.27 to 0.32 dB
 * of S21(2.0 GHz).
 * Unit w=40 l=2 nf=5 (8 um fingers): W/L = 20 at 25 uA keeps the inversion level and Vsd,sat

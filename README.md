@@ -65,7 +65,7 @@ extraction adds and Cex leaves room for, so its input resonates higher, and S11 
 | own row: S21, 30 mismatch samples at each corner, -40 C, 1.62 V | >= 10 dB | | 10.24 dB | ff, sample 22 | |
 | own row: RF port DC shift from 0.9 V via 10 kOhm | <= 10 mV | < 1 uV | < 1 uV | | |
 | own row: start-up bench operating point against its ramp | <= 2 % | 0.000 % | 0.0002 % | ss | |
-| core alone (kolvar_core.toml): S21(2.0 GHz) at B = 15, ideal parts | >= 11 dB | 12.59 dB | met at tt, ss, ff | | |
+| core alone (kolvar_core.toml): S21(2.0 GHz) at B = 15, ideal parts | >= 11 dB | 12.91 dB | 12.82 dB | ss | |
 
 Further figures of the same runs (extracted core unless stated):
 

@@ -178,8 +178,8 @@ VSS (R17). The picture (docs/kolvar_core_layout.png, `make layout-png`):
 
 `signoff run signoff/kolvar_core.toml` (2026-12-24): DRC clean (Magic's full rules and the kit's
 KLayout deck), LVS matched, extracted (capacitance only: 3.1 pF of wiring in all, most of it across
-the MIMs' plates), and the core's own row met at every corner (S21(2.0 GHz) 12.59 dB at tt at
-F = 3, B = 15 with an ideal 25 uA reference). Extracted capacitance on the RF nets (fF, from its
+the MIMs' plates), and the core's own row met at every corner (S21(2.0 GHz) 12.91 dB at tt, 12.82 dB
+at ss, 13.03 dB at ff, at F = 3, B = 15 with an ideal 25 uA reference; make signoff of 2026-12-24). Extracted capacitance on the RF nets (fF, from its
 netlist): G-g1 226 (across Cblk), g1-S 58, g1-VSS 47, g1-x 18; x-D 53, x-S 53; D-OUT 79 (across C1),
 D-VSS 60; S-VSS 36; G-VSS 42; OUT-VSS 16.
 
