@@ -4,11 +4,11 @@
 #
 #   make bench [CORNER=tt VDD=1.8 T=27]   trim, then sp (S-parameters, NF, mu) and iip3 at one point
 #   make trim [DIE=tt | DIE=ff_seed3]      trim one simulated die at 27 C, 1.8 V; print its codes
-#   make sizing                            the core's sizing sweep (docs/sizing/)
+#   make sizing                            the core's sizing sweep (doc/sizing/)
 #   make test                              pytest, then the whole sign-off run
 #   make layout                            the core drawn by Magic (layout/kolvar_core.tcl) into build/layout
 #   make extract                           the sign-off's extraction of the drawn core (build/extracted)
-#   make layout-png                        docs/kolvar_core_layout.png, the layout's picture (committed)
+#   make layout-png                        doc/kolvar_core_layout.png, the layout's picture (committed)
 #   make signoff                           the layout, then both sign-off runs (core, then macro)
 #   make model datasheet                   not built yet: each fails and says so (signoff/pending)
 
@@ -62,7 +62,7 @@ extract: layout
 	signoff extract signoff/kolvar_core.toml kolvar_core
 
 layout-png: layout
-	$${PYTHON_EXE:-python3} layout/png.py build/layout/kolvar_core.gds docs/kolvar_core_layout.png
+	$${PYTHON_EXE:-python3} layout/png.py build/layout/kolvar_core.gds doc/kolvar_core_layout.png
 
 model datasheet:
 	@echo "make $@: not built yet; it stands on signoff/pending (see README, Status)" >&2

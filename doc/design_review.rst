@@ -3,7 +3,7 @@ Kolvar: cases from the second review of the plan
 
 The cases of the second review (found by reading the plan and the specification, nothing simulated),
 each in short, with what the project did. The project's own review table for the first review's
-findings R1 to R15 is "Kolvar: review table" (docs folder).
+findings R1 to R15 is "Kolvar: review table" (doc folder).
 
 1. RF_OUT promised DC-free, but Rmu tied it to VSS
 --------------------------------------------------

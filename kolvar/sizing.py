@@ -1,7 +1,7 @@
 """Kolvar sizing: M1's width and current density, Cex, Lg, Ls, Ld and the output tap.
 
 Run from the project root:  python3 -m kolvar.sizing
-It writes docs/sizing/sizing.csv and docs/sizing/sizing.png and prints the values that the
+It writes doc/sizing/sizing.csv and doc/sizing/sizing.png and prints the values that the
 netlists (spice/kolvar_core.spice, spice/kolvar_band.spice, spice/kolvar.spice) carry beside the
 values derived here.
 
@@ -49,7 +49,7 @@ import numpy as np
 from kolvar.ngspice import SPICEINIT
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-OUTDIR = os.path.join(ROOT, 'docs', 'sizing')
+OUTDIR = os.path.join(ROOT, 'doc', 'sizing')
 
 # --- design constants (the architecture, Design budgets) ------------------------------------------
 F0 = 2.0e9                 # band centre
@@ -466,7 +466,7 @@ def main():
             fig.tight_layout()
             fig.savefig(os.path.join(OUTDIR, 'sizing.png'))
         except ImportError:
-            sys.exit('sizing: matplotlib is needed for docs/sizing/sizing.png')
+            sys.exit('sizing: matplotlib is needed for doc/sizing/sizing.png')
         # 6. print
         nl = netlist_values()
         print('kolvar sizing (tt, 27 C, M1 at %.1f mA; gamma/alpha from the model drain noise,'
@@ -493,7 +493,7 @@ def main():
         for k, v in derived.items():
             n = nl.get(k)
             print('%-16s %10.3g %10s' % (k, v, ('%.3g' % n) if n is not None else '-'))
-        print('wrote docs/sizing/sizing.csv (%d rows) and docs/sizing/sizing.png' % len(rows))
+        print('wrote doc/sizing/sizing.csv (%d rows) and doc/sizing/sizing.png' % len(rows))
     finally:
         shutil.rmtree(work, ignore_errors=True)
 

@@ -22,7 +22,7 @@ constant-gm bias, a 4-bit bias trim, a 3-bit band trim and power-down. 50 ohm in
                                       kolvar_bias: beta multiplier, start-up, PD (schematic)
 ```
 
-![the drawn core, 248.7 x 163.0 um](docs/kolvar_core_layout.png)
+![the drawn core, 248.7 x 163.0 um](doc/kolvar_core_layout.png)
 
 The drawn core (above; `make layout`, picture from `make layout-png`) is 248.7 x 163.0 um
 (40,541 um2). It holds the cascode pair with the reference mirror, Cex and Cblk, the band bank, the
@@ -107,10 +107,10 @@ Other targets:
 
     make bench CORNER=ss VDD=1.62 T=-40   # one bench point at another corner
     make trim DIE=ff_seed3                # trim one simulated die (corner, mismatch sample); prints F and B
-    make sizing                           # the core's sizing sweep (docs/sizing, generated)
+    make sizing                           # the core's sizing sweep (doc/sizing, generated)
     make layout                           # the drawn core into build/layout (Magic; never committed)
     make extract                          # the sign-off's extraction of the core (build/extracted)
-    make layout-png                       # docs/kolvar_core_layout.png, the layout's picture
+    make layout-png                       # doc/kolvar_core_layout.png, the layout's picture
     make signoff                          # the layout and both sign-off runs alone
     make model datasheet                  # not built yet: each fails and says so
 
@@ -136,9 +136,9 @@ that three attempts did not reach (S11 of -10 dB at ff, the core current within 
 | layout/ | the core's Magic Tcl: kolvar_core.tcl joins the blocks kolvar_pair, kolvar_dac, kolvar_band, kolvar_out; common.tcl, the three drawing steps; png.py, the picture |
 | benches/ | plain ngspice decks: trim, trim_bias, sp, noise, iip3, startup, startup_ref, and core (the core alone, for kolvar_core.toml) |
 | kolvar/ | Python: the bench drivers (sp, iip3, startup, trim, inductors), measurement, the ngspice runner, the fixture, sizing |
-| tests/ | pytest: the specification's four measurement cases, the trim's decisions, the log and reader checks, the device list; tests/faults holds the planted fault |
+| tests/ | pytest: the specification's four measurement cases, the trim's decisions, the log and reader checks, the device list; tests/cases holds the test inputs that the project writes itself (the planted fault); files taken from elsewhere would go to tests/fixtures (there are none) |
 | signoff/ | the sign-off configurations (kolvar.toml, kolvar_core.toml), the locked limits' copy, the pending list |
-| docs/, doc/ | the documents below; docs/sizing holds the sizing sweep (generated) |
+| doc/ | the documents below; doc/sizing holds the sizing sweep (generated) |
 
 Documents: "Kolvar: the production trim" (the tester steps), "Kolvar: review table" (the design
 review's findings and the test or run for each), "Kolvar core: design" (with the layout), "Kolvar

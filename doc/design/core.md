@@ -12,7 +12,7 @@ loss, power-down clamps and local decoupling. Lg, Ls and Ld stay off the core, i
 | spice/kolvar_ind.spice | `kolvar_ind`: an off-core inductor, L in series with R = 2 pi (2 GHz) L / 10 (Q = 10 at 2 GHz; a plain resistor, noisy at the simulated temperature, no temperature coefficient) |
 | spice/kolvar.spice | `kolvar`: the macro's top level, with the off-core inductors as parameters (lg, ls, ld): Lg (RF_IN to gx), RGATE (gx to G), RSTRAP (S to Ls), Ls, Ld, the 0 V monitors VCORE (core supply current through Ld) and VIREF (IREF), Xcore, Xbias |
 | layout/kolvar_core.tcl | the drawn core: its four blocks (layout/kolvar_pair.tcl, kolvar_dac.tcl, kolvar_band.tcl, kolvar_out.tcl) placed and wired (see Layout) |
-| kolvar/sizing.py | the sizing script (`make sizing`); writes docs/sizing/sizing.csv and docs/sizing/sizing.png |
+| kolvar/sizing.py | the sizing script (`make sizing`); writes doc/sizing/sizing.csv and doc/sizing/sizing.png |
 
 ## Sizes and why
 
@@ -111,7 +111,7 @@ cascode bias (M2's and XMRC's gate) is `xdut.xcore.vc`. D, S and G are nodes of 
 gamma/alpha = 1.48 taken from the model's own drain noise at 2 GHz. The noise optimum lies at the
 window's top (Qin = 1.0); the script keeps Qin = 0.95 and the narrowest width within 0.05 dB of its
 optimum. The curve is flat: at Qin = 0.95 the expression's NF is 1.56 dB at 260 um, 1.53 dB at
-308 um and 1.49 dB at 516 um (docs/sizing/sizing.csv). What the script derives, beside the netlist:
+308 um and 1.49 dB at 516 um (doc/sizing/sizing.csv). What the script derives, beside the netlist:
 
 | value | derived | netlist |
 |---|---|---|
@@ -172,7 +172,7 @@ metal3, PD and VSS on metal3) and the D bus (metal4, 8 um wide) from M2's drains
 bank and the D pin on the north edge; D leaves the pair on the side away from M1's gate bars. The
 logic pins and VDD are on the north edge. Every crossing changes layer. MIM bottom plates: Cblk's
 on G, Cex's on S, C1's on D, the bank units' on their switch drains, Cmu's and the decoupling's on
-VSS (R17). The picture (docs/kolvar_core_layout.png, `make layout-png`):
+VSS (R17). The picture (doc/kolvar_core_layout.png, `make layout-png`):
 
 ![kolvar_core layout](../kolvar_core_layout.png)
 

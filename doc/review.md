@@ -18,10 +18,10 @@ names another run; IIP3 is on the schematic core, as the specification takes it.
 | R6 power-down leaves nothing floating | startup bench, power-down phase: pd_ua read 18 to 25 us after PD rises, the bench fails when the current still moves (0.05 uA or 10%) | pd_ua 0.0007 uA at tt, 0.0006 uA at ss, 0.0118 uA at ff (105 C); the slope check held at every corner |
 | R7 band-bank hold resistors draw no current | startup bench: supply current at F = 0 against F = 7, powered (bank_dc_delta_ua) and in power-down (bank_pd_delta_ua) | differences of 0.0001 uA at tt, under 0.0001 uA at ss, 0.019 uA at ff (105 C): leakage only |
 | R8 a die that fails trim is not measured | tests/test_trim.py: a response with no peak, one that never reaches 11 dB, an end code far from 2.0 GHz each raise TrimFailed, and the sp bench exits non-zero with no figures; `make bench` and `make trim` go through `signoff sim` (the sign-off's corner header) | passes (tests); the Makefile's bench and trim targets call `signoff sim` |
-| R9 the start row sees a start-up branch that never turns off or never starts | the locked row is 0.9 to 1.1; the startup bench's reference run removes the start-up branch and kicks the loop, and exits non-zero when the kick leaves the loop off; it prints startup_branch_ua; the planted fault tests/faults/startup_disconnected.patch must fail spec:start (sign-off faults check) | start_ratio 1.000 for every event at every corner; startup_branch_ua 0.012 uA at tt, 0.054 uA at ff (IREF 25 uA); the fault is caught by spec:start (faults check passed) |
+| R9 the start row sees a start-up branch that never turns off or never starts | the locked row is 0.9 to 1.1; the startup bench's reference run removes the start-up branch and kicks the loop, and exits non-zero when the kick leaves the loop off; it prints startup_branch_ua; the planted fault tests/cases/startup_disconnected.patch must fail spec:start (sign-off faults check) | start_ratio 1.000 for every event at every corner; startup_branch_ua 0.012 uA at tt, 0.054 uA at ff (IREF 25 uA); the fault is caught by spec:start (faults check passed) |
 | R10 the small-signal rows sit on a checked operating point | every bench compares op currents (core and IREF) with the settled values of a supply-ramp transient, within 2%, at the trim and at the measure point, and fails on ngspice's transient-op fallback line ("Transient op started"); tests/test_ngspice_output.py feeds the log check a log with the fallback line, and runs a deck whose op falls back | tests pass; the op check held in every run (worst 0.20%, tt at -40 C, 1.98 V); the start-up bench prints its op check as a row (op_start) so that a die that does not start still reaches the start row |
 | R11 the attenuator NF test at T0 | tests/test_noise_figure.py: a matched 6 dB pad simulated at 16.85 C reads its loss; T0 = 290 K fixed in kolvar/measure.py; the benches hold the source resistor at 290 K with dtemp (Design: benches, noise fixture) | passes (tests): 6.000 dB |
-| R12 input Q, noise and match | the sizing sweep (make sizing; docs/sizing, generated), and sp at ff with S11 over the band | Cex gives back the wiring's capacitance so that Ct stays near 0.81 pF (Qin near 0.98); S11 at ff -8.57 to -8.72 dB over its nine points (row -8 met; stretch -10 missed, on pending with three attempts); Rbig = 100 kOhm |
+| R12 input Q, noise and match | the sizing sweep (make sizing; doc/sizing, generated), and sp at ff with S11 over the band | Cex gives back the wiring's capacitance so that Ct stays near 0.81 pF (Qin near 0.98); S11 at ff -8.57 to -8.72 dB over its nine points (row -8 met; stretch -10 missed, on pending with three attempts); Rbig = 100 kOhm |
 | R13 the model bench must finish in CI | the sign-off's timing of the model bench | pending: part not built (the model and its bench, third in the architecture's order of issues) |
 | R14 no stress limit; vmax reported | iip3 bench prints vmax_v, the largest voltage across two terminals of a core device at the input P1dB | schematic core: vmax_v 2.57 V at tt (P1dB -5.4 dBm), 2.14 V at ss (-8.1 dBm), 3.22 V at ff (-1.5 dBm) |
 | R15 gate resistance carried as an estimate | the top level carries RGATE with its calculation (poly and g1 strap scaled by (Cgs/Ct)^2, the G strap whole) and RSTRAP; sp prints nf_max_db and nf_max_norg_db (RGATE at 1 mohm) | tt, 27 C, 1.8 V: 2.329 dB with, 2.294 dB without; worst point 2.919 dB with, 2.879 dB without (ss, 105 C, 1.62 V) |
