@@ -17,11 +17,11 @@
 //             IIP3 follows k3 and imax whatever the sign of a3; y is bounded, so the current
 //             saturates at imax (1 + k3) and every code has a 1 dB compression point. k3 > -1/3
 //             keeps i monotonic in v.
-//   tank      d -- Ld (series loss rld) -- VDD; d -- cd -- VSS (the band code's capacitance);
-//             d -- gd -- VDD (the tank's and the cascode's loss); d -- cf -- g (reverse feedback)
+//   tank      d -- Ld (series loss rld) -- VDD; d -- cd -- VDD (the band code's capacitance);
+//             d -- gd -- VDD (the tank's and the cascode's loss); VDD and VSS are both AC ground; d -- cf -- g (reverse feedback)
 //   output    d -- c1 -- RF_OUT; RF_OUT -- c2 + r2 -- VSS; RF_OUT -- rmu + cmu -- VSS; RF_OUT -- cout -- VSS
 //   supply    idd through the drain (the core current), ibias from VDD to VSS (bias, DAC)
-//   noise     thermal noise of every loss (rlg + rgate + rin, rls + rstrap, rld, gd, r2, rmu) and the
+//   noise     thermal noise of every loss (rlg + rgate + rin, rbig, rls + rstrap, rld, gd, r2, rmu) and the
 //             drain noise current 4 k T gamma gm, gamma fitted so that the NF over the band is the
 //             circuit's.
 `include "constants.vams"
@@ -81,7 +81,7 @@ module kolvar_lna(rf_in, rf_out, vdd, vss);
         V(b_lg) <+ lg * ddt(I(b_lg)) + rg * I(b_lg) + white_noise(kt * rg, "rg");
         I(gi, g) <+ cblk * ddt(V(gi, g));
         I(g, vss) <+ cgp * ddt(V(g, vss));
-        I(g, s) <+ ct * ddt(V(g, s)) + V(g, s) / rbig;
+        I(g, s) <+ ct * ddt(V(g, s)) + V(g, s) / rbig + white_noise(kt / rbig, "rbig");
 
         // source: Ls with its losses
         V(b_ls) <+ ls * ddt(I(b_ls)) + rs * I(b_ls) + white_noise(kt * rs, "rs");
@@ -95,8 +95,11 @@ module kolvar_lna(rf_in, rf_out, vdd, vss);
 
         // tank: Ld to VDD, the band code's capacitance and the loss to VSS, the feedback to g
         V(b_ld) <+ ld * ddt(I(b_ld)) + rld * I(b_ld) + white_noise(kt * rld, "rld");
-        I(d, vss) <+ cd * ddt(V(d, vss));
-        I(d, vdd) <+ gd * V(d, vdd) + white_noise(kt * gd, "gd");   // to VDD: no DC current
+        // cd and gd go to VDD, an AC ground like VSS: gd so that it draws no DC current, cd since
+        // the compiled model lost a capacitor from d to VSS (S21 in ngspice 2.9 dB under the
+        // equations' value; "Kolvar design failures", model)
+        I(d, vdd) <+ cd * ddt(V(d, vdd));
+        I(d, vdd) <+ gd * V(d, vdd) + white_noise(kt * gd, "gd");
         I(d, g) <+ cf * ddt(V(d, g));
 
         // output tap and its losses
