@@ -10,7 +10,9 @@
 #   make extract                           the sign-off's extraction of the drawn core (build/extracted)
 #   make layout-png                        doc/kolvar_core_layout.png, the layout's picture (committed)
 #   make signoff                           the layout, then both sign-off runs (core, then macro)
-#   make model datasheet                   not built yet: each fails and says so (signoff/pending)
+#   make datasheet                         doc/datasheet.md and its plots from the last sign-off run (make
+#                                          signoff); runs the inductor-tolerance bench (R19) when missing
+#   make model                             not built yet: fails and says so (signoff/pending)
 
 PYTHON  ?= python3
 CONFIG  := signoff/kolvar.toml
@@ -64,9 +66,28 @@ extract: layout
 layout-png: layout
 	$${PYTHON_EXE:-python3} layout/png.py build/layout/kolvar_core.gds doc/kolvar_core_layout.png
 
-model datasheet:
+model:
 	@echo "make $@: not built yet; it stands on signoff/pending (see README, Status)" >&2
 	@exit 1
+
+# The datasheet (kolvar/datasheet.py): doc/datasheet.md and its plots (doc/datasheet/, committed),
+# Touchstone files (build/datasheet/, never committed), from the last sign-off run in
+# build/signoff/kolvar (make signoff; not rerun here: 15+ minutes) with the model bench's outputs,
+# and from the inductor-tolerance runs (R19). It fails, saying what is missing and which command
+# makes it, when an input is missing or does not parse.
+# The inductor-tolerance bench at tt and ss, -40 C, 1.62 V (the point where the dies read their least
+# S21), on the extracted core: run when its stamp is missing (about 5 minutes, two runs at a time).
+# `signoff sim` empties its folder first, so the stamp leaves with an earlier run.
+INDUCTORS_DIR   := build/signoff/kolvar.sim.inductors
+INDUCTORS_STAMP := $(INDUCTORS_DIR)/datasheet.stamp
+INDUCTORS_SIM   := signoff sim $(CONFIG) inductors --corner tt,ss --at temp=-40 --at vdd=1.62 --samples 0 -j 2
+
+datasheet: $(DEPS) layout $(INDUCTORS_STAMP)
+	$(PYTHON) -m kolvar.datasheet
+
+$(INDUCTORS_STAMP): | layout
+	$(INDUCTORS_SIM) --out $(INDUCTORS_DIR)
+	echo "$(INDUCTORS_SIM) --out $(INDUCTORS_DIR)" > $@
 
 clean:
 	rm -rf build

@@ -16,6 +16,9 @@ least-squares fit on the simulator's own time points (kolvar.measure.tones), so 
 need no resampling (R23). IIP3 is taken at the lower
 two-tone level; the IM3 slope between the two levels must lie between 2 and 4 dB/dB, or the IM3
 is not the cubic term (numerical floor, or higher orders) and the bench fails.
+abs_max_dbm is the absolute maximum RF input: the one-tone level where the largest voltage between
+two terminals of DEVICES first reaches 1.98 V (abs_max_level; abs_max_below_sweep = 1 when the
+lowest level reaches it already, abs_max_above_sweep = 1 when the highest does not).
 Prints only figure lines; exits non-zero on any failure.
 """
 import json
@@ -38,6 +41,7 @@ ONE_TONE_DBM = list(np.arange(-30.0, 6.5, 1.0))
 ONE_TONE_SETTLE, ONE_TONE_WINDOW = 3e-9, 5e-9     # 5 ns = 10 periods of 2.00 GHz
 EDGE = 0.1e-9                                     # level change between segments
 DEVICES = ["XM1", "XM2", "XCEX", "XCBLK", "XC1"]  # core devices whose terminal voltages count (R14)
+ABS_MAX_V = 1.98                                  # the kit's 1.8 V devices: most between two terminals
 
 
 def amplitude(dbm, rs=50.0):
@@ -124,6 +128,26 @@ def vmax(table, nodes, start, stop):
     return best
 
 
+def abs_max_level(pin_dbm, volts, limit=ABS_MAX_V):
+    """The absolute maximum RF input: the one-tone level where the largest device voltage (vmax
+    over DEVICES, one value a level) first reaches `limit`, interpolated linearly between the level
+    below and the level that reaches it. Returns (dBm, below_sweep, above_sweep):
+    below_sweep, reached already at the lowest level (the level returned is the lowest, an upper
+    bound: M2's drain sits near VDD at rest, R14, so at a 1.98 V supply a small swing reaches it);
+    above_sweep, not reached at the highest level (the level returned is the highest, a lower
+    bound)."""
+    pin, v = np.asarray(pin_dbm, float), np.asarray(volts, float)
+    if pin.size == 0 or pin.size != v.size or np.any(np.diff(pin) <= 0):
+        raise ValueError("abs_max_level: levels must rise, one voltage a level")
+    over = np.nonzero(v >= limit)[0]
+    if over.size == 0:
+        return float(pin[-1]), False, True
+    i = int(over[0])
+    if i == 0:
+        return float(pin[0]), True, False
+    return float(np.interp(limit, v[i - 1:i + 1], pin[i - 1:i + 1])), False, False
+
+
 def measure():
     t_meas, v_meas = dut.measure_point()
     base = run_dir("iip3_bench")
@@ -165,6 +189,7 @@ def measure():
     volts = np.interp(p1db, one_pin, [v[0] for v in one_vmax])
     worst = one_vmax[int(np.argmin(np.abs(np.array(one_pin) - p1db)))]
     sys.stderr.write(f"iip3: vmax near P1dB across {worst[1]} {worst[2][0]}-{worst[2][1]}\n")
+    abs_max, below, above = abs_max_level(one_pin, [v[0] for v in one_vmax])
     return {
         "iip3_dbm": intercepts[0],
         "iip3_hi_dbm": intercepts[1],
@@ -172,6 +197,9 @@ def measure():
         "p1db_dbm": p1db,
         "vmax_v": float(volts),
         "gain_db": one_gain[0],
+        "abs_max_dbm": abs_max,
+        "abs_max_below_sweep": int(below),
+        "abs_max_above_sweep": int(above),
         "band_code": trim.band_code,
         "bias_code": trim.bias_code,
         "op_err_pct": 100 * max(err_trim_run, err_trim, err_meas),

@@ -13,7 +13,7 @@ names another run; IIP3 is on the schematic core, as the specification takes it.
 | R1 gain window: band edge against S21(2.0 GHz), and drift | sp bench at every corner and every supply and temperature: prints s21_droop_db (S21(2.0 GHz) less the band's least S21) beside s21_min_db and s21_drift_db | s21 row met everywhere, least 10.614 dB (ss, 105 C, 1.62 V), over the 10.3 dB design target; droop 0.32 to 0.36 dB at ss, 0.42 to 0.48 dB at tt and ff (over the 0.4 dB target there); drift at most 0.293 dB (ff, -40 C, 1.62 V) |
 | R2 mu at both ends of 0.1 to 10 GHz | sp bench at every point: mu_min and mu_min_ghz (the frequency of the minimum) | mu row met at every point: 1.0817 (ss, 105 C, 1.62 V) to 1.1115, the minimum at 0.1 GHz everywhere; the high end is held by R2 in series with C2 at the output (Kolvar core: design) |
 | R3 band bank centred on the S21 peak | trim at tt, ss and ff (every bench trims): band_code | tt F = 3, ss F = 1, ff F = 4 on the extracted core: inner codes; the mismatch dies at -40 C, 1.62 V kept F = 1 to 4 (stretch row band_code_mismatch) |
-| R4 DAC reaches 11 dB at the slow corner | trim at ss: bias_code below 15 | ss B = 13 on the extracted core; its 30 mismatch dies kept B = 11 to 14. After the R17 estimate the ss die had no code at all; the input network's fix is in Kolvar design failures. The datasheet's S21(2.0 GHz) against B is not built yet (pending: make datasheet) |
+| R4 DAC reaches 11 dB at the slow corner | trim at ss: bias_code below 15 | ss B = 13 on the extracted core; its 30 mismatch dies kept B = 11 to 14. After the R17 estimate the ss die had no code at all; the input network's fix is in Kolvar design failures. The datasheet's S21(2.0 GHz) against B is not generated yet: `make datasheet` plots it from the model bench's outputs (pending: make_datasheet) |
 | R5 pfet only where no NMOS form exists | tests/test_devices.py: lists the devices of each block; the RF path uses nfet_01v8, cap_mim_m3_1 and res_high_po only, pfet only in the bias, the DAC (its legs, diode, VC leg and logic) and the band bank's bit inverters, no ideal element in a cell | passes (tests) |
 | R6 power-down leaves nothing floating | startup bench, power-down phase: pd_ua read 18 to 25 us after PD rises, the bench fails when the current still moves (0.05 uA or 10%) | pd_ua 0.0007 uA at tt, 0.0006 uA at ss, 0.0118 uA at ff (105 C); the slope check held at every corner |
 | R7 band-bank hold resistors draw no current | startup bench: supply current at F = 0 against F = 7, powered (bank_dc_delta_ua) and in power-down (bank_pd_delta_ua) | differences of 0.0001 uA at tt, under 0.0001 uA at ss, 0.019 uA at ff (105 C): leakage only |

@@ -11,7 +11,7 @@ makes the bench exit non-zero and print no figures.
 |---|---|---|---|
 | trim | kolvar/trim.py | trim.cir | band_code, bias_code, trim_peak_ghz, s21_2g_trim_db, trim_op_err_pct |
 | sp | kolvar/sp.py | trim.cir, sp.cir, noise.cir | s21_min_db, s21_2g_db, s21_drift_db, s21_droop_db, nf_max_db, nf_max_norg_db, s11_max_db, mu_min, mu_min_ghz, core_ma, band_code, bias_code, op_err_pct |
-| iip3 | kolvar/iip3.py | trim.cir, iip3.cir | iip3_dbm, iip3_hi_dbm, im3_slope, p1db_dbm, vmax_v, gain_db, band_code, bias_code, op_err_pct |
+| iip3 | kolvar/iip3.py | trim.cir, iip3.cir | iip3_dbm, iip3_hi_dbm, im3_slope, p1db_dbm, vmax_v, gain_db, abs_max_dbm, abs_max_below_sweep, abs_max_above_sweep, band_code, bias_code, op_err_pct |
 | startup | kolvar/startup.py | trim.cir, startup.cir, startup_ref.cir | start_ratio (once per event), iref_ua, iref_reference_ua, core_ma, power_mw, pd_ua, startup_branch_ua, port_dc_shift_mv, bank_dc_delta_ua, bank_pd_delta_ua, band_code, bias_code, op_err_pct |
 
 ## The runner (kolvar/ngspice.py)
@@ -83,6 +83,12 @@ makes the bench exit non-zero and print no figures.
   2 x t_stop / 5 ps.
 - vmax_v is the largest voltage between any two terminals of M1, M2, Cex, Cblk and C1 at the input
   1 dB compression point (R14).
+- abs_max_dbm, the absolute maximum RF input, is the one-tone level at which that largest voltage
+  (one value a level, over the level's window) first reaches 1.98 V, interpolated between the 1 dB
+  steps (`abs_max_level`). When the lowest level (-30 dBm) reaches it already, abs_max_dbm is that
+  level, an upper bound, and abs_max_below_sweep = 1: at 1.98 V supply M2's drain sits at VDD less
+  Ld's DC drop, so a few tens of millivolts of swing reach the limit (R14). When +6 dBm does not
+  reach it, abs_max_dbm is +6 dBm, a lower bound, and abs_max_above_sweep = 1.
 
 ## The start-up bench (kolvar/startup.py)
 
