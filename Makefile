@@ -12,7 +12,7 @@
 #   make signoff                           the layout, then both sign-off runs (core, then macro)
 #   make datasheet                         doc/datasheet.md and its plots from the last sign-off run (make
 #                                          signoff); runs the inductor-tolerance bench (R19) when missing
-#   make model                             not built yet: fails and says so (signoff/pending)
+#   make model [CORNER=tt]                 fit the Verilog-A model at one corner, compare, print the errors per code
 
 PYTHON  ?= python3
 CONFIG  := signoff/kolvar.toml
@@ -66,9 +66,10 @@ extract: layout
 layout-png: layout
 	$${PYTHON_EXE:-python3} layout/png.py build/layout/kolvar_core.gds doc/kolvar_core_layout.png
 
-model:
-	@echo "make $@: not built yet; it stands on signoff/pending (see README, Status)" >&2
-	@exit 1
+# The behavioural model at one corner: the model bench through the sign-off, then its table of
+# errors per code (kolvar/model_table.py). About MODEL_MINUTES a corner.
+model: $(DEPS) layout
+	@$(PYTHON) -m kolvar.model_table $(CONFIG) $(CORNER)
 
 # The datasheet (kolvar/datasheet.py): doc/datasheet.md and its plots (doc/datasheet/, committed),
 # Touchstone files (build/datasheet/, never committed), from the last sign-off run in

@@ -8,12 +8,13 @@ The two-port (model/kolvar.va, node by node; the supply pins are AC ground):
   s   -- 1 / (j w ls + rls + rstrap) + j w css -- ground
   d   -- 1 / (j w ld + rld) + j w cd + gd -- ground;  d -- j w c1 -- out
   out -- 1 / (r2 + 1 / (j w c2)) + 1 / (rmu + 1 / (j w cmu)) + j w cout -- ground
-  the cascode's current gm v(g, s) from d to s.
+  the cascode's current gm v(g, s) / (1 + j w tau) from d to s (tau: its cascode node's pole).
 The internal nodes are eliminated (Kron reduction) onto the ports, then S = (1 - Z0 Y)(1 + Z0 Y)^-1.
 
 What is fitted, and how it is indexed:
   per corner point  rin, cgp, css, cf, c1, c2, r2, rmu, cout (the layout and the kit's corner)
-  per bias code B   gm, ct (Cgs moves with the current), gdb (the cascode's output loss)
+  per bias code B   gm, ct (Cgs moves with the current), gdb (the cascode's output loss), tau (the
+                    cascode node's time constant: without it S21 at low codes missed by 0.4 dB at ss)
   per band code F   cd (the bank's capacitance), gdf (the bank's switch loss; gdf = 0 at F = 0)
   per code (F, B)   gd = gdb + gdf, and gamma (the drain noise factor that gives the circuit's NF)
 The inductors, the straps, Cblk, Rbig and Cmu keep the top level's and the core's values.
@@ -40,12 +41,12 @@ VA = ROOT / "model" / "kolvar.va"
 FIXED = {"lg": 6.6e-9, "ls": 1.0e-9, "ld": 3.25e-9, "qind": 10.0, "fq": 2.0e9,
          "rgate": 0.39, "rstrap": 0.30, "cblk": 5.0e-12, "rbig": 1.0e5, "cmu": 10e-12}
 SHARED = ["rin", "cgp", "css", "cf", "c1", "c2", "r2", "rmu", "cout"]
-PER_BIAS = ["gm", "ct", "gdb"]
+PER_BIAS = ["gm", "ct", "gdb", "tau"]
 PER_BAND = ["cd", "gdf"]
 # Units of the fit's variables (so that every variable is of order one).
 UNIT = {"rin": 1.0, "cgp": 1e-12, "css": 1e-12, "cf": 1e-15, "c1": 1e-12, "c2": 1e-12,
         "r2": 100.0, "rmu": 1000.0, "cout": 1e-12, "gm": 0.01, "ct": 1e-12, "gdb": 1e-3,
-        "cd": 1e-12, "gdf": 1e-3}
+        "cd": 1e-12, "gdf": 1e-3, "tau": 1e-12}
 START = {"rin": 2.0, "cgp": 0.05e-12, "css": 0.05e-12, "cf": 5e-15, "c1": 1.8e-12,
          "c2": 0.2e-12, "r2": 100.0, "rmu": 1090.0, "cout": 0.05e-12}
 N_BAND, N_BIAS = 8, 16
@@ -86,7 +87,7 @@ def admittance(p, freq):
     branch(D, OUT, jw * v["c1"])
     branch(OUT, None, 1 / (v["r2"] + 1 / (jw * v["c2"])) + 1 / (v["rmu"] + 1 / (jw * v["cmu"]))
            + jw * v["cout"])
-    gm = np.broadcast_to(v["gm"], shape)
+    gm = np.broadcast_to(v["gm"] / (1 + jw * v["tau"]), shape)
     Y[..., D, G] += gm
     Y[..., D, S] -= gm
     Y[..., S, G] -= gm
@@ -154,7 +155,7 @@ class Fit:
     def arrays(self):
         """Every parameter as an array of shape (8, 16) (band, bias), for the numpy equations."""
         p = {k: np.full((N_BAND, N_BIAS), v) for k, v in {**FIXED, **self.shared}.items()}
-        for k in ("gm", "ct"):
+        for k in ("gm", "ct", "tau"):
             p[k] = np.broadcast_to(self.bias[k][None, :], (N_BAND, N_BIAS))
         p["cd"] = np.broadcast_to(self.band["cd"][:, None], (N_BAND, N_BIAS))
         p["gd"] = self.bias["gdb"][None, :] + self.band["gdf"][:, None]
@@ -163,7 +164,8 @@ class Fit:
     def card(self, band, bias):
         """The model's parameters at one code: {name: value} (model/kolvar.va's names)."""
         p = {**FIXED, **self.shared}
-        p.update(gm=self.bias["gm"][bias], ct=self.bias["ct"][bias], cd=self.band["cd"][band],
+        p.update(gm=self.bias["gm"][bias], ct=self.bias["ct"][bias], tau=self.bias["tau"][bias],
+                 cd=self.band["cd"][band],
                  gd=self.bias["gdb"][bias] + self.band["gdf"][band])
         if self.gamma is not None:
             p["gamma"] = self.gamma[band, bias]
@@ -245,24 +247,29 @@ def start_values(s21_2g):
     gain = 10 ** (np.asarray(s21_2g).mean(axis=0) / 20)          # per bias code
     gm = np.clip(0.05 * gain / gain.max(), 0.003, 0.2)
     u = [START[k] / UNIT[k] for k in SHARED]
-    u += list(gm / UNIT["gm"]) + [0.8] * N_BIAS + [0.3] * N_BIAS
+    u += list(gm / UNIT["gm"]) + [0.8] * N_BIAS + [0.3] * N_BIAS + [0.0] * N_BIAS
     u += list(np.linspace(1.4, 0.2, N_BAND)) + [0.0] * (N_BAND - 1)
     return np.array(u, float)
 
 
 def fit_sparams(freq, S, max_nfev=60):
     """Fit the model to the circuit's S-parameters S (8 x 16 x F x 2 x 2, band x bias) over
-    FIT_LO..FIT_HI: S11, S21 and S22, complex, S21 weighted 3 times. Returns (Fit, result)."""
+    FIT_LO..FIT_HI: S11, S21 and S22, complex, S21 weighted 3 times and taken relative to its size at each code
+    and frequency. Returns (Fit, result)."""
     freq = np.asarray(freq)
     keep = (freq >= FIT_LO - 1) & (freq <= FIT_HI + 1)
     f, target = freq[keep], S[:, :, keep]
     weights = np.array([1.0, 3.0, 1.0])
     i2 = int(np.argmin(np.abs(freq - F_ROW)))
+    # S21's error relative to its own size, so that a code of low gain counts as much in dB as one
+    # of high gain (the row is in dB at every code)
+    s21_scale = np.abs(target[..., 1, 0]).mean() / np.abs(target[..., 1, 0])
 
     def residual(u):
         fit = _fit_from(_unpack(u))
         m = sparams(fit.arrays(), f)
-        r = np.stack([m[..., 0, 0] - target[..., 0, 0], m[..., 1, 0] - target[..., 1, 0],
+        r = np.stack([m[..., 0, 0] - target[..., 0, 0],
+                      (m[..., 1, 0] - target[..., 1, 0]) * s21_scale,
                       m[..., 1, 1] - target[..., 1, 1]])
         r = r * weights[:, None, None, None]
         return np.concatenate([r.real.ravel(), r.imag.ravel()])

@@ -12,8 +12,10 @@
 //             Zin = rlg + rgate + rin + rstrap + rls + j w (lg + ls) + 1 / (j w ct) + gm ls / ct
 //                   (the series RLC of the degenerated input, Cblk and the shunts aside)
 //   source    s -- Ls (series loss rls + rstrap) -- VSS; s -- css -- VSS
-//   drain     the cascode's current from d to s: i = idd + imax (y + k3 y^3), y = tanh(gm v / imax),
-//             v = V(g, s). Small signal: i = gm v + a3 v^3 with a3 = (k3 - 1/3) gm^3 / imax^2, so
+//   drain     the cascode's current from d to s: i = idd + imax (y + k3 y^3),
+//             y = tanh(gm v / imax), v = V(g, s) through the cascode node's pole: v + tau dv/dt
+//             = V(g, s), an internal node x of its own (tau some 20 to 40 ps; gm / (1 + j w tau)
+//             in AC). Small signal: i = gm v + a3 v^3 with a3 = (k3 - 1/3) gm^3 / imax^2, so
 //             IIP3 follows k3 and imax whatever the sign of a3; y is bounded, so the current
 //             saturates at imax (1 + k3) and every code has a 1 dB compression point. k3 > -1/3
 //             keeps i monotonic in v.
@@ -30,7 +32,7 @@
 module kolvar_lna(rf_in, rf_out, vdd, vss);
     inout rf_in, rf_out, vdd, vss;
     electrical rf_in, rf_out, vdd, vss;
-    electrical gi, g, s, d, o2, o3;
+    electrical gi, g, s, d, o2, o3, x;
     branch (rf_in, gi) b_lg;
     branch (s, vss) b_ls;
     branch (vdd, d) b_ld;
@@ -51,6 +53,7 @@ module kolvar_lna(rf_in, rf_out, vdd, vss);
     parameter real ct = 0.8e-12 from (0:inf);     // gate-source capacitance (Cgs + Cex), F
     parameter real css = 0 from [0:inf);          // source shunt capacitance, F
     parameter real gm = 0.05 from (0:inf);        // transconductance, S
+    parameter real tau = 0 from [0:1e-9);         // the cascode node's time constant, s
     parameter real gamma = 1.0 from [0:inf);      // drain noise factor
     parameter real imax = 5e-3 from (0:inf);      // limiting current amplitude, A
     parameter real k3 = 0 from (-0.3333:inf);     // third-order term of the limited current
@@ -88,7 +91,10 @@ module kolvar_lna(rf_in, rf_out, vdd, vss);
         I(s, vss) <+ css * ddt(V(s, vss));
 
         // the cascode: limited transconductance with its third-order term, and its noise
-        v = V(g, s);
+        // V(x) = V(g, s) / (1 + j w tau): a node of its own, 1 ohm to VSS, no noise, no current
+        // into the network
+        I(x, vss) <+ V(x, vss) - V(g, s) + tau * ddt(V(x, vss));
+        v = V(x, vss);
         y = tanh(gm * v / imax);
         I(d, s) <+ idd + imax * (y + k3 * y * y * y);
         I(d, s) <+ white_noise(kt * gamma * gm, "id");

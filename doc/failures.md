@@ -164,3 +164,23 @@ corners (the kit's ss or ff devices with high or low resistors and capacitors).
 - **What failed:** XR2 (res_high_po_5p73, l = 0.5) gave one Magic DRC error (P+ poly.1a asks 0.35 um of body, the generator draws 0.34).
 - **Cause:** the generator's rounding at the shortest length.
 - **Fix:** l = 0.51 in the schematic and the layout (R2 up about 1%).
+
+## Model: the compiled model lost the tank capacitance
+- **What failed:** the first model bench run at tt read the model's S21 at 2.0 GHz up to 3.0 dB under the circuit's, while the fit's own equations (kolvar/model.py) were within 0.24 dB; S11 agreed to 1e-8 dB.
+- **Cause:** in the compiled module the contribution `I(d, vss) <+ cd * ddt(V(d, vss))` had next to no effect: the model with cd read about what the equations give with cd = 0 (1.60 against 1.66 dB at F = 4, B = 0), and with cd set to 1e-18 F model and equations agreed. Seen with OpenVAF and ngspice 45 here; not traced further.
+- **Fix:** cd from d to VDD (an AC ground, as VSS): the model then equals its equations to 1e-5 dB at 2.0 GHz (F = 4, B = 0), as it is and with cd, cout, gd, rmu, c2, cf, and cgp with css, varied in turn. The model bench compares the simulated model, not its equations, with the circuit, so a loss like this shows in its figure.
+
+## Model: a loss resistor fitted to nearly 0 ohm
+- **What failed:** the fit drove r2 (in series with c2 at the output) to 5e-13 ohm.
+- **Cause:** the fit's bound was 0; the equations do not mind, a simulator's matrix does.
+- **Fix:** r2 >= 10 ohm and rmu >= 100 ohm in the fit.
+
+## Model: S21 at the low bias codes missed by 0.4 dB at ss
+- **What failed:** the first fit (gm, Ct and the cascode's loss per bias code) left S21 at 2.0 GHz 0.41 dB under the circuit's at B = 0, ss, -40 C, 1.62 V (0.24 dB at tt), and weighting S21 by its own size did not help (0.43 dB).
+- **Cause:** the transconductance has a phase of its own: M1's current reaches the drain through the cascode node's pole, gm2 against that node's capacitance, lower at low current.
+- **Fix:** a time constant tau per bias code (fitted 23 to 40 ps at ss): the worst S21 error fell to 0.03 dB at tt, ss and ff.
+
+## Model: tau as a derivative inside the limiting term took the drain noise away
+- **What failed:** with tau written as y = tanh(gm (v - tau dv/dt) / imax), the model's NF in ngspice read up to 0.8 dB under its equations' (0.98 against 1.75 dB at tt, F = 0, B = 15).
+- **Cause:** not traced further: the drain noise on the branch d-s came out short in the compiled model once that branch's current held a time derivative.
+- **Fix:** the pole on a node of its own (x: V(x) + tau dV(x)/dt = V(g, s)), which the limiting term reads: model and equations agree (NF error against the circuit 0.11 dB at tt, worst over the band and the codes).
