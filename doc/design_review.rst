@@ -28,7 +28,20 @@ roughly 8 to 13 per volt across the DAC's range, where a MOSFET's gm3 changes si
 fitted from DC gm3/gm1 then expands at low codes and has no 1 dB compression point, and its IIP3 runs
 to infinity near the crossing, while both model rows are ungated.
 
-Not built yet. The rule is written into the model's description ("Kolvar behavioural model: plan", Rules for the
-build): IIP3 and P1dB per code from large-signal transients of the circuit, a limiting term in the
-model, and a model bench that fails when any code lacks a finite P1dB. The case stands on
-signoff/pending until the model is built.
+Built with the model (issue 7; "Kolvar behavioural model: design"). The model's drain current is
+i = idd + imax (y + k3 y^3) with y = tanh(gm v / imax): y is bounded, so every code saturates and
+has a 1 dB compression point whatever the sign of the small-signal cubic a3 = (k3 - 1/3) gm^3 /
+imax^2, and k3 sets IIP3. IIP3 and P1dB per bias code come from two-tone and one-tone transients of
+the circuit (kolvar/model_large.py), not from DC gm3/gm1, and imax and k3 are fitted to them. The
+model bench fails when a gain curve never compresses by 1 dB, when a two-tone record's IM3 does not
+rise faster than the tones, or when any code's model lacks a finite IIP3 or P1dB; pytest cases
+(tests/test_model_checks.py) feed these checks an expanding gain curve, a flat one, and IM3 records
+that stay flat, fall, or rise only as fast as the tones, and expect each to be refused.
+
+What the runs showed of the case: the circuit's codes 0 to 2 expand before they compress, at every
+corner (at tt, B = 0 gains 2.85 dB before its P1dB of +5.6 dBm); and at tt, B = 3 the IM3 rises at
+only 1.47 dB/dB between -35 and -25 dBm tones, near the bias where gm3 changes sign (large-signal
+development runs: `signoff sim signoff/kolvar.toml` with a bench of kolvar/model_large.py alone, tt,
+27 C, 1.8 V, schematic core). Such a record is kept and marked not cubic: its IIP3 taken at the
+lower level is the figure that circuit and model share. The model bench's run in the sign-off
+(rows model_iip3, model_p1db) gives the errors per corner ("Kolvar behavioural model: design").

@@ -304,13 +304,16 @@ def model_nf_db(fit, freq, temp_c):
 
 
 def compile_va(rundir):
-    """Compile model/kolvar.va once with OpenVAF into rundir; returns the .osdi path. Fails when
-    openvaf is missing or the compile fails."""
+    """Compile model/kolvar.va once with OpenVAF into rundir, for a generic x86-64 CPU (openvaf's
+    default target is the host's own, 'native'); returns the .osdi path. Fails when openvaf is
+    missing or the compile fails."""
     exe = shutil.which("openvaf")
     if not exe:
         raise NgspiceError("openvaf is not on PATH: the model cannot be compiled")
+    Path(rundir).mkdir(parents=True, exist_ok=True)
     out = Path(rundir, "kolvar.osdi")
-    done = subprocess.run([exe, str(VA), "-o", str(out)], capture_output=True, text=True)
+    done = subprocess.run([exe, "--target_cpu", "generic", str(VA), "-o", str(out)],
+                          capture_output=True, text=True)
     if done.returncode != 0 or not out.is_file():
         raise NgspiceError(f"openvaf failed on {VA}:\n{done.stdout}{done.stderr}")
     return out

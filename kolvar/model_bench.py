@@ -30,12 +30,17 @@ import shutil
 import sys
 from pathlib import Path
 
+# One thread for numpy's least squares (the tones' fits solve hundreds of terms; the machine's
+# cores belong to the sign-off's parallel runs). Set before numpy loads.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
 import numpy as np
 
 from kolvar import dut, model
 from kolvar.measure import db20, nf_db
 from kolvar.ngspice import (ROOT, NgspiceError, OutputError, read_wrdata, run, run_dir,
-                            write_stack)
+                            schematic_core, write_stack)
+from kolvar.trim import run_trim
 
 CODES = [(f, b) for f in range(model.N_BAND) for b in range(model.N_BIAS)]
 
@@ -143,10 +148,24 @@ def measure():
     fit.gamma = model.fit_gamma(fit, nfreq, nf_circuit, t_meas)
     fit.supply = {code: (core, max(total - core, 0.0)) for code, (core, total) in supply.items()}
 
-    # --- compile once; the large-signal part (circuit transients, imax and k3 per bias code)
+    # --- compile once; the large-signal part (the die trimmed on the schematic core, circuit
+    # transients at every bias code at the kept band code, imax and k3 per bias code)
     osdi = model.compile_va(base)
-    rows_large, fit.large, kept_band = model_large.large_signal(
-        base / "large", osdi, lambda bias, band: fit.card(band, bias), t_meas, v_meas)
+    trim, _ = run_trim(base / "large" / "trim", netlist=schematic_core)
+    refused = None
+    try:
+        rows_large, fit.large = model_large.large_signal(
+            base / "large", trim, osdi, lambda bias: fit.card(trim.band_code, bias), t_meas, v_meas)
+    except model_large.LargeSignalRefused as error:
+        refused, rows_large, fit.large = error, error.rows, error.fits
+    write_csv(base / "large_signal.csv",
+              ["bias", "band", "iip3_circuit_dbm", "iip3_model_dbm", "p1db_circuit_dbm",
+               "p1db_model_dbm"],
+              [(r["bias"], r["band"], *(("" if r[k] is None else f"{r[k]:.3f}") for k in
+                ("iip3_circuit_dbm", "iip3_model_dbm", "p1db_circuit_dbm", "p1db_model_dbm")))
+               for r in rows_large])
+    if refused is not None:
+        raise refused
 
     # --- the model at every code
     mdir = base / "model"
@@ -175,12 +194,6 @@ def measure():
     write_csv(base / "nf_codes.csv", ["band", "bias", "nf_circuit_db", "nf_model_db"],
               [(f, b, f"{nf_circuit[f, b].max():.4f}", f"{nf_model[f, b].max():.4f}")
                for f, b in CODES])
-    write_csv(base / "large_signal.csv",
-              ["bias", "band", "iip3_circuit_dbm", "iip3_model_dbm", "p1db_circuit_dbm",
-               "p1db_model_dbm"],
-              [(r["bias"], r["band"], f"{r['iip3_circuit_dbm']:.3f}", f"{r['iip3_model_dbm']:.3f}",
-                f"{r['p1db_circuit_dbm']:.3f}", f"{r['p1db_model_dbm']:.3f}") for r in rows_large])
-
     worst = np.unravel_index(int(np.argmax(err)), err.shape)
     worst_nf = np.unravel_index(int(np.argmax(nf_err)), nf_err.shape)
     iip3_err = [abs(r["iip3_model_dbm"] - r["iip3_circuit_dbm"]) for r in rows_large]
@@ -201,7 +214,8 @@ def measure():
         "iip3_err_bias": int(np.argmax(iip3_err)),
         "p1db_err_db": float(max(p1db_err)),
         "p1db_err_bias": int(np.argmax(p1db_err)),
-        "large_band_code": int(kept_band),
+        "large_band_code": int(trim.band_code),
+        "large_bias_code": int(trim.bias_code),
     }
 
 

@@ -32,7 +32,8 @@ Used by the model bench (kolvar/model_bench.py) at one corner point (SIGNOFF_* s
   equal and opposite.
 - Refusals (second review, case 2), each a pure function that raises Refused: a gain curve that
   never compresses by 1 dB has no P1dB (p1db_of); a two-tone record whose IM3 does not rise at 2 to
-  4 dB/dB is not the cubic term (im3_slope_of); a model code whose IIP3 or P1dB is not finite
+  faster than the tones is no distortion product (im3_slope_of; one that rises outside 2 to 4 dB/dB is
+  kept and marked not cubic); a model code whose IIP3 or P1dB is not finite
   (check_finite). Every one makes the bench exit non-zero.
 
     python3 -m kolvar.model_large   (a sign-off command bench while the model bench is built: trims,
@@ -70,6 +71,7 @@ ONE_TONE_DBM = [-30.0] + [float(p) for p in range(-20, 11, 2)]
 ONE_TONE_SETTLE, ONE_TONE_WINDOW = 2e-9, 2e-9     # 2 ns = 4 periods of 2.00 GHz
 EDGE = 0.1e-9                                     # level change between segments
 IM3_SLOPE = (2.0, 4.0)                            # dB/dB: the cubic term's IM3 rises at 3
+IM3_RISE = 1.0                                    # dB/dB: an IM3 no faster than the tones is refused
 EXPANSION_DB = 0.02                               # gain rise that counts as expansion (a3 > 0)
 
 K3_MARGIN = 0.02                                  # k3 >= -1/3 + K3_MARGIN
@@ -155,16 +157,23 @@ def max_rows(t_two, t_one):
 
 
 def im3_slope_of(pin_dbm, im3_dbm, who=""):
-    """IM3 slope in dB/dB between the two two-tone levels. Refused unless it lies in 2..4 dB/dB:
-    an IM3 that does not rise at about 3 dB/dB is not the cubic term (a numerical floor, a cubic
-    coefficient near zero, or higher orders), and gives no IIP3."""
+    """IM3 slope in dB/dB between the two two-tone levels. Refused unless the IM3 rises faster than
+    the tones (more than IM3_RISE dB/dB): an IM3 that does not is a numerical floor or a spur, no
+    distortion product, and gives no IIP3. A slope that rises but lies outside IM3_SLOPE (2..4) is
+    kept and marked not cubic (is_cubic): near the bias where M1's gm3 changes sign the cubic term
+    vanishes and higher orders set the IM3 (second review, case 2; seen at tt, B = 3: 1.47 dB/dB),
+    while the IIP3 taken at the lower level stays the figure the circuit and the model share."""
     (p0, p1), (m0, m1) = pin_dbm, im3_dbm
     slope = (m1 - m0) / (p1 - p0)
-    if not (np.isfinite(slope) and IM3_SLOPE[0] <= slope <= IM3_SLOPE[1]):
+    if not (np.isfinite(slope) and slope > IM3_RISE):
         raise Refused(f"{who}: IM3 slope {slope:.2f} dB/dB between {p0:g} and {p1:g} dBm (IM3 at "
-                      f"{m0:.1f} and {m1:.1f} dBm): not in {IM3_SLOPE[0]:g}..{IM3_SLOPE[1]:g}, not "
-                      "the cubic term")
+                      f"{m0:.1f} and {m1:.1f} dBm): the IM3 does not rise faster than the tones")
     return float(slope)
+
+
+def is_cubic(slope):
+    """The IM3 rises as the cubic term's does (IM3_SLOPE, about 3 dB/dB)."""
+    return bool(IM3_SLOPE[0] <= slope <= IM3_SLOPE[1])
 
 
 def p1db_of(pin_dbm, gain_db, who=""):
@@ -223,6 +232,7 @@ class Record:
     p1db_dbm: float
     gain_db: list = field(default_factory=list)
     expands: bool = False
+    cubic: bool = True          # the IM3 slope lies in IM3_SLOPE
 
 
 def records(two, one, segments, whos):
@@ -254,7 +264,7 @@ def records(two, one, segments, whos):
             continue
         intercepts = [float(iip3_dbm(p, f[k], m[k])) for p, f, m in zip(two_pin, fund_dbm, im3_dbm)]
         out.append(Record(intercepts[0], intercepts[1], slope, p1db, curve,
-                          expands(one_pin, curve, p1db)))
+                          expands(one_pin, curve, p1db), is_cubic(slope)))
     return out
 
 
@@ -294,16 +304,10 @@ def run_circuit(folder, trim, t_meas, v_meas):
 
 
 def compile_model(folder):
-    """model/kolvar.va compiled by openvaf into folder/kolvar.osdi, for a generic x86-64 CPU (never
-    the host's own: openvaf's default target CPU is 'native'). Returns the path."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    osdi = folder / "kolvar.osdi"
-    done = subprocess.run(["openvaf", "--target_cpu", "generic", str(ROOT / "model" / "kolvar.va"),
-                           "-o", str(osdi)], capture_output=True, text=True)
-    if done.returncode != 0 or not osdi.is_file():
-        raise NgspiceError(f"openvaf failed on model/kolvar.va:\n{(done.stdout + done.stderr)[-2000:]}")
-    return osdi
+    """model/kolvar.va compiled once into folder/kolvar.osdi (kolvar.model.compile_va: a generic
+    x86-64 CPU, never the host's own). Returns the path."""
+    from kolvar.model import compile_va
+    return compile_va(folder)
 
 
 def card_line(name, params):

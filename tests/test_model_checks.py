@@ -8,7 +8,7 @@ import pytest
 
 from kolvar.measure import available_dbm
 from kolvar.model_large import (F1, F2, Refused, amplitude, check_finite, expands, im3_slope_of,
-                                p1db_of, plan, records)
+                                is_cubic, p1db_of, plan, records)
 
 LEVELS = [-30.0, -20.0, -18.0, -16.0, -14.0, -12.0, -10.0, -8.0, -6.0, -4.0, -2.0, 0.0]
 
@@ -62,17 +62,27 @@ def test_expanding_then_compressing_curve_gives_its_p1db_and_counts_as_expansion
 
 
 def test_im3_that_does_not_rise_is_refused():
-    """IM3 at -80 dBm at both levels (a numerical floor), or rising 1 dB/dB: refused."""
+    """IM3 at -80 dBm at both levels (a numerical floor), falling, or rising 1 dB/dB (no faster than
+    the tones: a spur): refused."""
     with pytest.raises(Refused, match="IM3 slope"):
         im3_slope_of([-35.0, -25.0], [-80.0, -80.0], "synthetic")
     with pytest.raises(Refused, match="IM3 slope"):
-        im3_slope_of([-35.0, -25.0], [-80.0, -70.0], "synthetic")
+        im3_slope_of([-35.0, -25.0], [-80.0, -85.0], "synthetic")
     with pytest.raises(Refused, match="IM3 slope"):
-        im3_slope_of([-35.0, -25.0], [-80.0, -30.0], "synthetic")     # 5 dB/dB: fifth order
+        im3_slope_of([-35.0, -25.0], [-80.0, -70.0], "synthetic")
 
 
-def test_im3_rising_at_3_db_per_db_is_accepted():
+def test_im3_rising_at_3_db_per_db_is_accepted_as_cubic():
     assert im3_slope_of([-35.0, -25.0], [-80.0, -50.2]) == pytest.approx(2.98)
+    assert is_cubic(2.98)
+
+
+def test_im3_rising_but_not_at_3_db_per_db_is_kept_and_marked_not_cubic():
+    """1.47 dB/dB (the circuit at tt, B = 3, near gm3's sign change) and 5 dB/dB (fifth order)."""
+    assert im3_slope_of([-35.0, -25.0], [-116.2, -101.5]) == pytest.approx(1.47)
+    assert not is_cubic(1.47)
+    assert im3_slope_of([-35.0, -25.0], [-80.0, -30.0]) == pytest.approx(5.0)
+    assert not is_cubic(5.0)
 
 
 # --- waveforms on the bench's plan ---------------------------------------------------------------

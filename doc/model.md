@@ -1,25 +1,74 @@
-# Kolvar behavioural model: plan (not built yet)
+# Kolvar behavioural model: design
 
-The model, its bench and `make model` are not built yet; they stand on signoff/pending. This page is
-the description that the model's build will follow. What the specification asks of it: a Verilog-A
-two-port compiled with OpenVAF, with gain, input match, noise and a third-order term, its parameters
-taken from block simulations at the same corner; its S21 at 2.0 GHz within 0.5 dB of the extracted
-core's at every trim code (row model_s21); compression and IIP3 carried across every trim code
-(rows model_iip3 and model_p1db, reported).
+The model is model/kolvar.va, a Verilog-A two-port compiled with OpenVAF: the macro (the core and
+its off-core inductors) from RF_IN to RF_OUT, with its supply pins VDD and VSS. One parameter set
+describes the macro at one corner point and one trim code; the model bench fits the sets from
+simulations of the circuit at that point and writes them as a card library, one card a code:
 
-## Rules for the build
+    N1 RF_IN RF_OUT VDD VSS kolvar_f3_b07        * card kolvar_f<F>_b<BB> of the corner's library
 
-1. **Large-signal terms come from large-signal runs** (second review, case 2). A cubic term taken from
-   a DC sweep's gm3/gm1 cannot give the model a compression point at every code: M1 runs at a gm/Id
-   of roughly 8 to 13 per volt across the DAC's range, where gm3 of a MOSFET changes sign. At codes
-   below the crossing a cubic model expands (no 1 dB compression point), and near the crossing its
-   IIP3 runs to infinity, while the real stage still compresses through cut-off and output swing.
-   So IIP3 and P1dB are fitted per bias code from two-tone and single-tone transients of the circuit,
-   not from DC gm3/gm1.
-2. **The model carries a limiting term** besides the cubic one (a smooth saturation of the output
-   current, such as tanh, scaled per code), so that every code has a finite P1dB whatever the sign of
-   the fitted cubic coefficient.
-3. **The model bench fails** when any code's model lacks a finite P1dB, or its IIP3 is not finite.
-4. Only continuous-time Verilog-A (OpenVAF compiles cross, timer, transition, idtmod and absdelay but
-   gets them wrong). AC at all 128 codes in one ngspice session (alter), one OpenVAF compile with the
-   parameters indexed by code, work split over several benches with `minutes` set (review R13).
+What the specification asks of it: gain, input match, noise and a third-order term, its parameters
+from block simulations at the same corner; S21 at 2.0 GHz within 0.5 dB of the extracted core's at
+every trim code (row model_s21); IIP3 and P1dB carried across every trim code (rows model_iip3 and
+model_p1db, reported).
+
+## The equations
+
+Node by node (the header of model/kolvar.va holds the same list; kolvar/model.py holds them in numpy
+for the fit):
+
+| part | elements | from |
+|---|---|---|
+| input | RF_IN, Lg with its loss (Q = 10 at 2 GHz), rgate + rin, Cblk, node g; cgp from g to VSS; ct and rbig from g to s | Lg, rgate, Cblk, rbig: the top level and the core; rin, cgp, ct: fitted |
+| source | s, Ls with its loss and rstrap to VSS; css from s to VSS | Ls, rstrap: the top level; css: fitted |
+| drain | i = idd + imax (y + k3 y^3), y = tanh(gm v / imax), v = V(g, s) through the cascode node's pole tau, from d to s | gm, tau: fitted (AC); imax, k3: fitted (transients); idd: the circuit's op |
+| tank | Ld with its loss from VDD to d; cd and gd from d to VDD; cf from d to g | Ld: the top level; cd, gd, cf: fitted |
+| output | c1 from d to RF_OUT; c2 + r2, rmu + cmu and cout from RF_OUT to VSS | cmu: the core; the rest fitted |
+| supply | idd through the drain, ibias from VDD to VSS | the circuit's op at the code |
+| noise | thermal noise of every loss, and 4 k T gamma gm across the drain | gamma: fitted to the circuit's NF |
+
+Input match: Zin = rlg + rgate + rin + rstrap + rls + j w (Lg + Ls) + 1 / (j w ct) + gm Ls / ct,
+the series RLC of the degenerated input with its loss (Cblk and the shunts aside). Gain: gm into the
+tank tuned by the band code's cd, through the tap c1 into 50 ohm. The current's limiting term:
+small signal, i = gm v + a3 v^3 with a3 = (k3 - 1/3) gm^3 / imax^2, so IIP3 follows k3 and imax
+whichever sign a3 takes; y is bounded, so the current saturates at imax (1 + k3) and every code has
+a 1 dB compression point (second review, case 2). k3 > -1/3 keeps the current monotonic.
+
+Only continuous-time constructs (ddt, tanh, white_noise): OpenVAF compiles cross, timer, transition,
+idtmod and absdelay but gets them wrong.
+
+## How it is fitted (the model bench, kolvar/model_bench.py)
+
+At each corner's point, on the sign-off's die:
+
+1. The circuit at all 128 codes, one ngspice session each (benches/model_ac.cir,
+   benches/model_noise.cir; the logic sources' gains altered between codes, as the trim does): .sp
+   from 1 to 3 GHz and the supply currents, then .noise over the band. The extracted core.
+2. The small-signal fit (kolvar/model.py): S11, S21 and S22 from 1.5 to 2.5 GHz at all codes at
+   once, least squares; per corner point rin, cgp, css, cf, c1, c2, r2, rmu, cout; per bias code
+   gm, ct, gd's bias part and tau; per band code cd and gd's band part. Then gamma per code, linear:
+   F - 1 = A + gamma B over the band.
+3. The large-signal fit (kolvar/model_large.py): the die trimmed on the schematic core (as the iip3
+   bench does: the specification takes IIP3 there); two-tone and one-tone transients of the circuit
+   at every bias code at the kept band code, all in one session; then imax and k3 per bias code so
+   that the model's IIP3 and P1dB equal the circuit's, the model's 16 codes run at once each
+   iteration. A gain curve that never compresses by 1 dB, an IM3 that does not rise at 2 to 4 dB/dB,
+   or a code without a finite IIP3 or P1dB fails the bench.
+4. OpenVAF compiles model/kolvar.va once; the model runs at all 128 codes (benches/model_va.cir):
+   one AC run, then .noise code by code.
+5. Printed: s21_err_db (row model_s21), iip3_err_db and p1db_err_db (rows model_iip3, model_p1db),
+   nf_err_db, with the codes where each worst lies. Written in the run folder: s21_codes.csv,
+   nf_codes.csv, large_signal.csv and cards.spice.
+
+The comparison is with the data the fit saw: the model is a fit of the circuit at every code, and
+the figures say how well its equations carry the circuit, not how it predicts a code it did not see.
+The bench compares the simulated model (ngspice with the compiled module), not the fit's equations,
+with the circuit: two faults of the compiled model were found that way ("Kolvar design failures",
+model).
+
+`make model CORNER=tt` runs the bench at one corner through the sign-off and prints the table of
+errors per code.
+
+## Figures
+
+FIGURES_PENDING
