@@ -113,7 +113,7 @@ Other targets:
     make layout-png                       # doc/kolvar_core_layout.png, the layout's picture
     make signoff                          # the layout and both sign-off runs alone
     make datasheet                        # doc/datasheet.md, its plots and Touchstone files from the last sign-off run
-    make model                            # not built yet: fails and says so
+    make model CORNER=tt                  # fit the model at one corner, compare, print the errors per code
 
 ## Status
 
@@ -124,9 +124,10 @@ estimates; the sizing script; the trim; the benches sp, iip3, startup, trim and 
 measurement code and its tests; a planted fault (the start-up branch disconnected) that the start
 row catches.
 
-Not built yet, each on `signoff/pending`: the Verilog-A model and its bench, `make model`, and the
-datasheet itself: `make datasheet` (kolvar/datasheet.py) is built, but stops, as it must, until the
-model bench's outputs are in the sign-off run, so doc/datasheet.md is not generated yet. Also on
+Built, not yet through the sign-off, each on `signoff/pending`: the Verilog-A model
+(model/kolvar.va, "Kolvar behavioural model: design"), its bench (`model`) and `make model`; the
+datasheet: `make datasheet` (kolvar/datasheet.py) stops, as it must, until the model bench's outputs
+are in the sign-off run, so doc/datasheet.md is not generated yet. Also on
 that list, with their best figures: the design targets of this issue that three attempts did not
 reach (S11 of -10 dB at ff, the core current within +-3% over supply at
 -40 C, sigma/mean near 1%, the ss mismatch dies within B = 2 to 13).

@@ -71,4 +71,13 @@ errors per code.
 
 ## Figures
 
-FIGURES_PENDING
+No figure of the whole bench yet: its first runs through the sign-off (`signoff sim
+signoff/kolvar.toml model --corner tt` and `--corner ss`) were cut by the end of the session that
+built it. What was run: the small-signal part by hand on the last sign-off run's headers (extracted
+core, each corner's own point) with a stand-in for the large-signal part: S21 at 2.0 GHz, worst of
+the 128 codes, 0.24 / 0.41 / 0.10 dB at tt / ss / ff before tau, 0.03 dB at tt with tau (NF 0.11 dB
+worst); the large-signal part alone on stand-in small-signal cards at 27 C, 1.8 V, schematic core
+(worst IIP3 and P1dB errors 0.43 dB at ss, 0.36 dB at ff; refused at tt by the slope rule since
+changed). At the middle bias codes the model's limiting form cannot make IIP3 - P1dB smaller than
+about 9.6 dB, where the circuit's is about 9.0 dB: those codes keep equal and opposite errors of up
+to about 0.4 dB.
