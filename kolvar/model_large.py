@@ -311,8 +311,10 @@ def compile_model(folder):
 
 
 def card_line(name, params):
-    """A model card of the Verilog-A model: `.model NAME kolvar_lna p=v ...`."""
-    return f".model {name} kolvar_lna " + " ".join(f"{k}={v:.9g}" for k, v in sorted(params.items()))
+    """A model card of the Verilog-A model (kolvar.model.model_card: `.model NAME kolvar_lna` and
+    one parameter a continuation line)."""
+    from kolvar.model import model_card
+    return model_card(name, params)
 
 
 def instances_spice(cards):
