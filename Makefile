@@ -67,7 +67,7 @@ layout-png: layout
 	$${PYTHON_EXE:-python3} layout/png.py build/layout/kolvar_core.gds doc/kolvar_core_layout.png
 
 # The behavioural model at one corner: the model bench through the sign-off, then its table of
-# errors per code (kolvar/model_table.py). About MODEL_MINUTES a corner.
+# errors per code (kolvar/model_table.py). About 12 minutes a corner on one thread.
 model: $(DEPS) layout
 	@$(PYTHON) -m kolvar.model_table $(CONFIG) $(CORNER)
 

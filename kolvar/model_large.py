@@ -29,7 +29,8 @@ Used by the model bench (kolvar/model_bench.py) at one corner point (SIGNOFF_* s
   sign of the small-signal cubic a3 = (k3 - 1/3) gm^3 / imax^2 follows the circuit's gain curve:
   expansion before compression (a3 > 0) keeps k3 > 1/3, else k3 < 1/3; k3 stays K3_MARGIN above
   -1/3. Where the circuit's gap lies outside what k3 can give, the errors of IIP3 and P1dB come out
-  equal and opposite.
+  equal and opposite. The scaling holds while the IM3 at the two-tone levels is cubic; near
+  a3 = 0 it is not, so a few measured Newton runs on both errors at once follow (refine).
 - Refusals (second review, case 2), each a pure function that raises Refused: a gain curve that
   never compresses by 1 dB has no P1dB (p1db_of); a two-tone record whose IM3 does not rise at 2 to
   faster than the tones is no distortion product (im3_slope_of; one that rises outside 2 to 4 dB/dB is
@@ -75,12 +76,16 @@ IM3_RISE = 1.0                                    # dB/dB: an IM3 no faster than
 EXPANSION_DB = 0.02                               # gain rise that counts as expansion (a3 > 0)
 
 K3_MARGIN = 0.02                                  # k3 >= -1/3 + K3_MARGIN
-K3_COMPRESSIVE = (-1 / 3 + K3_MARGIN, 0.30)       # a3 < 0: k3 below 1/3, away from a3 = 0
-K3_EXPANSIVE = (0.36, 3.0)                        # a3 > 0
+K3_COMPRESSIVE = (-1 / 3 + K3_MARGIN, 0.325)      # a3 < 0: k3 below 1/3; at 0.325 the bare function
+                                                  # (no network) has IIP3 - P1dB near 20 dB; ss B = 5 needs 18.5
+K3_EXPANSIVE = (0.342, 3.0)                       # a3 > 0: as far above 1/3 as 0.325 is below
 K3_START = {False: 0.0, True: 0.45}               # first k3 of each branch (expansive: True)
 DK3 = 0.02                                        # the second instance's k3 step (the gap's slope)
 FIT_ITERATIONS = 6                                # model runs of the fit, at most
 FIT_TOLERANCE_DB = 0.05                           # stop once every code's gap is matched this well
+REFINE_ITERATIONS = 3                             # measured Newton runs after the fit (refine)
+DLEVEL_DB = 0.5                                   # refine's imax step for the level's slope, dB
+MAX_LEVEL_STEP_DB = 3.0                           # refine's largest move of imax in one run, dB
 
 
 class Refused(ValueError):
@@ -474,6 +479,73 @@ def fit(folder, osdi, cards, circuit, log=sys.stderr):
     return {b: (state[b]["best"].imax, state[b]["best"].k3) for b in codes}
 
 
+def figure_error(circuit, model):
+    """The larger of a model record's two errors against the circuit's, IIP3 and P1dB, dB."""
+    return max(abs(model.iip3_dbm - circuit.iip3_dbm), abs(model.p1db_dbm - circuit.p1db_dbm))
+
+
+def refine(folder, osdi, cards, circuit, fits, log=sys.stderr):
+    """Newton steps on both errors at once, every instance measured: the fit's scaling of imax is
+    exact only while the IM3 at the two-tone levels is cubic, and near a3 = 0 (the code where the
+    circuit's IIP3 peaks) the fifth-order term takes over, so that moving imax moves the gap too.
+
+    Per code still off by more than FIT_TOLERANCE_DB, each run holds the instance x = (imax, k3),
+    x with imax DLEVEL_DB higher, and x with k3 moved by DK3 at the same small-signal a3; their
+    IIP3 and P1dB errors give the 2 x 2 Jacobian in those two directions, and the next x is the
+    Newton step (imax moved by at most MAX_LEVEL_STEP_DB, k3 within its branch). At most
+    REFINE_ITERATIONS runs of three instances, then one run of the last steps alone. Returns, per
+    code, the measured instance with the least larger error (the fit's own when none is better)."""
+    now, best = dict(fits), {}
+    codes = sorted(fits)
+    for iteration in range(REFINE_ITERATIONS + 1):
+        last = iteration == REFINE_ITERATIONS
+        batch, where = [], []
+        for b in codes:
+            if b in best and best[b][1] <= FIT_TOLERANCE_DB:
+                continue
+            imax, k3 = now[b]
+            lo, hi = k3_bounds(circuit[b].expands)
+            k3b = k3 + DK3 if k3 + DK3 <= hi else k3 - DK3
+            trio = [(imax, k3), (imax * 10 ** (DLEVEL_DB / 20), k3),
+                    (imax_for_iip3(imax, k3, k3b), k3b)]
+            for x in trio[:1] if last else trio:
+                batch.append(dict(cards[b], imax=x[0], k3=x[1]))
+                where.append((b, x))
+        if not batch:
+            break
+        results = run_model(folder, osdi, batch, f"refine_{iteration}")
+        for b in codes:
+            got = [(x, r) for (w, x), r in zip(where, results) if w == b]
+            if not got:
+                continue
+            c = circuit[b]
+            (x0, r0) = got[0]
+            if isinstance(r0, Record):
+                err = figure_error(c, r0)
+                if b not in best or err < best[b][1]:
+                    best[b] = (x0, err)
+            if last or len(got) < 3 or not all(isinstance(r, Record) for _, r in got):
+                now[b] = best[b][0] if b in best else fits[b]
+                continue
+            e = [np.array([r.iip3_dbm - c.iip3_dbm, r.p1db_dbm - c.p1db_dbm]) for _, r in got]
+            jac = np.column_stack([e[1] - e[0], e[2] - e[0]])
+            if abs(np.linalg.det(jac)) < 1e-9:
+                now[b] = best[b][0]
+                continue
+            a, d = np.linalg.solve(jac, -e[0])
+            # a: steps of DLEVEL_DB in imax; d: steps of the k3 move (with its imax)
+            (i0, k0), (_, _), (i2, k2) = [x for x, _ in got]
+            level_db = a * DLEVEL_DB + d * 20 * math.log10(i2 / i0)
+            level_db = float(np.clip(level_db, -MAX_LEVEL_STEP_DB, MAX_LEVEL_STEP_DB))
+            lo, hi = k3_bounds(c.expands)
+            k3_new = float(np.clip(k0 + d * (k2 - k0), lo, hi))
+            now[b] = (i0 * 10 ** (level_db / 20), k3_new)
+        if best:
+            log.write(f"model_large: refine run {iteration}: worst error "
+                      f"{max(e for _, e in best.values()):.3f} dB\n")
+    return {b: best[b][0] if b in best else fits[b] for b in codes}
+
+
 # --- the whole large-signal part ---------------------------------------------------------------
 
 
@@ -496,6 +568,7 @@ def compare(folder, osdi, cards, circuit, band, log=sys.stderr):
         for b, r in zip(list(fits), final):
             if isinstance(r, Record):
                 fits[b] = (fits[b][0] * 10 ** (level_shift(kept[b], r) / 20), fits[b][1])
+        fits = refine(folder, osdi, cards, kept, fits, log)
         final = run_model(folder, osdi, [dict(cards[b], imax=fits[b][0], k3=fits[b][1])
                                          for b in fits], "final")
         model = dict(zip(fits, final))

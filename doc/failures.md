@@ -184,3 +184,8 @@ corners (the kit's ss or ff devices with high or low resistors and capacitors).
 - **What failed:** with tau written as y = tanh(gm (v - tau dv/dt) / imax), the model's NF in ngspice read up to 0.8 dB under its equations' (0.98 against 1.75 dB at tt, F = 0, B = 15).
 - **Cause:** not traced further: the drain noise on the branch d-s came out short in the compiled model once that branch's current held a time derivative.
 - **Fix:** the pole on a node of its own (x: V(x) + tau dV(x)/dt = V(g, s)), which the limiting term reads: model and equations agree (NF error against the circuit 0.11 dB at tt, worst over the band and the codes).
+
+## Model: IIP3 and P1dB missed by 1.5 dB at the code where the circuit's IIP3 peaks
+- **What failed:** the model bench's first sign-off run (`make signoff`, 2026-12-24) read model_iip3 and model_p1db 1.54 dB at ss, -40 C, 1.62 V, B = 5 (circuit IIP3 +13.8 dBm, P1dB -4.8 dBm: a gap of 18.5 dB); tt and ff kept 0.30 and 0.68 dB.
+- **Cause:** two. The fit held k3 at most 0.30 on the compressive branch, where the bare limiting function's IIP3 - P1dB is about 14.7 dB; and the fit set imax by scaling, which holds only while the IM3 at the two-tone levels is cubic: near a3 = 0 the fifth-order term takes over, and moving imax moved the gap by 1.4 dB.
+- **Fix:** k3 up to 0.325 (a3 still below 0; the bare function's gap near 20 dB) and, after the fit, up to three runs of Newton steps on both errors at once with every instance measured (kolvar/model_large.py, refine): 0.13 dB at ss B = 5 (`signoff sim signoff/kolvar.toml model --corner ss --samples 0`); tt and ff unchanged, where the middle codes' error is the limiting form's floor on IIP3 - P1dB.

@@ -52,7 +52,10 @@ At each corner's point, on the sign-off's die:
    bench does: the specification takes IIP3 there); two-tone and one-tone transients of the circuit
    at every bias code at the kept band code, all in one session; then imax and k3 per bias code so
    that the model's IIP3 and P1dB equal the circuit's, the model's 16 codes run at once each
-   iteration. A gain curve that never compresses by 1 dB, an IM3 that does not rise at 2 to 4 dB/dB,
+   iteration: first k3 by Newton steps on the gap IIP3 - P1dB with imax set by scaling, then up to
+   three runs of Newton steps on both errors at once, every instance measured (near a3 = 0 the
+   scaling no longer holds). A gain curve that never compresses by 1 dB, an IM3 that rises no
+   faster than the tones (one that rises, but not at 2 to 4 dB/dB, is kept and marked not cubic),
    or a code without a finite IIP3 or P1dB fails the bench.
 4. OpenVAF compiles model/kolvar.va once; the model runs at all 128 codes (benches/model_va.cir):
    one AC run, then .noise code by code.
