@@ -65,7 +65,7 @@ Every row of the sign-off table (build/signoff/kolvar/spec/table.md, values from
 | supply current in power-down, reported at the fast corner and 105 C (stretch or reported) | reported | not taken at tt, 27 C, 1.8 V | 0.011795 uA | ff (105 C, 1.98 V) | measured (stretch) | extracted core (bias from schematic) | spec/startup/ff |
 | core current after trim, sigma over mean of the mismatch samples (a ratio) (stretch or reported) | reported | not taken at tt, 27 C, 1.8 V | 0.040546 | tt, sigma/mean of 30 samples | measured (stretch) | extracted core (bias from schematic) | spec/sp/tt_sample_* |
 | Verilog-A model against the circuit: IIP3, worst over all trim codes (stretch or reported) | reported | 0.3007 dB | 0.3007 dB | tt (27 C, 1.8 V) | measured (stretch) | model against the schematic core | spec/model/tt |
-| Verilog-A model against the circuit: input 1 dB compression point, worst over all trim codes (stretch or reported) | reported | 0.3006 dB | 0.3006 dB | tt (27 C, 1.8 V) | measured (stretch) | model against the schematic core | spec/model/tt |
+| Verilog-A model against the circuit: input 1 dB compression point, worst over all trim codes (stretch or reported) | reported | 0.3007 dB | 0.3007 dB | tt (27 C, 1.8 V) | measured (stretch) | model against the schematic core | spec/model/tt |
 | largest DC shift of RF_IN or RF_OUT from 0.9 V through 10 kOhm, powered and in power-down | at most 10 mV | 6.9245e-10 mV | 2.24e-06 mV | ss (-40 C, 1.62 V) | met | extracted core (bias from schematic) | spec/startup/ss |
 | start-up bench: operating point against the settled supply-ramp transient (worst current) | at most 2 % | 1.3338e-06 % | 0.00023459 % | ss (-40 C, 1.62 V) | met | extracted core (bias from schematic) | spec/startup/ss |
 | S21, least over the band, each of 30 mismatch samples trimmed on its own, at -40 C and 1.62 V | at least 10 dB | not taken at tt, 27 C, 1.8 V | 10.241 dB | ff, -40 C, 1.62 V, sample 22 | met | extracted core (bias from schematic) | spec/sp/ff_temp_-40_vdd_1.62_sample_22 |
@@ -105,7 +105,7 @@ Input IP3 (tones at 2.00 and 2.02 GHz) and input P1dB against B at each corner's
 | corner and point | F | circuit IIP3 over B | model IIP3 error, worst | circuit P1dB over B | model P1dB error, worst |
 |---|---|---|---|---|---|
 | tt, 27 C, 1.8 V | 4 | -6.2 to +10.5 dBm | 0.30 dB | -7.3 to +5.6 dBm | 0.30 dB |
-| ss, -40 C, 1.62 V | 3 | -9.5 to +13.8 dBm | 1.54 dB | -9.1 to +7.1 dBm | 1.54 dB |
+| ss, -40 C, 1.62 V | 3 | -9.5 to +13.8 dBm | 0.13 dB | -9.1 to +7.1 dBm | 0.03 dB |
 | ff, 105 C, 1.98 V | 6 | -3.7 to +12.0 dBm | 0.68 dB | -5.3 to +4.7 dBm | 0.68 dB |
 
 ## Stability from 0.01 to 20 GHz
