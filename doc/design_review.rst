@@ -43,5 +43,14 @@ corner (at tt, B = 0 gains 2.85 dB before its P1dB of +5.6 dBm); and at tt, B = 
 only 1.47 dB/dB between -35 and -25 dBm tones, near the bias where gm3 changes sign (large-signal
 development runs: `signoff sim signoff/kolvar.toml` with a bench of kolvar/model_large.py alone, tt,
 27 C, 1.8 V, schematic core). Such a record is kept and marked not cubic: its IIP3 taken at the
-lower level is the figure that circuit and model share. The model bench's run in the sign-off
-(rows model_iip3, model_p1db) gives the errors per corner ("Kolvar behavioural model: design").
+lower level is the figure that circuit and model share.
+
+The model bench's run in the sign-off (`make signoff` of 2026-12-24, SIGNOFF PASS; rows model_iip3
+and model_p1db, each corner's own point, schematic core) measured all 16 bias codes at tt, ss and ff:
+no record was refused, every code of the model has a finite IIP3 and P1dB, and the worst errors are
+0.30 / 0.30 dB at tt, 0.13 / 0.03 dB at ss and 0.68 / 0.68 dB at ff (IIP3 / P1dB). The circuit's
+IIP3 peaks where gm3 changes sign (+10.5, +13.8 and +12.0 dBm at tt B = 3, ss B = 5, ff B = 3), the
+case this finding foresaw, where a cubic from DC gm3/gm1 runs to infinity (by reading, not run). The first
+sign-off run read 1.54 dB at ss B = 5, the peak: the fit's bound on k3 and its scaling of imax, both
+mended ("Kolvar design failures", model). The errors per code are in "Kolvar behavioural model:
+design" and the datasheet.

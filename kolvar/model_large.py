@@ -1,6 +1,6 @@
 """The model's large-signal part: IIP3 and input P1dB at every bias code, of the circuit and of the
 Verilog-A model, and the fit of the model's two large-signal parameters imax and k3 per code
-("Kolvar behavioural model: plan", Rules for the build 1 to 3; second review, case 2).
+("Kolvar behavioural model: design", How it is fitted, 3; second review, case 2).
 
 Used by the model bench (kolvar/model_bench.py) at one corner point (SIGNOFF_* set):
 
@@ -215,7 +215,7 @@ def expands(pin_dbm, gain_db, p1db):
 
 def check_finite(rows, keys=("iip3_model_dbm", "p1db_model_dbm")):
     """Every row's model IIP3 and P1dB must be finite numbers; Refused otherwise (the model bench
-    fails on a code without them: "Kolvar behavioural model: plan", Rules for the build 3)."""
+    fails on a code without them: "Kolvar behavioural model: design", How it is fitted, 3)."""
     for row in rows:
         for key in keys:
             value = row.get(key)

@@ -74,13 +74,33 @@ errors per code.
 
 ## Figures
 
-No figure of the whole bench yet: its first runs through the sign-off (`signoff sim
-signoff/kolvar.toml model --corner tt` and `--corner ss`) were cut by the end of the session that
-built it. What was run: the small-signal part by hand on the last sign-off run's headers (extracted
-core, each corner's own point) with a stand-in for the large-signal part: S21 at 2.0 GHz, worst of
-the 128 codes, 0.24 / 0.41 / 0.10 dB at tt / ss / ff before tau, 0.03 dB at tt with tau (NF 0.11 dB
-worst); the large-signal part alone on stand-in small-signal cards at 27 C, 1.8 V, schematic core
-(worst IIP3 and P1dB errors 0.43 dB at ss, 0.36 dB at ff; refused at tt by the slope rule since
-changed). At the middle bias codes the model's limiting form cannot make IIP3 - P1dB smaller than
-about 9.6 dB, where the circuit's is about 9.0 dB: those codes keep equal and opposite errors of up
-to about 0.4 dB.
+From the model bench in the sign-off run `make signoff` of 2026-12-24 (`signoff run
+signoff/kolvar.toml`, SIGNOFF PASS; run folders build/signoff/kolvar/spec/model/<corner>), at each
+corner's own point. S21 and NF: model against the extracted core (bias from its schematic), all 128
+codes; IIP3 and P1dB: model against the schematic core, the 16 bias codes at the band code that the
+schematic core's die keeps.
+
+| corner and point | S21 at 2.0 GHz, worst of 128 codes (row model_s21, at most 0.5 dB) | NF over the band, worst point of 128 codes | IIP3, worst of 16 codes | P1dB, worst of 16 codes |
+|---|---|---|---|---|
+| tt, 27 C, 1.8 V | 0.027 dB (F = 1, B = 15) | 0.107 dB | 0.30 dB (B = 6) | 0.30 dB (B = 6) |
+| ss, -40 C, 1.62 V | 0.029 dB (F = 0, B = 1) | 0.099 dB | 0.13 dB (B = 5) | 0.03 dB (B = 1) |
+| ff, 105 C, 1.98 V | 0.019 dB (F = 1, B = 13) | 0.112 dB | 0.68 dB (B = 6) | 0.68 dB (B = 6) |
+
+Every code at every corner has a finite IIP3 and P1dB in circuit and model, and no record was
+refused. The circuit's IIP3 peaks where gm3 changes sign (tt B = 3, +10.5 dBm; ss B = 5, +13.8 dBm;
+ff B = 3, +12.0 dBm), and the lowest codes, whose P1dB lies above their IIP3, expand before they
+compress; the model follows both. At the middle and upper codes of tt and ff the circuit's
+IIP3 - P1dB falls to 8.3 to 8.9 dB, under a pure cubic's 9.6 dB: its compression there comes sooner
+than its IM3 foretells (perhaps the drain's swing, which the model's linear tank does not limit; not
+traced), and the model's only nonlinearity, the drain current, gives no less than about 9.6 dB
+inside the network. Those codes keep equal and opposite errors of up to 0.30 dB (tt)
+and 0.68 dB (ff). The rows model_iip3 and model_p1db are reported, with no limit.
+
+One model transient runs all its instances on shared time steps, so a code's figures move by up to
+about 0.02 dB with the instances run beside it (the fit's last run read ss B = 5 at 0.11 dB, the
+final run 0.13 dB).
+
+Time: about 12 minutes a corner on one thread (circuit AC and noise at 128 codes about 2 minutes,
+the trim and circuit transients about 8, the fit and the model runs under 2); the sign-off runs the
+three corners beside its other benches: its spec check took 1222 s in that run. The datasheet
+("Kolvar: datasheet") plots S21 against B and IIP3 and P1dB against B, circuit and model.

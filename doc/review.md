@@ -13,7 +13,7 @@ names another run; IIP3 is on the schematic core, as the specification takes it.
 | R1 gain window: band edge against S21(2.0 GHz), and drift | sp bench at every corner and every supply and temperature: prints s21_droop_db (S21(2.0 GHz) less the band's least S21) beside s21_min_db and s21_drift_db | s21 row met everywhere, least 10.614 dB (ss, 105 C, 1.62 V), over the 10.3 dB design target; droop 0.32 to 0.36 dB at ss, 0.42 to 0.48 dB at tt and ff (over the 0.4 dB target there); drift at most 0.293 dB (ff, -40 C, 1.62 V) |
 | R2 mu at both ends of 0.1 to 10 GHz | sp bench at every point: mu_min and mu_min_ghz (the frequency of the minimum) | mu row met at every point: 1.0817 (ss, 105 C, 1.62 V) to 1.1115, the minimum at 0.1 GHz everywhere; the high end is held by R2 in series with C2 at the output (Kolvar core: design) |
 | R3 band bank centred on the S21 peak | trim at tt, ss and ff (every bench trims): band_code | tt F = 3, ss F = 1, ff F = 4 on the extracted core: inner codes; the mismatch dies at -40 C, 1.62 V kept F = 1 to 4 (stretch row band_code_mismatch) |
-| R4 DAC reaches 11 dB at the slow corner | trim at ss: bias_code below 15 | ss B = 13 on the extracted core; its 30 mismatch dies kept B = 11 to 14. After the R17 estimate the ss die had no code at all; the input network's fix is in Kolvar design failures. The datasheet's S21(2.0 GHz) against B is not generated yet: `make datasheet` plots it from the model bench's outputs (pending: make_datasheet) |
+| R4 DAC reaches 11 dB at the slow corner | trim at ss: bias_code below 15 | ss B = 13 on the extracted core; its 30 mismatch dies kept B = 11 to 14. After the R17 estimate the ss die had no code at all; the input network's fix is in Kolvar design failures. The datasheet ("Kolvar: datasheet", `make datasheet`) plots S21(2.0 GHz) against B at each corner's kept F from the model bench's circuit runs: the ss die reaches 11.37 dB at B = 15 (extracted core, -40 C, 1.62 V) |
 | R5 pfet only where no NMOS form exists | tests/test_devices.py: lists the devices of each block; the RF path uses nfet_01v8, cap_mim_m3_1 and res_high_po only, pfet only in the bias, the DAC (its legs, diode, VC leg and logic) and the band bank's bit inverters, no ideal element in a cell | passes (tests) |
 | R6 power-down leaves nothing floating | startup bench, power-down phase: pd_ua read 18 to 25 us after PD rises, the bench fails when the current still moves (0.05 uA or 10%) | pd_ua 0.0007 uA at tt, 0.0006 uA at ss, 0.0118 uA at ff (105 C); the slope check held at every corner |
 | R7 band-bank hold resistors draw no current | startup bench: supply current at F = 0 against F = 7, powered (bank_dc_delta_ua) and in power-down (bank_pd_delta_ua) | differences of 0.0001 uA at tt, under 0.0001 uA at ss, 0.019 uA at ff (105 C): leakage only |
@@ -22,7 +22,7 @@ names another run; IIP3 is on the schematic core, as the specification takes it.
 | R10 the small-signal rows sit on a checked operating point | every bench compares op currents (core and IREF) with the settled values of a supply-ramp transient, within 2%, at the trim and at the measure point, and fails on ngspice's transient-op fallback line ("Transient op started"); tests/test_ngspice_output.py feeds the log check a log with the fallback line, and runs a deck whose op falls back | tests pass; the op check held in every run (worst 0.20%, tt at -40 C, 1.98 V); the start-up bench prints its op check as a row (op_start) so that a die that does not start still reaches the start row |
 | R11 the attenuator NF test at T0 | tests/test_noise_figure.py: a matched 6 dB pad simulated at 16.85 C reads its loss; T0 = 290 K fixed in kolvar/measure.py; the benches hold the source resistor at 290 K with dtemp (Design: benches, noise fixture) | passes (tests): 6.000 dB |
 | R12 input Q, noise and match | the sizing sweep (make sizing; doc/sizing, generated), and sp at ff with S11 over the band | Cex gives back the wiring's capacitance so that Ct stays near 0.81 pF (Qin near 0.98); S11 at ff -8.57 to -8.72 dB over its nine points (row -8 met; stretch -10 missed, on pending with three attempts); Rbig = 100 kOhm |
-| R13 the model bench must finish in CI | the sign-off's timing of the model bench | pending: part not built (the model and its bench, third in the architecture's order of issues) |
+| R13 the model bench must finish in CI | the sign-off's timing of the model bench (one thread a corner, `minutes = 30` in signoff/kolvar.toml, the three corners run beside the other benches) | `make signoff` of 2026-12-24: the bench took 11.1, 11.3 and 11.5 minutes at tt, ss and ff (its run folders' first and last files); the spec check took 1222 s with it, against 1048 s (17 min 28 s) before it; the whole CI run: CI_TIME |
 | R14 no stress limit; vmax reported | iip3 bench prints vmax_v, the largest voltage across two terminals of a core device at the input P1dB | schematic core: vmax_v 2.57 V at tt (P1dB -5.4 dBm), 2.14 V at ss (-8.1 dBm), 3.22 V at ff (-1.5 dBm) |
 | R15 gate resistance carried as an estimate | the top level carries RGATE with its calculation (poly and g1 strap scaled by (Cgs/Ct)^2, the G strap whole) and RSTRAP; sp prints nf_max_db and nf_max_norg_db (RGATE at 1 mohm) | tt, 27 C, 1.8 V: 2.329 dB with, 2.294 dB without; worst point 2.919 dB with, 2.879 dB without (ss, 105 C, 1.62 V) |
 
