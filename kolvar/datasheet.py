@@ -605,6 +605,25 @@ def read_corners(base, corners):
 # --- start-up times, absolute maximum input -------------------------------------------------------
 
 
+TRIM_DOC = ROOT / "doc" / "trim.md"
+
+
+def tester_steps(path=TRIM_DOC):
+    """The section "Tester steps" of "Kolvar: the production trim", as it stands: the datasheet
+    quotes the one description of the trim rather than writing it again. DatasheetError when the
+    page or the section is missing or empty."""
+    lines = need(path, "it is the project's page on the trim").read_text().splitlines()
+    try:
+        start = lines.index("## Tester steps") + 1
+    except ValueError:
+        raise DatasheetError(f"{rel(path)}: no section '## Tester steps'") from None
+    end = next((k for k in range(start, len(lines)) if lines[k].startswith("## ")), len(lines))
+    body = "\n".join(lines[start:end]).strip()
+    if not body:
+        raise DatasheetError(f"{rel(path)}: the section 'Tester steps' is empty")
+    return body
+
+
 def settle_time(time, current, t0=0.0, tol=SETTLE):
     """Time from t0 after which |current| stays within tol of its settled value (the mean of the
     run's last tenth, as the bench settles it); None when it never does after t0."""
@@ -959,9 +978,11 @@ def render(ctx):
 
     # 7. trim
     L += ["## Trim", "",
-          "One tester insertion at 27 C, 1.8 V sets F, then B, and freezes both (Kolvar: the "
-          "production trim, Tester steps). Each bench trims its own die before it measures; the "
-          "codes each kept (band_code, bias_code in its command.log):", ""]
+          "One tester insertion at 27 C, 1.8 V sets F, then B, and freezes both. The tester steps, "
+          "quoted from \"Kolvar: the production trim\" (Tester steps), which kolvar/trim.py "
+          "carries out:", "", tester_steps(), "",
+          "Each bench trims its own die before it measures; the codes each kept (band_code, "
+          "bias_code in its command.log):", ""]
     body = []
     for c in corners:
         sp_codes = ctx["sp_codes"][c.name]

@@ -186,3 +186,22 @@ def test_settle_time():
     t = np.linspace(0, 20e-6, 2001)
     i = 4e-3 * (1 - np.exp(-t / 1e-6))
     assert math.isclose(ds.settle_time(t, i), 1e-6 * math.log(100), rel_tol=0.01)
+
+
+def test_tester_steps_are_quoted_from_the_trim_page(tmp_path):
+    page = tmp_path / "trim.md"
+    page.write_text("# Trim\n\n## Tester steps\n\n1. Sweep F.\n2. Sweep B.\n\n## Other\n\nx\n")
+    assert ds.tester_steps(page) == "1. Sweep F.\n2. Sweep B."
+    assert "Keep the first B" in ds.tester_steps()
+
+
+def test_tester_steps_missing_or_empty_fail(tmp_path):
+    page = tmp_path / "trim.md"
+    with pytest.raises(ds.DatasheetError, match="missing"):
+        ds.tester_steps(page)
+    page.write_text("# Trim\n\n## Functions\n")
+    with pytest.raises(ds.DatasheetError, match="no section"):
+        ds.tester_steps(page)
+    page.write_text("# Trim\n\n## Tester steps\n\n## Functions\n")
+    with pytest.raises(ds.DatasheetError, match="empty"):
+        ds.tester_steps(page)

@@ -132,7 +132,29 @@ The start-up bench at each corner's own point with its trimmed codes (printed fi
 
 ## Trim
 
-One tester insertion at 27 C, 1.8 V sets F, then B, and freezes both (Kolvar: the production trim, Tester steps). Each bench trims its own die before it measures; the codes each kept (band_code, bias_code in its command.log):
+One tester insertion at 27 C, 1.8 V sets F, then B, and freezes both. The tester steps, quoted from "Kolvar: the production trim" (Tester steps), which kolvar/trim.py carries out:
+
+1. 27 C, 1.8 V, PD = 0, B = 8. For F = 0 to 7: S21 from 1.5 to 2.5 GHz in 5 MHz steps (201 points).
+   The peak is the largest sample, refined by the parabola through it and its two neighbours:
+   f = f_i + (h / 2) (y_i-1 - y_i+1) / (y_i-1 - 2 y_i + y_i+1), with y in dB and h = 5 MHz.
+   A largest sample on the first or last point of the sweep is no peak.
+   Keep the F whose peak lies closest to 2.0 GHz. Distances equal to within 1 kHz are a tie, and a
+   tie keeps the lower F.
+2. With that F, for B = 0 to 15: S21 at 2.0 GHz. Keep the first B with S21 >= 11.0 dB.
+3. Freeze F and B.
+4. Print the S21 peak at the final codes (R22); a die whose final peak lies more than half a band
+   step (half the smaller distance from the kept F's peak to a neighbour's, in step 1) from
+   2.0 GHz is reported (`final_peak_reported = 1`), not failed.
+5. The die fails trim and is scrapped (R8) when:
+   - no F has a peak;
+   - the kept F is an end code (0 or 7) whose peak lies more than half a step from 2.0 GHz. The
+     step is the band step of this die: the distance from the end code's peak to the peak of its
+     neighbour code (1 or 6). An end code with no neighbour peak fails too;
+   - no B reaches 11.0 dB;
+   - the kept codes' sweep has no peak.
+   A failed trim raises `TrimFailed`; a bench then exits non-zero and prints no figures.
+
+Each bench trims its own die before it measures; the codes each kept (band_code, bias_code in its command.log):
 
 | corner | F, B: sp at the corner's point | sp at its 9 points | startup | iip3 (schematic core) | 30 mismatch dies (-40 C, 1.62 V) |
 |---|---|---|---|---|---|
