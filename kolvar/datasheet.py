@@ -1072,7 +1072,8 @@ def render(ctx):
               f"{v}" for k, v in plots.items() if k != "layout")
           + f", committed) and the Touchstone files ({rel(ctx['touchstone_dir'])}, not committed) "
           "from the last sign-off run (`make signoff`, with the model bench) and the inductor-"
-          "tolerance runs, which it runs when they are missing. It stops, naming the missing input "
+          "tolerance runs, which it runs when they are missing, and quotes the trim page's tester "
+          "steps. It stops, naming the missing input "
           "and the command that makes it, when any input is missing or does not parse.", ""]
     return "\n".join(L)
 

@@ -205,5 +205,5 @@ The drawn core, kolvar_core: 248.72 x 163 um (40,541 um2), from `make layout` (b
 
 ## Regenerating
 
-`make datasheet` writes this page and its plots (datasheet/s_nf.png, datasheet/s21_codes.png, datasheet/large_signal.png, datasheet/mu_wide.png, committed) and the Touchstone files (build/datasheet, not committed) from the last sign-off run (`make signoff`, with the model bench) and the inductor-tolerance runs, which it runs when they are missing. It stops, naming the missing input and the command that makes it, when any input is missing or does not parse.
+`make datasheet` writes this page and its plots (datasheet/s_nf.png, datasheet/s21_codes.png, datasheet/large_signal.png, datasheet/mu_wide.png, committed) and the Touchstone files (build/datasheet, not committed) from the last sign-off run (`make signoff`, with the model bench) and the inductor-tolerance runs, which it runs when they are missing, and quotes the trim page's tester steps. It stops, naming the missing input and the command that makes it, when any input is missing or does not parse.
 
