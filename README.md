@@ -99,7 +99,8 @@ Further figures of the same runs (extracted core unless stated):
   `signoff run signoff/kolvar.toml` about 22 minutes (its spec check 1222 s: about 150 sp runs of
   46 s each on the extracted core, most of them the mismatch rows, and the model bench, about
   12 minutes a corner on one thread); `make model` at one corner about 12 minutes; the whole CI run
-  (`.ci/run` on a clean clone with an empty HOME): CI_TIME.
+  (`.ci/run` on a clean clone with an empty HOME, commit 6217a4b, 2026-12-24) took 23 min 39 s:
+  66 tests passed, both sign-off runs SIGNOFF PASS (the macro's spec check 1277 s).
 
 ## Set-up
 

@@ -22,7 +22,7 @@ names another run; IIP3 is on the schematic core, as the specification takes it.
 | R10 the small-signal rows sit on a checked operating point | every bench compares op currents (core and IREF) with the settled values of a supply-ramp transient, within 2%, at the trim and at the measure point, and fails on ngspice's transient-op fallback line ("Transient op started"); tests/test_ngspice_output.py feeds the log check a log with the fallback line, and runs a deck whose op falls back | tests pass; the op check held in every run (worst 0.20%, tt at -40 C, 1.98 V); the start-up bench prints its op check as a row (op_start) so that a die that does not start still reaches the start row |
 | R11 the attenuator NF test at T0 | tests/test_noise_figure.py: a matched 6 dB pad simulated at 16.85 C reads its loss; T0 = 290 K fixed in kolvar/measure.py; the benches hold the source resistor at 290 K with dtemp (Design: benches, noise fixture) | passes (tests): 6.000 dB |
 | R12 input Q, noise and match | the sizing sweep (make sizing; doc/sizing, generated), and sp at ff with S11 over the band | Cex gives back the wiring's capacitance so that Ct stays near 0.81 pF (Qin near 0.98); S11 at ff -8.57 to -8.72 dB over its nine points (row -8 met; stretch -10 missed, on pending with three attempts); Rbig = 100 kOhm |
-| R13 the model bench must finish in CI | the sign-off's timing of the model bench (one thread a corner, `minutes = 30` in signoff/kolvar.toml, the three corners run beside the other benches) | `make signoff` of 2026-12-24: the bench took 11.1, 11.3 and 11.5 minutes at tt, ss and ff (its run folders' first and last files); the spec check took 1222 s with it, against 1048 s (17 min 28 s) before it; the whole CI run: CI_TIME |
+| R13 the model bench must finish in CI | the sign-off's timing of the model bench (one thread a corner, `minutes = 30` in signoff/kolvar.toml, the three corners run beside the other benches) | `make signoff` of 2026-12-24: the bench took 11.1, 11.3 and 11.5 minutes at tt, ss and ff (its run folders' first and last files); the spec check took 1222 s with it, against 1048 s (17 min 28 s) before it; the whole CI run (`.ci/run`, clean clone, empty HOME, commit 6217a4b) took 23 min 39 s and ended green, its spec check 1277 s |
 | R14 no stress limit; vmax reported | iip3 bench prints vmax_v, the largest voltage across two terminals of a core device at the input P1dB | schematic core: vmax_v 2.57 V at tt (P1dB -5.4 dBm), 2.14 V at ss (-8.1 dBm), 3.22 V at ff (-1.5 dBm) |
 | R15 gate resistance carried as an estimate | the top level carries RGATE with its calculation (poly and g1 strap scaled by (Cgs/Ct)^2, the G strap whole) and RSTRAP; sp prints nf_max_db and nf_max_norg_db (RGATE at 1 mohm) | tt, 27 C, 1.8 V: 2.329 dB with, 2.294 dB without; worst point 2.919 dB with, 2.879 dB without (ss, 105 C, 1.62 V) |
 
