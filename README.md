@@ -100,7 +100,8 @@ Further figures of the same runs (extracted core unless stated):
   46 s each on the extracted core, most of them the mismatch rows, and the model bench, about
   12 minutes a corner on one thread); `make model` at one corner about 12 minutes; the whole CI run
   (`.ci/run` on a clean clone with an empty HOME, commit 6217a4b, 2026-12-24) took 23 min 39 s:
-  66 tests passed, both sign-off runs SIGNOFF PASS (the macro's spec check 1277 s).
+  66 tests passed, both sign-off runs SIGNOFF PASS (the macro's spec check 1277 s); again on commit
+  8284020 (the datasheet's tester steps added) in 25 min 38 s: 68 tests passed, both SIGNOFF PASS.
 
 ## Set-up
 
