@@ -170,9 +170,11 @@ def read_prints(text, names):
 def write_stack(rundir, netlist=None):
     """Write rundir/stack.spice: the sign-off header and netlist, then the macro's top level.
 
-    `netlist`, a function of the sign-off netlist's text, gives the run its own copy
-    (rundir/cells.spice) in place of the sign-off's file: the start-up bench's monitor and reference
-    run, the iip3 bench's schematic core. Returns (header, netlist file used, top level).
+    The run always simulates its own copy of the netlist (rundir/cells.spice), with M2's gate split
+    from VC through RVC (split_vc: the estimate of VC's wiring, which a C-only extraction drops).
+    `netlist`, a function of the sign-off netlist's text, changes that copy first: the start-up
+    bench's monitor and reference run, the iip3 bench's schematic core. Returns (header, netlist
+    file used, top level).
     Raises NgspiceError when SIGNOFF_HEADER or SIGNOFF_NETLIST is unset or names no file."""
     files = []
     for var in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
@@ -184,16 +186,47 @@ def write_stack(rundir, netlist=None):
         if not Path(value).is_file():
             raise NgspiceError(f"{var} = {value}: no such file")
         files.append(Path(value).resolve())
-    if netlist is not None:
-        own = Path(rundir, "cells.spice").resolve()
-        own.write_text(netlist(files[1].read_text()))
-        files[1] = own
+    text = files[1].read_text()
+    own = Path(rundir, "cells.spice").resolve()
+    own.write_text(split_vc(netlist(text) if netlist is not None else text))
+    files[1] = own
     files.append(ROOT / "spice" / "kolvar.spice")
     lines = ["* The macro's deck stack: sign-off header, sign-off netlist (or the run's own copy of"
              " it), top level."]
     lines += [f".include {f}" for f in files]
     Path(rundir, "stack.spice").write_text("\n".join(lines) + "\n")
     return files
+
+
+def split_vc(text):
+    """The netlist with the cascode M2's gate moved from VC to a node of its own, vc_m2, joined to
+    VC by `RVC vc vc_m2 {rvc}` inside .subckt kolvar_core: the top level's estimate (the parameter
+    rvc in spice/kolvar.spice, with its calculation) of the wiring between VC's decoupling and M2's
+    fingers, which the capacitance-only extraction drops (review R26), as RGATE and RSTRAP carry
+    the gate's and the source's. M2 is every nfet of kolvar_core whose gate is vc and whose drain or
+    source is D (132 fingers in the extraction, XM2 in the schematic); XMRC shares VC but not D.
+    Raises NgspiceError when kolvar_core has no such device, or already has vc_m2."""
+    out, inside, moved = [], False, 0
+    for line in text.splitlines():
+        head = line.split()
+        low = [h.lower() for h in head]
+        if len(low) > 1 and low[0] == ".subckt" and low[1] == "kolvar_core":
+            inside = True
+        elif inside and low and low[0] == ".ends":
+            out.append("RVC vc vc_m2 {rvc}   $ split_vc: VC's wiring to M2's gates (spice/kolvar.spice)")
+            inside = False
+        elif inside and len(low) > 5 and low[0].startswith("x") and "nfet" in low[5]:
+            if "vc_m2" in low[1:5]:
+                raise NgspiceError("kolvar_core already has a node vc_m2: split_vc ran twice")
+            if low[2] == "vc" and "d" in (low[1], low[3]):
+                head[2] = "vc_m2"
+                line = " ".join(head)
+                moved += 1
+        out.append(line)
+    if moved == 0:
+        raise NgspiceError("split_vc: kolvar_core has no nfet with its gate on vc and D on its drain "
+                           "or source (M2): the netlist is not the core's")
+    return "\n".join(out) + "\n"
 
 
 def schematic_core(text):

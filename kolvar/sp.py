@@ -20,6 +20,7 @@ from kolvar.ngspice import NgspiceError, read_prints, read_wrdata, run, run_dir
 from kolvar.trim import check_same_die, run_trim
 
 BAND_LO, BAND_HI, F_CENTRE = 1.83e9, 2.17e9, 2.0e9
+DAC_BASE_LEGS = 2    # kolvar_dac: IOUT = (2 + B) x IREF
 
 
 def measure(base=None, inductors=None):
@@ -71,6 +72,10 @@ def measure(base=None, inductors=None):
         "mu_wide_ghz": mu_wide_f / 1e9,
         "s22_max_db": float(db20(inband.s[:, 1, 1]).max()),
         "core_ma": 1e3 * ramp["i(v.xdut.vcore)"],
+        # the reference mirror with its DAC alone (R28): core current over IREF x (2 + B), the
+        # mirror ratio at the kept code, free of IREF's own mismatch and of the trim's steps
+        "mirror_gain": ramp["i(v.xdut.vcore)"]
+        / (ramp["i(v.xdut.viref)"] * (DAC_BASE_LEGS + trim.bias_code)),
         "band_code": trim.band_code,
         "bias_code": trim.bias_code,
         "final_peak_ghz": trim.final_peak_hz / 1e9,

@@ -23,8 +23,8 @@ namespace eval kolvar_dac {
     variable nbase 2            ;# base units on the IREF line (always on)
     variable mult  1            ;# units per LSB: bit k has mult * 2^k units
     variable vc    1            ;# 1: the VC leg XLVC (a unit on the IREF line) and its diode XMVC
-    variable vcdev {1.05 0.15}  ;# XMVC, the diode-connected nfet_01v8 that makes VC: w, l
-    variable vcres 14.4         ;# XRVC length (res_high_po_0p35, XMVC's source to VSS); 0: none
+    variable vcdev {1.40 0.15}  ;# XMVC, the diode-connected nfet_01v8 that makes VC: w, l
+    variable vcres 10.29         ;# XRVC length (res_high_po_0p35, XMVC's source to VSS); 0: none
     variable vcclamp 1          ;# 1: XMCV, VC to VSS in power-down (nfet_01v8 w 0.42 l 0.5)
     # --- the array: inner columns and rows (the dummy ring adds one all round). 5 x 4 holds the
     #     19 units (diode, VC leg, 2 base legs, 15 bit legs) and one inner dummy, and is as wide as

@@ -3,15 +3,22 @@
 * here: a bench takes them from the sign-off netlist; a hand run includes spice/kolvar_core.spice
 * and spice/kolvar_bias.spice itself, before this file.
 .include kolvar_ind.spice
+* RVC: the wiring between VC's decoupling and the cascode M2's gates, which the C-only extraction
+* drops (review R26). The benches put it in the core's netlist as `RVC vc vc_m2 {rvc}`, with M2's
+* gates moved to vc_m2 (kolvar.ngspice.split_vc), as RGATE and RSTRAP below carry the gate's and
+* the source's straps.
+.param rvc=43
 
-.subckt kolvar RF_IN RF_OUT VDD VSS PD B3 B2 B1 B0 F2 F1 F0 lg=6.6n ls=1.0n ld=3.25n
+.subckt kolvar RF_IN RF_OUT VDD VSS PD B3 B2 B1 B0 F2 F1 F0 lg=7.6n ls=1.1n ld=3.15n
 * lg, ls, ld: the off-core inductors, the integrator's parts; the values here are the design's
 * (their tolerance held after trim is in "Kolvar core: design", R19).
 * Lg: with Ls, resonates the input loop (Cblk in series with Ct = Cgs + Cex + wiring, about
-* 0.81 pF) at 2.15 GHz at tt, above the band centre: the input network is not trimmed, and at the
-* high-capacitance corner (MIM +10%) it falls to about 2.1 GHz, still above 2.0 GHz, so the band
-* trim does not have to stagger the tank against it (7.4 nH left the ss die no code: Kolvar design
-* failures). S11 is then worst at the band's low edge (sp at tt and ff).
+* 0.81 pF) at 2.04 GHz at tt, 2.02 GHz at ss and 2.08 GHz at ff (the MIM corners), inside the band
+* (review R27): Zin's reactance then stays within about -25 to +15 ohm over 1.83 to 2.17 GHz at
+* every corner, so S11 holds -10 dB with the input untrimmed. Lg's own loss (Q = 10: 9.6 ohm at
+* 2 GHz) is the largest single noise term; a resonance higher in the band lowers the NF at 2.17 GHz
+* and raises S11 at 1.83 GHz (6.6 nH put it at 2.15 GHz: S11 -8.6 dB at ff; Kolvar design failures,
+* core input).
 XLg RF_IN gx kolvar_ind L={lg}
 * RGATE: M1's gate resistance, which the kit's MOS cards do not carry (rgatemod = 0), R15, with the
 * resistance of the metal straps inside the core, which a C-only extraction leaves out too (R17).
@@ -31,13 +38,16 @@ RGATE gx G 0.39
 *   the 67 source stripes (about 2.5 ohm a stripe) and their metal1 (1 ohm a stripe), in
 *   parallel: 3.5 / 67 = 0.05 ohm; via3 to the pin: 0.06 ohm.  RSTRAP = 0.30 ohm
 RSTRAP S sl 0.30
-* Ls: Re(Zin) = gm Ls / Ct plus the loss of Lg and Ls is 37 to 42 ohm at the trimmed codes (sp at
-* tt, ss, ff): 1.15 or 1.3 nH brings it nearer 50 ohm but leaves the ss die no code (failures page).
+* Ls: Re(Zin) = gm Ls / Ct plus the loss of Lg and Ls: 46 to 50 ohm at the trimmed codes (sp at
+* tt, ss, ff, 27 C), near the 50 ohm source; the slow die's gain headroom for it comes from the DAC's
+* unit current (IREF 35 uA, kolvar_bias), review R27.
 XLs sl VSS kolvar_ind L={ls}
 * VCORE: 0 V monitor, i(VCORE) is the core's supply current through Ld.
 VCORE VDD vdl 0
-* Ld: output tank. Loaded Q = Rp / (w Ld) = 1.56 at mid-code (F = 3), tank at 2.28 GHz, which
-* the input network's slope pulls to an S21 peak at 2.0 GHz (sp at tt).
+* Ld: output tank. Loaded Q = Rp / (w Ld) near 1.6, the tank above the band, which the input
+* network's slope pulls to an S21 peak at 2.0 GHz. 3.15 nH (3.25 nH before the input was centred,
+* review R27) keeps the kept band codes inside the bank: F = 2 at tt, 1 at ss, 4 at ff (sp, 27 C,
+* 1.8 V, extracted core), a code to spare each way for the mismatch dies.
 XLd vdl D kolvar_ind L={ld}
 Xcore G S D RF_OUT VDD VSS irc PD B3 B2 B1 B0 F2 F1 F0 kolvar_core
 * VIREF: 0 V monitor between core IREF (irc) and bias IREF (irb): i(VIREF) is IREF.

@@ -1,17 +1,21 @@
 * kolvar_dac: 4-bit binary PMOS current DAC in the Kolvar LNA's bias mirror, with the cascode bias VC
 *
-* XMD, a PMOS diode, takes IREF (25 uA at tt, sunk by kolvar_bias) from VDD; its gate line is the
+* XMD, a PMOS diode, takes IREF (35 uA at tt, sunk by kolvar_bias) from VDD; its gate line is the
 * IREF node. The diode, every leg and the VC leg are one unit, each its own instance (separate
 * mismatch draws), drawn as one common-centroid array with dummies: 2 base legs always on, then 1,
-* 2, 4 and 8 legs for B0..B3, so IOUT = (2 + B) x IREF: 50 uA at B = 0 to 425 uA at B = 15, sourced
+* 2, 4 and 8 legs for B0..B3, so IOUT = (2 + B) x IREF: 70 uA at B = 0 to 595 uA at B = 15, sourced
 * into the core's reference branch (XMRC and Mref; nr at 0.75 to 0.95 V over codes and corners).
-* Centring (review R18): the tt die trims at B = 7, the ss die at B = 13 and the ff die at B = 4
-* (27 C, 1.8 V, each on its own corner: `signoff sim signoff/kolvar.toml trim`). The ss die needs
-* 1.7 times the tt die's legs (15 against 9) (its IREF is 16% low with the high resistors and its Qin low with the
-* high MIM corner), so the base is 2 legs: a step near the tt code is 1 leg in 9, 0.27 to 0.32 dB
-* of S21(2.0 GHz).
-* Unit w=40 l=2 nf=5 (8 um fingers): W/L = 20 at 25 uA keeps the inversion level and Vsd,sat
-* (0.13 V at -40 C) of the first cut's w=32 l=4 unit at 10 uA; L = 2 rather than 4 makes the array
+* Centring (review R18, R27): the tt die trims at B = 6, the ss die at B = 11 and the ff die at
+* B = 3 (27 C, 1.8 V, each on its own corner, extracted core: `signoff sim signoff/kolvar.toml sp
+* --corner tt,ss,ff --samples 0`). The ss die needs about 1.6 times the tt die's legs (its IREF is
+* 16% low with the high resistors and its Qin low with the high MIM corner), so the base is 2 legs.
+* IREF is 35 uA (25 uA before, review R27): with the input centred at Re(Zin) near 50 ohm the slow
+* die needed 15 of 17 legs at 25 uA and had no code to spare; at 35 uA it keeps B = 11 to 12 over
+* its mismatch dies. A step near the tt code is 1 leg in 8, about 0.3 dB of S21(2.0 GHz). The top
+* code draws about 11 mA of core current at tt: the trim never keeps it there (power row, tt).
+* Unit w=40 l=2 nf=5 (8 um fingers): W/L = 20 at 25 uA kept the inversion level and Vsd,sat
+* (0.13 V at -40 C) of the first cut's w=32 l=4 unit at 10 uA (at 35 uA, Vsd,sat rises by about
+* sqrt(1.4)); L = 2 rather than 4 makes the array
 * a quarter of the area (19 units and dummies) and the IREF line's gate capacitance a quarter, which
 * the supply-ramp settling needs. The legs' Vsd (VDD - nr) differs from the diode's (Vsg), so IOUT
 * / IREF follows VDD through the legs' output conductance: see "Kolvar bias and bias DAC: design".
@@ -33,10 +37,11 @@
 * inversion for 1.3 V and rose 1.9 mV/K with the constant-gm current (Kolvar design failures).
 * XMVC has M2's length and sits near M2's current density, so its Vgs follows M2's over process and
 * is nearly flat in temperature; only the resistor's drop rises with IREF (+1.1 mV/K in VC).
-* The unit carries IREF = 25 uA: XMVC and XRVC are scaled from the 10 uA design (w x 2.5, R / 2.5).
+* The unit carries IREF = 35 uA: XMVC and XRVC are scaled from the 25 uA design (w x 1.33, R / 1.4),
+* so that VC, and with it the cascode node x, stays where it was.
 XLVC VC IREF VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=5 ad=6.96 as=6.96 pd=9.74 ps=9.74  $ one unit, IREF into VC; off in PD with the other legs
-XMVC VC VC vcs VSS sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.30 as=0.30 pd=2.6 ps=2.6  $ diode: M2's L, 24 uA/um at 25 uA (M2: 20 uA/um at the tt trim)
-XRVC vcs VSS VSS sky130_fd_pr__res_high_po_0p35 l=14.4  $ 14.6 kOhm: 0.37 V at 25 uA sets x's level; res_high_po like the bias loop's resistor
+XMVC VC VC vcs VSS sky130_fd_pr__nfet_01v8 w=1.40 l=0.15 ad=0.41 as=0.41 pd=3.4 ps=3.4  $ diode: M2's L, 25 uA/um at 35 uA (M2: about 19 uA/um at the tt trim)
+XRVC vcs VSS VSS sky130_fd_pr__res_high_po_0p35 l=10.29  $ 10.4 kOhm: 0.37 V at 35 uA sets x's level; res_high_po like the bias loop's resistor
 XMCV VC PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  $ PD clamp: VC to VSS at once (through XMVC alone it would hang near its threshold); L = 0.5 for low leakage off
 * PD inverter
 XMIP pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  $ PMOS twice as wide: mid-rail trip point
