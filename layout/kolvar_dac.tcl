@@ -2,19 +2,38 @@
 # Sourcing this file only defines procs; `build_kolvar_dac` draws the cell (needs common.tcl, units
 # microns). Origin at the lower-left corner. Floorplan, south to north:
 #   the unit array: XMD and every leg unit, separate instances of one generated PMOS unit, all in
-#     the same orientation, common-centroid (each group's units in point-symmetric pairs about the
-#     array's centre, the diode in a centre slot), inside a ring of dummy units (all terminals VDD).
-#     Neighbouring units share their guard-ring strips (the n-well tap, VDD). In every row the gate
-#     lines IREF, g3..g0 and VDD run on metal2 across the units; the legs' drains go up to a metal3
-#     IOUT strap per row, and the straps meet a metal3 IOUT spine down the array's centre line to
-#     the south edge. The VDD spine (metal3) stands on the west dummy column, and beside it the VC
-#     riser (XLVC's drain line, to the south-edge pin and up to XMVC); the gate lines end on a
-#     metal3 comb over the east dummy column, which rises to the logic.
+#     the same orientation, common-centroid about the diode, inside a ring of dummy units (all
+#     terminals VDD). Neighbouring units share their guard-ring strips (the n-well tap, VDD). In
+#     every row the gate lines IREF, g3..g0 and VDD run on metal2 across the units; the legs'
+#     drains go up to a metal3 IOUT strap per row, and the straps meet a metal3 IOUT spine down the
+#     array's centre line to the south edge. The VDD spine (metal3) stands on the west dummy column,
+#     and beside it the VC riser (XLVC's drain line, to the south-edge pin and up to XMVC); the gate
+#     lines end on a metal3 comb over the east dummy column, which rises to the logic.
 #   the north channel: metal3 from each bit's gate line g<k> in the logic east to its comb column.
 #   the logic row (L = 0.5 devices): VSS rail, NMOS row, gate channel, PMOS row, VDD rail; from west
 #     to east the VC diode XMVC and clamp XMCV (when drawn), the PD inverter, bits 3..0 (NAND2,
 #     inverter, pass nfet, pull-up pfet), XMPU. XMVC's source resistor XRVC (when drawn) lies in
 #     the north channel. Pins on the north edge; IOUT and VC on the south edge, away from the logic.
+#
+# The array as drawn (review R28), north up; unit pitch 12.59 um east-west, 9.66 um north-south.
+# D the diode XMD, V the VC leg XLVC, B a base leg, 0..3 a leg of bit 0..3, d a dummy:
+#
+#       d  d  d  d  d  d  d        d: the dummy ring, and six inner dummies in the three slot
+#       d  d  3  B  1  d  d           pairs farthest from the centre
+#       d  d  3  V  2  3  d        D: the centre slot; every other unit's slot has its point
+#       d  2  3  D  3  2  d           mirror about D holding a unit of the same group, or (for
+#       d  3  2  0  3  d  d           the two single units, bit 0 and V) each other
+#       d  d  1  B  3  d  d        B, 1, 2, 3: each group's centroid on D's centre (pairs nearest
+#       d  d  d  d  d  d  d           the centre first, shared between the groups in proportion)
+#
+#   Why: a leg's current follows the difference of its threshold from the diode's, so a linear
+#   gradient cancels only when each group's legs have their centroid on the diode: 5 x 5 is the
+#   smallest odd array (with a centre slot) that holds the 19 units. Bit 0's single leg takes the
+#   slot next to D (9.66 um south, the nearer pitch), and V the mirror slot north of D: the two
+#   single units balance each other, and IOUT's centroid is off D only by bit 0's one leg. A
+#   5 x 5 array keeps the 5 columns of the logic row's width and the south-edge terminals; the
+#   cell is one unit row (9.66 um) taller than the 5 x 4 array it replaces, whose diode sat 4.8 um
+#   off the legs' centroid and whose VC leg sat in a corner.
 # Numbers marked (gen) are the kit generator's own geometry, relative to a device's origin.
 
 namespace eval kolvar_dac {
@@ -23,14 +42,19 @@ namespace eval kolvar_dac {
     variable nbase 2            ;# base units on the IREF line (always on)
     variable mult  1            ;# units per LSB: bit k has mult * 2^k units
     variable vc    1            ;# 1: the VC leg XLVC (a unit on the IREF line) and its diode XMVC
-    variable vcdev {1.05 0.15}  ;# XMVC, the diode-connected nfet_01v8 that makes VC: w, l
-    variable vcres 14.4         ;# XRVC length (res_high_po_0p35, XMVC's source to VSS); 0: none
+    # --- the VC generator, one edit each with its netlist line. Both scale with the unit current
+    #     IREF (set in kolvar_bias): XMVC's w with IREF (the same current density), XRVC's l as
+    #     1 / IREF (the same drop). Drawn DRC and LVS clean with w from 1.05 to 1.40 and l from
+    #     10.0 to 14.4 (IREF 25 to about 32 uA).
+    variable vcw 1.05           ;# XMVC w: diode: M2's L, 24 uA/um at 25 uA (M2: 20 uA/um at the tt trim)
+    variable vcl 0.15           ;# XMVC l: M2's length
+    variable vcres 14.4         ;# XRVC l: 14.6 kOhm: 0.37 V at 25 uA sets x's level (res_high_po_0p35, XMVC's source to VSS); 0: none
     variable vcclamp 1          ;# 1: XMCV, VC to VSS in power-down (nfet_01v8 w 0.42 l 0.5)
-    # --- the array: inner columns and rows (the dummy ring adds one all round). 5 x 4 holds the
-    #     19 units (diode, VC leg, 2 base legs, 15 bit legs) and one inner dummy, and is as wide as
-    #     the logic row above it.
+    # --- the array: inner columns and rows (the dummy ring adds one all round), both odd so that
+    #     the diode has the centre slot. 5 x 5 holds the 19 units (diode, VC leg, 2 base legs, 15
+    #     bit legs) and six inner dummies, and is as wide as the logic row above it.
     variable ci 5
-    variable ri 4
+    variable ri 5
     # --- the logic's devices: w of each (l = 0.5 for all), as in the netlist
     variable ldw {XMIP 0.84 XMIN 0.42 XMPU 0.42 NP 0.84 NN 0.84 IP 0.84 IN 0.42 S 0.42 U 0.42}
     variable bitpitch 12.8      ;# one bit: four columns 3.0 apart and the gaps for its verticals
@@ -79,10 +103,10 @@ proc kolvar_dac::ugeo {} {
 }
 
 # --- common-centroid placement of the inner array. Slots pair by point symmetry about the centre;
-#     pairs are taken nearest the centre first. The diode takes the centre slot (or, with an even
-#     array, shares the innermost pair with another single unit); each group with an odd count puts
-#     one unit into a pair of singles; the remaining pairs go to the groups in proportion, so that
-#     every group spreads from the centre outwards. Unused slots (outermost) hold dummies.
+#     pairs are taken nearest the centre first. The diode takes the centre slot (an array without
+#     one is refused: review R28); each other group with an odd count puts one unit into a pair of
+#     singles; the remaining pairs go to the groups in proportion, so that every group spreads
+#     from the centre outwards. Unused slots (outermost) hold dummies.
 #     Returns a dict "col,row" -> {instance gate drain} in inner-array indices.
 proc kolvar_dac::placement {} {
     variable ci; variable ri; variable nbase; variable mult; variable vc
@@ -99,6 +123,9 @@ proc kolvar_dac::placement {} {
                 lappend pairs [list $d "$i,$j" "$pi,$pj"]
             }
         }
+    }
+    if {$centre eq ""} {
+        error "kolvar_dac: a $ci x $ri array has no centre slot for the diode: use odd sizes"
     }
     set pairs [lsort -real -index 0 $pairs]
     # groups: name, instances, gate net, drain net (singles are taken in this order)
@@ -120,7 +147,7 @@ proc kolvar_dac::placement {} {
     set full {}
     foreach grp $groups {
         lassign $grp name insts gate drain
-        if {$name eq "D" && $centre ne ""} {
+        if {$name eq "D"} {
             dict set place $centre [list XMD IREF IREF]
             continue
         }
@@ -285,7 +312,7 @@ proc kolvar_dac::xc {c} { set g [ugeo]; expr {0.4 + [dict get $g hx] + $c*[dict 
 proc kolvar_dac::yc {r} { set g [ugeo]; expr {0.4 + [dict get $g hy] + $r*[dict get $g py]} }
 
 proc build_kolvar_dac {} {
-    namespace upvar kolvar_dac unit unit vc vc vcdev vcdev vcres vcres vcclamp vcclamp \
+    namespace upvar kolvar_dac unit unit vc vc vcw vw vcl vl vcres vcres vcclamp vcclamp \
         ci ci ri ri ldw ldw bitpitch bp
     if {[cellname list exists kolvar_dac]} { cellname delete kolvar_dac }
     cellname create kolvar_dac
@@ -419,7 +446,6 @@ proc build_kolvar_dac {} {
     # --- VC: XLVC's drain line (in its row) to the VC riser, south to the pin, north along the
     #     lowest channel track to XMVC (and XMCV) west of the PD inverter
     if {$vc} {
-        lassign $vcdev vw vl
         set y [lindex $yn 0]
         rect metal3 [expr {$xvc-0.3}] 0 [expr {$xvc+0.3}] [expr {$y+0.2}]
         set xe [expr {$vcclamp ? $xcv+1.5 : $xvd-1.3}]
