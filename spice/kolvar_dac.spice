@@ -2,7 +2,8 @@
 *
 * XMD, a PMOS diode, takes IREF (25 uA at tt, sunk by kolvar_bias) from VDD; its gate line is the
 * IREF node. The diode, every leg and the VC leg are one unit, each its own instance (separate
-* mismatch draws), drawn as one common-centroid array with dummies: 2 base legs always on, then 1,
+* mismatch draws), drawn as one common-centroid array with dummies, the diode in its centre slot
+* (a 5 x 5 array, review R28; its map is in the layout script): 2 base legs always on, then 1,
 * 2, 4 and 8 legs for B0..B3, so IOUT = (2 + B) x IREF: 50 uA at B = 0 to 425 uA at B = 15, sourced
 * into the core's reference branch (XMRC and Mref; nr at 0.75 to 0.95 V over codes and corners).
 * Centring (review R18): the tt die trims at B = 7, the ss die at B = 13 and the ff die at B = 4
@@ -34,6 +35,10 @@
 * XMVC has M2's length and sits near M2's current density, so its Vgs follows M2's over process and
 * is nearly flat in temperature; only the resistor's drop rises with IREF (+1.1 mV/K in VC).
 * The unit carries IREF = 25 uA: XMVC and XRVC are scaled from the 10 uA design (w x 2.5, R / 2.5).
+* If IREF is raised (up to about 32 uA), XMVC's w scales with it and XRVC's l as 1 / IREF; the
+* layout script takes both from its variables vcw and vcres: change them with these lines, and
+* XMVC's ad, as, pd, ps with its w (drawn DRC and LVS clean from w = 1.05 to 1.40 and l = 10.0
+* to 14.4).
 XLVC VC IREF VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=5 ad=6.96 as=6.96 pd=9.74 ps=9.74  $ one unit, IREF into VC; off in PD with the other legs
 XMVC VC VC vcs VSS sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.30 as=0.30 pd=2.6 ps=2.6  $ diode: M2's L, 24 uA/um at 25 uA (M2: 20 uA/um at the tt trim)
 XRVC vcs VSS VSS sky130_fd_pr__res_high_po_0p35 l=14.4  $ 14.6 kOhm: 0.37 V at 25 uA sets x's level; res_high_po like the bias loop's resistor

@@ -140,6 +140,11 @@ corners (the kit's ss or ff devices with high or low resistors and capacitors).
 - **Cause:** the larger Mref needed 2.5 times the leg current, taken by widening the legs only.
 - **Fix:** one unit for the diode, the VC leg and every leg, w = 40, l = 2, nf = 5 (W/L 20 at 25 uA: the first cut's inversion level), with the bias's output device at 2.5 of its units so that IREF = 25 uA; the array is a quarter of the area and of the IREF line's capacitance.
 
+## Bias DAC layout: the diode off its legs' centroid (review R28)
+- **What failed:** the DAC's 5 x 4 unit array had no centre slot: the diode sat 4.83 um south of every group's centroid (IOUT's 5.37 um off at the tt code B = 7), and the VC leg in a corner 31.7 um from the diode.
+- **Cause:** an even number of rows; the placement put the diode and bit 0's leg in the innermost slot pair, so the point symmetry that cancels a gradient was about a point between them.
+- **Fix:** a 5 x 5 array (six inner dummies), the diode in the centre slot, every group in point-symmetric pairs about it, bit 0's leg and the VC leg in the two slots beside it; the layout script refuses an array without a centre slot. The cell grows one unit row north (88.8 x 79.3 um), its terminals in place (Kolvar bias and bias DAC: design, the array as drawn).
+
 ## Benches: the ramp transient's IREF did not settle at ss, -40 C, 1.98 V
 - **What failed:** `sp` at ss, -40 C, 1.98 V stopped with "i(v.xdut.viref) still moves at the end of the ramp transient": IREF read 9.4 falling to 8.8 uA over 14 us against 7.20 uA from `op`, while the start-up bench (gear) settled at 7.204 uA.
 - **Cause:** trapezoidal ringing on the IREF monitor (the entry above), made larger by the DAC's wider legs on the IREF line.

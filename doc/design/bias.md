@@ -49,8 +49,9 @@ One line in kolvar_bias, `XSTART pg kick VDD VSS PD kolvar_bias_start` (ports `P
 
 - One unit for everything matched: the diode XMD, the VC leg XLVC and all 17 legs are pfet_01v8
   w=40 l=2 nf=5 (8 um fingers), each its own instance (copies made with m share one mismatch draw),
-  drawn as one common-centroid array with dummies (layout/kolvar_dac.tcl). W/L = 20 at 25 uA keeps
-  the inversion level and Vsd,sat (0.13 V at -40 C) of the first cut's w=32 l=4 unit at 10 uA.
+  drawn as one common-centroid array with dummies, the diode in its centre slot (layout/kolvar_dac.tcl;
+  the array as drawn below). W/L = 20 at 25 uA keeps the inversion level and Vsd,sat (0.13 V at
+  -40 C) of the first cut's w=32 l=4 unit at 10 uA.
   Two base legs (XLB0, XLB1) are always on; bits B0..B3 switch 1, 2, 4 and 8 legs.
 - Why this unit: the first re-centring (review R18, with Mref at 7 fingers) needed 2.5 times the
   leg current and took it by widening the legs to w=80 l=4 nf=10 beside a w=32 l=4 diode: no one
@@ -74,6 +75,90 @@ One line in kolvar_bias, `XSTART pg kick VDD VSS PD kolvar_bias_start` (ports `P
 - Power-down: XMPU pulls the IREF line (the diode's, the base legs' and the VC leg's gates) to VDD
   and every en<k> goes low, so every gate line sits at VDD: IOUT = 0, IREF = 0; XMCV clamps VC to
   VSS. No DC path.
+
+## kolvar_dac: the array as drawn (review R28)
+
+The DAC's layout script places the 19 units in a 5 x 5 array inside a ring of dummy units (all
+terminals on VDD), every unit its own instance of one generated pfet_01v8 (w=40 l=2 nf=5), all in
+one orientation. North up; unit pitch 12.59 um east-west and 9.66 um north-south; D the diode XMD,
+V the VC leg XLVC, B a base leg, 0..3 a leg of bit 0..3, d a dummy:
+
+    d  d  d  d  d  d  d
+    d  d  3  B  1  d  d
+    d  d  3  V  2  3  d
+    d  2  3  D  3  2  d
+    d  3  2  0  3  d  d
+    d  d  1  B  3  d  d
+    d  d  d  d  d  d  d
+
+- The diode has the centre slot. Slots pair by point symmetry about it, nearest pairs first: the
+  base legs, bit 1's two, bit 2's four and bit 3's eight legs each fill whole pairs, so each group's
+  centroid is the diode's and a linear gradient of threshold cancels in every group. The two
+  single units share the nearest pair: bit 0's leg 9.66 um south of the diode, the VC leg 9.66 um
+  north. The three pairs farthest out hold dummies. 5 x 5 is the smallest odd array that holds
+  the 19 units, and it keeps the 5 columns that the logic row above it needs.
+- The 5 x 4 array it replaces had no centre slot: every group's centroid sat 4.83 um north of the
+  diode, and the VC leg 31.7 um from it in a corner. Centroid of the legs that are on, less the
+  diode's (north-south; every east-west offset is 0), from the placement procedure of the layout
+  script (geometry, no simulation):
+
+| code B | legs on | 5 x 4 (before) | 5 x 5 (as drawn) |
+|---|---|---|---|
+| 0 | 2 | +4.83 um | 0 |
+| 4 (ff trim) | 6 | +4.83 um | 0 |
+| 7 (tt trim) | 9 | +5.37 um | -1.07 um (bit 0's leg) |
+| 13 (ss trim) | 15 | +5.15 um | -0.64 um |
+| 15 | 17 | +5.11 um | -0.57 um |
+
+- The cell is 88.8 x 79.3 um, one unit row taller than the 5 x 4 array (88.8 x 69.6 um); its width,
+  its south-edge terminals (IOUT under the diode's column, VC at the west) and its north-edge pins'
+  x positions are unchanged, so the core's script places and wires it as before and the core stays
+  248.7 x 163.0 um. `make layout` then `signoff run -j 2 signoff/kolvar_core.toml`: SIGNOFF PASS
+  (DRC, LVS, C extraction); s21_top (core alone, F = 3, B = 15, ideal 25 uA IREF, extracted)
+  12.914 / 12.825 / 13.033 dB at tt / ss / ff, the same to 0.0001 dB as with the 5 x 4 array.
+- The VC generator's sizes are variables of the layout script (vcw for XMVC's w, vcres for XRVC's
+  l), one edit each with the netlist, for a unit current raised from 25 to about 32 uA (w with
+  IREF, l as 1 / IREF). `make layout` and `signoff run -j 2 signoff/kolvar_core.toml` with the
+  netlist and the variables changed together ended SIGNOFF PASS (DRC, LVS) at w / l = 1.40 / 10.0,
+  1.40 / 14.4, 1.05 / 10.0 and 1.05 / 14.4 um (today's). The extracted netlist carried XRVC at
+  l = 10 in the 1.05 / 10.0 run. The bias's IREF and the VC level at 32 uA have not been run.
+
+Mismatch as drawn: `signoff sim signoff/kolvar.toml sp --corner tt --at temp=27 --at vdd=1.8
+--samples 10 -j 2` (kolvar_core extracted, C only; kolvar_bias on its schematic; each sample trims
+its own die), run with the 5 x 4 array and again with the 5 x 5 array; then both with `--seed 2`
+(samples 20001 to 20010). Core current at the die's trimmed code (core_ma, mA; the code in
+brackets); the nominal die reads 4.038 mA at B = 7 with either array:
+
+| sample | 5 x 4 | 5 x 5 |
+|---|---|---|
+| 1 | 3.905 (7) | 3.957 (7) |
+| 2 | 3.816 (6) | 3.998 (7) |
+| 3 | 3.961 (7) | 4.287 (8) |
+| 4 | 4.117 (8) | 3.811 (6) |
+| 5 | 3.799 (7) | 3.764 (6) |
+| 6 | 3.893 (7) | 3.743 (6) |
+| 7 | 3.998 (7) | 4.036 (7) |
+| 8 | 3.917 (7) | 4.074 (7) |
+| 9 | 3.834 (7) | 4.074 (7) |
+| 10 | 3.963 (7) | 3.758 (6) |
+| sigma / mean, seeds 1 to 10 | 2.44% (3.921 mA) | 4.53% (3.950 mA) |
+| sigma / mean, seeds 20001 to 20010 | 3.31% (3.923 mA) | 3.30% (4.069 mA) |
+| sigma / mean, all 20 | 2.83% (3.922 mA) | 4.13% (4.010 mA) |
+
+- These runs cannot show what the placement does. The kit's mismatch model draws each device
+  independently, with no gradient across the die, and the extraction gives one device per finger:
+  the 5 x 5 array has seven more dummy units in the extracted netlist (705 devices against 670), so
+  the same seeds fall on other devices throughout the core, and the two columns are two
+  independent sets of dies. The spread of core_ma after the trim is mostly which code each die
+  takes (a code step is one leg in 9 near B = 7). The difference of the two arrays' 20-die
+  variances is not significant (F test on these 40 values, two-sided p = 0.09). What the runs show is that the drawn
+  array holds the rows it held: nominal core current and code unchanged.
+- The gain of the placement is against a gradient, which no bench models: under a threshold
+  gradient the current error of a group is gm/I times the gradient times the distance from the
+  diode to the group's centroid. That distance was 4.83 um for every group with the 5 x 4 array;
+  as drawn it is zero for every group, and IOUT's is at most 1.07 um (B = 7, from bit 0's one leg).
+- Worst s21_mismatch in these runs: 10.620 / 10.564 dB (5 x 4, the two seed sets) and 10.558 /
+  10.636 dB (5 x 5); bias codes 6 to 8 in all four; every row of the bench met in all four.
 
 ## The VC generator (review R16)
 

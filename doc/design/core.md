@@ -161,7 +161,7 @@ places the blocks and draws the wires between their terminals and the pins on th
 | block | holds | size (um) |
 |---|---|---|
 | kolvar_pair | M1 and M2 as one pair in one guard ring (M2 one finger pitch east, so each of its sources sits on an M1 drain: x is 66 short metal2 stubs); poly bars along both contact rows of M1 and of M2 (every finger fed from both ends, R15); Mref and XMRC beside M1's and M2's east end fingers, same rows and orientation; Cex at the west, its top plate at M1's gate hub; Cblk along the south edge, its bottom plate (G) to the west edge; Rbig one 106 um bar; the two PD clamps | 107.0 x 52.6 |
-| kolvar_dac | the 19 units (diode at the centre, each bit's units in point-symmetric pairs) in a 5 x 4 array inside a ring of dummy units; the logic row (L = 0.5) north of it, away from IOUT; the VC generator | 88.8 x 69.6 |
+| kolvar_dac | the 19 units in a 5 x 5 array inside a ring of dummy units: the diode in the centre slot, each group's legs in point-symmetric pairs about it, bit 0's leg and the VC leg in the two slots beside it, six inner dummies (R28; Kolvar bias and bias DAC: design, the array as drawn); the logic row (L = 0.5) north of it, away from IOUT; the VC generator | 88.8 x 79.3 |
 | kolvar_band | the three bits' MIM units side by side over their switches (short, wide switch drains), the hold resistors under the unit row, the bit inverters | 97.3 x 23.2 |
 | kolvar_out | C1 next to the D terminal; C2 over R2 and Rmu; Cmu and the VC decoupling as two 2 x 3 arrays on one VSS plane | 126.7 x 128.3 |
 
