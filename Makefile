@@ -8,8 +8,12 @@
 #   make test                              pytest, then the whole sign-off run
 #   make layout                            the core drawn by Magic (layout/kolvar_core.tcl) into build/layout
 #   make extract                           the sign-off's extraction of the drawn core (build/extracted)
+#   make extract-shielded                  the project's own shielded extraction of the drawn core (review
+#                                          R25: the MIM plane between metal3 and metal4 in a copy of the
+#                                          kit's Magic deck) into build/shielded; prints both totals
 #   make layout-png                        doc/kolvar_core_layout.png, the layout's picture (committed)
-#   make signoff                           the layout, then both sign-off runs (core, then macro)
+#   make signoff                           the layout, then the three sign-off runs: the core, the macro,
+#                                          then the sp rows on the shielded extraction (review R25)
 #   make datasheet                         doc/datasheet.md and its plots from the last sign-off run (make
 #                                          signoff); runs the inductor-tolerance bench (R19) when missing
 #   make model [CORNER=tt]                 fit the Verilog-A model at one corner, compare, print the errors per code
@@ -22,7 +26,7 @@ T       ?= 27
 DIE     ?= tt
 DEPS    := build/.deps
 
-.PHONY: bench trim sizing test pytest signoff layout extract layout-png model datasheet clean
+.PHONY: bench trim sizing test pytest signoff layout extract extract-shielded layout-png model datasheet clean
 
 # Python packages install on first use (and again when requirements.txt changes).
 $(DEPS): requirements.txt
@@ -44,11 +48,15 @@ pytest: $(DEPS)
 
 test: pytest signoff
 
-# Both configurations: the drawn core alone (DRC, LVS, extraction, its own row), then the macro,
-# whose benches simulate the extracted core. The layout is built first: the sign-off builds nothing.
+# The three configurations: the drawn core alone (DRC, LVS, extraction, its own row), then the
+# macro, whose benches simulate the sign-off's extraction of the core, then the sp rows on the
+# project's shielded extraction (review R25), made just before its run. The layout is built first:
+# the sign-off builds nothing.
 signoff: $(DEPS) layout
 	signoff run signoff/kolvar_core.toml
 	signoff run $(CONFIG)
+	$(MAKE) --no-print-directory extract-shielded
+	signoff run signoff/kolvar_shielded.toml
 
 # The core drawn by its script from the kit's generators; Magic writes every cell into build/layout.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -62,6 +70,11 @@ build/layout/kolvar_core.mag: $(LAYOUT_SRC)
 
 extract: layout
 	signoff extract signoff/kolvar_core.toml kolvar_core
+
+# The project's own shielded extraction (kolvar/shielded_extraction.py, review R25), beside the
+# sign-off's (which it checks its devices and its control total against): build/shielded.
+extract-shielded: extract
+	$(PYTHON) -m kolvar.shielded_extraction
 
 layout-png: layout
 	$${PYTHON_EXE:-python3} layout/png.py build/layout/kolvar_core.gds doc/kolvar_core_layout.png
