@@ -190,3 +190,62 @@ The strap resistances that a C-only extraction leaves out stay as estimates in t
   their own netlist copy with spice/kolvar_core.spice in place of the extracted core
   (kolvar.ngspice.schematic_core), so the die it trims is the die it measures. On the extracted
   core the tone transient had run over 10 minutes at tt before it was stopped.
+
+## The shielded extraction (review R25)
+
+What it changes. Magic's sky130A deck puts the MIM plane (cap1) after metal4 in its extraction's
+`planeorder`, so metal4 over a MIM's top plate gets metal4-to-metal3 overlap capacitance across the
+whole MIM, although the top plate lies between the two metals and the kit's MIM model (area only)
+already holds the plates' capacitance. The sign-off's extraction keeps the deck as it is. The
+project's own shielded extraction (kolvar/shielded_extraction.py with
+kolvar/shielded_extraction.tcl) copies the kit's deck into build/shielded/sky130A.tech with one
+change, cap1 ranked between metal3 and metal4 (cap1 7, the planes from metal4 to comment one higher;
+the script prints this diff and fails when the planeorder lines are not as expected), and extracts
+the flattened core with it in batch Magic (the kit's magicrc, then that deck): capacitance only, as
+the sign-off's. It writes build/shielded/kolvar_core.spice: `.subckt kolvar_core` with the
+schematic's ports in its order, the same 649 device cards as the sign-off's netlist (checked),
+capacitors sorted by their nets so that the file is the same every run. Net names: a label in a
+block that the schematic instantiates is flattened as the sign-off does (XDAC's net becomes
+xdac_NET), a label in the pair or the output block is the core's own net (g1, x, vc, nr, nm), and
+the nets the benches probe (g1, x, vc) are checked. Nets with no label in the layout (all of the
+DAC's and band bank's inner nets, cmu, c2) keep Magic's generated names (a_X_Y#): the sign-off names
+them from its own LVS match, which this script does not repeat; no bench probes them. As a control,
+the same flow runs once more with the kit's deck unchanged and must give the sign-off's total within
+2%, so the difference between the two extractions is the plane order's alone.
+
+How it runs. `make extract-shielded` (after `make extract`, which it calls; any failure exits
+non-zero), then `signoff run signoff/kolvar_shielded.toml`: a configuration of kind models whose
+kolvar_core has `extracted = "build/shielded/kolvar_core.spice"` (the sign-off checks that it
+matches the schematic and holds at least half of Magic's capacitance), with the sp bench and the sp
+rows of the locked limits at each corner's nine points, same limits, named *_shielded. `make
+signoff` runs it after the core's and the macro's runs.
+
+Figures. `make extract-shielded` (the core as layout/ draws it at commit c2ad6c1), wiring
+capacitance, every C card summed:
+
+| extraction | total | Cblk (g1-G) | C1 (D-OUT) | g1-S |
+|---|---|---|---|---|
+| shielded (cap1 between metal3 and metal4) | 1928.9 fF | 18.2 fF | 4.0 fF | 36.4 fF |
+| this flow with the kit's deck (control) | 3112.8 fF | 225.6 fF | 78.7 fF | 55.7 fF |
+| the sign-off's (`make extract`) | 3112.4 fF | 225.6 fF | 78.7 fF | 55.7 fF |
+
+`signoff run signoff/kolvar_shielded.toml -j 2` (27 sp runs, about 5 minutes on two cores;
+kolvar_bias from its schematic, so the sign-off labels every row "on the schematic"): SIGNOFF PASS.
+Worst figures over the 27 points:
+
+| row | limit | worst | where |
+|---|---|---|---|
+| s21_shielded | >= 10 dB | 10.444 dB | tt, -40 C, 1.62 V |
+| nf_shielded | <= 4.0 dB | 2.974 dB | ss, 105 C, 1.62 V |
+| s11_shielded | <= -8 dB | -8.076 dB | ff, -40 C, 1.98 V |
+| mu_shielded | >= 1.05 | 1.0815 | ss, 105 C, 1.62 V |
+| s21_drift_shielded | <= 1.5 dB | 0.293 dB | ff, -40 C, 1.62 V |
+| s11_stretch_shielded (stretch) | <= -10 dB | -8.076 dB (18 of 27 points miss) | ff, -40 C, 1.98 V |
+
+S11 at ff is -8.08 to -8.21 dB over the nine points: the row holds by 0.08 dB. The same points on
+the sign-off's extraction, `signoff sim signoff/kolvar.toml sp --corner ff --at temp=-40 --at
+vdd=1.98 --samples 0`: S11 -8.573 dB (shielded -8.076 dB), same codes (F = 4, B = 4); `--corner tt
+--at temp=-40 --at vdd=1.62`: S21 10.619 dB (shielded 10.444 dB), S11 -10.107 dB (shielded -9.512
+dB), codes F = 3, B = 7 (shielded: F = 3, B = 6). At both points the shielded extraction reads the
+worse S11 and S21: it has less capacitance at g1, so the input resonance, already above the band
+(review R27), sits higher still (these runs print no frequency of the worst S11).
