@@ -124,11 +124,22 @@ corners (the kit's ss or ff devices with high or low resistors and capacitors).
 - **Cause:** the bench reads the terminals of M1, M2, Cex, Cblk and C1 from the core's netlist, and M2's gate is now the inner node vc, which the deck did not save.
 - **Fix:** benches/iip3.cir saves and writes v(xdut.xcore.vc).
 
-## Core input: S11 at the ff corner short of its -10 dB target (three attempts, open)
+## Core input: S11 at the ff corner short of its -10 dB target (three attempts on Ls and Lg alone)
 - **What failed:** with Lg 6.6 nH the input resonance sits at 2.15 GHz (tt) to 2.2 GHz (ff) and Re(Zin) at 37 to 42 ohm, so S11 is worst at 1.83 GHz: -8.5 dB at ff, -10.1 dB at tt (sp at the nine points of each corner, schematic); the row (-8 dB) holds, the stretch and the design target (-10 dB) do not.
 - **Cause:** the resonance is placed above the band for the ss die's gain (entry above); Re(Zin) = gm Ls / Ct plus the inductors' loss stays under 50 ohm.
 - **Attempts (design-time sp at tt, ss, ff, schematic):** 1. Lg 6.9 nH, Ls 1.15 nH: S11 -11.2 (tt), -9.7 dB (ff), but the ss die has no code (10.93 dB at B = 15). 2. Lg 6.6, Ls 1.15: ff -8.8 dB, ss no code. 3. Lg 6.6 or 6.9, Ls 1.3: ff -8.7 and -9.6 dB, ss no code (10.43 dB). Every step towards 50 ohm costs the ss die the gain it trims for.
-- **Fix:** none kept; the figure stands on signoff/pending with its best value.
+- **Fix:** none kept then; met by the entry below (review R27), which gives the slow die its headroom first.
+
+## Core input: centred in the band, with the slow die's headroom from the DAC (review R27)
+- **What failed:** the entry above: the input resonance at 2.15 (tt) to 2.2 GHz (ff), S11 -8.57 dB at ff on the extracted core, and -7.58 dB with the double-counted MIM capacitance (R25) and VC's dropped wiring (R26) as they physically are.
+- **Cause:** the slow die had no gain to spare at B = 15 (IREF 25 uA), while the macro drew 7.8 of its 16 mW: every step of the input towards the band centre and 50 ohm cost it its trim.
+- **Fix, part 1 (headroom):** IREF 25 -> 35 uA (kolvar_bias's output 2.5 -> 3.5 units; the DAC's VC generator scaled with it, XMVC w 1.05 -> 1.40, XRVC 14.4 -> 10.29 um). With Lg 7.5 nH, Ls 1.2 nH the ss die, which had no code at 25 uA (10.25 dB at B = 15), trims at B = 13 (`signoff sim signoff/kolvar.toml sp --corner tt,ss,ff --at temp=27 --at vdd=1.8 --samples 0`, extracted core).
+- **Attempts at the centre (same command, extracted core, IREF 35 uA; NF is at tt, the worst over the band):**
+  1. Cex 0.47 pF, Lg 7.8, Ls 1.0 nH: resonance 1.98 GHz at tt (1.96 ss, 2.02 ff), S11 -14.8 / -14.8 / -12.4 dB (tt / ss / ff); NF 2.57 dB, the worst at 2.17 GHz (2.07 dB at 1.83 GHz).
+  2. Cex 0.40 pF, Lg 8.6, Ls 1.1 nH (a higher Qin): resonance 1.97 GHz, S11 -14.4 / -14.4 / -14.0 dB, 4.34 mA at tt; NF 2.56 dB.
+  3. Cex 0.535 pF, Lg 7.5, Ls 1.2 nH (a lower Qin): resonance 2.05 GHz, NF 2.52 dB at 6.0 mA, and the ss die has no code again (10.49 dB at B = 15).
+  Kept: Cex 0.47 pF, Lg 7.6, Ls 1.1, Ld 3.15 nH (Ld from 3.25 so that the kept band codes stay inner ones: F = 2 / 1 / 4): resonance 2.04 / 2.02 / 2.08 GHz, Re(Zin) 46 to 50 ohm, S11 -13.5 / -15.0 / -11.8 dB, codes B = 6 / 12 / 3, NF 2.44 dB at tt, 9.5 mW at tt (startup bench).
+- **What stays (the NF target at tt, 2.3 dB):** the NF rises across the band (2.07 dB at 1.83 GHz to 2.54 dB at 2.17 GHz at tt): above the input resonance the front end's gain falls while the device's noise rises as f^2, and Lg's own loss (Q = 10, 9.6 ohm) is the largest single term (a hand noise run of the tt die with Lg lossless: 1.67 dB at 2.17 GHz). A resonance higher in the band lowers the NF at 2.17 GHz and raises S11 at 1.83 GHz: Lg 7.1 nH gave 2.31 dB with S11 -10.1 dB at ff, no margin for the shielded extraction (R25), whose resonance sits about 25 MHz higher. Neither Qin (attempts 2 and 3) nor a doubled Cblk (10 pF, which saves 0.6 nH of Lg: -0.07 dB on the schematic core) gives the 0.15 dB. The target stands on signoff/pending with its best figure.
 
 ## Core output loss: mu short of 1.08 at the high-resistance corner
 - **What failed:** mu least 1.068 at ss, 105 C, 1.62 V, at 0.1 GHz, with Rmu 1.30 kOhm (R20's target is 1.08).
