@@ -1,24 +1,28 @@
 # Kolvar layout: the output tap, stability loss and decoupling of kolvar_core, cell kolvar_out
-# (XC1, XC2, XR2, XRMU, XCMU, XCDEC of spice/kolvar_core.spice). Sourcing this file only defines
+# (XC1, XC2, XR2, XRMU, XCMU, XCDECB of spice/kolvar_core.spice). Sourcing this file only defines
 # procs; `build_kolvar_out` draws the cell (needs common.tcl, units microns). Origin lower-left.
-# Floorplan: the two six-unit arrays side by side on the south edge (CMU west, CDEC east; their
-# bottom plates are one VSS metal3 plane with the south bar); above them the tap row: C1 at the
-# north-west with its bottom plate (D) on the west edge, C2 over R2 and Rmu beside it, and the OUT
-# strap along the north edge to the east edge. The decoupling's top net rises to the north edge at
-# the east end, crossing under the OUT strap on metal3 (the one crossing this floorplan needs).
+# Floorplan: on the south edge XCDECB (VC's decoupling, the part outside kolvar_pair: one column
+# of three units) at the west, next to the gap that brings VC from kolvar_pair, and XCMU (2 x 3)
+# east of it; their bottom plates are one VSS metal3 plane with the south bar. Above them the tap
+# row: C1 at the north-west with its bottom plate (D) on the west edge, C2 over R2 and Rmu beside
+# it, and the OUT strap along the north edge to the east edge. VC enters on metal4 at the west
+# edge, below the D bus of the core's gap, and reaches the top plates through a metal4 bar along
+# the column's west side (2 um from the D bus where the bus runs beside it).
 # Numbers marked (gen) are the kit generator's own geometry, relative to a device's origin.
 
 namespace eval kolvar_out {
-    variable vcnet VC        ;# top-plate net of XCDEC (M2's cascode bias; VDD in the first cut)
+    variable vcnet VC        ;# top-plate net of XCDECB (M2's cascode bias; VDD in the first cut)
     variable lmu   3.5       ;# XRMU length (1.09 kOhm)
     variable lr2   0.51      ;# XR2 length (the generator draws l = 0.5 0.01 um under poly.1a)
-    # XCMU west, under Rmu (its top plate cmu meets Rmu's foot); XCDEC east, so that its top net
-    # leaves at the east end of the north edge, away from C1 and the D terminal
-    variable xa    31.68                          ;# XCMU centre (gen 2 x 3 array: +-31.18, +-45.48)
-    variable xb    [expr {$xa + 62.36 + 1.0}]     ;# XCDEC centre, 1.0 um apart (plates merge)
+    # XCDECB west (its top plates on a metal4 bar west of it, VC's way in); XCMU east of it, its
+    # top-plate bar carried west to Rmu's foot
+    variable xb    19.59                          ;# XCDECB centre (gen 1 x 3 column: +-15.29 in x)
+    variable xa    [expr {$xb + 15.29 + 1.0 + 31.18}]   ;# XCMU centre (gen 2 x 3: +-31.18, +-45.48)
     variable yA    48.68                          ;# arrays' centre: bottom plates on the VSS bar
     variable yB0   [expr {$yA + 45.88 + 3.5}]     ;# tap row base, over the top-plate bars
-    variable W     [expr {$xb + 31.68}]           ;# east edge
+    # east edge: XCMU's plates, and 3 um past kolvar_band's width (97.3), so that the core's VDD
+    # riser east of the band stays inside the core's outline and OUT on its east edge
+    variable W     [expr {max($xa + 31.68, 100.3)}]
     variable yTop  [expr {$yB0 + 30.25}]          ;# north edge: top of C1 (gen +-15.125)
 }
 
@@ -51,22 +55,29 @@ proc build_kolvar_out {} {
     box 0 0 0 0
     set ld [expr {$lmu - 0.16}]        ;# drawn poly length (gen: l less the 0.16 head overlap)
 
-    # --- XCMU (cmu / VSS) and XCDEC (VC / VSS): 6 x 1.667 pF each, the generator's 2 x 3 arrays
-    dev XCMU  sky130_fd_pr__cap_mim_m3_1 $xa $yA {w 28.72 l 28.72 nx 2 ny 3}
-    dev XCDEC sky130_fd_pr__cap_mim_m3_1 $xb $yA {w 28.72 l 28.72 nx 2 ny 3}
-    # bottom plates: columns and the two arrays joined in metal3, down into the VSS bar (south edge)
+    # --- XCMU (cmu / VSS): 6 x 1.667 pF, the generator's 2 x 3 array; XCDECB (VC / VSS): 3 x
+    #     1.667 pF, one column of the same units (the rest of VC's decoupling is XCDECA, beside M2)
+    dev XCMU   sky130_fd_pr__cap_mim_m3_1 $xa $yA {w 28.72 l 28.72 nx 2 ny 3}
+    dev XCDECB sky130_fd_pr__cap_mim_m3_1 $xb $yA {w 28.72 l 28.72 nx 1 ny 3}
+    # bottom plates: XCDECB's units, XCMU's columns and the two arrays joined in metal3, down into
+    # the VSS bar (south edge)
+    rect metal3 [expr {$xb-15.29}] [expr {$yA-44.88}] [expr {$xb+15.29}] [expr {$yA+44.88}]
     rect metal3 [expr {$xa-0.7}] [expr {$yA-44.88}] [expr {$xa+0.7}] [expr {$yA+44.88}]
-    rect metal3 [expr {$xb-0.7}] [expr {$yA-44.88}] [expr {$xb+0.7}] [expr {$yA+44.88}]
-    rect metal3 [expr {$xa+31.0}] [expr {$yA-44.88}] [expr {$xb-31.0}] [expr {$yA+44.88}]
+    rect metal3 [expr {$xb+15.0}] [expr {$yA-44.88}] [expr {$xa-31.0}] [expr {$yA+44.88}]
     rect metal3 0 0 $W [expr {$yA-44.7}]
-    # top plates: cmu bar on to Rmu's foot; VC bar on to the VC riser at the east end, which goes
-    # up on metal3 (starting 1.4 um above the MIM, capm.11) under the OUT strap to the north edge
+    # top plates: cmu bar on to Rmu's foot (west of the array's left stub)
     set xmu 49.0
-    kolvar_out::topbar $xa $yA [expr {$xmu+0.8}] 2.0
-    kolvar_out::topbar $xb $yA [expr {$W-6.0}] 3.0
-    set xr [expr {$W-11.0}]
-    rect metal3 $xr [expr {$yA+46.1}] [expr {$xr+4.0}] $yTop
-    rect via3 [expr {$xr+0.1}] [expr {$yA+46.2}] [expr {$xr+3.9}] [expr {$yA+48.7}]
+    kolvar_out::topbar $xa $yA [expr {$xa+16.0}] 2.0
+    rect metal4 [expr {$xmu-0.6}] [expr {$yA+45.88}] [expr {$xa-16.5}] [expr {$yA+47.88}]
+    # VC: a metal4 bar along XCDECB's west side (1.5 um in from the west edge: 2.0 um from the
+    # core's D bus, which runs beside the cell) with a tab into each unit's top plate (gen: capm 0.73 west of
+    # the unit's centre, units 30.98 apart in y), and the way in at the west edge below the D bus
+    rect metal4 1.5 [expr {$yA-44.5}] 4.0 [expr {$yA+44.5}]
+    foreach r {-1 0 1} {
+        set yu [expr {$yA + $r * 30.98}]
+        rect metal4 1.5 [expr {$yu-13.0}] [expr {$xb-15.09+0.5}] [expr {$yu+13.0}]
+    }
+    rect metal4 0 44.5 4.0 53.6
 
     # --- XC1 (OUT top, D bottom, 1.8 pF) at the north-west, mirrored so that its bottom-plate strip
     #     (gen: metal4 on the east side) lies on the west edge: the D strap is the strip itself
@@ -121,5 +132,5 @@ proc kolvar_out_terminals {} {
         [list D metal4 0 [expr {$c1y-15.065}] 1.0 [expr {$c1y+15.065}]] \
         [list OUT metal4 [expr {$W-1.0}] [expr {$yB0+22.0}] $W $yTop] \
         [list VSS metal3 0 0 $W 1.0] \
-        [list $vcnet metal3 [expr {$W-11.0}] [expr {$yTop-1.0}] [expr {$W-7.0}] $yTop]]
+        [list $vcnet metal4 0 44.5 1.0 53.6]]
 }

@@ -49,6 +49,9 @@ XM2 D vc x VSS sky130_fd_pr__nfet_01v8 w=264 l=0.15 nf=132 ad=38.3 as=1 pd=38.3 
 * >= 0.3 V at the codes the dies trim to; Mref's Vds - Vdsat >= 0.16 V (ff, -40 C, 1.62 V, B = 15).
 XMREF nm nr VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=7 ad=2.32 as=2.32 pd=2.32 ps=6.32
 XMRC nr vc nm VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=7 ad=2.32 as=0.05 pd=2.32 ps=0.05
+* Drawn with two dummy fingers (2 x 2.0 / 0.15, every terminal on VSS) at both ends of Mref's and
+* XMRC's rows (review R28), so that their end fingers face a gate, not the guard ring; LVS drops
+* them as shorted devices, so they are not listed here.
 * IOUT(B) = (2 + B) x IREF, IREF = 25 uA: 50 uA at B = 0 to 425 uA at B = 15. The tt die trims at
 * B = 7 with 4.04 mA of core current (extracted core, make signoff); the top code gives 7.47 mA at
 * tt with an ideal 25 uA IREF (benches/core.cir, under the 8.5 mA budget). Ls's series loss
@@ -84,7 +87,10 @@ XCMU cmu VSS sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 m=6 $ 6 x 1.667 pF = 10 
 * ground at 2 GHz: 10 pF is 8 ohm there, against M2's Cgs of about 0.3 pF (265 ohm); 1 nF in a
 * design-time AC run (ss, 27 C) gained only 0.02 dB of S21. VDD keeps no local capacitor: no RF
 * current returns through the core's VDD pin (Ld, the tank's supply end, is off-core and decoupled
-* by the receiver chip), and the DAC and the bit inverters on VDD are static. Top plate on VC,
-* bottom plate on VSS.
-XCDEC vc VSS sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 m=6 $ 6 x 1.667 pF = 10 pF; 10 pF at 25 uA charges to 1.3 V in about 0.5 us
+* by the receiver chip), and the DAC and the bit inverters on VDD are static. Top plates on VC,
+* bottom plates on VSS. In two parts (review R26), both a few ohm from M2's gate fingers (the
+* resistance left is the top level's RVC estimate): 9.6 pF in all, which charges to 1.3 V in about
+* 0.5 us at 25 uA (the start-up bench's ramps).
+XCDECA vc VSS sky130_fd_pr__cap_mim_m3_1 w=25.24 l=30 m=3 $ 3 x 1.536 pF = 4.6 pF beside M2 (kolvar_pair): a row along M2's gate straps, fed to them along the whole row; three units of 25.24 um fill M2's length west of D's riser, 30 um (the kit's largest side) across
+XCDECB vc VSS sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 m=3 $ 3 x 1.671 pF = 5.0 pF in kolvar_out, next to the VSS pin: brings the total back to about 10 pF (VC's generator noise and start-up as before); joined to M2's east end by a 9 um metal4 route below the D bus
 .ends kolvar_core
