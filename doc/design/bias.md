@@ -97,7 +97,8 @@ the macro on the schematic, first re-centred DAC), not run again after the scali
 - Why not one diode of low W/L (the first choice): to reach 1.3 V such a diode runs in strong
   inversion, and under the constant-gm current its Vgs rises about 1.9 mV/K; the best length left
   Mref 0.07 V, XMRC 0.09 V and the VC leg 0.02 V over Vdsat (Kolvar design failures).
-- VC is decoupled by the core's 10 pF (XCDEC, moved from VDD): 8 ohm at 2 GHz; it charges in about
+- VC is decoupled by the core's 9.6 pF (XCDECA beside M2 and XCDECB, moved from VDD; Kolvar core:
+  design, Layout): 8 ohm at 2 GHz; it charges in about
   0.5 us at 25 uA after power-down is released.
 
 ## The kick node and the reference run

@@ -39,7 +39,7 @@ m units. Every contacted diffusion carries ad, as, pd and ps, so drain capacitan
 | band bank | 1, 2, 4 units of 0.165 pF MIM (8.93 um); nfet switches 24 / 48 / 96 um; hold res_high_po_0p35 l = 50 (51 kOhm) from each switch drain to the bit's inverse | the unit sets the S21-peak steps and a range wide enough for the ss and ff dies to trim to inner codes; the hold resistors return to the inverted bit, so no state has a DC path (the design review, R7); unit switch Ron about 33 ohm, a unit branch Q near 15 at 2 GHz |
 | bank inverters | pfet 0.84 / 0.5, nfet 0.42 / 0.5 | L = 0.5 for low leakage in power-down at ff, 105 C |
 | PD clamps | nfet 1 / 0.15 from g1 and from Mref's gate to VSS; VC's clamp is in the DAC | power-down; small (under 2 fF at g1); M1, M2, Mref and XMRC are all off |
-| decoupling | 10 pF MIM (6 units), VC to VSS (top plate on VC) | keeps M2's gate an AC ground: 8 ohm at 2 GHz against VC's 40 kOhm source; moved from VDD, which carries no RF current in the core (see Reference mirror) |
+| decoupling | 9.6 pF MIM, VC to VSS (top plates on VC), in two parts: XCDECA 4.6 pF (3 units of 25.24 x 30 um) beside M2, XCDECB 5.0 pF (3 units of 28.72 um) in kolvar_out | keeps M2's gate an AC ground: 8 ohm at 2 GHz against VC's 40 kOhm source; moved from VDD, which carries no RF current in the core (see Reference mirror); split so that it sits a few ohm from M2's fingers (review R26, see Layout) |
 | wires | none | the wire-load estimate (kolvar_wires) left the top level once the core was drawn: the benches simulate the extraction |
 
 ## Reference mirror (review R16) and mirror ratio (review R18)
@@ -67,7 +67,7 @@ at Vds = Vgs, and the core current moved +-11% over 1.62 to 1.98 V.
   the schematic core). VC sits as high as XMRC and
   the VC leg allow: a VC 0.14 V higher (x 0.58 V) read -4.6 dBm and 0.06 dB less NF, but leaves
   XMRC out of saturation at ff, 105 C, B = 0, and the VC leg in triode at 105 C, 1.62 V.
-- The 10 pF decoupling moved from VDD to VC: VC comes from about 40 kOhm and M2's gate must be an AC
+- The 10 pF decoupling (9.6 pF since review R26, in two parts: see Layout) moved from VDD to VC: VC comes from about 40 kOhm and M2's gate must be an AC
   ground at 2 GHz (8 ohm there); in a design-time AC run 1 nF gained only 0.02 dB of S21. No RF
   current returns through the core's VDD pin: Ld is off-core and the DAC and bit inverters are
   static.
@@ -160,28 +160,97 @@ places the blocks and draws the wires between their terminals and the pins on th
 
 | block | holds | size (um) |
 |---|---|---|
-| kolvar_pair | M1 and M2 as one pair in one guard ring (M2 one finger pitch east, so each of its sources sits on an M1 drain: x is 66 short metal2 stubs); poly bars along both contact rows of M1 and of M2 (every finger fed from both ends, R15); Mref and XMRC beside M1's and M2's east end fingers, same rows and orientation; Cex at the west, its top plate at M1's gate hub; Cblk along the south edge, its bottom plate (G) to the west edge; Rbig one 106 um bar; the two PD clamps | 107.0 x 52.6 |
+| kolvar_pair | M1 and M2 as one pair in one guard ring (M2 one finger pitch east, so each of its sources sits on an M1 drain: x is 66 short metal2 stubs); poly bars along both contact rows of M1 and of M2 (every finger fed from both ends, R15); Mref and XMRC beside M1's and M2's east end fingers, same rows and orientation, with two dummy fingers at both ends of both rows (R28); Cex at the west, its top plate at M1's gate hub; Cblk along the south edge, its bottom plate (G) to the west edge; Rbig one 106 um bar; the two PD clamps; XCDECA, VC's decoupling, in a row north of M2 on VC's band (R26) | 107.0 x 85.3 |
 | kolvar_dac | the 19 units (diode at the centre, each bit's units in point-symmetric pairs) in a 5 x 4 array inside a ring of dummy units; the logic row (L = 0.5) north of it, away from IOUT; the VC generator | 88.8 x 69.6 |
 | kolvar_band | the three bits' MIM units side by side over their switches (short, wide switch drains), the hold resistors under the unit row, the bit inverters | 97.3 x 23.2 |
-| kolvar_out | C1 next to the D terminal; C2 over R2 and Rmu; Cmu and the VC decoupling as two 2 x 3 arrays on one VSS plane | 126.7 x 128.3 |
+| kolvar_out | C1 next to the D terminal; C2 over R2 and Rmu; XCDECB (the rest of VC's decoupling, one column of 3 units, at the west next to the gap) and Cmu (2 x 3) on one VSS plane | 100.3 x 128.3 |
 
-The core is 248.7 x 163.0 um (40,541 um2): kolvar_pair at the origin (G on the west edge, S on the
-south edge), kolvar_out east of it (OUT on the east edge), kolvar_band over kolvar_out and the DAC
-over kolvar_pair. A 15 um gap between kolvar_pair and kolvar_out carries the risers (nr and VC on
-metal3, PD and VSS on metal3) and the D bus (metal4, 8 um wide) from M2's drains to C1, the band
-bank and the D pin on the north edge; D leaves the pair on the side away from M1's gate bars. The
-logic pins and VDD are on the north edge. Every crossing changes layer. MIM bottom plates: Cblk's
-on G, Cex's on S, C1's on D, the bank units' on their switch drains, Cmu's and the decoupling's on
-VSS (R17). The picture (doc/kolvar_core_layout.png, `make layout-png`):
+The core is 222.3 x 163.5 um (36,346 um2; 248.7 x 163.0 um, 40,541 um2, before reviews R26 and R28):
+kolvar_pair at the origin (G on the west edge, S on the south edge), kolvar_out east of it (OUT on
+the east edge), kolvar_band over kolvar_out and the DAC over kolvar_pair. A 15 um gap between
+kolvar_pair and kolvar_out carries the risers (nr and PD on metal3, VSS on metal2 + metal3) and the
+D bus (metal4, 7.5 um wide) from M2's drains to C1, the band bank and the D pin on the north edge;
+D leaves the pair on M2's north side, away from M1's gate bars. VC crosses the gap on metal4 below
+the D bus's south end, from the pair to XCDECB. The logic pins and VDD are on the north edge. Every
+crossing changes layer. MIM bottom plates: Cblk's on G, Cex's on S, C1's on D, the bank units' on
+their switch drains, Cmu's and the decoupling's on VSS (R17). The picture (doc/kolvar_core_layout.png, `make layout-png`):
 
 ![kolvar_core layout](../kolvar_core_layout.png)
 
-`signoff run signoff/kolvar_core.toml` (2026-12-24): DRC clean (Magic's full rules and the kit's
+`signoff run signoff/kolvar_core.toml` (2026-12-24, before reviews R26 and R28; the run after them
+is in VC's decoupling beside M2 and the mirror's dummies, below): DRC clean (Magic's full rules and the kit's
 KLayout deck), LVS matched, extracted (capacitance only: 3.1 pF of wiring in all, most of it across
 the MIMs' plates), and the core's own row met at every corner (S21(2.0 GHz) 12.91 dB at tt, 12.82 dB
 at ss, 13.03 dB at ff, at F = 3, B = 15 with an ideal 25 uA reference; make signoff of 2026-12-24). Extracted capacitance on the RF nets (fF, from its
 netlist): G-g1 226 (across Cblk), g1-S 58, g1-VSS 47, g1-x 18; x-D 53, x-S 53; D-OUT 79 (across C1),
 D-VSS 60; S-VSS 36; G-VSS 42; OUT-VSS 16.
+
+### VC's decoupling beside M2 and the mirror's dummies (reviews R26, R28)
+
+VC, M2's and XMRC's gate, used to leave the pair on a 78 um x 0.6 um metal3 riser and cross 130 um
+of 1 um metal1 under the D bus to its 10 pF in kolvar_out, through single cuts (about 40 ohm that the
+capacitance-only extraction drops), and M2's gate straps were fed from one end. Now:
+
+- XCDECA (4.6 pF, 3 units of 25.24 x 30 um) is a row north of M2 in kolvar_pair, its bottom plates
+  on VSS. A VC band (metal3 + metal4, 1.2 um, 0.9 um clear of D's metal3 band over M2's drains) lies
+  over M2's outer gate strap (metal2 widened to 1.9 um) with via1, via2 and via3 arrays (204, 312
+  and 312 cuts) along 62.6 of M2's 63 um, and the MIM's top plates come down into it: the outer
+  strap is fed along the whole row. The inner strap (metal1 between the rows, which x's stubs cross)
+  is now joined to the outer one at both ends (a metal1 link at M2's east end). The DAC's VC
+  terminal drops straight into the west unit's top plate.
+- XCDECB (5.0 pF, 3 units of 28.72 um, one column) sits at kolvar_out's west edge, its bottom plates
+  on the VSS plane at the VSS pin; it joins the VC band at M2's east end through 9.1 um of metal4
+  across the gap, under the D bus's south end. Cmu moved east of it; kolvar_out is 28 um narrower.
+- D: a metal3 band over M2's drain strap, a metal3 + metal4 riser over M2's last drains and a run to
+  the pair's east edge between the VC band and XCDECA's VSS plate, then the D bus. D lies over VC in
+  one place only, the riser's 2.3 um crossing of the 0.74 um metal2 strap; nowhere under or over g1.
+- XCDECA's VSS return: its bottom plates, a metal3 + metal4 plate east of the row, metal4 across the
+  gap onto the VSS riser (now metal2 + metal3, 2.7 um wide, 1272 via2 cuts) down to the VSS pin.
+- The mirror (R28): two dummy fingers (2 x 2.0 / 0.15, gate, source, drain and body on VSS: one
+  metal1 plate over each, joined to the guard ring's strap) at both ends of Mref's row and of
+  XMRC's row, 0.27 um of field from the mirror's end diffusions, so that no mirror finger faces the
+  ring. LVS drops them (shorted devices); the schematic does not list them. nr now reaches Mref's
+  gate from XMRC's drains on metal3 through MCR's drain column (the old column at the mirror's east
+  end would have crossed the east dummies' gate pads). Mref and XMRC keep 7 fingers each.
+- Cex: `set cex` in layout/kolvar_pair.tcl (with XCEX's w = l in the schematic) builds DRC and LVS
+  clean from 11.0 to 17.2 um: both ends were built and signed off (`make layout && signoff run
+  signoff/kolvar_core.toml`); the g1 column's link now reaches the top plate whatever the side.
+
+Resistance from the decoupling to M2's channel, as drawn (the kit's Magic extraction figures: poly
+48.2 ohm/sq, licon on poly 152 ohm, mcon 9.3 ohm, via1 4.5 ohm, via2 and via3 3.41 ohm a cut; metal1
+and metal2 0.125, metal3 and metal4 0.047 ohm/sq; cuts counted in the GDS of `make layout`):
+
+- fingers, contacted at both ends: 48.2 x 2.0 / (12 x 132 x 0.15) = 0.41 ohm
+- gate contacts, one a finger (66 a row): (152 + 9.3) / 132 = 1.22 ohm; poly bars (0.48 um at
+  0.33 um, 70 ohm, from both neighbours) to the uncontacted finger ends: 132 x 35 / 264^2 = 0.07 ohm
+- outer strap, fed from above along the row: 4.5 / 204 + 3.41 / 312 + 3.41 / 312 = 0.04 ohm
+- inner strap: metal1 0.6 um x 65.7 um = 13.7 ohm, fed at the west (metal2 link 0.46 ohm and two
+  via1 cuts, 2.25 ohm) and at the east (metal1 link 0.27 x 3.21 um, 1.49 ohm): its row's half of the
+  current sees about 2.2 ohm more, about 0.5 ohm on the whole gate
+- together (a resistor network of the straps, 132 contacts, the bars and 8 segments a finger, with
+  the gate capacitance as uniform sinks): 2.20 ohm; 1.69 ohm of it with ideal straps
+- XCDECB's part adds its route, about 1.0 ohm (column bar 0.3, gap 0.08, pair's east band 0.23,
+  metal2 strap under D's riser 0.4); XCDECA's VSS return about 1.0 ohm (plate 0.06, via3 180 cuts
+  0.02, riser 0.0342 ohm/sq x 73 / 2.7 um = 0.92); XCDECB's about 0.1 ohm. The two parts in
+  parallel at 2 GHz: about 0.5 ohm. RVC about 2.7 ohm, against about 40 ohm before.
+
+Run: `make layout && signoff run signoff/kolvar_core.toml` (2026-12-24, side of Cex 15.18 um):
+SIGNOFF PASS (DRC clean in Magic's full rules and the kit's KLayout deck, LVS matched with the four
+dummies dropped, extracted; s21_top 12.89 dB at tt, 12.81 dB at ss, 13.01 dB at ff, against 12.91,
+12.82 and 13.03 dB before). Extracted wiring, fF (same run; before
+R26 and R28 in brackets): vc-VSS 505 (532), D-vc 30 (28), D-VSS 55 (60), g1-vc 6 (6), S-g1 56 (56),
+vc-x 19 (18), OUT-vc 0 (5), D-nr 0 (1); whole core 3076 (3112). The sp bench on the extracted core,
+`signoff sim signoff/kolvar.toml sp --corner tt --at temp=27 --at vdd=1.8 --samples 0` and the same
+at ff, -40 C, 1.62 V (before in brackets: the same commands on the unchanged layout):
+
+| point | s21_min_db | s11_max_db | nf_max_db | mu_min | core_ma | F, B |
+|---|---|---|---|---|---|---|
+| tt, 27 C, 1.8 V | 10.826 (10.838) | -10.102 (-10.101) | 2.329 (2.329) | 1.095 (1.095) | 4.038 (4.038) | 3, 7 (3, 7) |
+| ff, -40 C, 1.62 V | 10.664 (10.682) | -8.574 (-8.571) | 1.805 (1.805) | 1.112 (1.112) | 2.683 (2.683) | 4, 4 (4, 4) |
+
+The extraction carries no wire resistance, so these runs show only the moved capacitance; the
+resistance left is RVC's estimate above (top level). The picture above is from `make layout-png` of
+this layout.
 
 ## Figures on the extracted core
 
