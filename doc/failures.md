@@ -160,6 +160,16 @@ corners (the kit's ss or ff devices with high or low resistors and capacitors).
 - **Cause:** the straps meet Cex at fixed coordinates on its east and south edges, which moved 0.6 um inwards.
 - **Fix:** the centre moves by half the change in side, so the east and south edges stay put, and the west g1 link reaches 1.5 um further; DRC and LVS pass at 15.97 and 15.18 um (14.5 um opens g1 again: not used).
 
+## Layout: Cex under 14.5 um still opened g1
+- **What failed:** with the VC decoupling beside M2 (review R26) drawn, Cex at 11.0 um failed LVS: g1 in three nets (Cblk's top plate and Rbig on one, Cex and M1 on another).
+- **Cause:** the west g1 link ended at a fixed 5.5 um, while Cex's west edge moves east as its side shrinks (its east and south edges stay put).
+- **Fix:** the link ends 2.2 um past Cex's top plate's west edge, and the hub's metal4 reaches down to 0.4 um over S's plate: `make layout && signoff run signoff/kolvar_core.toml` passes at 11.0, 15.18 and 17.2 um.
+
+## Layout: D's band beside VC's band
+- **What failed:** the first drawing of R26's VC band (metal3 + metal4, 0.35 um north of D's metal3 + metal4 band over M2's drains) had 8 Magic DRC errors (met4.5a, met4.5b: 0.4 um next to wide metal4); moved to 0.9 um, the extracted D-to-VC was still 34 fF (28 fF before R26).
+- **Cause:** D's metal4 band ran 64 um beside VC's metal4 (sidewall capacitance).
+- **Fix:** D's band over M2 is metal3 only (metal3 + metal4 from its riser on) and VC's band lies 0.9 um from it: D-to-VC 30 fF on the whole core (D's band adds about 1 ohm of drain resistance, in series with a current source).
+
 ## Layout: the kit's generator draws res_high_po l = 0.5 under its rule
 - **What failed:** XR2 (res_high_po_5p73, l = 0.5) gave one Magic DRC error (P+ poly.1a asks 0.35 um of body, the generator draws 0.34).
 - **Cause:** the generator's rounding at the shortest length.
