@@ -4,16 +4,35 @@
 * and spice/kolvar_bias.spice itself, before this file.
 .include kolvar_ind.spice
 * RVC: the wiring between VC's decoupling and the cascode M2's gates, which the C-only extraction
-* drops (review R26). The benches put it in the core's netlist as `RVC vc vc_m2 {rvc}`, with M2's
-* gates moved to vc_m2 (kolvar.ngspice.split_vc), as RGATE and RSTRAP below carry the gate's and
-* the source's straps.
-.param rvc=43
+* drops, as do the kit's MOS cards (rgatemod = 0) for the gate itself (review R26). The benches put
+* it in the core's netlist as `RVC vc vc_m2 {rvc}`, with M2's gates moved to vc_m2
+* (kolvar.ngspice.split_vc), as RGATE and RSTRAP below carry the gate's and the source's straps.
+* As drawn ("Kolvar core: design", Layout). Figures: poly 48.2 ohm/sq; licon on poly 152, mcon
+* 9.3, via1 4.5, via2 and via3 3.41 ohm a cut; metal1, metal2 0.125 and metal3, metal4 0.047 ohm/sq
+* (the kit's Magic extraction table).
+*   Fingers, contacted at both ends: 48.2 * 2.0 / (12 * 132 * 0.15) = 0.41 ohm
+*   Gate contacts, one a finger (66 a row): (152 + 9.3) / 132 = 1.22 ohm
+*   Poly bars to the uncontacted finger ends (0.48 um at 0.33 um: 70 ohm from each neighbour,
+*      35 ohm): 132 * 35 / 264^2 = 0.07 ohm
+*   Outer strap, fed from XCDECA's plates along 62.6 of its 65 um: 4.5 / 204 + 3.41 / 312
+*      + 3.41 / 312 = 0.04 ohm
+*   Inner strap (metal1 0.6 x 65.7 um = 13.7 ohm), fed at the west (metal2 link 1.0 x 3.66 um
+*      0.46 ohm, two via1 cuts 2.25 ohm) and at the east (metal1 link 0.27 x 3.21 um, 1.49 ohm):
+*      about 0.5 ohm on the whole gate
+*   Together (a resistor network of the straps, 132 contacts, the bars and 8 segments a finger,
+*      the gate capacitance as uniform sinks): 2.20 ohm from XCDECA's plates to M2's channel
+*   XCDECB's route to M2's east end (column bar 0.3, metal4 across the gap 0.08, the pair's east
+*      band 0.23, metal2 strap under D's riser 0.4): 1.0 ohm. VSS returns: XCDECA's (plates 0.06,
+*      via3 180 cuts 0.02, riser metal2 + metal3 0.0342 ohm/sq * 73 / 2.7 um = 0.92) 1.0 ohm,
+*      XCDECB's 0.1 ohm. The two parts (4.6 and 5.0 pF) in parallel: 0.5 ohm
+*   RVC = 2.20 + 0.5 = 2.7 ohm (about 40 ohm before R26), in series with VC's 9.6 pF at M2's gate
+.param rvc=2.7
 
-.subckt kolvar RF_IN RF_OUT VDD VSS PD B3 B2 B1 B0 F2 F1 F0 lg=7.6n ls=1.1n ld=3.15n
+.subckt kolvar RF_IN RF_OUT VDD VSS PD B3 B2 B1 B0 F2 F1 F0 lg=7.8n ls=1.1n ld=3.15n
 * lg, ls, ld: the off-core inductors, the integrator's parts; the values here are the design's
 * (their tolerance held after trim is in "Kolvar core: design", R19).
 * Lg: with Ls, resonates the input loop (Cblk in series with Ct = Cgs + Cex + wiring, about
-* 0.81 pF) at 2.04 GHz at tt, 2.02 GHz at ss and 2.08 GHz at ff (the MIM corners), inside the band
+* 0.81 pF) near 2.02 GHz at tt, 2.0 GHz at ss and 2.06 GHz at ff (the MIM corners), inside the band
 * (review R27): Zin's reactance then stays within about -25 to +15 ohm over 1.83 to 2.17 GHz at
 * every corner, so S11 holds -10 dB with the input untrimmed. Lg's own loss (Q = 10: 9.6 ohm at
 * 2 GHz) is the largest single noise term; a resonance higher in the band lowers the NF at 2.17 GHz
@@ -24,15 +43,24 @@ XLg RF_IN gx kolvar_ind L={lg}
 * resistance of the metal straps inside the core, which a C-only extraction leaves out too (R17).
 *   Poly: Rg = Rsh Wf / (12 nf L), fingers contacted at both ends, poly Rsh = 48.2 ohm/sq
 *      = 48.2 * 2.0 / (12 * 132 * 0.15) = 0.41 ohm (Wf = 2.0 um, nf = 132, L = 0.15 um)
-*   g1 strap (metal1 over both poly bars, 65 um long, 1 um wide, halves in parallel, fed from the
-*      middle): 0.125 ohm/sq * 32.5 / 1 / 2 / 2 = 1.0 ohm, taken whole (no distribution credit)
+*   Gate contacts, one a finger (licon 152 + mcon 9.3 ohm): 161.3 / 132 = 1.22 ohm; poly bars to
+*      the uncontacted finger ends: 0.07 ohm
+*   g1 strap as drawn, fed from the west hub only: outer metal2 1.24 um with metal1 0.29 um (via1
+*      row, 204 cuts) over 65.5 um: 0.0817 ohm/um * 65.5 = 5.35 ohm, fed at one end: 5.35 / 3
+*      = 1.78 ohm; the inner strap (metal1 0.6 um, 13.6 ohm), fed at the west through two via1
+*      cuts (2.25 ohm) and at the east through the metal1 link (0.5 x 3.21 um, 0.80 ohm), takes
+*      part of the current: 1.67 ohm (network)
+*   Hub, Cex's top plate down to the straps: via3 8 cuts + via2 8 cuts: 2 * 3.41 / 8 + metal4
+*      0.03 = 0.88 ohm
+*   Cex's plate to M1's channel: 0.41 + 1.22 + 0.07 + 1.67 + 0.88 = 4.24 ohm (network: 4.24)
 *   Both sit between Cex's node and M1's gates, so at G they are scaled by (Cgs/Ct)^2, since Cex
 *   (g1 to S) bypasses them: Cgs = 0.20 pF (intrinsic + overlap, sizing script), Ct = 0.81 pF (sp
-*   at tt): 0.061.  (0.41 + 1.0) * 0.061 = 0.086 ohm
+*   at tt): 0.061.  4.24 * 0.061 = 0.26 ohm
 *   G strap (the G pin to Cblk's bottom plate, metal3, 40 um long, 8 um wide): 0.047 ohm/sq * 5 sq
 *      = 0.24 ohm, in series with Lg whole, and the via stack to it (via3 arrays): 0.06 ohm
-*   RGATE = 0.086 + 0.24 + 0.06 = 0.39 ohm
-RGATE gx G 0.39
+*   RGATE = 0.26 + 0.24 + 0.06 = 0.56 ohm (0.39 ohm before: the contacts and the hub's vias were
+*   left out, and the strap was taken as fed from its middle)
+RGATE gx G 0.56
 * RSTRAP: M1's source strap to the S pin, which the C-only extraction leaves out (R17):
 *   metal3 bus 40 um long, 10 um wide: 0.047 ohm/sq * 4 sq = 0.19 ohm; via2/via1 pairs to each of
 *   the 67 source stripes (about 2.5 ohm a stripe) and their metal1 (1 ohm a stripe), in
