@@ -28,7 +28,7 @@
 *   RVC = 2.20 + 0.5 = 2.7 ohm (about 40 ohm before R26), in series with VC's 9.6 pF at M2's gate
 .param rvc=2.7
 
-.subckt kolvar RF_IN RF_OUT VDD VSS PD B3 B2 B1 B0 F2 F1 F0 lg=7.8n ls=1.1n ld=3.15n
+.subckt kolvar RF_IN RF_OUT VDD VSS PD B3 B2 B1 B0 F2 F1 F0 lg=7.8n ls=1.1n ld=3.1n
 * lg, ls, ld: the off-core inductors, the integrator's parts; the values here are the design's
 * (their tolerance held after trim is in "Kolvar core: design", R19).
 * Lg: with Ls, resonates the input loop (Cblk in series with Ct = Cgs + Cex + wiring, about

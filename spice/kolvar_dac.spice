@@ -43,8 +43,8 @@
 * its variables vcw and vcres: change them with these lines, and XMVC's ad, as, pd, ps with its w
 * (drawn DRC and LVS clean from w = 1.05 to 1.40 and l = 10.0 to 14.4).
 XLVC VC IREF VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=5 ad=6.96 as=6.96 pd=9.74 ps=9.74  $ one unit, IREF into VC; off in PD with the other legs
-XMVC VC VC vcs VSS sky130_fd_pr__nfet_01v8 w=1.40 l=0.15 ad=0.41 as=0.41 pd=3.4 ps=3.4  $ diode: M2's L, 25 uA/um at 35 uA (M2: about 19 uA/um at the tt trim)
-XRVC vcs VSS VSS sky130_fd_pr__res_high_po_0p35 l=10.29  $ 10.4 kOhm: 0.37 V at 35 uA sets x's level; res_high_po like the bias loop's resistor
+XMVC VC VC vcs VSS sky130_fd_pr__nfet_01v8 w=1.40 l=0.15 ad=0.41 as=0.41 pd=3.4 ps=3.4  $ diode: M2's L, 29 uA/um at 40 uA (M2: about 19 uA/um at the tt trim): a little above the 24 uA/um of the 25 uA design, whose w (1.05) scaled with IREF would pass the 1.40 drawn and checked
+XRVC vcs VSS VSS sky130_fd_pr__res_high_po_0p35 l=9.0  $ 9.1 kOhm: 0.36 V at 40 uA sets x's level; res_high_po like the bias loop's resistor
 XMCV VC PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  $ PD clamp: VC to VSS at once (through XMVC alone it would hang near its threshold); L = 0.5 for low leakage off
 * PD inverter
 XMIP pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  $ PMOS twice as wide: mid-rail trip point

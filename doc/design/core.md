@@ -28,10 +28,11 @@ m units. Every contacted diffusion carries ad, as, pd and ps, so drain capacitan
 | Cex | 0.47 pF MIM, 15.18 x 15.18 um | sets Ct = Cgs + Cex + the drawn core's wiring at g1 near 0.81 pF, so Qin = 1 / (2 w Ct Rs) stays near 0.98, where the noise optimum lies inside the window 0.8 to 1.0 (the architecture, Design budgets); the extraction adds about 0.13 pF at g1 (58 fF of it to S), which Cex gives back (0.60 pF in the first cut, 0.52 pF on the R17 estimate; see Input network after R17 and the extraction) |
 | Cblk | 5.0 pF MIM, 3 units of 28.72 um | DC block at G: 16 ohm at 2 GHz, absorbed by Lg |
 | Rbig | res_high_po_0p35, l = 100: 100 kOhm | bias feed from Mref to M1's gate; at least 50 kOhm (the design review, R12) |
-| Lg | 6.6 nH, Q = 10 | with Ls, resonates the input loop at 2.15 GHz at tt, above the band: at the high MIM corner it falls to about 2.1 GHz, still above 2.0 GHz, so that the band trim does not stagger the tank against it (see Input network) |
-| Ls | 1.0 nH, Q = 10 | Re(Zin) = gm Ls / Ct plus the loss of Lg and Ls: 37 to 42 ohm at the trimmed codes; 1.15 or 1.3 nH brings it nearer 50 ohm but leaves the ss die no code (Kolvar design failures) |
-| Ld | 3.25 nH, Q = 10 | with the bank, a tank above the band: the input network's slope pulls the S21 peak below the tank, so the tank sits above 2.0 GHz for a 2.0 GHz peak at F = 3 (the design review, R3) |
-| RGATE | 0.39 ohm, top level, gx to G | what the kit's MOS cards and a C-only extraction leave out (R15, R17): M1's poly, Rg = Rsh Wf / (12 nf L) = 0.41 ohm, and the g1 strap, 1.0 ohm, both bypassed by Cex and so scaled by (Cgs/Ct)^2 = 0.061 at G (0.086 ohm), plus the G strap to Cblk's bottom plate and its vias (0.30 ohm, in series with Lg whole); the calculation sits beside RGATE |
+| Lg | 7.8 nH, Q = 10 | with Ls, resonates the input loop inside the band, near 2.02 GHz at tt (2.0 at the high MIM corner, 2.06 at the low one): Zin's reactance stays within about -25 to +15 ohm over the band at every corner, so S11 holds -10 dB untrimmed on both extractions (review R25, R27; see Input network centred). 6.6 nH put the resonance at 2.15 GHz, above the band, for the slow die's gain (see Input network) |
+| Ls | 1.1 nH, Q = 10 | Re(Zin) = gm Ls / Ct plus the loss of Lg and Ls: 46 to 50 ohm at the trimmed codes, near the source's 50 ohm; the slow die's gain for it comes from IREF = 35 uA (review R27; 1.0 nH and 37 to 42 ohm before) |
+| Ld | 3.15 nH, Q = 10 | with the bank, a tank above the band: the input network's slope pulls the S21 peak below the tank; 3.15 nH (3.25 before the input was centred) keeps the kept band codes inner ones (F = 2 at tt, 1 at ss, 4 at ff) |
+| RGATE | 0.56 ohm, top level, gx to G | what the kit's MOS cards and a C-only extraction leave out (R15, R17), as drawn (R26): from Cex's plate to M1's channel 4.24 ohm (poly 0.41, the 132 gate contacts 1.22, the bars 0.07, the g1 strap fed from the west hub 1.67, the hub's vias 0.88), bypassed by Cex and so scaled by (Cgs/Ct)^2 = 0.061 at G (0.26 ohm), plus the G strap to Cblk's bottom plate and its vias (0.30 ohm, in series with Lg whole); the calculation sits beside RGATE (0.39 ohm before: the contacts and the hub were left out and the strap taken as fed from its middle) |
+| RVC | 2.7 ohm, the parameter rvc of the top level | VC's wiring from its decoupling to M2's gates (R26), which the C-only extraction drops: 2.20 ohm from XCDECA's plates to M2's channel (straps, contacts, poly), 0.5 ohm for the two decoupling parts' routes and VSS returns in parallel; every bench puts it in the core's netlist between vc and M2's gates (kolvar.ngspice.split_vc); the calculation sits in the top level. Before R26, VC reached its 10 pF through about 40 ohm |
 | RSTRAP | 0.30 ohm, top level, S to Ls | M1's source strap (R17): a metal3 bus of 4 squares (0.19 ohm), the vias and metal1 of the 67 source stripes in parallel (0.05 ohm), the via3 to the pin (0.06 ohm); the drawn pair's own grid solve of its S strap gives 0.20 ohm (helper's estimate, not extracted) |
 | C1 | 1.8 pF MIM, 29.85 um | the tap from D to OUT: sets the load the tank sees, for a loaded Q near 1.5 (the architecture, Design budgets, Gain); blocks DC from D |
 | C2 + R2 | 0.20 pF MIM + res_high_po_5p73 l = 0.51 (102 ohm), OUT to VSS | the high-frequency stability loss (see Output tap); l = 0.51 since the generator draws l = 0.5 0.01 um under its poly rule |
@@ -77,8 +78,9 @@ at Vds = Vgs, and the core current moved +-11% over 1.62 to 1.98 V.
 
 Mirror ratio: N = 132 / 7 = 18.9 drawn; Ls's series loss (1.26 ohm) and RSTRAP degenerate M1 a
 little, so the ratio falls a little with the code (17.6 at B = 8 in the first re-centring). The
-DAC sources IOUT(B) = (2 + B) x IREF with IREF = 25 uA (Kolvar bias and bias DAC: design): the tt
-die trims at B = 7 with 4.04 mA of core current (extracted core, 27 C, 1.8 V). Mref has 7 fingers
+DAC sources IOUT(B) = (2 + B) x IREF with IREF = 35 uA (Kolvar bias and bias DAC: design; 25 uA
+before the input was centred, review R27): the tt die trims at B = 6 with 4.91 mA of core current
+(extracted core, 27 C, 1.8 V). Mref has 7 fingers
 (3 in the first cut): the mirror ratio's sigma over 30 mismatch samples falls from 5.9% to 3.4%
 (design-time DC op at a fixed code, tt, seeds 1 to 30). More fingers cost DAC current (IOUT is the
 core current over about 18) and area.
