@@ -47,7 +47,11 @@ alter @vdd[pwl] = [ 0 $&v_meas 1 $&v_meas ]
 alter vton dc=1
 * IM3 lies 80 dB under the tones at the lower level: tighter tolerances for this transient only
 * (reltol 1e-3 read IIP3 0.18 dB higher than 1e-5 at tt; "Kolvar benches: design and ngspice facts").
-option reltol=1e-5 abstol=1e-14 vntol=1e-8
+* trtol = 1 (ngspice's default 7): the truncation-error step control seven times tighter, so that
+* the steps stay short where the cascode node x swings between two nearly-off devices at the top
+* one-tone levels: with 7 the ff die (IREF 40 uA, B = 2) stopped at +5 dBm with "timestep too
+* small" at x ("Kolvar design failures"). Smaller steps, no damping: the integration stays trap.
+option reltol=1e-5 abstol=1e-14 vntol=1e-8 trtol=1
 * the tones: trapezoidal integration, which adds no numerical damping at 100 points a period
 option method=trap
 tran 5p $&t_stop 0 5p
