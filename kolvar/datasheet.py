@@ -38,6 +38,7 @@ from pathlib import Path
 import numpy as np
 
 from kolvar import iip3
+from kolvar.inductors import design_values
 from kolvar.measure import band, db20, mu, nf_db, read_sp
 from kolvar.ngspice import ROOT, NgspiceError, read_wrdata
 
@@ -753,12 +754,10 @@ def read_pins():
     if ports != list(PINS):
         raise DatasheetError(f"spice/kolvar.spice: ports {ports}, the datasheet's pin table has "
                              f"{list(PINS)}: update PINS in kolvar/datasheet.py")
-    values = {}
-    for f in fields:
-        if "=" in f:
-            k, v = f.split("=")
-            unit = {"n": 1e-9, "p": 1e-12, "u": 1e-6}.get(v[-1].lower(), 1.0)
-            values[k.lower()] = fnum(v.rstrip("nNpPuU"), "spice/kolvar.spice") * unit
+    try:
+        values = design_values(text)
+    except ValueError as error:
+        raise DatasheetError(str(error)) from None
     ind = (ROOT / "spice" / "kolvar_ind.spice").read_text()
     q = re.search(r"\*L/([\d.]+)\}", ind)
     if set(values) != set(INDUCTOR_PLACES) or not q:

@@ -15,93 +15,98 @@ constant-gm bias, a 4-bit bias trim, a 3-bit band trim and power-down. 50 ohm in
                    │  S ─────────────┘ (M1 source, RSTRAP to Ls)              └─ Rmu ─ Cmu ── VSS
                    │  g1 ── Rbig ── nr ◄── IOUT ── DAC B[3:0] (PMOS unit legs) ◄── IREF
                    │                nr ─ XMRC (gate on VC) ─ nm ─ Mref (gate nr)   │
-                   │  VC ◄── one DAC unit into a diode on a resistor; 10 pF to VSS  │
+                   │  VC ◄── one DAC unit into a diode on a resistor; 9.6 pF (RVC)  │
                    │  PD: clamps g1, nr and VC to VSS, DAC gates to VDD             ▲
                    └──────────────────────────────────────────────────────┬───────┘
  S ── Ls (off-core, Q = 10) ── VSS                          IREF (sunk)    │
-                                      kolvar_bias: beta multiplier, start-up, PD (schematic)
+                                      kolvar_bias: beta multiplier, start-up, PD (schematic), IREF 40 uA
 ```
 
-![the drawn core, 248.7 x 163.0 um](doc/kolvar_core_layout.png)
+![the drawn core, 222.3 x 173.0 um](doc/kolvar_core_layout.png)
 
-The drawn core (above; `make layout`, picture from `make layout-png`) is 248.7 x 163.0 um
-(40,541 um2). It holds the cascode pair with the reference mirror, Cex and Cblk, the band bank, the
-output tap and loss, VC's decoupling and the DAC, as four blocks placed from the kit's generators by
-Magic Tcl scripts. `signoff run signoff/kolvar_core.toml` ends SIGNOFF PASS: DRC clean (Magic's full
-rules and the kit's KLayout deck), LVS matched, extracted, and its own row met.
-
-## Results
+| row | limit | typical | worst, sign-off's extraction | where | worst, shielded extraction (where) |
+|---|---|---|---|---|---|
+| S21, least over 1.83 to 2.17 GHz | >= 10 dB | 10.83 dB | 10.34 dB | ff, -40 C, 1.62 V | 10.48 dB (ff, 105 C, 1.62 V) |
+| NF, most over the band | <= 4.0 dB | 2.53 dB | 3.15 dB | ss, 105 C, 1.62 V | 3.06 dB (ss, 105 C, 1.62 V) |
+| S11, most over the band | <= -8 dB | -14.56 dB | -12.56 dB | ff, -40 C, 1.98 V | -11.73 dB (ff, -40 C, 1.98 V) |
+| stability factor mu, 0.1 to 10 GHz | >= 1.05 | 1.095 | 1.082 | ss, 105 C, 1.62 V (at 0.1 GHz) | 1.082 (ss, 105 C, 1.62 V) |
+| S21(2.0 GHz) drift from its trimmed value | <= 1.5 dB | 0 dB | 0.29 dB | ff, -40 C, 1.62 V | 0.28 dB (ff, -40 C, 1.62 V) |
+| IIP3, tones at 2.00 and 2.02 GHz (schematic core) | >= -12 dBm | +3.4 dBm | +1.8 dBm | ss | |
+| supply power (typical only) | <= 16 mW | 9.51 mW | | | |
+| start-up ratio, each event | 0.9 to 1.1 | 1.000 | 1.000 | all three corners | |
+| S21 over the band, 30 mismatch samples at tt | >= 10 dB | | 10.56 dB | sample 25 | |
+| model S21 at 2.0 GHz against the extracted core, worst of 128 codes | <= 0.5 dB | 0.030 dB | 0.035 dB | ff | |
+| stretch: NF at typical | <= 3.0 dB | 2.53 dB | | | |
+| stretch: S11 | <= -10 dB | -14.56 dB | -12.56 dB | ff, -40 C, 1.98 V | -11.73 dB (met) |
+| reported: power-down current, ff at 105 C | | | 0.012 uA | ff | |
+| reported: core current sigma/mean, 30 samples | | | 3.4 % | tt | |
+| reported: model IIP3 and P1dB against the circuit (schematic core), worst of 16 bias codes | | 0.26 / 0.26 dB | 0.49 / 0.48 dB | ff, B = 3 | |
+| own row: S21, 30 mismatch samples at each corner, -40 C, 1.62 V | >= 10 dB | | 10.28 dB | ff, sample 17 | |
+| own row: kept codes of those 90 dies, a code each way | B 1 to 14, F 1 to 6 | | B 2 to 13, F 1 to 4 | | |
+| own row: mirror with its DAC alone, sigma/mean, 30 samples | | | 4.2 % | tt | |
+| own row: RF port DC shift from 0.9 V via 10 kOhm | <= 10 mV | < 1 uV | < 1 uV | | |
+| own row: start-up bench operating point against its ramp | <= 2 % | 0.000 % | 0.0002 % | ss | |
+| core alone (kolvar_core.toml): S21(2.0 GHz) at B = 15, ideal parts | >= 11 dB | 13.00 dB | 12.97 dB | ss | |
 
 After the trim (27 C, 1.8 V; each bench trims its own die and freezes the codes). Worst is over the
 corners tt, ss and ff and, for the rows that ask it, every combination of -40, 27, 105 C with
 1.62, 1.8, 1.98 V; typical is tt at 27 C, 1.8 V. All from `make signoff` of 2026-12-24, that is
-`signoff run signoff/kolvar_core.toml` then `signoff run signoff/kolvar.toml`, whose benches
-simulate the drawn core as Magic extracted it (capacitance only, the straps' resistance as the top
-level's estimate) with kolvar_bias, which the specification does not draw, from its schematic.
-The sign-off's table labels every row "on the schematic" for that reason: it takes the label of the
-least-extracted cell it lists. IIP3 is on the schematic core, as the specification takes it. The
-last column is the same sp bench at the same 27 points with the core's schematic
-(`signoff sim signoff/kolvar.toml sp --corner tt|ss|ff --at temp=-40,27,105 --at vdd=1.62,1.8,1.98
---samples 0 --schematic`): the schematic lacks the 0.13 pF of wiring at M1's gate that the
-extraction adds and Cex leaves room for, so its input resonates higher, and S11 at ff is worse there.
+`signoff run signoff/kolvar_core.toml`, `signoff run signoff/kolvar.toml` and `signoff run
+signoff/kolvar_shielded.toml`, all three SIGNOFF PASS. Caveats:
 
-| row | limit | typical | worst, extracted core | where | worst, schematic core |
-|---|---|---|---|---|---|
-| S21, least over 1.83 to 2.17 GHz | >= 10 dB | 10.84 dB | 10.61 dB | ss, 105 C, 1.62 V | 10.33 dB (ff, -40 C, 1.62 V) |
-| NF, most over the band | <= 4.0 dB | 2.33 dB | 2.92 dB | ss, 105 C, 1.62 V | 2.68 dB |
-| S11, most over the band | <= -8 dB | -10.10 dB | -8.57 dB | ff, -40 C, 1.62 V | -5.99 dB (ff) |
-| stability factor mu, 0.1 to 10 GHz | >= 1.05 | 1.095 | 1.082 | ss, 105 C, 1.62 V (at 0.1 GHz) | 1.082 |
-| S21(2.0 GHz) drift from its trimmed value | <= 1.5 dB | 0 dB | 0.29 dB | ff, -40 C, 1.62 V | 0.30 dB |
-| IIP3, tones at 2.00 and 2.02 GHz (schematic core) | >= -12 dBm | +3.4 dBm | +1.8 dBm | ss | |
-| supply power (typical only) | <= 16 mW | 7.80 mW | | | |
-| start-up ratio, each event | 0.9 to 1.1 | 1.000 | 1.000 | all three corners | |
-| S21 over the band, 30 mismatch samples at tt | >= 10 dB | | 10.56 dB | sample 19 | |
-| model S21 at 2.0 GHz against the extracted core, worst of 128 codes | <= 0.5 dB | 0.027 dB | 0.029 dB | ss (-40 C, 1.62 V) | |
-| stretch: NF at typical | <= 3.0 dB | 2.33 dB | | | |
-| stretch: S11 | <= -10 dB | -10.10 dB | -8.57 dB (missed) | ff, -40 C, 1.62 V | |
-| reported: power-down current, ff at 105 C | | | 0.012 uA | ff | |
-| reported: core current sigma/mean, 30 samples | | | 4.1 % | tt | |
-| reported: model IIP3 and P1dB against the circuit (schematic core), worst of 16 bias codes | | 0.30 / 0.30 dB | 0.68 / 0.68 dB | ff (105 C, 1.98 V), B = 6 | |
-| own row: S21, 30 mismatch samples at each corner, -40 C, 1.62 V | >= 10 dB | | 10.24 dB | ff, sample 22 | |
-| own row: RF port DC shift from 0.9 V via 10 kOhm | <= 10 mV | < 1 uV | < 1 uV | | |
-| own row: start-up bench operating point against its ramp | <= 2 % | 0.000 % | 0.0002 % | ss | |
-| core alone (kolvar_core.toml): S21(2.0 GHz) at B = 15, ideal parts | >= 11 dB | 12.91 dB | 12.82 dB | ss | |
+- The benches simulate the drawn core as Magic extracted it (capacitance only) with kolvar_bias,
+  which is not drawn yet, from its schematic; the sign-off's table therefore labels every row "on
+  the schematic" (it takes the label of the least-extracted cell it lists). The straps' resistance
+  is the top level's estimate: RGATE (0.56 ohm), RSTRAP (0.30 ohm) and RVC (2.7 ohm, VC's wiring to
+  M2's gates, put in every bench's netlist), each with its calculation in spice/kolvar.spice.
+- Two extractions (review R25). The sign-off's (signoff/kolvar.toml, every row) counts the MIM
+  plates' capacitance a second time: Magic's sky130A deck puts the MIM plane after metal4, so metal4
+  over a MIM's top plate adds overlap capacitance the kit's MIM model already holds (3186 fF of
+  wiring on the core). The project's shielded extraction (`make extract-shielded`, a copy of the
+  kit's deck with the MIM plane between metal3 and metal4: 2017 fF) runs the sp bench at the same
+  27 points (signoff/kolvar_shielded.toml, the locked rows' limits). The last column is that run;
+  its input resonates about 30 MHz higher.
+- IIP3 is on the schematic core, as the specification takes it.
+- The last two targets of the issue that centred the input are missed and stand on the pending
+  list: NF at tt 2.53 dB (target 2.3) and S21 least 10.34 dB at ff (target 10.5); the rows hold.
 
-Further figures of the same runs (extracted core unless stated):
+The drawn core (`make layout`, picture from `make layout-png`) is 222.3 x 173.0 um (38,458 um2). It
+holds the cascode pair with the reference mirror (dummy fingers at both ends of its rows), Cex and
+Cblk, VC's decoupling beside M2, the band bank, the output tap and loss with the rest of VC's
+decoupling, and the DAC (a 5 x 5 array with its diode in the centre slot), as four blocks placed
+from the kit's generators by Magic Tcl scripts. `signoff run signoff/kolvar_core.toml` ends
+SIGNOFF PASS: DRC clean (Magic's full rules and the kit's KLayout deck), LVS matched, extracted,
+and its own row met.
 
-- Trimmed codes, F and B: tt 3 and 7 (core 4.04 mA), ss 1 and 13, ff 4 and 4. The 30 mismatch
-  dies of each corner kept B = 5 to 8 (tt), 11 to 14 (ss), 3 to 4 (ff) and F = 1 to 4.
-- S22 over the band (no row, review R21): worst -2.88 dB (ss), -4.13 dB (tt), -4.48 dB (ff).
+Further figures of the same runs (sign-off's extraction unless stated):
+
+- Trimmed codes, F and B: tt 3 and 5 (core 4.91 mA), ss 1 and 11, ff 4 and 2 (F 5 on the shielded
+  extraction). The 30 mismatch dies of each corner at -40 C, 1.62 V kept B = 4 to 5 (tt), 10 to 13
+  (ss), 2 to 3 (ff) and F = 1 to 4. IREF is 40 uA, the slow die's headroom for the centred input
+  (review R27): the top code would draw about 12 mA at tt, a code the trim never keeps there.
+- Input (review R27): resonance 2.02 GHz at tt, 2.00 at ss, 2.04 at ff (about 0.03 GHz higher on the
+  shielded extraction), Re(Zin) 45 to 53 ohm over the band; Lg 7.8 nH, Ls 1.1 nH, Ld 3.10 nH.
+- S22 over the band (no row, review R21): worst -2.65 dB (ss), -3.73 dB (tt), -3.97 dB (ff).
   Matching the output at the tank's loaded Q would cost about 2 dB of S21, which the gain window
   cannot give.
 - mu from 0.01 to 20 GHz: least 1.025 (ff), 1.031 (tt), 1.037 (ss), always at 0.01 GHz, where Cmu
   no longer lets Rmu load the output; above 1 everywhere.
-- The off-core inductors: each of Lg, Ls and Ld at -5% and +5%, every case trimmed on its own, at tt
-  and ss, -40 C, 1.62 V (`signoff sim signoff/kolvar.toml inductors --corner tt|ss --at temp=-40
-  --at vdd=1.62 --samples 0`): S21 least 10.37 dB, S11 worst -9.15 dB. The macro holds +-5% on
-  each inductor after trim.
-- Input P1dB (schematic core): -5.4 dBm at tt, -8.1 dBm at ss, -1.5 dBm at ff; the largest voltage
-  across two terminals of a core device there: 2.57, 2.14, 3.22 V.
-- Core current over 1.62 to 1.98 V: -3.0 / +2.7% at tt, 27 C; -3.8 / +3.4% at worst (ff, -40 C),
+- Input P1dB (schematic core): -5.6 dBm at tt, -8.3 dBm at ss, -2.5 dBm at ff; the largest voltage
+  across two terminals of a core device there: 2.56, 2.15, 3.17 V.
+- Core current over 1.62 to 1.98 V: -3.1 / +2.7% at tt, 27 C; -3.9 / +3.4% at worst (ff, -40 C),
   where IREF itself moves about as much (on the pending list against the +-3% target).
-- The behavioural model (model/kolvar.va, "Kolvar behavioural model: design"), from the model bench
-  in the same run at each corner's own point: S21 at 2.0 GHz within 0.027 / 0.029 / 0.019 dB of the
-  extracted core at every one of the 128 codes (tt / ss / ff), NF within 0.11 dB over the band;
-  IIP3 and P1dB within 0.30 / 0.13 / 0.68 dB of the schematic core at every bias code, the largest
-  at the middle codes, where the circuit compresses sooner than a pure cubic would.
+- The behavioural model (model/kolvar.va, "Kolvar behavioural model: design"), refitted by the
+  model bench in the same run at each corner's own point: S21 at 2.0 GHz within 0.030 / 0.027 /
+  0.035 dB of the extracted core at every one of the 128 codes (tt / ss / ff), NF within 0.13 dB
+  over the band; IIP3 and P1dB within 0.26 / 0.01 / 0.49 dB of the schematic core at every bias
+  code.
 - The datasheet, [doc/datasheet.md](doc/datasheet.md) ("Kolvar: datasheet"), generated by `make
   datasheet` from this run: pins, the electrical table, S-parameters and NF against frequency, S21,
   IIP3 and P1dB against B (circuit and model), mu to 20 GHz, start-up and power-down, the trim as
-  tester steps, the inductor tolerance, the absolute maximum RF input (-18.5 dBm at tt, -11.8 dBm
-  at ss; at ff, 105 C, 1.98 V, below the bench's lowest level of -30 dBm, as M2's drain rests
-  14 mV under 1.98 V there) and the layout.
+  tester steps, the inductor tolerance, the absolute maximum RF input and the layout.
 - Times on this machine's 8 cores: `make layout` 4 s; `signoff run signoff/kolvar_core.toml` 22 s;
-  `signoff run signoff/kolvar.toml` about 22 minutes (its spec check 1222 s: about 150 sp runs of
-  46 s each on the extracted core, most of them the mismatch rows, and the model bench, about
-  12 minutes a corner on one thread); `make model` at one corner about 12 minutes; the whole CI run
-  (`.ci/run` on a clean clone with an empty HOME, commit 6217a4b, 2026-12-24) took 23 min 39 s:
-  66 tests passed, both sign-off runs SIGNOFF PASS (the macro's spec check 1277 s); again on commit
-  8284020 (the datasheet's tester steps added) in 25 min 38 s: 68 tests passed, both SIGNOFF PASS.
+  `make signoff` (the layout, the three runs and the shielded extraction) 13 min 30 s; `make
+  model` at one corner about 7 to 12 minutes. CI_TIME_LINE
 
 ## Set-up
 
@@ -109,13 +114,13 @@ On a fresh machine (ngspice, Magic, netgen, the SKY130 kit under `$PDK_ROOT` and
 command are the machine's; Python packages install on first use):
 
     make bench      # the main job: the layout, then trim, S-parameters, NF, mu and IIP3 at tt, 27 C, 1.8 V
-    make test       # the tests (pytest), then the layout and both sign-off runs
+    make test       # the tests (pytest), then the layout and the three sign-off runs
 
 The project needs the machine's `signoff` command: it is the project's sign-off, and its last line
 decides. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands on the
-pending list, `signoff/pending`, which CI prints. Today both runs end SIGNOFF PASS (`make signoff` of
-2026-12-24); the pending list holds the design targets of the issues that are not met, none of them
-a row of the specification.
+pending list, `signoff/pending`, which CI prints. Today all three runs end SIGNOFF PASS (`make
+signoff` of 2026-12-24); the pending list holds the design targets of the issues that are not met,
+none of them a row of the specification.
 
 Other targets:
 
@@ -124,29 +129,36 @@ Other targets:
     make sizing                           # the core's sizing sweep (doc/sizing, generated)
     make layout                           # the drawn core into build/layout (Magic; never committed)
     make extract                          # the sign-off's extraction of the core (build/extracted)
+    make extract-shielded                 # the project's shielded extraction of the core (build/shielded, review R25)
     make layout-png                       # doc/kolvar_core_layout.png, the layout's picture
-    make signoff                          # the layout and both sign-off runs alone
+    make signoff                          # the layout and the three sign-off runs alone (core, macro, shielded)
     make datasheet                        # doc/datasheet.md, its plots and Touchstone files from the last sign-off run
     make model CORNER=tt                  # fit the model at one corner, compare, print the errors per code
 
 ## Status
 
 Built: every block as transistors; the core drawn in Magic from the kit's generators (DRC, LVS and
-extraction through the sign-off), and every row of the macro taken on its extraction; the top level
-with the off-core inductors as parameters (Q = 10 at 2 GHz) and the gate and source strap
-estimates; the sizing script; the trim; the benches sp, iip3, startup, trim and inductors; the
+extraction through the sign-off), and every row of the macro taken on its extraction; the project's
+shielded extraction beside it, with the sp rows on it (review R25); the top level with the off-core
+inductors as parameters (Q = 10 at 2 GHz) and the gate, source and VC strap estimates (RGATE,
+RSTRAP, RVC); the sizing script; the trim; the benches sp, iip3, startup, trim and inductors; the
 measurement code and its tests; a planted fault (the start-up branch disconnected) that the start
-row catches.
+row catches; the Verilog-A model (model/kolvar.va, "Kolvar behavioural model: design"), its bench
+(`model`, rows model_s21, model_iip3, model_p1db) and `make model`; the datasheet (`make datasheet`,
+doc/datasheet.md).
 
-Built and through the sign-off: the Verilog-A model (model/kolvar.va, "Kolvar behavioural model:
-design"), its bench (`model`, rows model_s21, model_iip3, model_p1db) and `make model`; the
-datasheet (`make datasheet`, doc/datasheet.md). Every gating row of the specification is built and
-met, and both sign-off runs end SIGNOFF PASS; of the stretch rows, s11_stretch is missed (below).
+The input match has its margin (reviews R25 to R28): the slow die's headroom from the DAC's unit
+current (IREF 40 uA), the input resonance inside the band on both extractions, VC decoupled beside
+M2, the DAC's diode at its array's centre and dummies at the mirror's rows. Every gating row of the
+specification is met, and of the stretch rows s11_stretch too, on both extractions.
 
 Still on `signoff/pending`, with their best figures: the design targets of the issues that three
-attempts, or analysis, did not reach (S11 of -10 dB at ff, the core current within +-3% over supply
-at -40 C, sigma/mean near 1%, the ss mismatch dies within B = 2 to 13). None is a limit of the
-specification: the stretch row s11_stretch prints its miss.
+attempts, or analysis, did not reach (NF of 2.3 dB at tt, S21 least of 10.5 dB at ff, the core
+current within +-3% over supply at -40 C, sigma/mean near 1%). None is a limit of the
+specification.
+
+Not built yet, in the order of the issues: the bias drawn and the macro as one cell with its LEF
+(R29), a bypass mode, the model as a stand-in for the macro (R30), the mixer that shares the bias.
 
 ## Layout of the repository
 
@@ -155,10 +167,10 @@ specification: the stretch row s11_stretch prints its miss.
 | spice/ | one block a file: kolvar_core, kolvar_band, kolvar_dac, kolvar_bias, kolvar_ind, and the top level kolvar |
 | layout/ | the core's Magic Tcl: kolvar_core.tcl joins the blocks kolvar_pair, kolvar_dac, kolvar_band, kolvar_out; common.tcl, the three drawing steps; png.py, the picture |
 | benches/ | plain ngspice decks: trim, trim_bias, sp, noise, iip3, startup, startup_ref, core (the core alone, for kolvar_core.toml), and the model bench's model_ac, model_noise, model_tones (the circuit) and model_va, model_tones_va (the model) |
-| kolvar/ | Python: the bench drivers (sp, iip3, startup, trim, inductors, model_bench with model_large), measurement, the ngspice runner, the fixture, sizing, the model's equations and fit (model), make model's table (model_table), the datasheet (datasheet, datasheet_plots) |
+| kolvar/ | Python: the bench drivers (sp, iip3, startup, trim, inductors, model_bench with model_large), measurement, the ngspice runner (with split_vc, RVC in every bench's netlist), the fixture, the shielded extraction (shielded_extraction, with its Magic script), sizing, the model's equations and fit (model), make model's table (model_table), the datasheet (datasheet, datasheet_plots) |
 | model/ | the Verilog-A model, kolvar.va (compiled by OpenVAF into the model bench's run folder; never committed) |
-| tests/ | pytest: the specification's four measurement cases, the trim's decisions, the log and reader checks, the device list; tests/cases holds the test inputs that the project writes itself (the planted fault); files taken from elsewhere would go to tests/fixtures (there are none) |
-| signoff/ | the sign-off configurations (kolvar.toml, kolvar_core.toml), the locked limits' copy, the pending list |
+| tests/ | pytest: the specification's four measurement cases, the trim's decisions, the log and reader checks, the device list, the shielded extraction's deck change and net names, split_vc; tests/cases holds the test inputs that the project writes itself (the planted fault); files taken from elsewhere would go to tests/fixtures (there are none) |
+| signoff/ | the sign-off configurations (kolvar.toml, kolvar_core.toml, kolvar_shielded.toml), the locked limits' copy, the pending list |
 | doc/ | the documents below; doc/sizing holds the sizing sweep, doc/datasheet.md and doc/datasheet/ the datasheet and its plots (both generated, with their generators named) |
 
 Documents: "Kolvar: the production trim" (the tester steps), "Kolvar: review table" (the design

@@ -133,13 +133,24 @@ corners (the kit's ss or ff devices with high or low resistors and capacitors).
 ## Core input: centred in the band, with the slow die's headroom from the DAC (review R27)
 - **What failed:** the entry above: the input resonance at 2.15 (tt) to 2.2 GHz (ff), S11 -8.57 dB at ff on the extracted core, and -7.58 dB with the double-counted MIM capacitance (R25) and VC's dropped wiring (R26) as they physically are.
 - **Cause:** the slow die had no gain to spare at B = 15 (IREF 25 uA), while the macro drew 7.8 of its 16 mW: every step of the input towards the band centre and 50 ohm cost it its trim.
-- **Fix, part 1 (headroom):** IREF 25 -> 35 uA (kolvar_bias's output 2.5 -> 3.5 units; the DAC's VC generator scaled with it, XMVC w 1.05 -> 1.40, XRVC 14.4 -> 10.29 um). With Lg 7.5 nH, Ls 1.2 nH the ss die, which had no code at 25 uA (10.25 dB at B = 15), trims at B = 13 (`signoff sim signoff/kolvar.toml sp --corner tt,ss,ff --at temp=27 --at vdd=1.8 --samples 0`, extracted core).
+- **Fix, part 1 (headroom):** IREF 25 -> 35 uA (kolvar_bias's output 2.5 -> 3.5 units; the DAC's VC generator scaled with it). With Lg 7.5 nH, Ls 1.2 nH the ss die, which had no code at 25 uA (10.25 dB at B = 15), trims at B = 13 (`signoff sim signoff/kolvar.toml sp --corner tt,ss,ff --at temp=27 --at vdd=1.8 --samples 0`, extracted core).
 - **Attempts at the centre (same command, extracted core, IREF 35 uA; NF is at tt, the worst over the band):**
   1. Cex 0.47 pF, Lg 7.8, Ls 1.0 nH: resonance 1.98 GHz at tt (1.96 ss, 2.02 ff), S11 -14.8 / -14.8 / -12.4 dB (tt / ss / ff); NF 2.57 dB, the worst at 2.17 GHz (2.07 dB at 1.83 GHz).
   2. Cex 0.40 pF, Lg 8.6, Ls 1.1 nH (a higher Qin): resonance 1.97 GHz, S11 -14.4 / -14.4 / -14.0 dB, 4.34 mA at tt; NF 2.56 dB.
   3. Cex 0.535 pF, Lg 7.5, Ls 1.2 nH (a lower Qin): resonance 2.05 GHz, NF 2.52 dB at 6.0 mA, and the ss die has no code again (10.49 dB at B = 15).
-  Kept: Cex 0.47 pF, Lg 7.6, Ls 1.1, Ld 3.15 nH (Ld from 3.25 so that the kept band codes stay inner ones: F = 2 / 1 / 4): resonance 2.04 / 2.02 / 2.08 GHz, Re(Zin) 46 to 50 ohm, S11 -13.5 / -15.0 / -11.8 dB, codes B = 6 / 12 / 3, NF 2.44 dB at tt, 9.5 mW at tt (startup bench).
-- **What stays (the NF target at tt, 2.3 dB):** the NF rises across the band (2.07 dB at 1.83 GHz to 2.54 dB at 2.17 GHz at tt): above the input resonance the front end's gain falls while the device's noise rises as f^2, and Lg's own loss (Q = 10, 9.6 ohm) is the largest single term (a hand noise run of the tt die with Lg lossless: 1.67 dB at 2.17 GHz). A resonance higher in the band lowers the NF at 2.17 GHz and raises S11 at 1.83 GHz: Lg 7.1 nH gave 2.31 dB with S11 -10.1 dB at ff, no margin for the shielded extraction (R25), whose resonance sits about 25 MHz higher. Neither Qin (attempts 2 and 3) nor a doubled Cblk (10 pF, which saves 0.6 nH of Lg: -0.07 dB on the schematic core) gives the 0.15 dB. The target stands on signoff/pending with its best figure.
+- **Then, on both extractions (R25) with VC's and the gate's wiring as drawn (RVC 2.7 ohm, RGATE 0.56 ohm, R26):** Lg 7.6 nH left the ff die on the shielded extraction at the band code F = 5 with its S21 peak at 1.97 GHz: S21 least 10.06 dB at 105 C, 1.62 V (droop 0.68 dB). Lg 7.8 nH puts the resonance a little lower (2.02 GHz at tt): that die keeps F = 4 and 10.89 dB. With IREF 35 uA one ss mismatch die of 30 (sample 25, -40 C, 1.62 V) had no code: its band peaks at F = 0 and 1 lay 20 MHz either side of 2.0 GHz, the rule kept the end code F = 0, where the tank stands above the ss input's resonance and costs 0.45 dB, and B = 15 gave 10.74 dB (`make signoff`, first run). Ld 3.15 -> 3.10 nH alone left it at B = 15, out of the one-code margin. IREF 40 uA (4 units) puts the ss dies at B = 10 to 13.
+- **Kept:** Cex 0.47 pF, Lg 7.8, Ls 1.1, Ld 3.10 nH, IREF 40 uA (the figures are in "Kolvar core: design", Input network centred).
+- **What stays (the NF target at tt, 2.3 dB):** the NF rises across the band (2.07 dB at 1.83 GHz to 2.54 dB at 2.17 GHz at tt, attempt 1): above the input resonance the front end's gain falls while the device's noise rises as f^2, and Lg's own loss (Q = 10, about 9.8 ohm) is the largest single term (a hand noise run of the tt die with Lg lossless: 1.67 dB at 2.17 GHz). A resonance higher in the band lowers the NF at 2.17 GHz and raises S11 at 1.83 GHz: Lg 7.1 nH gave 2.31 dB with S11 -10.1 dB at ff, no margin for the shielded extraction (R25), whose resonance sits about 25 MHz higher. Neither Qin (attempts 2 and 3) nor a doubled Cblk (10 pF, which saves 0.6 nH of Lg: -0.07 dB on the schematic core) gives the 0.2 dB. The target stands on signoff/pending with its best figure.
+
+## iip3 bench: the ff die stopped at +5 dBm
+- **What failed:** with IREF 40 uA the iip3 bench at ff (schematic core, F = 6, B = 2) stopped with "Timestep too small; trouble with node xdut.xcore.x" at 401 ns, the one-tone level of +5 dBm (`make signoff`, second run of this issue); tt and ss ran.
+- **Cause:** at that drive the cascode node x swings between two nearly-off devices; with ngspice's default truncation-error control (trtol = 7) and the sign-off's HSPICE-compatible behaviour the step collapsed there. A 1e12 ohm rshunt on every node did not help; the same deck without the sign-off's start-up file ran.
+- **Fix:** trtol = 1 for the tone transient (shorter steps, integration still trapezoidal, no damping): every corner runs, IIP3 at tt and ss moves by 0.01 dB (`signoff sim signoff/kolvar.toml iip3 --corner tt,ss,ff --samples 0`).
+
+## Inductor-tolerance bench: its design values were the old ones
+- **What failed:** after Lg, Ls and Ld changed (review R27), `make datasheet`'s inductor-tolerance run at ss stopped: "end band code 0 kept with its peak at 1.9755 GHz" in the Ld +5% case, and at tt the Lg -5% case read S11 -9.14 dB.
+- **Cause:** kolvar/inductors.py held its own copy of the design values (6.6, 1.0, 3.25 nH), so its cases were +-5% of the old inductors: Ld +5% was 3.41 nH, 10% over the new 3.10 nH, past the bank's range; Lg -5% was 6.27 nH, 20% under 7.8 nH.
+- **Fix:** the bench reads the values from the top level's `.subckt kolvar` line (kolvar.inductors.design_values, which the datasheet's pin table uses too), with a test.
 
 ## Core output loss: mu short of 1.08 at the high-resistance corner
 - **What failed:** mu least 1.068 at ss, 105 C, 1.62 V, at 0.1 GHz, with Rmu 1.30 kOhm (R20's target is 1.08).

@@ -1,7 +1,8 @@
 # Kolvar bias and bias DAC: design
 
 `kolvar_bias` (spice/kolvar_bias.spice) is a constant-gm beta multiplier with its start-up branch
-`kolvar_bias_start`; its loop runs at 10 uA and its output sinks IREF = 25 uA (tt, 27 C, 1.8 V)
+`kolvar_bias_start`; its loop runs at 10 uA and its output sinks IREF = 40 uA (tt, 27 C, 1.8 V;
+25 uA before the input was centred, review R27: see IREF 40 uA below)
 from its IREF pin. `kolvar_dac` (spice/kolvar_dac.spice, inside the core) is a 4-bit PMOS current
 DAC: its diode takes IREF from VDD and its legs, each one unit like the diode, source
 IOUT(B) = (2 + B) x IREF into the core's reference branch (XMRC and Mref;
@@ -45,6 +46,27 @@ One line in kolvar_bias, `XSTART pg kick VDD VSS PD kolvar_bias_start` (ports `P
   power-down) and the design aims to keep under 0.1 uA.
 - In power-down XMSP1 is off and XMSN2 (L = 0.5) holds sx low: no DC path.
 
+## IREF 40 uA: the slow die's headroom (review R27)
+
+Centring the input in the band with Re(Zin) near 50 ohm (Kolvar core: design, Input network
+centred) costs about 1 dB of S21 at a given current: Gm = gm / (w Ct (Rs + Re Zin)) with Re(Zin)
+from 40 to 48 ohm. At 25 uA the ss die then had no code (10.25 dB at B = 15); the power budget had
+room (7.8 of 16 mW at tt). The unit current was raised, not the DAC's range: kolvar_bias's output
+device XMNO is 4 of its units (2.5 before), so IREF = 40 uA, and every DAC unit (diode, legs, VC
+leg) carries it. The VC generator keeps VC where it was: XMVC stays w = 1.40 (29 uA/um, the
+largest width drawn and checked in the DAC block) and XRVC is 9.0 um (14.4 before), so that
+IREF x R stays near 0.36 V.
+
+- 35 uA was tried first: the nominal dies kept B = 6 / 13 / 3 (tt / ss / ff), but one ss mismatch
+  die of 30 had no code (Kolvar design failures, core input). At 40 uA the nominal dies keep B = 5
+  (tt), 11 (ss), 2 (ff), and the 90 mismatch dies at -40 C, 1.62 V keep B = 4 to 5 (tt), 10 to 13
+  (ss), 2 to 3 (ff): a code to spare each way (`make signoff`, extracted core).
+- Power: the tt die draws 4.91 mA in the core at B = 5 (9.7 mW for the macro, startup bench). The
+  top code would draw about 12 mA at tt (17 legs of 40 uA times the mirror's 17.5): the trim never
+  keeps it there, and at ss, where the slow dies need it, IREF is 16% lower.
+- A step near the tt code is now one leg in 7, about 0.4 dB of S21(2.0 GHz) (one in 9 before): the
+  price of the wider span in a 4-bit DAC. The mismatch dies at tt mostly share the nominal code.
+
 ## kolvar_dac
 
 - One unit for everything matched: the diode XMD, the VC leg XLVC and all 17 legs are pfet_01v8
@@ -59,7 +81,7 @@ One line in kolvar_bias, `XSTART pg kick VDD VSS PD kolvar_bias_start` (ports `P
   ramps then rang (Kolvar design failures). L = 2 instead of 4 makes the array and the IREF line's
   capacitance a quarter; the legs' output conductance rises, so IOUT / IREF follows VDD a little
   more: the core current's move over supply is in the table below.
-- Centring (review R18): the ss die needs about 1.7 times the tt die's legs (IREF 16% low with the
+- Centring (review R18; superseded by IREF 40 uA above, review R27): the ss die needed about 1.7 times the tt die's legs (IREF 16% low with the
   high resistors, Qin low with the high MIM corner; Kolvar core: design, Input network), so the base
   is 2 legs: the tt die trims at B = 7, the ss die at B = 13, the ff die at B = 4 (extracted core,
   27 C, 1.8 V; `signoff sim signoff/kolvar.toml trim --corner tt|ss|ff --samples 0`). A step near

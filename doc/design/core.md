@@ -153,6 +153,27 @@ The price is S11 at the band's low edge, where the input is below resonance: -8.
 extracted), short of the -10 dB target and stretch row; the row's -8 dB holds. The three attempts to
 bring Re(Zin) nearer 50 ohm with a larger Ls each left the ss die no code (Kolvar design failures).
 
+## Input network centred (review R27)
+
+The slow die first got gain headroom from the power budget: IREF 25 -> 40 uA (Kolvar bias and bias
+DAC: design, IREF 40 uA). Then the input resonance moved into the band with Re(Zin) near 50 ohm:
+Lg 6.6 -> 7.8 nH, Ls 1.0 -> 1.1 nH, Cex kept at 0.47 pF, and Ld 3.25 -> 3.10 nH so that the
+kept band codes stay inner ones. Zin at 27 C, 1.8 V at the trimmed codes (`make signoff`, sp run
+folders; Zin from S11):
+
+| corner | resonance, sign-off's extraction | resonance, shielded | Zin at 1.83 / 2.00 / 2.17 GHz (sign-off's) | S11 worst, 9 points (sign-off's / shielded) |
+|---|---|---|---|---|
+| tt | 2.02 GHz | 2.04 GHz | 49.1-18.9j / 49.4-2.0j / 49.8+13.3j ohm | -14.38 / -13.40 dB |
+| ss | 2.00 GHz | 2.03 GHz | 52.3-16.8j / 52.3-0.7j / 52.3+14.1j ohm | -15.04 / -14.10 dB |
+| ff | 2.04 GHz | 2.07 GHz | 45.4-22.3j / 45.8-4.6j / 46.3+11.4j ohm | -12.56 / -11.73 dB |
+
+S11 holds -10 dB at every point of every corner on both extractions (the stretch row s11_stretch
+and the shielded configuration's s11_stretch_shielded are met). The price is the NF at the upper
+band edge: the front end's gain falls above the resonance while the device's noise rises, and Lg's
+loss (9.8 ohm at Q = 10) grows with Lg: NF 2.53 dB at tt, 27 C, 1.8 V (2.33 dB with the input at
+2.15 GHz). The design-time attempts and what they gave are in Kolvar design failures (core input
+centred).
+
 ## Layout
 
 `make layout` runs layout/kolvar_core.tcl in Magic (batch, about 4 s) and writes every cell and
@@ -256,21 +277,27 @@ this layout.
 
 ## Figures on the extracted core
 
-Run: `make signoff` (2026-12-24): the sp bench at each corner's nine supply and temperature points,
-every point on its own trimmed die (codes frozen at 27 C, 1.8 V), the core as Magic extracted it,
-kolvar_bias from its schematic. Ranges over the nine points; each run's figures are in its
-command.log under build/signoff/kolvar/spec/sp/.
+Run: `make signoff` (2026-12-24, after reviews R25 to R28): the sp bench at each corner's nine
+supply and temperature points, every point on its own trimmed die (codes frozen at 27 C, 1.8 V),
+kolvar_bias from its schematic, the straps' resistance as the top level's estimates (RGATE, RSTRAP,
+RVC). The core as the sign-off's extraction gives it (signoff/kolvar.toml), then as the project's
+shielded extraction gives it (signoff/kolvar_shielded.toml, review R25). Ranges over the nine
+points; each run's figures are in its command.log under build/signoff/kolvar/spec/sp/ and
+build/signoff/kolvar_shielded/spec/sp/.
 
-| corner | F, B | core current | S21 least in band | droop | drift | NF worst in band | S11 worst | mu least | S22 worst |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 3, 7 | 3.21 to 4.91 mA | 10.62 to 10.99 dB | 0.42 to 0.48 dB | <= 0.21 dB | 1.85 to 2.86 dB | -10.07 dB | 1.092 | -4.13 dB |
-| ss | 1, 13 | 4.43 to 6.80 mA | 10.61 to 10.95 dB | 0.32 to 0.36 dB | <= 0.21 dB | 1.88 to 2.92 dB | -11.48 dB | 1.082 | -2.88 dB |
-| ff | 4, 4 | 2.68 to 4.14 mA | 10.68 to 11.13 dB | 0.43 to 0.47 dB | <= 0.29 dB | 1.74 to 2.71 dB | -8.57 dB | 1.105 | -4.48 dB |
+| corner | extraction | F, B | core current | S21 least in band | droop | drift | NF worst in band | S11 worst | mu least | S22 worst |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | sign-off's | 3, 5 | 3.89 to 5.97 mA | 10.60 to 11.01 dB | 0.41 to 0.48 dB | <= 0.19 dB | 2.02 to 3.09 dB | -14.38 dB | 1.092 | -3.73 dB |
+| tt | shielded | 3, 5 | 3.89 to 5.97 mA | 10.84 to 11.14 dB | 0.36 to 0.40 dB | <= 0.18 dB | 1.96 to 3.00 dB | -13.40 dB | 1.091 | -3.60 dB |
+| ss | sign-off's | 1, 11 | 5.96 to 9.18 mA | 10.51 to 10.96 dB | 0.27 to 0.33 dB | <= 0.27 dB | 2.04 to 3.15 dB | -15.04 dB | 1.082 | -2.65 dB |
+| ss | shielded | 1, 11 | 5.96 to 9.18 mA | 10.55 to 11.00 dB | 0.35 to 0.40 dB | <= 0.27 dB | 1.98 to 3.06 dB | -14.10 dB | 1.082 | -2.61 dB |
+| ff | sign-off's | 4, 2 | 2.82 to 4.36 mA | 10.34 to 10.77 dB | 0.44 to 0.49 dB | <= 0.29 dB | 1.94 to 2.98 dB | -12.56 dB | 1.105 | -3.97 dB |
+| ff | shielded | 5, 2 | 2.82 to 4.36 mA | 10.48 to 10.96 dB | 0.56 to 0.63 dB | <= 0.28 dB | 1.88 to 2.91 dB | -11.73 dB | 1.105 | -4.56 dB |
 
-Core current over 1.62 / 1.8 / 1.98 V: tt at 27 C 3.916 / 4.038 / 4.147 mA (-3.0 / +2.7%), at
--40 C -3.7 / +3.3%, at 105 C -2.5 / +2.3%; ss and ff alike, -3.8 / +3.4% at worst (ff, -40 C).
-IREF moves about that much itself (Kolvar bias and bias DAC: design). At tt, 27 C, 1.8 V: S21(2.0
-GHz) 11.29 dB, NF 2.33 dB (2.29 dB with RGATE at 1 mohm), S11 -10.10 dB, final S21 peak 1.971 GHz.
+Core current over 1.62 / 1.8 / 1.98 V: tt at 27 C -3.1 / +2.7% (4.907 mA at 1.8 V), at -40 C
+-3.7 / +3.3%, at 105 C -2.6 / +2.3%; ss alike; ff -3.9 / +3.4% at -40 C. IREF moves about that
+much itself (Kolvar bias and bias DAC: design). At tt, 27 C, 1.8 V (sign-off's extraction): S21(2.0
+GHz) 11.27 dB, NF 2.53 dB (2.48 dB with RGATE at 1 mohm), S11 -14.56 dB, final S21 peak 1.971 GHz.
 
 ## Inductor tolerance (review R19)
 
@@ -292,22 +319,19 @@ inductor after trim. Ls +5% takes the ss die to B = 14, one code from the top.
 
 ## Open points
 
-- S11 at ff is -8.57 dB at worst, short of the -10 dB target and stretch row (the row's -8 dB
-  holds): the input resonates above the band for the ss die's gain, and every step towards 50 ohm
-  with a larger Ls left the ss die no code (Kolvar design failures). On signoff/pending.
-- The core current's supply sensitivity at -40 C (-3.8 / +3.4% at worst) is IREF's own
+- NF at tt is 2.53 dB, over the 2.3 dB target of the issue that centred the input (on pending):
+  it peaks at 2.17 GHz, above the input resonance, and Lg's Q of 10 is its largest term. The
+  limit (4.0) and the stretch (3.0 at typical) hold.
+- S21 least is 10.34 dB at ff (-40 C, 1.62 V), under the issue's 10.5 dB target (on pending): the
+  trim stops at 11.0 dB at 2.0 GHz, and droop with drift takes more than 0.5 dB at ff.
+- The core current's supply sensitivity at -40 C (-3.9 / +3.4% at worst) is IREF's own
   (kolvar_bias, where no cascode fits at 1.62 V); the mirror and the DAC add little. On pending.
-- Core current sigma/mean after trim is 4.1% at tt (30 samples): the trim's steps of about 11%
-  spread the dies over four codes, and IREF's own mismatch (1.9%) passes straight through. On pending.
+- Core current sigma/mean after trim is 3.4% at tt (30 samples), the mirror with its DAC alone
+  4.2%: Mref's small gate area sets most of it. On pending.
 - The wide-swing mirror holds x near 0.44 V; M1 compresses sooner than in the first cut (input P1dB
-  -5.4 dBm at tt on the schematic core, -2.25 dBm before). No row bounds P1dB; IIP3 keeps +1.8 dBm
+  -5.6 dBm at tt on the schematic core, -2.25 dBm before). No row bounds P1dB; IIP3 keeps +1.8 dBm
   at worst.
-- S22 is poor (-2.9 to -4.5 dB over the band); the specification sets no output-match row (R21).
-- NF is worst at the band's upper edge: 2.33 dB at tt, 27 C, 1.8 V, above the 2.0 dB typical
-  target of the architecture (Design budgets, Noise); the limit (4.0) and the stretch (3.0 at
-  typical) hold.
-- Magic's extraction puts 58 fF between g1 and S, part of it over Cex's plates, where the kit's MIM
-  model may already count it (noted by the pair's helper; not settled). The rows are taken on the
-  extraction as it is; Cex was sized on it.
-- The strap resistances (RGATE, RSTRAP) stay estimates: the extraction is capacitance only. The
-  drawn S strap's own grid estimate (0.20 ohm) is under RSTRAP's 0.30 ohm.
+- S22 is poor (-2.6 to -4.6 dB over the band); the specification sets no output-match row (R21).
+- The sign-off's extraction counts the MIM plates' capacitance twice (R25); the rows hold on it and
+  on the project's shielded extraction alike, and Cex sits between the two.
+- The strap resistances (RGATE, RSTRAP, RVC) stay estimates: the extraction is capacitance only.
