@@ -1,14 +1,14 @@
 Kolvar core alone: S21 at 2.0 GHz at the top bias code, between ideal parts
 * The core (kolvar_core; drawn and extracted under signoff/kolvar_core.toml) with what the macro
 * puts round it replaced by ideal parts: Lg, Ls and Ld as an inductor with a series resistor for a Q
-* of 10 at 2 GHz, an ideal 40 uA IREF sink in place of kolvar_bias, 50 ohm ports, no wire loads.
+* of 10 at 2 GHz, an ideal 42.5 uA IREF sink in place of kolvar_bias, 50 ohm ports, no wire loads.
 * Inductors and IREF as in the macro (spice/kolvar.spice, kolvar_bias at tt).
 * Codes F = 3 (mid band; the tt die keeps F = 3) and B = 15 (top bias code). The row asks that S21(2.0 GHz) reaches the
 * trim's 11 dB there at every corner: the core has the gain the production trim looks for, with
 * the drawn core's parasitics and before the bias's own spread. Prints s21_top_db and core_ma.
 Vdd vdd 0 {vdd}
 Vcore vdd vdl 0
-Iref iref 0 40u
+Iref iref 0 42.5u
 VP1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 VP2 out 0 dc 0 ac 0 portnum 2 z0 50
 Lg rfin lgm 7.8n

@@ -46,9 +46,9 @@ namespace eval kolvar_dac {
     #     IREF (set in kolvar_bias): XMVC's w with IREF (the same current density), XRVC's l as
     #     1 / IREF (the same drop). Drawn DRC and LVS clean with w from 1.05 to 1.40 and l from
     #     10.0 to 14.4.
-    variable vcw 1.40           ;# XMVC w: diode: M2's L, 29 uA/um at 40 uA (M2: about 19 uA/um at the tt trim)
+    variable vcw 1.40           ;# XMVC w: diode: M2's L, 30 uA/um at 42.5 uA (M2: about 19 uA/um at the tt trim)
     variable vcl 0.15           ;# XMVC l: M2's length
-    variable vcres 9.0         ;# XRVC l: 9.1 kOhm: 0.36 V at 40 uA sets x's level (res_high_po_0p35, XMVC's source to VSS); 0: none
+    variable vcres 8.5         ;# XRVC l: 8.6 kOhm: 0.36 V at 42.5 uA sets x's level (res_high_po_0p35, XMVC's source to VSS); 0: none
     variable vcclamp 1          ;# 1: XMCV, VC to VSS in power-down (nfet_01v8 w 0.42 l 0.5)
     # --- the array: inner columns and rows (the dummy ring adds one all round), both odd so that
     #     the diode has the centre slot. 5 x 5 holds the 19 units (diode, VC leg, 2 base legs, 15

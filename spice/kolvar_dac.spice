@@ -1,10 +1,10 @@
 * kolvar_dac: 4-bit binary PMOS current DAC in the Kolvar LNA's bias mirror, with the cascode bias VC
 *
-* XMD, a PMOS diode, takes IREF (40 uA at tt, sunk by kolvar_bias) from VDD; its gate line is the
+* XMD, a PMOS diode, takes IREF (42.5 uA at tt, sunk by kolvar_bias) from VDD; its gate line is the
 * IREF node. The diode, every leg and the VC leg are one unit, each its own instance (separate
 * mismatch draws), drawn as one common-centroid array with dummies, the diode in its centre slot
 * (a 5 x 5 array, review R28; its map is in the layout script): 2 base legs always on, then 1,
-* 2, 4 and 8 legs for B0..B3, so IOUT = (2 + B) x IREF: 80 uA at B = 0 to 680 uA at B = 15, sourced
+* 2, 4 and 8 legs for B0..B3, so IOUT = (2 + B) x IREF: 85 uA at B = 0 to 723 uA at B = 15, sourced
 * into the core's reference branch (XMRC and Mref; nr at 0.75 to 0.95 V over codes and corners).
 * Centring (review R18, R27): the tt die trims at B = 5, the ss die at B = 11 and the ff die at
 * B = 2 (27 C, 1.8 V, each on its own corner, extracted core, make signoff); the 90 mismatch dies at
@@ -16,8 +16,8 @@
 * code is 1 leg in 7, about 0.4 dB of S21(2.0 GHz). The top code draws about 12 mA of core current
 * at tt: the trim never keeps it there (the power row is at tt, 9.5 mW).
 * Unit w=40 l=2 nf=5 (8 um fingers): W/L = 20 at 25 uA kept the inversion level and Vsd,sat
-* (0.13 V at -40 C) of the first cut's w=32 l=4 unit at 10 uA (at 40 uA, Vsd,sat rises by about
-* sqrt(1.6)); L = 2 rather than 4 makes the array
+* (0.13 V at -40 C) of the first cut's w=32 l=4 unit at 10 uA (at 42.5 uA, Vsd,sat rises by about
+* sqrt(1.7)); L = 2 rather than 4 makes the array
 * a quarter of the area (19 units and dummies) and the IREF line's gate capacitance a quarter, which
 * the supply-ramp settling needs. The legs' Vsd (VDD - nr) differs from the diode's (Vsg), so IOUT
 * / IREF follows VDD through the legs' output conductance: see "Kolvar bias and bias DAC: design".
@@ -39,13 +39,13 @@
 * inversion for 1.3 V and rose 1.9 mV/K with the constant-gm current (Kolvar design failures).
 * XMVC has M2's length and sits near M2's current density, so its Vgs follows M2's over process and
 * is nearly flat in temperature; only the resistor's drop rises with IREF (+1.1 mV/K in VC).
-* The unit carries IREF = 40 uA: XRVC is scaled from the 25 uA design (R / 1.6) and XMVC widened
+* The unit carries IREF = 42.5 uA: XRVC is scaled from the 25 uA design (R / 1.7) and XMVC widened
 * from 1.05 to 1.40 (29 uA/um), so that VC, and with it the cascode node x, stays near where it was. The layout script takes both from
 * its variables vcw and vcres: change them with these lines, and XMVC's ad, as, pd, ps with its w
 * (drawn DRC and LVS clean from w = 1.05 to 1.40 and l = 10.0 to 14.4).
 XLVC VC IREF VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=5 ad=6.96 as=6.96 pd=9.74 ps=9.74  $ one unit, IREF into VC; off in PD with the other legs
-XMVC VC VC vcs VSS sky130_fd_pr__nfet_01v8 w=1.40 l=0.15 ad=0.41 as=0.41 pd=3.4 ps=3.4  $ diode: M2's L, 29 uA/um at 40 uA (M2: about 19 uA/um at the tt trim): a little above the 24 uA/um of the 25 uA design, whose w (1.05) scaled with IREF would pass the 1.40 drawn and checked
-XRVC vcs VSS VSS sky130_fd_pr__res_high_po_0p35 l=9.0  $ 9.1 kOhm: 0.36 V at 40 uA sets x's level; res_high_po like the bias loop's resistor
+XMVC VC VC vcs VSS sky130_fd_pr__nfet_01v8 w=1.40 l=0.15 ad=0.41 as=0.41 pd=3.4 ps=3.4  $ diode: M2's L, 30 uA/um at 42.5 uA (M2: about 19 uA/um at the tt trim): a little above the 24 uA/um of the 25 uA design, whose w (1.05) scaled with IREF would pass the 1.40 drawn and checked
+XRVC vcs VSS VSS sky130_fd_pr__res_high_po_0p35 l=8.5  $ 8.6 kOhm: 0.36 V at 42.5 uA sets x's level; res_high_po like the bias loop's resistor
 XMCV VC PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  $ PD clamp: VC to VSS at once (through XMVC alone it would hang near its threshold); L = 0.5 for low leakage off
 * PD inverter
 XMIP pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  $ PMOS twice as wide: mid-rail trip point

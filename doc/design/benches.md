@@ -220,7 +220,31 @@ matches the schematic and holds at least half of Magic's capacitance), with the 
 rows of the locked limits at each corner's nine points, same limits, named *_shielded. `make
 signoff` runs it after the core's and the macro's runs.
 
-Figures. `make extract-shielded` (the core as layout/ draws it at commit c2ad6c1), wiring
+Figures of the design as it now stands (`make signoff` of 2026-12-24, after reviews R25 to R28:
+the input centred, VC decoupled beside M2; the core 222.3 x 173.0 um): `make extract-shielded`
+gives 2017.3 fF of wiring against the sign-off's 3185.5 fF (control 3184.5 fF); Cblk 18.2 against
+225.6 fF, C1 4.0 against 78.7 fF, g1-S 36.5 against 55.8 fF. `signoff run
+signoff/kolvar_shielded.toml` ends SIGNOFF PASS, every row and the stretch row met; worst over the
+27 points (the sign-off's extraction beside it, from `signoff run signoff/kolvar.toml` of the same
+`make signoff`):
+
+| row | limit | shielded | where | sign-off's extraction |
+|---|---|---|---|---|
+| s21_shielded | >= 10 dB | 10.482 dB | ff, 105 C, 1.62 V | 10.335 dB (ff, -40 C, 1.62 V) |
+| nf_shielded | <= 4.0 dB | 3.064 dB | ss, 105 C, 1.62 V | 3.153 dB |
+| s11_shielded | <= -8 dB | -11.729 dB | ff, -40 C, 1.98 V | -12.556 dB |
+| mu_shielded | >= 1.05 | 1.0815 | ss, 105 C, 1.62 V | 1.0817 |
+| s21_drift_shielded | <= 1.5 dB | 0.278 dB | ff, -40 C, 1.62 V | 0.286 dB |
+| s11_stretch_shielded (stretch) | <= -10 dB | -11.729 dB (met) | ff, -40 C, 1.98 V | -12.556 dB (met) |
+
+The shielded extraction has less capacitance at g1, so its input resonates about 30 MHz higher
+(2.04 GHz at tt against 2.02 GHz); at ff its die keeps the band code F = 5 (4 on the sign-off's),
+with more droop (0.56 to 0.63 dB).
+
+Earlier figures, before the input was centred (the core as layout/ drew it at commit c2ad6c1), kept
+for the record:
+
+`make extract-shielded` (the core as layout/ draws it at commit c2ad6c1), wiring
 capacitance, every C card summed:
 
 | extraction | total | Cblk (g1-G) | C1 (D-OUT) | g1-S |
