@@ -79,8 +79,8 @@ PINS = {
     "B3": ("input, logic", "bias code B, most significant bit"),
     "B2": ("input, logic", "bias code B"),
     "B1": ("input, logic", "bias code B"),
-    "B0": ("input, logic", "bias code B, least significant bit (B sets the core current, about 11% "
-                           "a code)"),
+    "B0": ("input, logic", "bias code B, least significant bit (B sets the core current in "
+                           "proportion to 2 + B: one code adds 1 / (2 + B) of it)"),
     "F2": ("input, logic", "band code F, most significant bit"),
     "F1": ("input, logic", "band code F"),
     "F0": ("input, logic", "band code F, least significant bit (F adds output-tank capacitance: "

@@ -32,10 +32,10 @@
 * lg, ls, ld: the off-core inductors, the integrator's parts; the values here are the design's
 * (their tolerance held after trim is in "Kolvar core: design", R19).
 * Lg: with Ls, resonates the input loop (Cblk in series with Ct = Cgs + Cex + wiring, about
-* 0.81 pF) inside the band (review R27): at 2.02 GHz at tt, 2.00 GHz at ss and 2.04 GHz at ff
-* (Zin's reactance crosses zero there; sp at 27 C, 1.8 V, the sign-off's extraction; 2.03 to
-* 2.07 GHz on the shielded extraction, R25). Zin's reactance then stays within -25 to +14 ohm over
-* 1.83 to 2.17 GHz, so S11 holds -10 dB with the input untrimmed: -11.7 dB at worst (make signoff).
+* 0.81 pF) inside the band (review R27): at 2.00 GHz at tt, 2.01 GHz at ss and 2.05 GHz at ff
+* (Zin's reactance crosses zero there; sp at 27 C, 1.8 V, the sign-off's extraction; 2.00 to
+* 2.07 GHz on the shielded extraction, R25). Zin's reactance then stays within -26 to +15 ohm over
+* 1.83 to 2.17 GHz, so S11 holds -10 dB with the input untrimmed: -11.65 dB at worst (make signoff).
 * Lg's own loss (Q = 10: 9.8 ohm at 2 GHz) is the largest single noise term; a resonance higher
 * in the band lowers the NF at 2.17 GHz and raises S11 at 1.83 GHz (6.6 nH put it at 2.15 GHz:
 * S11 -8.6 dB at ff; 7.6 nH left the shielded ff die at F = 5 with 0.68 dB of droop; Kolvar design
@@ -68,9 +68,9 @@ RGATE gx G 0.56
 *   the 67 source stripes (about 2.5 ohm a stripe) and their metal1 (1 ohm a stripe), in
 *   parallel: 3.5 / 67 = 0.05 ohm; via3 to the pin: 0.06 ohm.  RSTRAP = 0.30 ohm
 RSTRAP S sl 0.30
-* Ls: Re(Zin) = gm Ls / Ct plus the loss of Lg and Ls: 45 to 53 ohm over the band at the trimmed
+* Ls: Re(Zin) = gm Ls / Ct plus the loss of Lg and Ls: 46 to 53 ohm over the band at the trimmed
 * codes (sp at tt, ss, ff, 27 C), near the 50 ohm source; the slow die's gain headroom for it comes
-* from the DAC's unit current (IREF 40 uA, kolvar_bias), review R27.
+* from the DAC's unit current (IREF 42.5 uA, kolvar_bias), review R27.
 XLs sl VSS kolvar_ind L={ls}
 * VCORE: 0 V monitor, i(VCORE) is the core's supply current through Ld.
 VCORE VDD vdl 0

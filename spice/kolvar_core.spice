@@ -39,7 +39,7 @@ XM2 D vc x VSS sky130_fd_pr__nfet_01v8 w=264 l=0.15 nf=132 ad=38.3 as=1 pd=38.3 
 * it (XMRC's Vds is smaller than M2's, so its threshold is higher by drain-induced barrier lowering).
 * The core current then follows IOUT, i.e. IREF: the mirror adds +-0.3 to 0.45% over 1.62 to
 * 1.98 V, the rest is IREF's own supply sensitivity (kolvar_bias): core current -3.0 / +2.7% at
-* 27 C and -3.7 / +3.3% at -40 C (tt, B = 5, extracted core, make signoff). Nr feeds M1's gate
+* 27 C and -3.7 / +3.3% at -40 C (tt, B = 4, extracted core, make signoff). Nr feeds M1's gate
 * through Rbig (no DC current), so Mref's
 * Vgs is M1's.
 * Mref: 7 fingers (was 3) for matching: the mirror ratio's sigma over 30 mismatch samples falls from
@@ -52,10 +52,11 @@ XMRC nr vc nm VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=7 ad=2.32 as=0.05 pd=2.
 * Drawn with two dummy fingers (2 x 2.0 / 0.15, every terminal on VSS) at both ends of Mref's and
 * XMRC's rows (review R28), so that their end fingers face a gate, not the guard ring; LVS drops
 * them as shorted devices, so they are not listed here.
-* IOUT(B) = (2 + B) x IREF, IREF = 40 uA (25 uA before the input was centred, review R27): 80 uA
-* at B = 0 to 680 uA at B = 15. The tt die trims at B = 5 with 4.91 mA of core current (extracted
-* core, make signoff); the top code gives 11.6 mA at tt with an ideal 40 uA IREF (benches/core.cir),
-* over the first budget of 8.5 mA: only the slow dies, whose IREF is lower, trim near it. Ls's series loss
+* IOUT(B) = (2 + B) x IREF, IREF = 42.5 uA (25 uA before the input was centred, review R27):
+* 85 uA at B = 0 to 723 uA at B = 15. The tt die trims at B = 4 with 4.50 mA of core current
+* (extracted core, make signoff); the top code gives 12.3 mA at tt with an ideal 42.5 uA IREF
+* (benches/core.cir), over the first budget of 8.5 mA: only the slow dies, whose IREF is lower,
+* trim near it. Ls's series loss
 * degenerates M1 a little, so the ratio falls slightly with the code. VC comes from the DAC (its VC
 * generator).
 XDAC IREF nr vc VDD VSS PD B3 B2 B1 B0 kolvar_dac
@@ -91,7 +92,7 @@ XCMU cmu VSS sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 m=6 $ 6 x 1.667 pF = 10 
 * by the receiver chip), and the DAC and the bit inverters on VDD are static. Top plates on VC,
 * bottom plates on VSS. In two parts (review R26), both a few ohm from M2's gate fingers (the
 * resistance left is the top level's RVC estimate): 9.6 pF in all, which charges to 1.3 V in about
-* 0.3 us at 40 uA (the start-up bench's ramps).
+* 0.3 us at 42.5 uA (the start-up bench's ramps).
 XCDECA vc VSS sky130_fd_pr__cap_mim_m3_1 w=25.24 l=30 m=3 $ 3 x 1.536 pF = 4.6 pF beside M2 (kolvar_pair): a row along M2's gate straps, fed to them along the whole row; three units of 25.24 um fill M2's length west of D's riser, 30 um (the kit's largest side) across
 XCDECB vc VSS sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 m=3 $ 3 x 1.671 pF = 5.0 pF in kolvar_out, next to the VSS pin: brings the total back to about 10 pF (VC's generator noise and start-up as before); joined to M2's east end by a 9 um metal4 route below the D bus
 .ends kolvar_core

@@ -6,15 +6,15 @@
 * (a 5 x 5 array, review R28; its map is in the layout script): 2 base legs always on, then 1,
 * 2, 4 and 8 legs for B0..B3, so IOUT = (2 + B) x IREF: 85 uA at B = 0 to 723 uA at B = 15, sourced
 * into the core's reference branch (XMRC and Mref; nr at 0.75 to 0.95 V over codes and corners).
-* Centring (review R18, R27): the tt die trims at B = 5, the ss die at B = 11 and the ff die at
+* Centring (review R18, R27): the tt die trims at B = 4, the ss die at B = 11 and the ff die at
 * B = 2 (27 C, 1.8 V, each on its own corner, extracted core, make signoff); the 90 mismatch dies at
-* -40 C, 1.62 V keep B = 4 to 5 (tt), 10 to 13 (ss), 2 to 3 (ff). The ss die needs about 2 times
-* the tt die's legs (its IREF is 16% low at 27 C with the high resistors, and
-* its Qin low with the high MIM corner), so the base is 2 legs. IREF is 40 uA (25 uA before,
-* review R27): with the input centred at Re(Zin) near 50 ohm the slow die needed 15 of 17 legs at
-* 25 uA and had no code to spare; at 35 uA one ss mismatch die in 30 had none. A step near the tt
-* code is 1 leg in 7, about 0.4 dB of S21(2.0 GHz). The top code draws about 12 mA of core current
-* at tt: the trim never keeps it there (the power row is at tt, 9.5 mW).
+* -40 C, 1.62 V keep B = 4 to 5 (tt), 10 to 12 (ss), 2 to 3 (ff). The ss die needs about 2 times
+* the tt die's legs (its IREF is 16% low at 27 C with the high resistors, and its Qin low with the
+* high MIM corner), so the base is 2 legs. IREF is 42.5 uA (25 uA before, review R27): with the
+* input centred at Re(Zin) near 50 ohm the slow die needed 15 of 17 legs at 25 uA and had no code
+* to spare; at 35 uA one ss mismatch die in 30 had none, at 40 uA the ss die with Lg +5% (R19). A
+* step near the tt code is 1 leg in 6, about 0.45 dB of S21(2.0 GHz). The top code draws about
+* 12.5 mA of core current at tt: the trim never keeps it there (the power row is at tt, 8.7 mW).
 * Unit w=40 l=2 nf=5 (8 um fingers): W/L = 20 at 25 uA kept the inversion level and Vsd,sat
 * (0.13 V at -40 C) of the first cut's w=32 l=4 unit at 10 uA (at 42.5 uA, Vsd,sat rises by about
 * sqrt(1.7)); L = 2 rather than 4 makes the array

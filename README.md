@@ -19,34 +19,34 @@ constant-gm bias, a 4-bit bias trim, a 3-bit band trim and power-down. 50 ohm in
                    │  PD: clamps g1, nr and VC to VSS, DAC gates to VDD             ▲
                    └──────────────────────────────────────────────────────┬───────┘
  S ── Ls (off-core, Q = 10) ── VSS                          IREF (sunk)    │
-                                      kolvar_bias: beta multiplier, start-up, PD (schematic), IREF 40 uA
+                                      kolvar_bias: beta multiplier, start-up, PD (schematic), IREF 42.5 uA
 ```
 
 ![the drawn core, 222.3 x 173.0 um](doc/kolvar_core_layout.png)
 
 | row | limit | typical | worst, sign-off's extraction | where | worst, shielded extraction (where) |
 |---|---|---|---|---|---|
-| S21, least over 1.83 to 2.17 GHz | >= 10 dB | 10.83 dB | 10.34 dB | ff, -40 C, 1.62 V | 10.48 dB (ff, 105 C, 1.62 V) |
-| NF, most over the band | <= 4.0 dB | 2.53 dB | 3.15 dB | ss, 105 C, 1.62 V | 3.06 dB (ss, 105 C, 1.62 V) |
-| S11, most over the band | <= -8 dB | -14.56 dB | -12.56 dB | ff, -40 C, 1.98 V | -11.73 dB (ff, -40 C, 1.98 V) |
+| S21, least over 1.83 to 2.17 GHz | >= 10 dB | 10.56 dB | 10.34 dB | tt, 105 C, 1.62 V | 10.47 dB (ss, 105 C, 1.62 V) |
+| NF, most over the band | <= 4.0 dB | 2.58 dB | 3.16 dB | tt, 105 C, 1.62 V | 3.22 dB (ss, 105 C, 1.62 V) |
+| S11, most over the band | <= -8 dB | -14.90 dB | -12.47 dB | ff, -40 C, 1.98 V | -11.65 dB (ff, -40 C, 1.98 V) |
 | stability factor mu, 0.1 to 10 GHz | >= 1.05 | 1.095 | 1.082 | ss, 105 C, 1.62 V (at 0.1 GHz) | 1.082 (ss, 105 C, 1.62 V) |
-| S21(2.0 GHz) drift from its trimmed value | <= 1.5 dB | 0 dB | 0.29 dB | ff, -40 C, 1.62 V | 0.28 dB (ff, -40 C, 1.62 V) |
-| IIP3, tones at 2.00 and 2.02 GHz (schematic core) | >= -12 dBm | +3.4 dBm | +1.8 dBm | ss | |
-| supply power (typical only) | <= 16 mW | 9.51 mW | | | |
+| S21(2.0 GHz) drift from its trimmed value | <= 1.5 dB | 0 dB | 0.28 dB | ss, -40 C, 1.98 V | 0.27 dB (ff, -40 C, 1.62 V) |
+| IIP3, tones at 2.00 and 2.02 GHz (schematic core) | >= -12 dBm | +3.8 dBm | +1.9 dBm | ss | |
+| supply power (typical only) | <= 16 mW | 8.74 mW | | | |
 | start-up ratio, each event | 0.9 to 1.1 | 1.000 | 1.000 | all three corners | |
-| S21 over the band, 30 mismatch samples at tt | >= 10 dB | | 10.56 dB | sample 25 | |
+| S21 over the band, 30 mismatch samples at tt | >= 10 dB | | 10.55 dB | sample 8 | |
 | model S21 at 2.0 GHz against the extracted core, worst of 128 codes | <= 0.5 dB | 0.030 dB | 0.035 dB | ff | |
-| stretch: NF at typical | <= 3.0 dB | 2.53 dB | | | |
-| stretch: S11 | <= -10 dB | -14.56 dB | -12.56 dB | ff, -40 C, 1.98 V | -11.73 dB (met) |
+| stretch: NF at typical | <= 3.0 dB | 2.58 dB | | | |
+| stretch: S11 | <= -10 dB | -14.90 dB | -12.47 dB | ff, -40 C, 1.98 V | -11.65 dB (met) |
 | reported: power-down current, ff at 105 C | | | 0.012 uA | ff | |
-| reported: core current sigma/mean, 30 samples | | | 3.4 % | tt | |
-| reported: model IIP3 and P1dB against the circuit (schematic core), worst of 16 bias codes | | 0.26 / 0.26 dB | 0.49 / 0.48 dB | ff, B = 3 | |
-| own row: S21, 30 mismatch samples at each corner, -40 C, 1.62 V | >= 10 dB | | 10.28 dB | ff, sample 17 | |
-| own row: kept codes of those 90 dies, a code each way | B 1 to 14, F 1 to 6 | | B 2 to 13, F 1 to 4 | | |
-| own row: mirror with its DAC alone, sigma/mean, 30 samples | | | 4.2 % | tt | |
+| reported: core current sigma/mean, 30 samples | | | 4.8 % | tt | |
+| reported: model IIP3 and P1dB against the circuit (schematic core), worst of 16 bias codes | | 0.30 / 0.30 dB | 0.55 / 0.55 dB | ff, B = 3 | |
+| own row: S21, 30 mismatch samples at each corner, -40 C, 1.62 V | >= 10 dB | | 10.27 dB | ff, sample 5 | |
+| own row: kept codes of those 90 dies, a code each way | B 1 to 14, F 1 to 6 | | B 2 to 12, F 1 to 4 | | |
+| own row: mirror with its DAC alone, sigma/mean, 30 samples | | | 4.4 % | tt | |
 | own row: RF port DC shift from 0.9 V via 10 kOhm | <= 10 mV | < 1 uV | < 1 uV | | |
 | own row: start-up bench operating point against its ramp | <= 2 % | 0.000 % | 0.0002 % | ss | |
-| core alone (kolvar_core.toml): S21(2.0 GHz) at B = 15, ideal parts | >= 11 dB | 13.00 dB | 12.97 dB | ss | |
+| core alone (kolvar_core.toml): S21(2.0 GHz) at B = 15, ideal parts | >= 11 dB | 13.07 dB | 13.04 dB | ss | |
 
 After the trim (27 C, 1.8 V; each bench trims its own die and freezes the codes). Worst is over the
 corners tt, ss and ff and, for the rows that ask it, every combination of -40, 27, 105 C with
@@ -65,10 +65,11 @@ signoff/kolvar_shielded.toml`, all three SIGNOFF PASS. Caveats:
   wiring on the core). The project's shielded extraction (`make extract-shielded`, a copy of the
   kit's deck with the MIM plane between metal3 and metal4: 2017 fF) runs the sp bench at the same
   27 points (signoff/kolvar_shielded.toml, the locked rows' limits). The last column is that run;
-  its input resonates about 30 MHz higher.
+  its input resonates about 30 MHz higher, and its ss die keeps other codes (F = 2, B = 8).
 - IIP3 is on the schematic core, as the specification takes it.
 - The last two targets of the issue that centred the input are missed and stand on the pending
-  list: NF at tt 2.53 dB (target 2.3) and S21 least 10.34 dB at ff (target 10.5); the rows hold.
+  list: NF at tt 2.58 dB (target 2.3) and S21 least 10.34 dB at tt, 105 C, 1.62 V (target 10.5);
+  the rows hold.
 
 The drawn core (`make layout`, picture from `make layout-png`) is 222.3 x 173.0 um (38,458 um2). It
 holds the cascode pair with the reference mirror (dummy fingers at both ends of its rows), Cex and
@@ -80,32 +81,37 @@ and its own row met.
 
 Further figures of the same runs (sign-off's extraction unless stated):
 
-- Trimmed codes, F and B: tt 3 and 5 (core 4.91 mA), ss 1 and 11, ff 4 and 2 (F 5 on the shielded
-  extraction). The 30 mismatch dies of each corner at -40 C, 1.62 V kept B = 4 to 5 (tt), 10 to 13
-  (ss), 2 to 3 (ff) and F = 1 to 4. IREF is 40 uA, the slow die's headroom for the centred input
-  (review R27): the top code would draw about 12 mA at tt, a code the trim never keeps there.
-- Input (review R27): resonance 2.02 GHz at tt, 2.00 at ss, 2.04 at ff (about 0.03 GHz higher on the
-  shielded extraction), Re(Zin) 45 to 53 ohm over the band; Lg 7.8 nH, Ls 1.1 nH, Ld 3.10 nH.
-- S22 over the band (no row, review R21): worst -2.65 dB (ss), -3.73 dB (tt), -3.97 dB (ff).
+- Trimmed codes, F and B: tt 3 and 4 (core 4.50 mA), ss 1 and 11, ff 4 and 2 (on the shielded
+  extraction ss 2 and 8, ff 5 and 2). The 30 mismatch dies of each corner at -40 C, 1.62 V kept
+  B = 4 to 5 (tt), 10 to 12 (ss), 2 to 3 (ff) and F = 1 to 4. IREF is 42.5 uA, the slow die's
+  headroom for the centred input (review R27): the top code would draw about 12.5 mA at tt, a code
+  the trim never keeps there.
+- Input (review R27): resonance 2.00 GHz at tt, 2.01 at ss, 2.05 at ff (2.03, 2.00, 2.07 GHz on the
+  shielded extraction), Re(Zin) 46 to 53 ohm over the band; Lg 7.8 nH, Ls 1.1 nH, Ld 3.10 nH.
+- The off-core inductors: each of Lg, Ls and Ld at -5% and +5%, every case trimmed on its own, at tt
+  and ss, -40 C, 1.62 V (`signoff sim signoff/kolvar.toml inductors --corner tt,ss --at temp=-40
+  --at vdd=1.62 --samples 0 -j 2`, run by `make datasheet`): S21 least 10.47 dB, S11 worst -13.16
+  dB. The macro holds +-5% on each inductor after trim.
+- S22 over the band (no row, review R21): worst -2.66 dB (ss), -3.72 dB (tt), -3.98 dB (ff).
   Matching the output at the tank's loaded Q would cost about 2 dB of S21, which the gain window
   cannot give.
 - mu from 0.01 to 20 GHz: least 1.025 (ff), 1.031 (tt), 1.037 (ss), always at 0.01 GHz, where Cmu
   no longer lets Rmu load the output; above 1 everywhere.
-- Input P1dB (schematic core): -5.6 dBm at tt, -8.3 dBm at ss, -2.5 dBm at ff; the largest voltage
-  across two terminals of a core device there: 2.56, 2.15, 3.17 V.
+- Input P1dB (schematic core): -4.9 dBm at tt, -8.2 dBm at ss, -2.7 dBm at ff; the largest voltage
+  across two terminals of a core device there: 2.60, 2.16, 3.16 V.
 - Core current over 1.62 to 1.98 V: -3.1 / +2.7% at tt, 27 C; -3.9 / +3.4% at worst (ff, -40 C),
   where IREF itself moves about as much (on the pending list against the +-3% target).
 - The behavioural model (model/kolvar.va, "Kolvar behavioural model: design"), refitted by the
-  model bench in the same run at each corner's own point: S21 at 2.0 GHz within 0.030 / 0.027 /
+  model bench in the same run at each corner's own point: S21 at 2.0 GHz within 0.030 / 0.026 /
   0.035 dB of the extracted core at every one of the 128 codes (tt / ss / ff), NF within 0.13 dB
-  over the band; IIP3 and P1dB within 0.26 / 0.01 / 0.49 dB of the schematic core at every bias
+  over the band; IIP3 and P1dB within 0.30 / 0.03 / 0.55 dB of the schematic core at every bias
   code.
 - The datasheet, [doc/datasheet.md](doc/datasheet.md) ("Kolvar: datasheet"), generated by `make
   datasheet` from this run: pins, the electrical table, S-parameters and NF against frequency, S21,
   IIP3 and P1dB against B (circuit and model), mu to 20 GHz, start-up and power-down, the trim as
   tester steps, the inductor tolerance, the absolute maximum RF input and the layout.
 - Times on this machine's 8 cores: `make layout` 4 s; `signoff run signoff/kolvar_core.toml` 22 s;
-  `make signoff` (the layout, the three runs and the shielded extraction) 13 min 30 s; `make
+  `make signoff` (the layout, the three runs and the shielded extraction) 18 to 20 minutes; `make
   model` at one corner about 7 to 12 minutes. CI_TIME_LINE
 
 ## Set-up
@@ -148,7 +154,7 @@ row catches; the Verilog-A model (model/kolvar.va, "Kolvar behavioural model: de
 doc/datasheet.md).
 
 The input match has its margin (reviews R25 to R28): the slow die's headroom from the DAC's unit
-current (IREF 40 uA), the input resonance inside the band on both extractions, VC decoupled beside
+current (IREF 42.5 uA), the input resonance inside the band on both extractions, VC decoupled beside
 M2, the DAC's diode at its array's centre and dummies at the mirror's rows. Every gating row of the
 specification is met, and of the stretch rows s11_stretch too, on both extractions.
 

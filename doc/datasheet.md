@@ -29,7 +29,7 @@ The macro's ports (the top level `kolvar`, spice/kolvar.spice). Logic inputs swi
 | B3 | input, logic | bias code B, most significant bit |
 | B2 | input, logic | bias code B |
 | B1 | input, logic | bias code B |
-| B0 | input, logic | bias code B, least significant bit (B sets the core current, about 11% a code) |
+| B0 | input, logic | bias code B, least significant bit (B sets the core current in proportion to 2 + B: one code adds 1 / (2 + B) of it) |
 | F2 | input, logic | band code F, most significant bit |
 | F1 | input, logic | band code F |
 | F0 | input, logic | band code F, least significant bit (F adds output-tank capacitance: F = 0 puts the gain peak highest) |
@@ -38,9 +38,9 @@ Off-core inductors, the integrator's parts (design values of the top level, mode
 
 | part | value | between |
 |---|---|---|
-| Lg | 6.6 nH | RF_IN to the core's G pin (through RGATE, the gate-resistance estimate) |
-| Ls | 1 nH | the core's S pin (M1's source, through RSTRAP) to VSS |
-| Ld | 3.25 nH | VDD to the core's D pin (the output tank) |
+| Lg | 7.8 nH | RF_IN to the core's G pin (through RGATE, the gate-resistance estimate) |
+| Ls | 1.1 nH | the core's S pin (M1's source, through RSTRAP) to VSS |
+| Ld | 3.1 nH | VDD to the core's D pin (the output tank) |
 
 Their tolerance held after trim is under Off-core inductor tolerance.
 
@@ -50,26 +50,27 @@ Every row of the sign-off table (build/signoff/kolvar/spec/table.md, values from
 
 | row | limit | typical | worst | where | status | netlist | run folder |
 |---|---|---|---|---|---|---|---|
-| S21, least over 1.83 to 2.17 GHz, after trim | at least 10 dB | 10.838 dB | 10.614 dB | ss, 105 C, 1.62 V | met | extracted core (bias from schematic) | spec/sp/ss_temp_105_vdd_1.62 |
-| noise figure, most over 1.83 to 2.17 GHz, after trim | at most 4 dB | 2.3292 dB | 2.9191 dB | ss, 105 C, 1.62 V | met | extracted core (bias from schematic) | spec/sp/ss_temp_105_vdd_1.62 |
-| S11, most over 1.83 to 2.17 GHz, after trim | at most -8 dB | -10.101 dB | -8.5713 dB | ff, -40 C, 1.62 V | met | extracted core (bias from schematic) | spec/sp/ff_temp_-40_vdd_1.62 |
+| S21, least over 1.83 to 2.17 GHz, after trim | at least 10 dB | 10.561 dB | 10.338 dB | tt, 105 C, 1.62 V | met | extracted core (bias from schematic) | spec/sp/tt_temp_105_vdd_1.62 |
+| noise figure, most over 1.83 to 2.17 GHz, after trim | at most 4 dB | 2.5844 dB | 3.1623 dB | tt, 105 C, 1.62 V | met | extracted core (bias from schematic) | spec/sp/tt_temp_105_vdd_1.62 |
+| S11, most over 1.83 to 2.17 GHz, after trim | at most -8 dB | -14.896 dB | -12.472 dB | ff, -40 C, 1.98 V | met | extracted core (bias from schematic) | spec/sp/ff_temp_-40_vdd_1.98 |
 | stability factor mu, least over 0.1 to 10 GHz, after trim | at least 1.05 | 1.095 | 1.0817 | ss, 105 C, 1.62 V | met | extracted core (bias from schematic) | spec/sp/ss_temp_105_vdd_1.62 |
-| S21 at 2.0 GHz, distance from its trimmed 27 C, 1.8 V value, codes frozen | at most 1.5 dB | 0 dB (the trim point itself) | 0.293 dB | ff, -40 C, 1.62 V | met | extracted core (bias from schematic) | spec/sp/ff_temp_-40_vdd_1.62 |
-| input IP3, tones at 2.00 and 2.02 GHz, after trim | at least -12 dBm | 3.404 dBm | 1.7779 dBm | ss (-40 C, 1.62 V) | met | schematic core | spec/iip3/ss |
-| supply power after start-up, after trim | at most 16 mW | 7.7993 mW | 7.7993 mW | tt (27 C, 1.8 V) | met | extracted core (bias from schematic) | spec/startup/tt |
+| S21 at 2.0 GHz, distance from its trimmed 27 C, 1.8 V value, codes frozen | at most 1.5 dB | 0 dB (the trim point itself) | 0.2829 dB | ss, -40 C, 1.98 V | met | extracted core (bias from schematic) | spec/sp/ss_temp_-40_vdd_1.98 |
+| input IP3, tones at 2.00 and 2.02 GHz, after trim | at least -12 dBm | 3.8262 dBm | 1.8717 dBm | ss (-40 C, 1.62 V) | met | schematic core | spec/iip3/ss |
+| supply power after start-up, after trim | at most 16 mW | 8.7358 mW | 8.7358 mW | tt (27 C, 1.8 V) | met | extracted core (bias from schematic) | spec/startup/tt |
 | bias current after each supply ramp and after power-down release, over its value with the start-up branch removed and the loop kicked on | at least 0.9, at most 1.1 | 1 | 1 | ss (-40 C, 1.62 V) | met | extracted core (bias from schematic) | spec/startup/ss |
-| S21, least over the band, each mismatch sample trimmed on its own | at least 10 dB | not taken at tt, 27 C, 1.8 V | 10.556 dB | tt, sample 19 | met | extracted core (bias from schematic) | spec/sp/tt_sample_19 |
-| Verilog-A model against the extracted core: S21 at 2.0 GHz, worst over all trim codes | at most 0.5 dB | 0.0266 dB | 0.0287 dB | ss (-40 C, 1.62 V) | met | model against the extracted core | spec/model/ss |
-| noise figure at typical, most over the band (stretch or reported) | at most 3 dB | 2.3292 dB | 2.3292 dB | tt (27 C, 1.8 V) | met (stretch) | extracted core (bias from schematic) | spec/sp/tt |
-| S11 stretch goal, most over the band (stretch or reported) | at most -10 dB | -10.101 dB | -8.5713 dB | ff, -40 C, 1.62 V | missed (stretch) | extracted core (bias from schematic) | spec/sp/ff_temp_-40_vdd_1.62 |
-| supply current in power-down, reported at the fast corner and 105 C (stretch or reported) | reported | not taken at tt, 27 C, 1.8 V | 0.011795 uA | ff (105 C, 1.98 V) | measured (stretch) | extracted core (bias from schematic) | spec/startup/ff |
-| core current after trim, sigma over mean of the mismatch samples (a ratio) (stretch or reported) | reported | not taken at tt, 27 C, 1.8 V | 0.040546 | tt, sigma/mean of 30 samples | measured (stretch) | extracted core (bias from schematic) | spec/sp/tt_sample_* |
-| Verilog-A model against the circuit: IIP3, worst over all trim codes (stretch or reported) | reported | 0.3007 dB | 0.3007 dB | tt (27 C, 1.8 V) | measured (stretch) | model against the schematic core | spec/model/tt |
-| Verilog-A model against the circuit: input 1 dB compression point, worst over all trim codes (stretch or reported) | reported | 0.3007 dB | 0.3007 dB | tt (27 C, 1.8 V) | measured (stretch) | model against the schematic core | spec/model/tt |
-| largest DC shift of RF_IN or RF_OUT from 0.9 V through 10 kOhm, powered and in power-down | at most 10 mV | 6.9245e-10 mV | 2.24e-06 mV | ss (-40 C, 1.62 V) | met | extracted core (bias from schematic) | spec/startup/ss |
-| start-up bench: operating point against the settled supply-ramp transient (worst current) | at most 2 % | 1.3338e-06 % | 0.00023459 % | ss (-40 C, 1.62 V) | met | extracted core (bias from schematic) | spec/startup/ss |
-| S21, least over the band, each of 30 mismatch samples trimmed on its own, at -40 C and 1.62 V | at least 10 dB | not taken at tt, 27 C, 1.8 V | 10.241 dB | ff, -40 C, 1.62 V, sample 22 | met | extracted core (bias from schematic) | spec/sp/ff_temp_-40_vdd_1.62_sample_22 |
-| kept bias code of each mismatch sample (a code to spare each way) (stretch or reported) | at least 1, at most 14 | not taken at tt, 27 C, 1.8 V | 14 | ss, -40 C, 1.62 V, sample 1 | met (stretch) | extracted core (bias from schematic) | spec/sp/ss_temp_-40_vdd_1.62_sample_1 |
+| S21, least over the band, each mismatch sample trimmed on its own | at least 10 dB | not taken at tt, 27 C, 1.8 V | 10.547 dB | tt, sample 8 | met | extracted core (bias from schematic) | spec/sp/tt_sample_8 |
+| Verilog-A model against the extracted core: S21 at 2.0 GHz, worst over all trim codes | at most 0.5 dB | 0.03 dB | 0.0346 dB | ff (105 C, 1.98 V) | met | model against the extracted core | spec/model/ff |
+| noise figure at typical, most over the band (stretch or reported) | at most 3 dB | 2.5844 dB | 2.5844 dB | tt (27 C, 1.8 V) | met (stretch) | extracted core (bias from schematic) | spec/sp/tt |
+| S11 stretch goal, most over the band (stretch or reported) | at most -10 dB | -14.896 dB | -12.472 dB | ff, -40 C, 1.98 V | met (stretch) | extracted core (bias from schematic) | spec/sp/ff_temp_-40_vdd_1.98 |
+| supply current in power-down, reported at the fast corner and 105 C (stretch or reported) | reported | not taken at tt, 27 C, 1.8 V | 0.011942 uA | ff (105 C, 1.98 V) | measured (stretch) | extracted core (bias from schematic) | spec/startup/ff |
+| core current after trim, sigma over mean of the mismatch samples (a ratio) (stretch or reported) | reported | not taken at tt, 27 C, 1.8 V | 0.04843 | tt, sigma/mean of 30 samples | measured (stretch) | extracted core (bias from schematic) | spec/sp/tt_sample_* |
+| Verilog-A model against the circuit: IIP3, worst over all trim codes (stretch or reported) | reported | 0.2969 dB | 0.2969 dB | tt (27 C, 1.8 V) | measured (stretch) | model against the schematic core | spec/model/tt |
+| Verilog-A model against the circuit: input 1 dB compression point, worst over all trim codes (stretch or reported) | reported | 0.2989 dB | 0.2989 dB | tt (27 C, 1.8 V) | measured (stretch) | model against the schematic core | spec/model/tt |
+| largest DC shift of RF_IN or RF_OUT from 0.9 V through 10 kOhm, powered and in power-down | at most 10 mV | 4.4409e-13 mV | 2.77e-06 mV | ss (-40 C, 1.62 V) | met | extracted core (bias from schematic) | spec/startup/ss |
+| start-up bench: operating point against the settled supply-ramp transient (worst current) | at most 2 % | 1.4253e-05 % | 0.00023253 % | ss (-40 C, 1.62 V) | met | extracted core (bias from schematic) | spec/startup/ss |
+| reference mirror with its DAC: core current over IREF x (2 + B), sigma over mean of the mismatch samples (a ratio) (stretch or reported) | reported | not taken at tt, 27 C, 1.8 V | 0.043529 | tt, sigma/mean of 30 samples | measured (stretch) | extracted core (bias from schematic) | spec/sp/tt_sample_* |
+| S21, least over the band, each of 30 mismatch samples trimmed on its own, at -40 C and 1.62 V | at least 10 dB | not taken at tt, 27 C, 1.8 V | 10.27 dB | ff, -40 C, 1.62 V, sample 5 | met | extracted core (bias from schematic) | spec/sp/ff_temp_-40_vdd_1.62_sample_5 |
+| kept bias code of each mismatch sample (a code to spare each way) (stretch or reported) | at least 1, at most 14 | not taken at tt, 27 C, 1.8 V | 2 | ff, -40 C, 1.62 V, sample 1 | met (stretch) | extracted core (bias from schematic) | spec/sp/ff_temp_-40_vdd_1.62_sample_1 |
 | kept band code of each mismatch sample (a code to spare each way) (stretch or reported) | at least 1, at most 6 | not taken at tt, 27 C, 1.8 V | 1 | ss, -40 C, 1.62 V, sample 1 | met (stretch) | extracted core (bias from schematic) | spec/sp/ss_temp_-40_vdd_1.62_sample_1 |
 
 ## S-parameters and noise figure against frequency
@@ -80,11 +81,11 @@ At each corner's own point with its trimmed codes; S from sp_bench/sp/sp_meas.tx
 
 | corner and point | F, B | S21 least | S21 at 2.0 GHz | S11 most | S22 most | NF most | run folder |
 |---|---|---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 3, 7 | 10.84 dB | 11.29 dB | -10.10 dB | -4.31 dB | 2.33 dB | build/signoff/kolvar/spec/sp/tt_temp_27_vdd_1.8 |
-| ss, -40 C, 1.62 V | 1, 13 | 10.72 dB | 11.06 dB | -11.62 dB | -2.94 dB | 1.93 dB | build/signoff/kolvar/spec/sp/ss_temp_-40_vdd_1.62 |
-| ff, 105 C, 1.98 V | 4, 4 | 11.02 dB | 11.46 dB | -8.72 dB | -4.75 dB | 2.63 dB | build/signoff/kolvar/spec/sp/ff_temp_105_vdd_1.98 |
+| tt, 27 C, 1.8 V | 3, 4 | 10.56 dB | 11.02 dB | -14.90 dB | -3.87 dB | 2.58 dB | build/signoff/kolvar/spec/sp/tt_temp_27_vdd_1.8 |
+| ss, -40 C, 1.62 V | 1, 11 | 10.88 dB | 11.20 dB | -15.35 dB | -2.72 dB | 2.06 dB | build/signoff/kolvar/spec/sp/ss_temp_-40_vdd_1.62 |
+| ff, 105 C, 1.98 V | 4, 2 | 10.88 dB | 11.32 dB | -12.65 dB | -4.22 dB | 2.84 dB | build/signoff/kolvar/spec/sp/ff_temp_105_vdd_1.98 |
 
-Touchstone files of these three runs (0.1 to 10 GHz, 50 ohm, written by `make datasheet` into build/datasheet, never committed): `kolvar_tt_27C_1.8V_F3_B7.s2p`, `kolvar_ss_-40C_1.62V_F1_B13.s2p`, `kolvar_ff_105C_1.98V_F4_B4.s2p`.
+Touchstone files of these three runs (0.1 to 10 GHz, 50 ohm, written by `make datasheet` into build/datasheet, never committed): `kolvar_tt_27C_1.8V_F3_B4.s2p`, `kolvar_ss_-40C_1.62V_F1_B11.s2p`, `kolvar_ff_105C_1.98V_F4_B2.s2p`.
 
 ## Against the trim codes: circuit and model
 
@@ -94,9 +95,9 @@ S21 at 2.0 GHz against the bias code B at each corner's own point, at the band c
 
 | corner and point | model S21 error, worst of 128 codes | at the kept F | circuit S21 over B at the kept F | model NF error, worst (nf_codes.csv) | run folder |
 |---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 0.027 dB | 0.013 dB (F = 3) | 4.56 to 12.81 dB | 0.078 dB | build/signoff/kolvar/spec/model/tt |
-| ss, -40 C, 1.62 V | 0.029 dB | 0.015 dB (F = 1) | 1.63 to 11.37 dB | 0.064 dB | build/signoff/kolvar/spec/model/ss |
-| ff, 105 C, 1.98 V | 0.019 dB | 0.009 dB (F = 4) | 6.64 to 13.93 dB | 0.092 dB | build/signoff/kolvar/spec/model/ff |
+| tt, 27 C, 1.8 V | 0.030 dB | 0.030 dB (F = 3) | 6.81 to 12.98 dB | 0.056 dB | build/signoff/kolvar/spec/model/tt |
+| ss, -40 C, 1.62 V | 0.026 dB | 0.026 dB (F = 1) | 4.05 to 11.64 dB | 0.025 dB | build/signoff/kolvar/spec/model/ss |
+| ff, 105 C, 1.98 V | 0.035 dB | 0.034 dB (F = 4) | 8.73 to 13.93 dB | 0.086 dB | build/signoff/kolvar/spec/model/ff |
 
 ![IIP3 and P1dB against B](datasheet/large_signal.png)
 
@@ -104,9 +105,9 @@ Input IP3 (tones at 2.00 and 2.02 GHz) and input P1dB against B at each corner's
 
 | corner and point | F | circuit IIP3 over B | model IIP3 error, worst | circuit P1dB over B | model P1dB error, worst |
 |---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 4 | -6.2 to +10.5 dBm | 0.30 dB | -7.3 to +5.6 dBm | 0.30 dB |
-| ss, -40 C, 1.62 V | 3 | -9.5 to +13.8 dBm | 0.13 dB | -9.1 to +7.1 dBm | 0.03 dB |
-| ff, 105 C, 1.98 V | 6 | -3.7 to +12.0 dBm | 0.68 dB | -5.3 to +4.7 dBm | 0.68 dB |
+| tt, 27 C, 1.8 V | 5 | -1.0 to +8.6 dBm | 0.30 dB | -6.6 to +1.7 dBm | 0.30 dB |
+| ss, -40 C, 1.62 V | 3 | -5.5 to +6.7 dBm | 0.03 dB | -9.0 to +2.3 dBm | 0.03 dB |
+| ff, 105 C, 1.98 V | 6 | +1.8 to +15.5 dBm | 0.55 dB | -4.7 to +1.4 dBm | 0.55 dB |
 
 ## Stability from 0.01 to 20 GHz
 
@@ -126,9 +127,9 @@ The start-up bench at each corner's own point with its trimmed codes (printed fi
 
 | corner and point | power | core current | IREF | power-down current | start ratio (3 events) | start-up after the ramp | after PD release | run folder |
 |---|---|---|---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 7.80 mW | 4.038 mA | 25.07 uA | 0.725 nA | 1.0000, 1.0000, 1.0000 | 4.46 us | 2.26 us | build/signoff/kolvar/spec/startup/tt |
-| ss, -40 C, 1.62 V | 7.67 mW | 4.432 mA | 17.02 uA | 0.582 nA | 1.0000, 1.0000, 1.0000 | 6.22 us | 5.06 us | build/signoff/kolvar/spec/startup/ss |
-| ff, 105 C, 1.98 V | 8.85 mW | 4.141 mA | 37.52 uA | 11.8 nA | 1.0000, 1.0000, 1.0000 | 2.51 us | 2.90 us | build/signoff/kolvar/spec/startup/ff |
+| tt, 27 C, 1.8 V | 8.74 mW | 4.495 mA | 42.48 uA | 0.722 nA | 1.0000, 1.0000, 1.0000 | 5.06 us | 4.36 us | build/signoff/kolvar/spec/startup/tt |
+| ss, -40 C, 1.62 V | 10.93 mW | 6.305 mA | 28.83 uA | 0.582 nA | 1.0000, 1.0000, 1.0000 | 5.80 us | 5.02 us | build/signoff/kolvar/spec/startup/ss |
+| ff, 105 C, 1.98 V | 9.94 mW | 4.612 mA | 63.57 uA | 11.9 nA | 1.0000, 1.0000, 1.0000 | 4.20 us | 3.58 us | build/signoff/kolvar/spec/startup/ff |
 
 ## Trim
 
@@ -158,9 +159,9 @@ Each bench trims its own die before it measures; the codes each kept (band_code,
 
 | corner | F, B: sp at the corner's point | sp at its 9 points | startup | iip3 (schematic core) | 30 mismatch dies (-40 C, 1.62 V) |
 |---|---|---|---|---|---|
-| tt | 3, 7 | 3, 7 at 9 points | 3, 7 | 4, 6 | F = 2 to 3, B = 5 to 8 |
-| ss | 1, 13 | 1, 13 at 9 points | 1, 13 | 3, 10 | F = 1, B = 11 to 14 |
-| ff | 4, 4 | 4, 4 at 9 points | 4, 4 | 6, 3 | F = 4, B = 3 to 4 |
+| tt | 3, 4 | 3, 4 at 9 points | 3, 4 | 5, 3 | F = 3, B = 4 to 5 |
+| ss | 1, 11 | 1, 11 at 9 points | 1, 11 | 3, 7 | F = 1, B = 10 to 12 |
+| ff | 4, 2 | 4, 2 at 9 points | 4, 2 | 6, 2 | F = 4, B = 2 to 3 |
 
 The iip3 bench trims the schematic core, whose codes may differ from the extracted core's by a code. The mismatch dies' codes are from the rows band_code_mismatch and bias_code_mismatch of values.csv.
 
@@ -170,20 +171,20 @@ Each of Lg, Ls and Ld in turn at -5% and +5% of its design value, every case tri
 
 | corner | case | F, B | S21 least | S11 most | NF most |
 |---|---|---|---|---|---|
-| tt | Lg -5% | 3, 7 | 10.66 dB | -9.15 dB | 1.86 dB |
-| tt | Lg +5% | 2, 7 | 10.46 dB | -11.16 dB | 1.96 dB |
-| tt | Ls -5% | 2, 7 | 10.57 dB | -9.93 dB | 1.90 dB |
-| tt | Ls +5% | 3, 7 | 10.47 dB | -10.21 dB | 1.92 dB |
-| tt | Ld -5% | 3, 7 | 10.37 dB | -10.07 dB | 1.91 dB |
-| tt | Ld +5% | 2, 7 | 10.77 dB | -10.09 dB | 1.90 dB |
-| ss | Lg -5% | 2, 11 | 10.58 dB | -10.60 dB | 1.96 dB |
-| ss | Lg +5% | 1, 13 | 10.76 dB | -12.97 dB | 2.01 dB |
-| ss | Ls -5% | 1, 12 | 10.71 dB | -11.61 dB | 1.96 dB |
-| ss | Ls +5% | 1, 14 | 10.70 dB | -11.50 dB | 1.90 dB |
-| ss | Ld -5% | 2, 13 | 10.75 dB | -11.64 dB | 1.95 dB |
-| ss | Ld +5% | 1, 11 | 10.64 dB | -11.75 dB | 2.01 dB |
+| tt | Lg -5% | 3, 4 | 10.47 dB | -13.16 dB | 2.04 dB |
+| tt | Lg +5% | 2, 5 | 10.60 dB | -14.71 dB | 2.14 dB |
+| tt | Ls -5% | 3, 4 | 10.52 dB | -15.15 dB | 2.13 dB |
+| tt | Ls +5% | 3, 5 | 10.68 dB | -14.34 dB | 2.05 dB |
+| tt | Ld -5% | 3, 5 | 10.54 dB | -14.54 dB | 2.05 dB |
+| tt | Ld +5% | 2, 4 | 10.47 dB | -15.13 dB | 2.12 dB |
+| ss | Lg -5% | 1, 10 | 10.70 dB | -13.84 dB | 2.00 dB |
+| ss | Lg +5% | 1, 11 | 10.90 dB | -14.95 dB | 2.17 dB |
+| ss | Ls -5% | 1, 9 | 10.75 dB | -15.65 dB | 2.14 dB |
+| ss | Ls +5% | 1, 12 | 10.81 dB | -14.34 dB | 2.03 dB |
+| ss | Ld -5% | 2, 10 | 10.76 dB | -15.87 dB | 2.11 dB |
+| ss | Ld +5% | 0, 11 | 10.81 dB | -15.32 dB | 2.05 dB |
 
-Over the twelve cases: S21 least 10.37 dB, S11 most -9.15 dB against the rows' 10 dB and -8 dB: the macro holds +-5% on each off-core inductor after trim at this point. Run folders: build/signoff/kolvar.sim.inductors/spec/inductors/tt_temp_-40.0_vdd_1.62, build/signoff/kolvar.sim.inductors/spec/inductors/ss_temp_-40.0_vdd_1.62.
+Over the twelve cases: S21 least 10.47 dB, S11 most -13.16 dB against the rows' 10 dB and -8 dB: the macro holds +-5% on each off-core inductor after trim at this point. Run folders: build/signoff/kolvar.sim.inductors/spec/inductors/tt_temp_-40.0_vdd_1.62, build/signoff/kolvar.sim.inductors/spec/inductors/ss_temp_-40.0_vdd_1.62.
 
 ## Absolute maximum RF input
 
@@ -191,17 +192,17 @@ The one-tone input level (available power of the 50 ohm source at 2.00 GHz) at w
 
 | corner and point | absolute maximum input | device and terminals | largest device voltage at rest | figure | run folder |
 |---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | -18.5 dBm | XM2, drain (d) to body (VSS) | 1.785 V | printed by the bench (abs_max_dbm), equal to the record | build/signoff/kolvar/spec/iip3/tt |
-| ss, -40 C, 1.62 V | -11.8 dBm | XM2, drain (d) to body (VSS) | 1.605 V | printed by the bench (abs_max_dbm), equal to the record | build/signoff/kolvar/spec/iip3/ss |
-| ff, 105 C, 1.98 V | below -30 dBm (the sweep's lowest level) | XM2, drain (d) to body (VSS) | 1.966 V | printed by the bench (abs_max_dbm), equal to the record | build/signoff/kolvar/spec/iip3/ff |
+| tt, 27 C, 1.8 V | -18.4 dBm | XM2, drain (d) to body (VSS) | 1.785 V | printed by the bench (abs_max_dbm), equal to the record | build/signoff/kolvar/spec/iip3/tt |
+| ss, -40 C, 1.62 V | -12.1 dBm | XM2, drain (d) to body (VSS) | 1.602 V | printed by the bench (abs_max_dbm), equal to the record | build/signoff/kolvar/spec/iip3/ss |
+| ff, 105 C, 1.98 V | below -30 dBm (the sweep's lowest level) | XM2, drain (d) to body (VSS) | 1.962 V | printed by the bench (abs_max_dbm), equal to the record | build/signoff/kolvar/spec/iip3/ff |
 
-At ff (105 C, 1.98 V) the limit is reached below the sweep: XM2 sees 2.021 V from its drain (d) to its body (VSS) at the lowest level, -30 dBm, and XM2 1.966 V from its drain (d) to its body (VSS) at the operating point (t = 0 of the record), 14 mV under 1.98 V at rest. M2's drain sits at VDD less Ld's DC drop (review R14), so at a 1.98 V supply a swing of a few tens of millivolts at the drain reaches the limit; the record does not resolve the level further.
+At ff (105 C, 1.98 V) the limit is reached below the sweep: XM2 sees 2.022 V from its drain (d) to its body (VSS) at the lowest level, -30 dBm, and XM2 1.962 V from its drain (d) to its body (VSS) at the operating point (t = 0 of the record), 18 mV under 1.98 V at rest. M2's drain sits at VDD less Ld's DC drop (review R14), so at a 1.98 V supply a swing of a few tens of millivolts at the drain reaches the limit; the record does not resolve the level further.
 
 ## Layout
 
 ![the drawn core](kolvar_core_layout.png)
 
-The drawn core, kolvar_core: 248.72 x 163 um (40,541 um2), from `make layout` (build/layout/magic.log); picture from `make layout-png`. Lg, Ls and Ld are off the core.
+The drawn core, kolvar_core: 222.3 x 173 um (38,458 um2), from `make layout` (build/layout/magic.log); picture from `make layout-png`. Lg, Ls and Ld are off the core.
 
 ## Regenerating
 

@@ -138,9 +138,9 @@ corners (the kit's ss or ff devices with high or low resistors and capacitors).
   1. Cex 0.47 pF, Lg 7.8, Ls 1.0 nH: resonance 1.98 GHz at tt (1.96 ss, 2.02 ff), S11 -14.8 / -14.8 / -12.4 dB (tt / ss / ff); NF 2.57 dB, the worst at 2.17 GHz (2.07 dB at 1.83 GHz).
   2. Cex 0.40 pF, Lg 8.6, Ls 1.1 nH (a higher Qin): resonance 1.97 GHz, S11 -14.4 / -14.4 / -14.0 dB, 4.34 mA at tt; NF 2.56 dB.
   3. Cex 0.535 pF, Lg 7.5, Ls 1.2 nH (a lower Qin): resonance 2.05 GHz, NF 2.52 dB at 6.0 mA, and the ss die has no code again (10.49 dB at B = 15).
-- **Then, on both extractions (R25) with VC's and the gate's wiring as drawn (RVC 2.7 ohm, RGATE 0.56 ohm, R26):** Lg 7.6 nH left the ff die on the shielded extraction at the band code F = 5 with its S21 peak at 1.97 GHz: S21 least 10.06 dB at 105 C, 1.62 V (droop 0.68 dB). Lg 7.8 nH puts the resonance a little lower (2.02 GHz at tt): that die keeps F = 4 and 10.89 dB. With IREF 35 uA one ss mismatch die of 30 (sample 25, -40 C, 1.62 V) had no code: its band peaks at F = 0 and 1 lay 20 MHz either side of 2.0 GHz, the rule kept the end code F = 0, where the tank stands above the ss input's resonance and costs 0.45 dB, and B = 15 gave 10.74 dB (`make signoff`, first run). Ld 3.15 -> 3.10 nH alone left it at B = 15, out of the one-code margin. IREF 40 uA (4 units) puts the ss dies at B = 10 to 13.
-- **Kept:** Cex 0.47 pF, Lg 7.8, Ls 1.1, Ld 3.10 nH, IREF 40 uA (the figures are in "Kolvar core: design", Input network centred).
-- **What stays (the NF target at tt, 2.3 dB):** the NF rises across the band (2.07 dB at 1.83 GHz to 2.54 dB at 2.17 GHz at tt, attempt 1): above the input resonance the front end's gain falls while the device's noise rises as f^2, and Lg's own loss (Q = 10, about 9.8 ohm) is the largest single term (a hand noise run of the tt die with Lg lossless: 1.67 dB at 2.17 GHz). A resonance higher in the band lowers the NF at 2.17 GHz and raises S11 at 1.83 GHz: Lg 7.1 nH gave 2.31 dB with S11 -10.1 dB at ff, no margin for the shielded extraction (R25), whose resonance sits about 25 MHz higher. Neither Qin (attempts 2 and 3) nor a doubled Cblk (10 pF, which saves 0.6 nH of Lg: -0.07 dB on the schematic core) gives the 0.2 dB. The target stands on signoff/pending with its best figure.
+- **Then, on both extractions (R25) with VC's and the gate's wiring as drawn (RVC 2.7 ohm, RGATE 0.56 ohm, R26):** Lg 7.6 nH left the ff die on the shielded extraction at the band code F = 5 with its S21 peak at 1.97 GHz: S21 least 10.06 dB at 105 C, 1.62 V (droop 0.68 dB). Lg 7.8 nH puts the resonance a little lower (2.02 GHz at tt): that die keeps F = 4 and 10.89 dB. With IREF 35 uA one ss mismatch die of 30 (sample 25, -40 C, 1.62 V) had no code: its band peaks at F = 0 and 1 lay 20 MHz either side of 2.0 GHz, the rule kept the end code F = 0, where the tank stands above the ss input's resonance and costs 0.45 dB, and B = 15 gave 10.74 dB (`make signoff`, first run). Ld 3.15 -> 3.10 nH alone left it at B = 15, out of the one-code margin. IREF 40 uA (4 units) put the ss dies at B = 10 to 13, but then the inductor-tolerance run (R19, with its design values mended: entry below) left the ss die with Lg +5% no code (10.93 dB at B = 15: the band rule kept a tank staggered against the lower input resonance). IREF 42.5 uA (4.25 units) trims all six cases at ss (B = 9 to 12).
+- **Kept:** Cex 0.47 pF, Lg 7.8, Ls 1.1, Ld 3.10 nH, IREF 42.5 uA (the figures are in "Kolvar core: design", Input network centred).
+- **What stays (the NF target at tt, 2.3 dB; 2.58 dB kept):** the NF rises across the band (2.07 dB at 1.83 GHz to 2.54 dB at 2.17 GHz at tt, attempt 1): above the input resonance the front end's gain falls while the device's noise rises as f^2, and Lg's own loss (Q = 10, about 9.8 ohm) is the largest single term (a hand noise run of the tt die with Lg lossless: 1.67 dB at 2.17 GHz). A resonance higher in the band lowers the NF at 2.17 GHz and raises S11 at 1.83 GHz: Lg 7.1 nH gave 2.31 dB with S11 -10.1 dB at ff, no margin for the shielded extraction (R25), whose resonance sits about 25 MHz higher. Neither Qin (attempts 2 and 3) nor a doubled Cblk (10 pF, which saves 0.6 nH of Lg: -0.07 dB on the schematic core) gives the 0.2 dB. The target stands on signoff/pending with its best figure.
 
 ## iip3 bench: the ff die stopped at +5 dBm
 - **What failed:** with IREF 40 uA the iip3 bench at ff (schematic core, F = 6, B = 2) stopped with "Timestep too small; trouble with node xdut.xcore.x" at 401 ns, the one-tone level of +5 dBm (`make signoff`, second run of this issue); tt and ss ran.

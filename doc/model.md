@@ -86,15 +86,15 @@ schematic core's die keeps.
 | ss, -40 C, 1.62 V | 0.029 dB (F = 0, B = 1) | 0.099 dB | 0.13 dB (B = 5) | 0.03 dB (B = 1) |
 | ff, 105 C, 1.98 V | 0.019 dB (F = 1, B = 13) | 0.112 dB | 0.68 dB (B = 6) | 0.68 dB (B = 6) |
 
-Refitted after the input was centred (reviews R25 to R28: IREF 40 uA, Lg 7.8 nH, Ls 1.1 nH, Ld
+Refitted after the input was centred (reviews R25 to R28: IREF 42.5 uA, Lg 7.8 nH, Ls 1.1 nH, Ld
 3.10 nH, RVC in the netlist), from the model bench in `make signoff` of 2026-12-24 (the run after
 those changes, SIGNOFF PASS), the same quantities:
 
 | corner and point | S21 at 2.0 GHz, worst of 128 codes | NF over the band | IIP3, worst of 16 codes | P1dB, worst of 16 codes |
 |---|---|---|---|---|
-| tt, 27 C, 1.8 V | 0.030 dB (F = 3, B = 10) | 0.101 dB | 0.26 dB (B = 3) | 0.26 dB (B = 3) |
-| ss, -40 C, 1.62 V | 0.027 dB (F = 2, B = 11) | 0.062 dB | 0.01 dB (B = 12) | 0.01 dB (B = 12) |
-| ff, 105 C, 1.98 V | 0.035 dB (F = 3, B = 8) | 0.131 dB | 0.49 dB (B = 3) | 0.48 dB (B = 3) |
+| tt, 27 C, 1.8 V | 0.030 dB (F = 3, B = 9) | 0.099 dB | 0.30 dB (B = 3) | 0.30 dB (B = 3) |
+| ss, -40 C, 1.62 V | 0.026 dB (F = 2, B = 10) | 0.060 dB | 0.03 dB (B = 1) | 0.03 dB (B = 1) |
+| ff, 105 C, 1.98 V | 0.035 dB (F = 3, B = 7) | 0.128 dB | 0.55 dB (B = 3) | 0.55 dB (B = 3) |
 
 The table above and the text below are of the run before those changes.
 

@@ -24,7 +24,7 @@ which supersedes them where they differ (codes, S11, NF, currents).
 | R9 the start row sees a start-up branch that never turns off or never starts | the locked row is 0.9 to 1.1; the startup bench's reference run removes the start-up branch and kicks the loop, and exits non-zero when the kick leaves the loop off; it prints startup_branch_ua; the planted fault tests/cases/startup_disconnected.patch must fail spec:start (sign-off faults check) | start_ratio 1.000 for every event at every corner; startup_branch_ua 0.012 uA at tt, 0.054 uA at ff (IREF 25 uA); the fault is caught by spec:start (faults check passed) |
 | R10 the small-signal rows sit on a checked operating point | every bench compares op currents (core and IREF) with the settled values of a supply-ramp transient, within 2%, at the trim and at the measure point, and fails on ngspice's transient-op fallback line ("Transient op started"); tests/test_ngspice_output.py feeds the log check a log with the fallback line, and runs a deck whose op falls back | tests pass; the op check held in every run (worst 0.20%, tt at -40 C, 1.98 V); the start-up bench prints its op check as a row (op_start) so that a die that does not start still reaches the start row |
 | R11 the attenuator NF test at T0 | tests/test_noise_figure.py: a matched 6 dB pad simulated at 16.85 C reads its loss; T0 = 290 K fixed in kolvar/measure.py; the benches hold the source resistor at 290 K with dtemp (Design: benches, noise fixture) | passes (tests): 6.000 dB |
-| R12 input Q, noise and match | the sizing sweep (make sizing; doc/sizing, generated), and sp at every point with S11 over the band | Cex gives back the wiring's capacitance so that Ct stays near 0.81 pF (Qin near 0.98); after R27 the input resonates inside the band (2.00 to 2.04 GHz) and S11 is -12.56 dB at worst (ff) on the sign-off's extraction, -11.73 dB on the shielded one: row and stretch met (last table); Rbig = 100 kOhm |
+| R12 input Q, noise and match | the sizing sweep (make sizing; doc/sizing, generated), and sp at every point with S11 over the band | Cex gives back the wiring's capacitance so that Ct stays near 0.81 pF (Qin near 0.98); after R27 the input resonates inside the band (2.00 to 2.05 GHz) and S11 is -12.47 dB at worst (ff) on the sign-off's extraction, -11.65 dB on the shielded one: row and stretch met (last table); Rbig = 100 kOhm |
 | R13 the model bench must finish in CI | the sign-off's timing of the model bench (one thread a corner, `minutes = 30` in signoff/kolvar.toml, the three corners run beside the other benches) | `make signoff` of 2026-12-24: the bench took 11.1, 11.3 and 11.5 minutes at tt, ss and ff (its run folders' first and last files); the spec check took 1222 s with it, against 1048 s (17 min 28 s) before it; the whole CI run (`.ci/run`, clean clone, empty HOME, commit 6217a4b) took 23 min 39 s and ended green, its spec check 1277 s |
 | R14 no stress limit; vmax reported | iip3 bench prints vmax_v, the largest voltage across two terminals of a core device at the input P1dB | schematic core: vmax_v 2.57 V at tt (P1dB -5.4 dBm), 2.14 V at ss (-8.1 dBm), 3.22 V at ff (-1.5 dBm) |
 | R15 gate resistance carried as an estimate | the top level carries RGATE with its calculation (poly and g1 strap scaled by (Cgs/Ct)^2, the G strap whole) and RSTRAP; sp prints nf_max_db and nf_max_norg_db (RGATE at 1 mohm) | tt, 27 C, 1.8 V: 2.329 dB with, 2.294 dB without; worst point 2.919 dB with, 2.879 dB without (ss, 105 C, 1.62 V) |
@@ -54,9 +54,9 @@ three SIGNOFF PASS; "Figures on the extracted core" in "Kolvar core: design" has
 
 | finding | test or run | result |
 |---|---|---|
-| R25 the sign-off's extraction counts every MIM's plate capacitance a second time | `make extract-shielded` (kolvar/shielded_extraction.py: a copy of the kit's Magic deck with the MIM plane between metal3 and metal4, a control extraction with the deck as it is, which must match the sign-off's total within 2%); signoff/kolvar_shielded.toml runs the sp bench on that netlist at every corner's nine points with the locked rows' limits; tests/test_shielded_extraction.py | wiring 2017 fF shielded against 3186 fF (Cblk 18 against 226 fF, C1 4 against 79 fF, g1-S 36 against 56 fF); every sp row met on both: S21 least 10.34 / 10.48 dB, NF worst 3.15 / 3.06 dB, S11 worst -12.56 / -11.73 dB, mu least 1.082 / 1.082, drift at most 0.29 / 0.28 dB (sign-off's / shielded); s11_stretch met on both |
+| R25 the sign-off's extraction counts every MIM's plate capacitance a second time | `make extract-shielded` (kolvar/shielded_extraction.py: a copy of the kit's Magic deck with the MIM plane between metal3 and metal4, a control extraction with the deck as it is, which must match the sign-off's total within 2%); signoff/kolvar_shielded.toml runs the sp bench on that netlist at every corner's nine points with the locked rows' limits; tests/test_shielded_extraction.py | wiring 2017 fF shielded against 3186 fF (Cblk 18 against 226 fF, C1 4 against 79 fF, g1-S 36 against 56 fF); every sp row met on both: S21 least 10.34 / 10.47 dB, NF worst 3.16 / 3.22 dB, S11 worst -12.47 / -11.65 dB, mu least 1.082 / 1.082, drift at most 0.28 / 0.27 dB (sign-off's / shielded); s11_stretch met on both |
 | R26 M2's gate decoupling 40 ohm away from M2 | VC's decoupling in two parts (4.6 pF beside M2's gate straps in kolvar_pair, fed along the row; 5.0 pF at kolvar_out's west edge), VC wide with via arrays, away from D; RVC (2.7 ohm, its calculation in the top level) put between VC and M2's gates in every bench's netlist (kolvar.ngspice.split_vc, tests/test_split_vc.py); RGATE recomputed as drawn (0.56 ohm) | the rows above are taken with RVC and RGATE in place; at the design stage, 43 ohm in RVC's place cost 0.09 dB of NF and 0.4 dB of S11 at tt against none |
-| R27 the input match above the band for want of the slow die's gain | IREF 25 -> 40 uA (the DAC's unit current), then Lg 7.8 nH, Ls 1.1 nH, Ld 3.10 nH; the attempts on the failures page (core input centred); sp at every point on both extractions; the mismatch rows at -40 C, 1.62 V | input resonance 2.02 GHz at tt (2.00 ss, 2.04 ff; 0.03 GHz higher shielded), Re(Zin) 45 to 53 ohm; S11 -10 dB met everywhere on both extractions; codes tt 3/5, ss 1/11, ff 4/2, the 90 mismatch dies B = 2 to 13 and F = 1 to 4 (a code each way); power 9.51 mW at tt; model_s21 0.035 dB at worst after the refit. Missed targets, on pending: NF at tt 2.53 dB (target 2.3), S21 least 10.34 dB at ff (target 10.5) |
-| R28 the drawn mirror and DAC break the netlist's matching | the DAC's array 5 x 5 with the diode in its centre slot, every group point-symmetric about it, the VC leg beside it; two dummy fingers at both ends of Mref's and XMRC's rows; the stretch rows bias_mismatch (core current after trim) and mirror_mismatch (core current over IREF x (2 + B): the mirror with its DAC alone), 30 samples at tt | 3.36% after trim, 4.24% for the mirror alone (on pending against "near 1%"); the kit's mismatch draws carry no gradient, so the placement itself moves no simulated figure (Kolvar bias and bias DAC: design, the array as drawn) |
+| R27 the input match above the band for want of the slow die's gain | IREF 25 -> 42.5 uA (the DAC's unit current), then Lg 7.8 nH, Ls 1.1 nH, Ld 3.10 nH; the attempts on the failures page (core input centred); sp at every point on both extractions; the mismatch rows at -40 C, 1.62 V; the inductor-tolerance run (R19) | input resonance 2.00 GHz at tt (2.01 ss, 2.05 ff; 2.00 to 2.07 GHz shielded), Re(Zin) 46 to 53 ohm; S11 -10 dB met everywhere on both extractions; codes tt 3/4, ss 1/11, ff 4/2, the 90 mismatch dies B = 2 to 12 and F = 1 to 4 (a code each way); power 8.74 mW at tt; model_s21 0.035 dB at worst after the refit. Missed targets, on pending: NF at tt 2.58 dB (target 2.3), S21 least 10.34 dB (target 10.5) |
+| R28 the drawn mirror and DAC break the netlist's matching | the DAC's array 5 x 5 with the diode in its centre slot, every group point-symmetric about it, the VC leg beside it; two dummy fingers at both ends of Mref's and XMRC's rows; the stretch rows bias_mismatch (core current after trim) and mirror_mismatch (core current over IREF x (2 + B): the mirror with its DAC alone), 30 samples at tt | 4.8% after trim, 4.4% for the mirror alone (on pending against "near 1%"); the kit's mismatch draws carry no gradient, so the placement itself moves no simulated figure (Kolvar bias and bias DAC: design, the array as drawn) |
 | R29 the bias is not drawn | planned: the issue that draws the bias and the macro as one cell | not built yet |
-| R30 the model cannot stand in for the macro | planned: the issue on the model as a stand-in for the macro | not built yet; the model bench's rows of this run: model_s21 0.030 / 0.027 / 0.035 dB (tt / ss / ff) |
+| R30 the model cannot stand in for the macro | planned: the issue on the model as a stand-in for the macro | not built yet; the model bench's rows of this run: model_s21 0.030 / 0.026 / 0.035 dB (tt / ss / ff) |

@@ -1,8 +1,8 @@
 # Kolvar bias and bias DAC: design
 
 `kolvar_bias` (spice/kolvar_bias.spice) is a constant-gm beta multiplier with its start-up branch
-`kolvar_bias_start`; its loop runs at 10 uA and its output sinks IREF = 40 uA (tt, 27 C, 1.8 V;
-25 uA before the input was centred, review R27: see IREF 40 uA below)
+`kolvar_bias_start`; its loop runs at 10 uA and its output sinks IREF = 42.5 uA (tt, 27 C, 1.8 V;
+25 uA before the input was centred, review R27: see IREF 42.5 uA below)
 from its IREF pin. `kolvar_dac` (spice/kolvar_dac.spice, inside the core) is a 4-bit PMOS current
 DAC: its diode takes IREF from VDD and its legs, each one unit like the diode, source
 IOUT(B) = (2 + B) x IREF into the core's reference branch (XMRC and Mref;
@@ -46,26 +46,30 @@ One line in kolvar_bias, `XSTART pg kick VDD VSS PD kolvar_bias_start` (ports `P
   power-down) and the design aims to keep under 0.1 uA.
 - In power-down XMSP1 is off and XMSN2 (L = 0.5) holds sx low: no DC path.
 
-## IREF 40 uA: the slow die's headroom (review R27)
+## IREF 42.5 uA: the slow die's headroom (review R27)
 
 Centring the input in the band with Re(Zin) near 50 ohm (Kolvar core: design, Input network
 centred) costs about 1 dB of S21 at a given current: Gm = gm / (w Ct (Rs + Re Zin)) with Re(Zin)
 from 40 to 48 ohm. At 25 uA the ss die then had no code (10.25 dB at B = 15); the power budget had
 room (7.8 of 16 mW at tt). The unit current was raised, not the DAC's range: kolvar_bias's output
-device XMNO is 4 of its units (2.5 before), so IREF = 40 uA, and every DAC unit (diode, legs, VC
-leg) carries it. The VC generator keeps VC where it was: XMVC stays w = 1.40 (29 uA/um, the
-largest width drawn and checked in the DAC block) and XRVC is 9.0 um (14.4 before), so that
-IREF x R stays near 0.36 V.
+device XMNO is 4.25 of its units (17 fingers of the unit's 4; 2.5 units before), so IREF =
+42.5 uA, and every DAC unit (diode, legs, VC leg) carries it. The VC generator keeps VC where it
+was: XMVC stays w = 1.40 (30 uA/um, the largest width drawn and checked in the DAC block) and XRVC
+is 8.5 um (14.4 before), so that IREF x R stays near 0.36 V.
 
-- 35 uA was tried first: the nominal dies kept B = 6 / 13 / 3 (tt / ss / ff), but one ss mismatch
-  die of 30 had no code (Kolvar design failures, core input). At 40 uA the nominal dies keep B = 5
-  (tt), 11 (ss), 2 (ff), and the 90 mismatch dies at -40 C, 1.62 V keep B = 4 to 5 (tt), 10 to 13
-  (ss), 2 to 3 (ff): a code to spare each way (`make signoff`, extracted core).
-- Power: the tt die draws 4.91 mA in the core at B = 5 (9.7 mW for the macro, startup bench). The
-  top code would draw about 12 mA at tt (17 legs of 40 uA times the mirror's 17.5): the trim never
-  keeps it there, and at ss, where the slow dies need it, IREF is 16% lower.
-- A step near the tt code is now one leg in 7, about 0.4 dB of S21(2.0 GHz) (one in 9 before): the
-  price of the wider span in a 4-bit DAC. The mismatch dies at tt mostly share the nominal code.
+- 35 uA, then 40 uA, were tried first (Kolvar design failures, core input centred): at 35 uA one ss
+  mismatch die of 30 had no code; at 40 uA the ss die with Lg +5% (the inductor-tolerance run,
+  R19) had none. At 42.5 uA the nominal dies keep B = 4 (tt), 11 (ss), 2 (ff), and the 90 mismatch
+  dies at -40 C, 1.62 V keep B = 4 to 5 (tt), 10 to 12 (ss), 2 to 3 (ff): a code to spare each way
+  (`make signoff`, extracted core).
+- Power: the tt die draws 4.50 mA in the core at B = 4 (8.74 mW for the macro, startup bench). The
+  top code would draw about 12.5 mA at tt (17 legs of 42.5 uA times the mirror's 17.6): the trim
+  never keeps it there, and at ss, where the slow dies need the high codes, IREF is lower (28.8 uA
+  at -40 C, 1.62 V).
+- A step near the tt code is now one leg in 6, about 0.45 dB of S21(2.0 GHz) (one in 9 before): the
+  price of the wider span in a 4-bit DAC. The 30 tt mismatch dies split between B = 4 and 5, so the
+  trimmed core current's sigma/mean is 4.8% (stretch row bias_mismatch), over the mirror's own 4.4%
+  (mirror_mismatch: core current over IREF x (2 + B)).
 
 ## kolvar_dac
 
@@ -81,7 +85,7 @@ IREF x R stays near 0.36 V.
   ramps then rang (Kolvar design failures). L = 2 instead of 4 makes the array and the IREF line's
   capacitance a quarter; the legs' output conductance rises, so IOUT / IREF follows VDD a little
   more: the core current's move over supply is in the table below.
-- Centring (review R18; superseded by IREF 40 uA above, review R27): the ss die needed about 1.7 times the tt die's legs (IREF 16% low with the
+- Centring (review R18; superseded by IREF 42.5 uA above, review R27): the ss die needed about 1.7 times the tt die's legs (IREF 16% low with the
   high resistors, Qin low with the high MIM corner; Kolvar core: design, Input network), so the base
   is 2 legs: the tt die trims at B = 7, the ss die at B = 13, the ff die at B = 4 (extracted core,
   27 C, 1.8 V; `signoff sim signoff/kolvar.toml trim --corner tt|ss|ff --samples 0`). A step near

@@ -28,9 +28,9 @@ m units. Every contacted diffusion carries ad, as, pd and ps, so drain capacitan
 | Cex | 0.47 pF MIM, 15.18 x 15.18 um | sets Ct = Cgs + Cex + the drawn core's wiring at g1 near 0.81 pF, so Qin = 1 / (2 w Ct Rs) stays near 0.98, where the noise optimum lies inside the window 0.8 to 1.0 (the architecture, Design budgets); the extraction adds about 0.13 pF at g1 (58 fF of it to S), which Cex gives back (0.60 pF in the first cut, 0.52 pF on the R17 estimate; see Input network after R17 and the extraction) |
 | Cblk | 5.0 pF MIM, 3 units of 28.72 um | DC block at G: 16 ohm at 2 GHz, absorbed by Lg |
 | Rbig | res_high_po_0p35, l = 100: 100 kOhm | bias feed from Mref to M1's gate; at least 50 kOhm (the design review, R12) |
-| Lg | 7.8 nH, Q = 10 | with Ls, resonates the input loop inside the band, near 2.02 GHz at tt (2.0 at the high MIM corner, 2.06 at the low one): Zin's reactance stays within about -25 to +15 ohm over the band at every corner, so S11 holds -10 dB untrimmed on both extractions (review R25, R27; see Input network centred). 6.6 nH put the resonance at 2.15 GHz, above the band, for the slow die's gain (see Input network) |
-| Ls | 1.1 nH, Q = 10 | Re(Zin) = gm Ls / Ct plus the loss of Lg and Ls: 46 to 50 ohm at the trimmed codes, near the source's 50 ohm; the slow die's gain for it comes from IREF = 35 uA (review R27; 1.0 nH and 37 to 42 ohm before) |
-| Ld | 3.15 nH, Q = 10 | with the bank, a tank above the band: the input network's slope pulls the S21 peak below the tank; 3.15 nH (3.25 before the input was centred) keeps the kept band codes inner ones (F = 2 at tt, 1 at ss, 4 at ff) |
+| Lg | 7.8 nH, Q = 10 | with Ls, resonates the input loop inside the band, near 2.00 GHz at tt (2.01 at the high MIM corner, 2.05 at the low one; about 0.03 GHz higher on the shielded extraction): Zin's reactance stays within about -25 to +15 ohm over the band at every corner, so S11 holds -10 dB untrimmed on both extractions (review R25, R27; see Input network centred). 6.6 nH put the resonance at 2.15 GHz, above the band, for the slow die's gain (see Input network) |
+| Ls | 1.1 nH, Q = 10 | Re(Zin) = gm Ls / Ct plus the loss of Lg and Ls: 46 to 53 ohm at the trimmed codes, near the source's 50 ohm; the slow die's gain for it comes from IREF = 42.5 uA (review R27; 1.0 nH and 37 to 42 ohm before) |
+| Ld | 3.10 nH, Q = 10 | with the bank, a tank above the band: the input network's slope pulls the S21 peak below the tank; 3.10 nH (3.25 before the input was centred) keeps the kept band codes inner ones (F = 3 at tt, 1 at ss, 4 at ff; the 90 mismatch dies F = 1 to 4) |
 | RGATE | 0.56 ohm, top level, gx to G | what the kit's MOS cards and a C-only extraction leave out (R15, R17), as drawn (R26): from Cex's plate to M1's channel 4.24 ohm (poly 0.41, the 132 gate contacts 1.22, the bars 0.07, the g1 strap fed from the west hub 1.67, the hub's vias 0.88), bypassed by Cex and so scaled by (Cgs/Ct)^2 = 0.061 at G (0.26 ohm), plus the G strap to Cblk's bottom plate and its vias (0.30 ohm, in series with Lg whole); the calculation sits beside RGATE (0.39 ohm before: the contacts and the hub were left out and the strap taken as fed from its middle) |
 | RVC | 2.7 ohm, the parameter rvc of the top level | VC's wiring from its decoupling to M2's gates (R26), which the C-only extraction drops: 2.20 ohm from XCDECA's plates to M2's channel (straps, contacts, poly), 0.5 ohm for the two decoupling parts' routes and VSS returns in parallel; every bench puts it in the core's netlist between vc and M2's gates (kolvar.ngspice.split_vc); the calculation sits in the top level. Before R26, VC reached its 10 pF through about 40 ohm |
 | RSTRAP | 0.30 ohm, top level, S to Ls | M1's source strap (R17): a metal3 bus of 4 squares (0.19 ohm), the vias and metal1 of the 67 source stripes in parallel (0.05 ohm), the via3 to the pin (0.06 ohm); the drawn pair's own grid solve of its S strap gives 0.20 ohm (helper's estimate, not extracted) |
@@ -78,8 +78,8 @@ at Vds = Vgs, and the core current moved +-11% over 1.62 to 1.98 V.
 
 Mirror ratio: N = 132 / 7 = 18.9 drawn; Ls's series loss (1.26 ohm) and RSTRAP degenerate M1 a
 little, so the ratio falls a little with the code (17.6 at B = 8 in the first re-centring). The
-DAC sources IOUT(B) = (2 + B) x IREF with IREF = 35 uA (Kolvar bias and bias DAC: design; 25 uA
-before the input was centred, review R27): the tt die trims at B = 6 with 4.91 mA of core current
+DAC sources IOUT(B) = (2 + B) x IREF with IREF = 42.5 uA (Kolvar bias and bias DAC: design; 25 uA
+before the input was centred, review R27): the tt die trims at B = 4 with 4.50 mA of core current
 (extracted core, 27 C, 1.8 V). Mref has 7 fingers
 (3 in the first cut): the mirror ratio's sigma over 30 mismatch samples falls from 5.9% to 3.4%
 (design-time DC op at a fixed code, tt, seeds 1 to 30). More fingers cost DAC current (IOUT is the
@@ -155,22 +155,22 @@ bring Re(Zin) nearer 50 ohm with a larger Ls each left the ss die no code (Kolva
 
 ## Input network centred (review R27)
 
-The slow die first got gain headroom from the power budget: IREF 25 -> 40 uA (Kolvar bias and bias
-DAC: design, IREF 40 uA). Then the input resonance moved into the band with Re(Zin) near 50 ohm:
+The slow die first got gain headroom from the power budget: IREF 25 -> 42.5 uA (Kolvar bias and bias
+DAC: design, IREF 42.5 uA). Then the input resonance moved into the band with Re(Zin) near 50 ohm:
 Lg 6.6 -> 7.8 nH, Ls 1.0 -> 1.1 nH, Cex kept at 0.47 pF, and Ld 3.25 -> 3.10 nH so that the
 kept band codes stay inner ones. Zin at 27 C, 1.8 V at the trimmed codes (`make signoff`, sp run
 folders; Zin from S11):
 
 | corner | resonance, sign-off's extraction | resonance, shielded | Zin at 1.83 / 2.00 / 2.17 GHz (sign-off's) | S11 worst, 9 points (sign-off's / shielded) |
 |---|---|---|---|---|
-| tt | 2.02 GHz | 2.04 GHz | 49.1-18.9j / 49.4-2.0j / 49.8+13.3j ohm | -14.38 / -13.40 dB |
-| ss | 2.00 GHz | 2.03 GHz | 52.3-16.8j / 52.3-0.7j / 52.3+14.1j ohm | -15.04 / -14.10 dB |
-| ff | 2.04 GHz | 2.07 GHz | 45.4-22.3j / 45.8-4.6j / 46.3+11.4j ohm | -12.56 / -11.73 dB |
+| tt | 2.00 GHz | 2.03 GHz | 47.8-17.8j / 48.1-0.8j / 48.5+14.5j ohm | -14.74 / -13.71 dB |
+| ss | 2.01 GHz | 2.00 GHz | 52.9-17.5j / 52.9-1.4j / 52.8+13.3j ohm | -14.66 / -15.31 dB |
+| ff | 2.05 GHz | 2.07 GHz | 46.3-22.9j / 46.8-5.3j / 47.3+10.6j ohm | -12.47 / -11.65 dB |
 
 S11 holds -10 dB at every point of every corner on both extractions (the stretch row s11_stretch
 and the shielded configuration's s11_stretch_shielded are met). The price is the NF at the upper
 band edge: the front end's gain falls above the resonance while the device's noise rises, and Lg's
-loss (9.8 ohm at Q = 10) grows with Lg: NF 2.53 dB at tt, 27 C, 1.8 V (2.33 dB with the input at
+loss (9.8 ohm at Q = 10) grows with Lg: NF 2.58 dB at tt, 27 C, 1.8 V (2.33 dB with the input at
 2.15 GHz). The design-time attempts and what they gave are in Kolvar design failures (core input
 centred).
 
@@ -287,49 +287,54 @@ build/signoff/kolvar_shielded/spec/sp/.
 
 | corner | extraction | F, B | core current | S21 least in band | droop | drift | NF worst in band | S11 worst | mu least | S22 worst |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | sign-off's | 3, 5 | 3.89 to 5.97 mA | 10.60 to 11.01 dB | 0.41 to 0.48 dB | <= 0.19 dB | 2.02 to 3.09 dB | -14.38 dB | 1.092 | -3.73 dB |
-| tt | shielded | 3, 5 | 3.89 to 5.97 mA | 10.84 to 11.14 dB | 0.36 to 0.40 dB | <= 0.18 dB | 1.96 to 3.00 dB | -13.40 dB | 1.091 | -3.60 dB |
-| ss | sign-off's | 1, 11 | 5.96 to 9.18 mA | 10.51 to 10.96 dB | 0.27 to 0.33 dB | <= 0.27 dB | 2.04 to 3.15 dB | -15.04 dB | 1.082 | -2.65 dB |
-| ss | shielded | 1, 11 | 5.96 to 9.18 mA | 10.55 to 11.00 dB | 0.35 to 0.40 dB | <= 0.27 dB | 1.98 to 3.06 dB | -14.10 dB | 1.082 | -2.61 dB |
-| ff | sign-off's | 4, 2 | 2.82 to 4.36 mA | 10.34 to 10.77 dB | 0.44 to 0.49 dB | <= 0.29 dB | 1.94 to 2.98 dB | -12.56 dB | 1.105 | -3.97 dB |
-| ff | shielded | 5, 2 | 2.82 to 4.36 mA | 10.48 to 10.96 dB | 0.56 to 0.63 dB | <= 0.28 dB | 1.88 to 2.91 dB | -11.73 dB | 1.105 | -4.56 dB |
+| tt | sign-off's | 3, 4 | 3.57 to 5.46 mA | 10.34 to 10.72 dB | 0.43 to 0.50 dB | <= 0.19 dB | 2.07 to 3.16 dB | -14.74 dB | 1.092 | -3.72 dB |
+| tt | shielded | 3, 4 | 3.57 to 5.46 mA | 10.58 to 10.91 dB | 0.37 to 0.41 dB | <= 0.19 dB | 2.00 to 3.07 dB | -13.71 dB | 1.091 | -3.59 dB |
+| ss | sign-off's | 1, 11 | 6.30 to 9.72 mA | 10.60 to 11.08 dB | 0.28 to 0.34 dB | <= 0.28 dB | 2.01 to 3.11 dB | -14.66 dB | 1.082 | -2.66 dB |
+| ss | shielded | 2, 8 | 4.93 to 7.57 mA | 10.47 to 11.05 dB | 0.32 to 0.40 dB | <= 0.27 dB | 2.09 to 3.22 dB | -15.31 dB | 1.082 | -3.27 dB |
+| ff | sign-off's | 4, 2 | 2.98 to 4.61 mA | 10.55 to 10.96 dB | 0.44 to 0.48 dB | <= 0.28 dB | 1.90 to 2.93 dB | -12.47 dB | 1.105 | -3.98 dB |
+| ff | shielded | 5, 2 | 2.98 to 4.61 mA | 10.69 to 11.15 dB | 0.55 to 0.63 dB | <= 0.27 dB | 1.85 to 2.86 dB | -11.65 dB | 1.105 | -4.58 dB |
 
-Core current over 1.62 / 1.8 / 1.98 V: tt at 27 C -3.1 / +2.7% (4.907 mA at 1.8 V), at -40 C
--3.7 / +3.3%, at 105 C -2.6 / +2.3%; ss alike; ff -3.9 / +3.4% at -40 C. IREF moves about that
+Core current over 1.62 / 1.8 / 1.98 V: tt at 27 C -3.1 / +2.7% (4.495 mA at 1.8 V), at -40 C
+-3.8 / +3.3%, at 105 C -2.6 / +2.3%; ss alike; ff -3.9 / +3.4% at -40 C. IREF moves about that
 much itself (Kolvar bias and bias DAC: design). At tt, 27 C, 1.8 V (sign-off's extraction): S21(2.0
-GHz) 11.27 dB, NF 2.53 dB (2.48 dB with RGATE at 1 mohm), S11 -14.56 dB, final S21 peak 1.971 GHz.
+GHz) 11.02 dB, NF 2.58 dB (2.54 dB with RGATE at 1 mohm), S11 -14.90 dB, final S21 peak 1.969 GHz.
 
 ## Inductor tolerance (review R19)
 
-Run: `signoff sim signoff/kolvar.toml inductors --corner tt|ss --at temp=-40 --at vdd=1.62
---samples 0` (extracted core): each of Lg, Ls and Ld at -5% and +5% of its design value, every case
-trimmed on its own at 27 C, 1.8 V and measured at -40 C, 1.62 V, the nominal dies' least-S21 point.
+Run: `signoff sim signoff/kolvar.toml inductors --corner tt,ss --at temp=-40 --at vdd=1.62
+--samples 0 -j 2` (extracted core; `make datasheet` runs it, after the sign-off run of this
+design): each of Lg, Ls and Ld at -5% and +5% of its design value (7.8, 1.1, 3.10 nH, read from
+the top level), every case trimmed on its own at 27 C, 1.8 V and measured at -40 C, 1.62 V.
 
 | case | tt: F, B | tt: S21 least | tt: S11 worst | ss: F, B | ss: S21 least | ss: S11 worst |
 |---|---|---|---|---|---|---|
-| Lg -5% | 3, 7 | 10.66 dB | -9.15 dB | 2, 11 | 10.58 dB | -10.60 dB |
-| Lg +5% | 2, 7 | 10.46 dB | -11.16 dB | 1, 13 | 10.76 dB | -12.97 dB |
-| Ls -5% | 2, 7 | 10.57 dB | -9.93 dB | 1, 12 | 10.72 dB | -11.61 dB |
-| Ls +5% | 3, 7 | 10.47 dB | -10.21 dB | 1, 14 | 10.70 dB | -11.50 dB |
-| Ld -5% | 3, 7 | 10.37 dB | -10.07 dB | 2, 13 | 10.75 dB | -11.64 dB |
-| Ld +5% | 2, 7 | 10.77 dB | -10.09 dB | 1, 11 | 10.64 dB | -11.75 dB |
+| Lg -5% | 3, 4 | 10.47 dB | -13.16 dB | 1, 10 | 10.70 dB | -13.84 dB |
+| Lg +5% | 2, 5 | 10.60 dB | -14.71 dB | 1, 11 | 10.90 dB | -14.95 dB |
+| Ls -5% | 3, 4 | 10.52 dB | -15.15 dB | 1, 9 | 10.75 dB | -15.65 dB |
+| Ls +5% | 3, 5 | 10.68 dB | -14.34 dB | 1, 12 | 10.81 dB | -14.34 dB |
+| Ld -5% | 3, 5 | 10.54 dB | -14.54 dB | 2, 10 | 10.76 dB | -15.87 dB |
+| Ld +5% | 2, 4 | 10.47 dB | -15.13 dB | 0, 11 | 10.81 dB | -15.32 dB |
 
-Every case trims and keeps S21 >= 10 dB (least 10.37 dB): the macro holds +-5% on each off-core
-inductor after trim. Ls +5% takes the ss die to B = 14, one code from the top.
+Every case trims and keeps S21 >= 10 dB (least 10.47 dB) and S11 under -13 dB: the macro holds
++-5% on each off-core inductor after trim. Ld +5% takes the ss die to the end band code F = 0, with
+its peak within half a step of 2.0 GHz. At IREF 40 uA the ss die with Lg +5% had no code (Kolvar
+design failures, core input centred).
 
 ## Open points
 
-- NF at tt is 2.53 dB, over the 2.3 dB target of the issue that centred the input (on pending):
+- NF at tt is 2.58 dB, over the 2.3 dB target of the issue that centred the input (on pending):
   it peaks at 2.17 GHz, above the input resonance, and Lg's Q of 10 is its largest term. The
   limit (4.0) and the stretch (3.0 at typical) hold.
-- S21 least is 10.34 dB at ff (-40 C, 1.62 V), under the issue's 10.5 dB target (on pending): the
-  trim stops at 11.0 dB at 2.0 GHz, and droop with drift takes more than 0.5 dB at ff.
+- S21 least is 10.34 dB at tt (105 C, 1.62 V), 10.47 dB on the shielded extraction (ss), under the
+  issue's 10.5 dB target (on pending): the trim stops at 11.0 dB at 2.0 GHz, and droop with drift
+  takes more than 0.5 dB.
 - The core current's supply sensitivity at -40 C (-3.9 / +3.4% at worst) is IREF's own
   (kolvar_bias, where no cascode fits at 1.62 V); the mirror and the DAC add little. On pending.
-- Core current sigma/mean after trim is 3.4% at tt (30 samples), the mirror with its DAC alone
-  4.2%: Mref's small gate area sets most of it. On pending.
+- Core current sigma/mean after trim is 4.8% at tt (30 samples; the dies split between B = 4 and
+  5, a step of one leg in 6), the mirror with its DAC alone 4.4%: Mref's small gate area sets most
+  of it. On pending.
 - The wide-swing mirror holds x near 0.44 V; M1 compresses sooner than in the first cut (input P1dB
-  -5.6 dBm at tt on the schematic core, -2.25 dBm before). No row bounds P1dB; IIP3 keeps +1.8 dBm
+  -4.9 dBm at tt on the schematic core, -2.25 dBm before). No row bounds P1dB; IIP3 keeps +1.9 dBm
   at worst.
 - S22 is poor (-2.6 to -4.6 dB over the band); the specification sets no output-match row (R21).
 - The sign-off's extraction counts the MIM plates' capacitance twice (R25); the rows hold on it and
