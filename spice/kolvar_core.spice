@@ -43,7 +43,7 @@ XM2 D vc x VSS sky130_fd_pr__nfet_01v8 w=264 l=0.15 nf=132 ad=38.3 as=1 pd=38.3 
 * through Rbig (no DC current), so Mref's
 * Vgs is M1's.
 * Mref: 7 fingers (was 3) for matching: the mirror ratio's sigma over 30 mismatch samples falls from
-* 5.9% to 3.4% (DC op at a fixed code, tt); larger costs DAC current (IOUT = core / 17.5 at the tt trim).
+* 5.9% to 3.4% (DC op at a fixed code, tt); larger costs DAC current (IOUT = core / 17.6 at the tt trim).
 * Mref and XMRC are drawn as one pair like M1 and M2 (nm is shared diffusion, counted on Mref).
 * XMRC's Vds = Vgs(Mref) - nm: >= 0.06 V over Vdsat at the worst point (ff, 105 C, 1.98 V, B = 0),
 * >= 0.3 V at the codes the dies trim to; Mref's Vds - Vdsat >= 0.16 V (ff, -40 C, 1.62 V, B = 15).
