@@ -17,7 +17,7 @@ set wr_vecnames
 * Gear integration for the supply-ramp transients: trapezoidal integration rings on the IREF
 * monitor, whose line carries the DAC's gate capacitance ("Kolvar design failures", benches).
 option method=gear
-save i(v.xdut.vcore) i(v.xdut.viref) v(vs) v(lev) v(rfout) v(rfin) v(xdut.g) v(xdut.xcore.g1) v(xdut.s) v(xdut.xcore.x) v(xdut.d) v(xdut.xcore.vc) v(vdd)
+save i(v.xdut.vcore) i(v.xdut.xmacro.viref) v(vs) v(lev) v(rfout) v(rfin) v(xdut.g) v(xdut.xmacro.xcore.g1) v(xdut.s) v(xdut.xmacro.xcore.x) v(xdut.d) v(xdut.xmacro.xcore.vc) v(vdd)
 
 * --- 1. trim point
 option temp=27
@@ -25,10 +25,10 @@ alter vdd dc=1.8
 alter @vdd[pwl] = [ 0 0 1e-6 1.8 ]
 op
 let op_core_trim = i(v.xdut.vcore)
-let op_iref_trim = i(v.xdut.viref)
+let op_iref_trim = i(v.xdut.xmacro.viref)
 print op_core_trim op_iref_trim
 tran 20n 20u 0 20n
-wrdata ramp_trim.txt i(v.xdut.vcore) i(v.xdut.viref)
+wrdata ramp_trim.txt i(v.xdut.vcore) i(v.xdut.xmacro.viref)
 ac lin 1 2e9 2e9
 let s21_trim_db = db(2 * v(rfout) / v(vs))
 print s21_trim_db
@@ -39,10 +39,10 @@ alter vdd dc=$&v_meas
 alter @vdd[pwl] = [ 0 0 1e-6 $&v_meas ]
 op
 let op_core_meas = i(v.xdut.vcore)
-let op_iref_meas = i(v.xdut.viref)
+let op_iref_meas = i(v.xdut.xmacro.viref)
 print op_core_meas op_iref_meas
 tran 20n 20u 0 20n
-wrdata ramp_meas.txt i(v.xdut.vcore) i(v.xdut.viref)
+wrdata ramp_meas.txt i(v.xdut.vcore) i(v.xdut.xmacro.viref)
 alter @vdd[pwl] = [ 0 $&v_meas 1 $&v_meas ]
 alter vton dc=1
 * IM3 lies 80 dB under the tones at the lower level: tighter tolerances for this transient only
@@ -55,6 +55,6 @@ option reltol=1e-5 abstol=1e-14 vntol=1e-8 trtol=1
 * the tones: trapezoidal integration, which adds no numerical damping at 100 points a period
 option method=trap
 tran 5p $&t_stop 0 5p
-wrdata tones.txt v(lev) v(rfout) v(xdut.g) v(xdut.xcore.g1) v(xdut.s) v(xdut.xcore.x) v(xdut.d) v(xdut.xcore.vc) v(vdd)
+wrdata tones.txt v(lev) v(rfout) v(xdut.g) v(xdut.xmacro.xcore.g1) v(xdut.s) v(xdut.xmacro.xcore.x) v(xdut.d) v(xdut.xmacro.xcore.vc) v(vdd)
 .endc
 .end

@@ -19,7 +19,7 @@ set wr_vecnames
 * Gear integration for the supply-ramp transients (trapezoidal rings on the IREF monitor, "Kolvar
 * design failures", benches); the tone transients are trapezoidal (no numerical damping).
 option method=gear
-save i(v.xdut.vcore) i(v.xdut.viref) v(vs) v(rfout)
+save i(v.xdut.vcore) i(v.xdut.xmacro.viref) v(vs) v(rfout)
 
 * --- 1. trim point, trimmed codes
 option temp=27
@@ -27,10 +27,10 @@ alter vdd dc=1.8
 alter @vdd[pwl] = [ 0 0 1e-6 1.8 ]
 op
 let op_core_trim = i(v.xdut.vcore)
-let op_iref_trim = i(v.xdut.viref)
+let op_iref_trim = i(v.xdut.xmacro.viref)
 print op_core_trim op_iref_trim
 tran 20n 20u 0 20n
-wrdata ramp_trim.txt i(v.xdut.vcore) i(v.xdut.viref)
+wrdata ramp_trim.txt i(v.xdut.vcore) i(v.xdut.xmacro.viref)
 ac lin 1 2e9 2e9
 let s21_trim_db = db(2 * v(rfout) / v(vs))
 print s21_trim_db
@@ -55,11 +55,11 @@ foreach bc 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   option method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6
   op
   let opc = i(v.xdut.vcore)
-  let opi = i(v.xdut.viref)
+  let opi = i(v.xdut.xmacro.viref)
   echo "op_core_b$bc = $&opc"
   echo "op_iref_b$bc = $&opi"
   tran 20n 20u 0 20n
-  wrdata ramp_b{$bc}.txt i(v.xdut.vcore) i(v.xdut.viref)
+  wrdata ramp_b{$bc}.txt i(v.xdut.vcore) i(v.xdut.xmacro.viref)
   destroy all
   * the tones, supply held. Two tones: IM3 lies 80 dB under the tones at the lower level, so
   * tight tolerances ("Kolvar benches: design and ngspice facts", the iip3 measurement).

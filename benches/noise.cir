@@ -26,7 +26,7 @@ alter vdd dc=$&v_meas
 alter @vdd[pwl] = [ 0 0 1e-6 $&v_meas ]
 op
 let op_core_meas = i(v.xdut.vcore)
-let op_iref_meas = i(v.xdut.viref)
+let op_iref_meas = i(v.xdut.xmacro.viref)
 print op_core_meas op_iref_meas
 noise v(rfout) vs lin 35 1.83e9 2.17e9
 setplot previous

@@ -25,11 +25,11 @@ alter vdd dc=1.8
 alter @vdd[pwl] = [ 0 0 1e-6 1.8 ]
 op
 let op_core_trim = i(v.xdut.vcore)
-let op_iref_trim = i(v.xdut.viref)
+let op_iref_trim = i(v.xdut.xmacro.viref)
 print op_core_trim op_iref_trim
-save i(v.xdut.vcore) i(v.xdut.viref)
+save i(v.xdut.vcore) i(v.xdut.xmacro.viref)
 tran 20n 20u 0 20n
-wrdata ramp_trim.txt i(v.xdut.vcore) i(v.xdut.viref)
+wrdata ramp_trim.txt i(v.xdut.vcore) i(v.xdut.xmacro.viref)
 delete all
 destroy all
 sp lin 1 2e9 2e9
@@ -42,11 +42,11 @@ alter vdd dc=$&v_meas
 alter @vdd[pwl] = [ 0 0 1e-6 $&v_meas ]
 op
 let op_core_meas = i(v.xdut.vcore)
-let op_iref_meas = i(v.xdut.viref)
+let op_iref_meas = i(v.xdut.xmacro.viref)
 print op_core_meas op_iref_meas
-save i(v.xdut.vcore) i(v.xdut.viref)
+save i(v.xdut.vcore) i(v.xdut.xmacro.viref)
 tran 20n 20u 0 20n
-wrdata ramp_meas.txt i(v.xdut.vcore) i(v.xdut.viref)
+wrdata ramp_meas.txt i(v.xdut.vcore) i(v.xdut.xmacro.viref)
 delete all
 destroy all
 sp lin 991 0.1e9 10e9

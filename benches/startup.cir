@@ -20,33 +20,33 @@ set wr_vecnames
 option method=gear
 * Only the vectors written or printed are kept: the extracted core has thousands of nodes,
 * and every node of every transient step would fill ngspice's memory.
-save i(v.xdut.vcore) i(v.xdut.viref) i(vdd) i(v.xdut.xbias.vsumon) v(rfin) v(rfout)
+save i(v.xdut.vcore) i(v.xdut.xmacro.viref) i(vdd) i(v.xdut.xmacro.xbias.vsumon) v(rfin) v(rfout)
 option temp=$&t_meas
 alter vdd dc=$&v_meas
 
 * --- 1. operating point at the measure point
 op
 let op_core_meas = i(v.xdut.vcore)
-let op_iref_meas = i(v.xdut.viref)
+let op_iref_meas = i(v.xdut.xmacro.viref)
 print op_core_meas op_iref_meas
 
 * --- 2. supply ramp of 1 us
 alter @vdd[pwl] = [ 0 0 1e-6 $&v_meas ]
 tran 10n 20u 0 10n
-wrdata ramp_meas.txt i(v.xdut.vcore) i(v.xdut.viref) i(vdd) i(v.xdut.xbias.vsumon) v(rfin) v(rfout)
+wrdata ramp_meas.txt i(v.xdut.vcore) i(v.xdut.xmacro.viref) i(vdd) i(v.xdut.xmacro.xbias.vsumon) v(rfin) v(rfout)
 destroy all
 
 * --- 3. supply ramp of 100 us
 alter @vdd[pwl] = [ 0 0 100e-6 $&v_meas ]
 tran 100n 130u 0 100n
-wrdata ramp100.txt i(v.xdut.vcore) i(v.xdut.viref)
+wrdata ramp100.txt i(v.xdut.vcore) i(v.xdut.xmacro.viref)
 destroy all
 
 * --- 4. power-down and its release
 alter @vdd[pwl] = [ 0 0 1e-6 $&v_meas ]
 alter @vpdctl[pwl] = [ 0 0 20e-6 0 20.01e-6 1 45e-6 1 45.01e-6 0 ]
 tran 20n 75u 0 20n
-wrdata pdcycle.txt i(v.xdut.vcore) i(v.xdut.viref) i(vdd) v(rfin) v(rfout)
+wrdata pdcycle.txt i(v.xdut.vcore) i(v.xdut.xmacro.viref) i(vdd) v(rfin) v(rfout)
 destroy all
 
 * --- 5. band bank at its end codes: the supply current, powered and in power-down

@@ -12,11 +12,11 @@ set wr_vecnames
 option method=gear
 * Only the vectors written or printed are kept: the extracted core has thousands of nodes,
 * and every node of every transient step would fill ngspice's memory.
-save i(v.xdut.vcore) i(v.xdut.viref)
+save i(v.xdut.vcore) i(v.xdut.xmacro.viref)
 option temp=$&t_meas
 alter vdd dc=$&v_meas
 alter @vdd[pwl] = [ 0 0 1e-6 $&v_meas ]
 tran 20n 30u 0 20n
-wrdata kick.txt i(v.xdut.vcore) i(v.xdut.viref)
+wrdata kick.txt i(v.xdut.vcore) i(v.xdut.xmacro.viref)
 .endc
 .end

@@ -21,13 +21,13 @@ alter @vdd[pwl] = [ 0 0 1e-6 1.8 ]
 * Operating-point check at the trim point, B = 8, F = 3 (R10).
 op
 let op_core_trim = i(v.xdut.vcore)
-let op_iref_trim = i(v.xdut.viref)
+let op_iref_trim = i(v.xdut.xmacro.viref)
 print op_core_trim op_iref_trim
 * only the two monitor currents are kept from the transient (the extracted core has thousands of
 * nodes); `delete all` lets the .sp analyses keep their S-parameters again
-save i(v.xdut.vcore) i(v.xdut.viref)
+save i(v.xdut.vcore) i(v.xdut.xmacro.viref)
 tran 20n 20u 0 20n
-wrdata ramp_trim.txt i(v.xdut.vcore) i(v.xdut.viref)
+wrdata ramp_trim.txt i(v.xdut.vcore) i(v.xdut.xmacro.viref)
 delete all
 destroy all
 

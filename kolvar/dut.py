@@ -18,7 +18,7 @@ Logic pins are VCVS from VDD with gain 0 or 1, so a logic 1 follows the supply w
 goes (ramp, alter); the trim alters the gains. The supply is `Vdd vdd 0 dc V pwl(0 0 1u V)`: its dc
 value for `op`, a 1 us ramp from 0 for the transient of the operating-point check.
 
-The operating-point check: i(v.xdut.vcore) and i(v.xdut.viref) from `op` must agree within 2% with
+The operating-point check: i(v.xdut.vcore) and i(v.xdut.xmacro.viref) from `op` must agree within 2% with
 their settled values at the end of a supply-ramp transient, at the trim point and at the measure
 point; a log with ngspice's transient-op fallback fails (kolvar.ngspice.check_log).
 """
@@ -118,7 +118,7 @@ def write_fixture(rundir, kind, band_code, bias_code, t_meas=TEMP_TRIM, v_meas=V
                                                  v_meas=v_meas, inductors=inductors))
 
 
-def settled(path, names=("i(v.xdut.vcore)", "i(v.xdut.viref)"), strict=True):
+def settled(path, names=("i(v.xdut.vcore)", "i(v.xdut.xmacro.viref)"), strict=True):
     """Settled values at the end of a supply-ramp transient written by wrdata: the mean of the last
     tenth of the run. Raises OpCheckFailed when the last two tenths differ by more than 0.2% (or
     1 nA); with strict False, it returns the last tenth's mean all the same (the start-up bench reads
@@ -159,7 +159,7 @@ def point_values(log, rundir, point, strict=True):
     `op_core_<point>` and `op_iref_<point>` after `op`, and writes ramp_<point>.txt (time, the two
     currents) from the ramp transient."""
     op = read_prints(log, [f"op_core_{point}", f"op_iref_{point}"])
-    op = {"i(v.xdut.vcore)": op[f"op_core_{point}"], "i(v.xdut.viref)": op[f"op_iref_{point}"]}
+    op = {"i(v.xdut.vcore)": op[f"op_core_{point}"], "i(v.xdut.xmacro.viref)": op[f"op_iref_{point}"]}
     return op, settled(Path(rundir, f"ramp_{point}.txt"), strict=strict)
 
 

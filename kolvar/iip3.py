@@ -77,29 +77,40 @@ def levels_spice(segments, t_stop):
 
 
 def device_nodes():
-    """Flattened node names of the terminals of DEVICES, from spice/kolvar_core.spice and the top
-    level: a core port maps to the top level's net, a top-level port to the fixture's net."""
+    """Flattened node names of the terminals of DEVICES, from spice/kolvar_core.spice, the macro
+    (spice/kolvar_macro.spice) and the top level: a core port maps to the macro's net, a macro port
+    to the top level's net, a top-level port to the fixture's net."""
     def subckt_ports(text, name):
         m = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.M | re.I)
         if not m:
             raise OutputError(f"no .subckt {name}")
         return [p.lower() for p in m.group(1).split() if "=" not in p]
 
+    def instance_nets(text, inst, where):
+        m = re.search(rf"^{inst}\s+(.*)$", text, re.M | re.I)
+        if not m:
+            raise OutputError(f"{where} has no {inst} line")
+        return [n.lower() for n in m.group(1).split()]
+
     core_text = (ROOT / "spice" / "kolvar_core.spice").read_text()
+    macro_text = (ROOT / "spice" / "kolvar_macro.spice").read_text()
     top_text = (ROOT / "spice" / "kolvar.spice").read_text()
-    core_ports = subckt_ports(core_text, "kolvar_core")
-    top_ports = subckt_ports(top_text, "kolvar")
-    xcore = re.search(r"^Xcore\s+(.*)$", top_text, re.M | re.I).group(1).split()
-    core_to_top = dict(zip(core_ports, [n.lower() for n in xcore]))
+    core_to_macro = dict(zip(subckt_ports(core_text, "kolvar_core"),
+                             instance_nets(macro_text, "Xcore", "kolvar_macro")))
+    macro_to_top = dict(zip(subckt_ports(macro_text, "kolvar_macro"),
+                            instance_nets(top_text, "Xmacro", "kolvar")))
     fixture_nets = "rfin rfout vdd 0 pd b3 b2 b1 b0 f2 f1 f0".split()
-    top_to_fixture = dict(zip(top_ports, fixture_nets))
+    top_to_fixture = dict(zip(subckt_ports(top_text, "kolvar"), fixture_nets))
 
     def flat(node):
         node = node.lower()
-        if node in core_to_top:
-            top = core_to_top[node]
-            return top_to_fixture.get(top, f"xdut.{top}")
-        return f"xdut.xcore.{node}"
+        if node not in core_to_macro:
+            return f"xdut.xmacro.xcore.{node}"
+        macro = core_to_macro[node]
+        if macro not in macro_to_top:
+            return f"xdut.xmacro.{macro}"
+        top = macro_to_top[macro]
+        return top_to_fixture.get(top, f"xdut.{top}")
 
     nodes = {}
     for device in DEVICES:

@@ -11,7 +11,8 @@ A run fails (raises NgspiceError or a subclass) on: a non-zero exit, an error li
 fallback (R10), an output file that is missing, empty or garbled, and more rows than allowed.
 
 The deck stack of the macro is written by `write_stack`: $SIGNOFF_HEADER (models, corner, seed,
-temperature), $SIGNOFF_NETLIST (kolvar_core with band and DAC, kolvar_bias), spice/kolvar.spice.
+temperature), $SIGNOFF_NETLIST (kolvar_core with band and DAC, kolvar_bias), kolvar_macro's own lines
+(spice/kolvar_macro.spice, with the bench's IREF monitor), spice/kolvar.spice.
 Hand runs go through `signoff sim` too: without SIGNOFF_HEADER there is no stack.
 """
 import os
@@ -190,12 +191,44 @@ def write_stack(rundir, netlist=None):
     own = Path(rundir, "cells.spice").resolve()
     own.write_text(split_vc(netlist(text) if netlist is not None else text))
     files[1] = own
-    files.append(ROOT / "spice" / "kolvar.spice")
-    lines = ["* The macro's deck stack: sign-off header, sign-off netlist (or the run's own copy of"
-             " it), top level."]
+    macro = Path(rundir, "macro.spice").resolve()
+    macro.write_text(macro_with_monitor((ROOT / "spice" / "kolvar_macro.spice").read_text()))
+    files += [macro, ROOT / "spice" / "kolvar.spice"]
+    lines = ["* The macro's deck stack: sign-off header, the run's own copy of the sign-off netlist,"
+             " kolvar_macro with its IREF monitor, top level."]
     lines += [f".include {f}" for f in files]
     Path(rundir, "stack.spice").write_text("\n".join(lines) + "\n")
     return files
+
+
+def macro_with_monitor(text):
+    """kolvar_macro's own lines (the .subckt kolvar_macro block of spice/kolvar_macro.spice, without
+    the file's .include lines: the sign-off netlist holds the core and the bias) with a 0 V monitor
+    between the core's IREF and the bias's: the bias's IREF port moves to node irb, and
+    `VIREF IREF irb 0` joins them, so i(v.xdut.xmacro.viref) is IREF, the current the bias sinks.
+    Raises NgspiceError when the file holds no kolvar_macro block or no single Xbias line on IREF."""
+    block, inside = [], False
+    for line in text.splitlines():
+        head = line.split()
+        low = [h.lower() for h in head]
+        if len(low) > 1 and low[0] == ".subckt" and low[1] == "kolvar_macro":
+            inside = True
+        if inside:
+            block.append(line)
+            if low and low[0] == ".ends":
+                break
+    if not block or not block[-1].lower().startswith(".ends"):
+        raise NgspiceError("spice/kolvar_macro.spice holds no whole .subckt kolvar_macro")
+    bias = [i for i, line in enumerate(block) if line.split() and line.split()[0].lower() == "xbias"]
+    if len(bias) != 1 or block[bias[0]].split()[1].lower() != "iref":
+        raise NgspiceError("kolvar_macro has no single Xbias line with IREF as its first port")
+    head = block[bias[0]].split()
+    head[1] = "irb"
+    block[bias[0]] = " ".join(head)
+    block.insert(bias[0] + 1, "VIREF IREF irb 0   $ the bench's IREF monitor "
+                 "(kolvar.ngspice.macro_with_monitor)")
+    return "* kolvar_macro (spice/kolvar_macro.spice) with the bench's IREF monitor\n" + \
+        "\n".join(block) + "\n"
 
 
 def split_vc(text):

@@ -19,7 +19,7 @@ and metal4 in `planeorder`:
    the pair's and the output block's labels are the core's own nets), the same device cards as
    the sign-off's netlist, the capacitors sorted by their nets (Magic's order changes from run to
    run). Nets that carry no label keep Magic's generated names (a_X_Y#); nothing probes them.
-   Every core node that a bench or script probes (xdut.xcore.NAME) must be found.
+   Every core node that a bench or script probes (xdut.xmacro.xcore.NAME) must be found.
 4. Prints the total wiring capacitance of the three extractions and the capacitance across Cblk
    (g1-G), C1 (D-OUT) and from g1 to S.
 
@@ -304,12 +304,12 @@ def capacitance(text):
 
 
 def probed_nodes():
-    """Core nodes that the benches and scripts probe by name (xdut.xcore.NAME)."""
+    """Core nodes that the benches and scripts probe by name (xdut.xmacro.xcore.NAME)."""
     found = set()
     for path in list((ROOT / "benches").glob("*.cir")) + list((ROOT / "kolvar").glob("*.py")):
         if path.resolve() == Path(__file__).resolve():
             continue
-        found |= {m.lower() for m in re.findall(r"xdut\.xcore\.(\w+)", path.read_text(), re.I)}
+        found |= {m.lower() for m in re.findall(r"xdut\.xmacro\.xcore\.(\w+)", path.read_text(), re.I)}
     return found
 
 

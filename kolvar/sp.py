@@ -75,7 +75,7 @@ def measure(base=None, inductors=None):
         # the reference mirror with its DAC alone (R28): core current over IREF x (2 + B), the
         # mirror ratio at the kept code, free of IREF's own mismatch and of the trim's steps
         "mirror_gain": ramp["i(v.xdut.vcore)"]
-        / (ramp["i(v.xdut.viref)"] * (DAC_BASE_LEGS + trim.bias_code)),
+        / (ramp["i(v.xdut.xmacro.viref)"] * (DAC_BASE_LEGS + trim.bias_code)),
         "band_code": trim.band_code,
         "bias_code": trim.bias_code,
         "final_peak_ghz": trim.final_peak_hz / 1e9,

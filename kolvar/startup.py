@@ -7,8 +7,12 @@ Runs, all on the die of $SIGNOFF_HEADER:
   events/     benches/startup.cir      the sign-off netlist with a 0 V monitor in the start-up
                                        branch's ground return; op, 1 us and 100 us supply ramps, a
                                        power-down cycle, the band bank's end codes
-  reference/  benches/startup_ref.cir  the sign-off netlist with the start-up branch (XSTART)
-                                       removed and the loop kicked on by an ideal current pulse
+  reference/  benches/startup_ref.cir  the sign-off netlist with the start-up branch removed and
+                                       the loop kicked on by an ideal current pulse
+
+The start-up branch is kolvar_bias's XSTART: its instance line in the schematic, or, in a flat
+extraction of the drawn bias, every device with a terminal on one of its xstart_* nets (with the
+capacitances on those nets).
 
 start_ratio (R9) is IREF settled after each event (1 us ramp, 100 us ramp, PD release) over IREF
 settled in the reference run, printed once per event. A kick that leaves the loop off leaves no
@@ -33,34 +37,79 @@ PD_WINDOWS = ((38e-6, 40e-6), (43e-6, 45e-6))            # PD rises at 20 us, fa
 PD_SLOPE_A = 0.05e-6        # the two PD windows may differ by 0.05 uA or 10%, whichever is more
 
 
-def start_line(text):
-    """Index of the one XSTART line (the start-up branch) inside kolvar_bias."""
+def bias_body(text):
+    """(lines, first, end) of the one .subckt kolvar_bias in the netlist: lines[first] is its
+    .subckt line, lines[end] its .ends."""
     lines = text.split("\n")
     body = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt kolvar_bias ")]
     if len(body) != 1:
         raise NgspiceError("the netlist holds no single .subckt kolvar_bias")
-    end = next(i for i in range(body[0], len(lines)) if lines[i].lower().startswith(".ends"))
-    found = [i for i in range(body[0], end) if re.match(r"xstart\s", lines[i], re.I)]
-    if len(found) != 1:
-        raise NgspiceError(f"kolvar_bias holds {len(found)} XSTART lines, not one")
-    return lines, found[0]
+    end = next((i for i in range(body[0], len(lines)) if lines[i].lower().startswith(".ends")), None)
+    if end is None:
+        raise NgspiceError("kolvar_bias has no .ends")
+    return lines, body[0], end
+
+
+def start_branch(text):
+    """(lines, [(index, kind)]) of the start-up branch inside kolvar_bias: in the schematic, its one
+    XSTART line (kind "sub"); in Magic's flat extraction, every device with a terminal on one of
+    XSTART's inner nets, named xstart_* (kind "dev"), and every capacitor on those nets (kind "cap").
+    Raises NgspiceError when there is neither, or both."""
+    lines, first, end = bias_body(text)
+    found = []
+    for i in range(first + 1, end):
+        fields = lines[i].split()
+        if not fields or fields[0].startswith(("*", "+")):
+            continue
+        name = fields[0].lower()
+        if name == "xstart":
+            found.append((i, "sub"))
+        elif name.startswith("x") and any(f.lower().startswith("xstart_") for f in fields[1:5]):
+            found.append((i, "dev"))
+        elif name.startswith("c") and any(f.lower().startswith("xstart_") for f in fields[1:3]):
+            found.append((i, "cap"))
+    kinds = {kind for _, kind in found}
+    if not found or ("sub" in kinds and len(kinds) > 1) or [k for _, k in found].count("sub") > 1:
+        raise NgspiceError("kolvar_bias holds no single start-up branch (one XSTART line, or "
+                           f"devices on xstart_* nets): found {sorted(kinds) or 'none'}")
+    if kinds == {"cap"}:
+        raise NgspiceError("kolvar_bias has capacitors on xstart_* nets but no start-up device")
+    return lines, found
 
 
 def with_monitor(text):
-    """The netlist with XSTART's ground return through VSUMON, a 0 V monitor."""
-    lines, i = start_line(text)
-    fields = lines[i].split()
-    if len(fields) != 7 or fields[4].upper() != "VSS":
-        raise NgspiceError(f"XSTART's fourth port is not VSS: {lines[i]!r}")
-    fields[4] = "vss_su"
-    lines[i] = " ".join(fields) + "\nVSUMON vss_su VSS 0   $ start-up branch's current (bench)"
+    """The netlist with the start-up branch's ground return through VSUMON, a 0 V monitor: XSTART's
+    VSS port (schematic), or the drain and source terminals on VSS of the branch's devices
+    (extraction; their bodies stay on VSS)."""
+    lines, found = start_branch(text)
+    moved = 0
+    for i, kind in found:
+        fields = lines[i].split()
+        if kind == "sub":
+            if len(fields) != 7 or fields[4].upper() != "VSS":
+                raise NgspiceError(f"XSTART's fourth port is not VSS: {lines[i]!r}")
+            fields[4] = "vss_su"
+            moved += 1
+        elif kind == "dev":
+            for k in (1, 3):
+                if fields[k].upper() == "VSS":
+                    fields[k] = "vss_su"
+                    moved += 1
+        lines[i] = " ".join(fields)
+    if not moved:
+        raise NgspiceError("the start-up branch has no terminal on VSS to monitor")
+    last = max(i for i, _ in found)
+    lines[last] += "\nVSUMON vss_su VSS 0   $ start-up branch's current (bench)"
     return "\n".join(lines)
 
 
 def without_start(text):
-    """The netlist with the start-up branch removed and the kick pulse in its place."""
-    lines, i = start_line(text)
-    lines[i] = KICK + "   $ reference run: start-up branch removed (bench)"
+    """The netlist with the start-up branch removed (with the capacitors on its inner nets, in an
+    extraction) and the kick pulse in its place."""
+    lines, found = start_branch(text)
+    for i, _ in found:
+        lines[i] = "* start-up branch removed (bench): " + lines[i]
+    lines[found[0][0]] += "\n" + KICK + "   $ reference run: start-up branch removed (bench)"
     return "\n".join(lines)
 
 
@@ -81,7 +130,7 @@ def measure():
                          netlist=with_monitor)
     log = run("startup.cir", events, max_rows=50_000)
     err_meas = dut.point_error(log, events, "meas")
-    names = ("i(v.xdut.viref)", "i(v.xdut.vcore)", "i(vdd)", "i(v.xdut.xbias.vsumon)")
+    names = ("i(v.xdut.xmacro.viref)", "i(v.xdut.vcore)", "i(vdd)", "i(v.xdut.xmacro.xbias.vsumon)")
     # Each event is read at its fixed time (the last tenth of its run), settled or not.
     ramp1 = dut.settled(events / "ramp_meas.txt", names, strict=False)
     ramp100 = dut.settled(events / "ramp100.txt", names[:2], strict=False)
@@ -92,7 +141,7 @@ def measure():
     reference = dut.prepare(base / "reference", "startup_ref.cir", "startup", trim, t_meas, v_meas,
                             netlist=without_start)
     run("startup_ref.cir", reference, max_rows=50_000)
-    iref_ref = dut.settled(reference / "kick.txt", names[:2])["i(v.xdut.viref)"]
+    iref_ref = dut.settled(reference / "kick.txt", names[:2])["i(v.xdut.xmacro.viref)"]
     if iref_ref < KICK_MIN_A:
         raise NgspiceError(f"the kick left the loop off (IREF {iref_ref:.3g} A): no reference")
 
@@ -106,15 +155,15 @@ def measure():
 
     bank = read_prints(log, ["bank_f0_pd0", "bank_f7_pd0", "bank_f0_pd1", "bank_f7_pd1"])
     return [
-        ("start_ratio", ramp1["i(v.xdut.viref)"] / iref_ref),      # after a 1 us supply ramp
-        ("start_ratio", ramp100["i(v.xdut.viref)"] / iref_ref),    # after a 100 us supply ramp
-        ("start_ratio", pdcycle["i(v.xdut.viref)"] / iref_ref),    # after power-down is released
-        ("iref_ua", 1e6 * ramp1["i(v.xdut.viref)"]),
+        ("start_ratio", ramp1["i(v.xdut.xmacro.viref)"] / iref_ref),      # after a 1 us supply ramp
+        ("start_ratio", ramp100["i(v.xdut.xmacro.viref)"] / iref_ref),    # after a 100 us supply ramp
+        ("start_ratio", pdcycle["i(v.xdut.xmacro.viref)"] / iref_ref),    # after power-down is released
+        ("iref_ua", 1e6 * ramp1["i(v.xdut.xmacro.viref)"]),
         ("iref_reference_ua", 1e6 * iref_ref),
         ("core_ma", 1e3 * ramp1["i(v.xdut.vcore)"]),
         ("power_mw", 1e3 * v_meas * ramp1["i(vdd)"]),
         ("pd_ua", 1e6 * pd_late),
-        ("startup_branch_ua", 1e6 * ramp1["i(v.xdut.xbias.vsumon)"]),
+        ("startup_branch_ua", 1e6 * ramp1["i(v.xdut.xmacro.xbias.vsumon)"]),
         ("port_dc_shift_mv", 1e3 * max(shifts)),
         ("bank_dc_delta_ua", 1e6 * abs(bank["bank_f0_pd0"] - bank["bank_f7_pd0"])),
         ("bank_pd_delta_ua", 1e6 * abs(bank["bank_f0_pd1"] - bank["bank_f7_pd1"])),

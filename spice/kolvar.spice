@@ -1,7 +1,8 @@
 * Kolvar: the macro's top level, as the receiver chip sees it.
-* The core (kolvar_core, with its band bank and DAC) and the bias (kolvar_bias) are NOT included
-* here: a bench takes them from the sign-off netlist; a hand run includes spice/kolvar_core.spice
-* and spice/kolvar_bias.spice itself, before this file.
+* The macro (kolvar_macro: the core, with its band bank and DAC, and the bias) is NOT included
+* here: a bench takes the core and the bias from the sign-off netlist and kolvar_macro's own lines
+* from spice/kolvar_macro.spice (kolvar.ngspice.write_stack); a hand run includes
+* spice/kolvar_macro.spice itself, before this file.
 .include kolvar_ind.spice
 * RVC: the wiring between VC's decoupling and the cascode M2's gates, which the C-only extraction
 * drops, as do the kit's MOS cards (rgatemod = 0) for the gate itself (review R26). The benches put
@@ -79,8 +80,8 @@ VCORE VDD vdl 0
 * review R27) keeps the kept band codes inner ones: F = 3 at tt, 1 at ss, 4 at ff (sp, 27 C,
 * 1.8 V, extracted core), and the 90 mismatch dies at -40 C, 1.62 V at F = 1 to 4.
 XLd vdl D kolvar_ind L={ld}
-Xcore G S D RF_OUT VDD VSS irc PD B3 B2 B1 B0 F2 F1 F0 kolvar_core
-* VIREF: 0 V monitor between core IREF (irc) and bias IREF (irb): i(VIREF) is IREF.
-VIREF irc irb 0
-Xbias irb VDD VSS PD kolvar_bias
+* The macro: the drawn cell kolvar_macro (spice/kolvar_macro.spice: the core and the bias, IREF
+* inside). A bench puts a 0 V monitor VIREF in its own copy of kolvar_macro, between the core's and
+* the bias's IREF (kolvar.ngspice.macro_with_monitor): i(v.xdut.xmacro.viref) is IREF.
+Xmacro G S D RF_OUT VDD VSS PD B3 B2 B1 B0 F2 F1 F0 kolvar_macro
 .ends kolvar

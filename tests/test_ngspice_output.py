@@ -97,19 +97,19 @@ def test_no_signoff_header_fails(tmp_path, monkeypatch):
 
 
 def test_op_check():
-    ref = {"i(v.xdut.vcore)": 4.5e-3, "i(v.xdut.viref)": 10e-6}
-    assert dut.op_check({"i(v.xdut.vcore)": -4.55e-3, "i(v.xdut.viref)": 10.1e-6}, ref) < 0.02
+    ref = {"i(v.xdut.vcore)": 4.5e-3, "i(v.xdut.xmacro.viref)": 10e-6}
+    assert dut.op_check({"i(v.xdut.vcore)": -4.55e-3, "i(v.xdut.xmacro.viref)": 10.1e-6}, ref) < 0.02
     with pytest.raises(dut.OpCheckFailed):
-        dut.op_check({"i(v.xdut.vcore)": 4.5e-3, "i(v.xdut.viref)": 10.3e-6}, ref)
+        dut.op_check({"i(v.xdut.vcore)": 4.5e-3, "i(v.xdut.xmacro.viref)": 10.3e-6}, ref)
     with pytest.raises(dut.OpCheckFailed):
-        dut.op_check({"i(v.xdut.vcore)": 4.5e-3, "i(v.xdut.viref)": 0.0},
-                     {"i(v.xdut.vcore)": 4.5e-3, "i(v.xdut.viref)": 0.0})
+        dut.op_check({"i(v.xdut.vcore)": 4.5e-3, "i(v.xdut.xmacro.viref)": 0.0},
+                     {"i(v.xdut.vcore)": 4.5e-3, "i(v.xdut.xmacro.viref)": 0.0})
 
 
 def test_unsettled_ramp_fails(tmp_path):
     rows = "\n".join(f" {t:.6e} {4.5e-3 * t / 20e-6:.6e} {1e-5:.6e}" for t in
                      [i * 1e-7 for i in range(201)])
-    (tmp_path / "ramp.txt").write_text(" time i(v.xdut.vcore) i(v.xdut.viref)\n" + rows + "\n")
+    (tmp_path / "ramp.txt").write_text(" time i(v.xdut.vcore) i(v.xdut.xmacro.viref)\n" + rows + "\n")
     with pytest.raises(dut.OpCheckFailed):
         dut.settled(tmp_path / "ramp.txt")
 
