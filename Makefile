@@ -6,7 +6,8 @@
 #   make trim [DIE=tt | DIE=ff_seed3]      trim one simulated die at 27 C, 1.8 V; print its codes
 #   make sizing                            the core's sizing sweep (doc/sizing/)
 #   make test                              pytest, then the whole sign-off run
-#   make layout                            the core drawn by Magic (layout/kolvar_core.tcl) into build/layout
+#   make layout                            the core and the bias drawn by Magic (layout/kolvar_core.tcl,
+#                                          layout/kolvar_bias.tcl) into build/layout
 #   make extract                           the sign-off's extraction of the drawn core (build/extracted)
 #   make extract-shielded                  the project's own shielded extraction of the drawn core (review
 #                                          R25: the MIM plane between metal3 and metal4 in a copy of the
@@ -61,12 +62,19 @@ signoff: $(DEPS) layout
 # The core drawn by its script from the kit's generators; Magic writes every cell into build/layout.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SRC := $(wildcard layout/*.tcl)
-layout: build/layout/kolvar_core.mag
+layout: build/layout/kolvar_core.mag build/layout/kolvar_bias.mag
 build/layout/kolvar_core.mag: $(LAYOUT_SRC)
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/kolvar_core.tcl > magic.log 2>&1 \
 	  || { tail -n 30 magic.log >&2; exit 1; }
 	@grep -q "^kolvar_core built" build/layout/magic.log || { tail -n 30 build/layout/magic.log >&2; exit 1; }
+
+# The bias (kolvar_bias) by its own script, in the same folder.
+build/layout/kolvar_bias.mag: layout/kolvar_bias.tcl layout/common.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/kolvar_bias.tcl > magic_bias.log 2>&1 \
+	  || { tail -n 30 magic_bias.log >&2; exit 1; }
+	@grep -q "^kolvar_bias built" build/layout/magic_bias.log || { tail -n 30 build/layout/magic_bias.log >&2; exit 1; }
 
 extract: layout
 	signoff extract signoff/kolvar_core.toml kolvar_core
