@@ -12,7 +12,8 @@
 #   make extract-shielded                  the project's own shielded extraction of the drawn core (review
 #                                          R25: the MIM plane between metal3 and metal4 in a copy of the
 #                                          kit's Magic deck) into build/shielded; prints both totals
-#   make layout-png                        doc/kolvar_core_layout.png, the layout's picture (committed)
+#   make layout-png                        doc/kolvar_core_layout.png and doc/kolvar_bias_layout.png, the
+#                                          layouts' pictures (committed)
 #   make signoff                           the layout, then the three sign-off runs: the core, the macro,
 #                                          then the sp rows on the shielded extraction (review R25)
 #   make datasheet                         doc/datasheet.md and its plots from the last sign-off run (make
@@ -86,6 +87,7 @@ extract-shielded: extract
 
 layout-png: layout
 	$${PYTHON_EXE:-python3} layout/png.py build/layout/kolvar_core.gds doc/kolvar_core_layout.png
+	$${PYTHON_EXE:-python3} layout/png.py build/layout/kolvar_bias.gds doc/kolvar_bias_layout.png
 
 # The behavioural model at one corner: the model bench through the sign-off, then its table of
 # errors per code (kolvar/model_table.py). About 12 minutes a corner on one thread.

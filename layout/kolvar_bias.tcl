@@ -17,13 +17,16 @@
 #         guard-ring strips; the dummies (one finger, every terminal on VSS) stand at both ends;
 #       XMNO, north half (8 fingers). Both halves face the pair row with their gate contacts; the
 #         gate line kick (XMN1's diode) is one metal1 plate from each half to the pair's gate bars.
+#     No riser crosses an active unit but the two VSS risers, mirrored about XMN1 (over 2B and
+#     2C): ns and pg leave their tracks over the west dummy, kick leaves from the plate north of
+#     the row, IREF runs west past the row's end to its pin.
 #   the channel: kick and pg (metal2) from the NMOS block east under the mirror to the logic.
 #   the PMOS mirror (north, centre x 63.5): one generated device of 10 fingers (w=8 l=4 each), its
 #     drain stripes A B B A (A: XMP1, kick; B: XMP2, pg, the diode), one dummy finger at each end
 #     (gate, source and drain on VDD), gates on a pg bar along its south contacts.
 #   RS (res_high_po_1p41, l = 28.65) at the north-west in its own guard ring, 4 um or more from
-#     every MOS device: VSS head west onto the VSS column at the west edge, ns head east onto the
-#     ns riser from the pair row.
+#     every MOS device: VSS head west onto the west VSS pin's column, ns head east, fed from the
+#     ns riser by a metal2 run under RS.
 #   the logic at the north-east: the PD inverter (XMIP, XMIN), the clamps XMPD and XMND and the
 #     start-up branch's XMSP1, XMSN1..3 in two rows (NMOS on a VSS rail, PMOS under a VDD rail)
 #     with five gate lines between them (PD, kick, sx, pdb, pg); above them the start-up pull-up
@@ -204,8 +207,10 @@ proc build_kolvar_bias {} {
         }
     }
     set x2a [lindex $xu 0]; set x2d [lindex $xu 4]
-    kolvar_bias::hline metal2 [expr {$x2a - ($nnf/2.0-1)*$p - 0.16}] [expr {$x2d + ($nnf/2.0-1)*$p + 0.16}] $tpg 0.6
-    kolvar_bias::hline metal2 [expr {$x2a - $nnf*$p/2.0 - 0.16}] [expr {$x2d + $nnf*$p/2.0 + 0.16}] $tns 0.6
+    # pg and ns leave the row over the west dummy (xpg, xns), so that no riser crosses a unit
+    set xns 9.5; set xpg 12.4
+    kolvar_bias::hline metal2 [expr {$xpg - 0.19}] [expr {$x2d + ($nnf/2.0-1)*$p + 0.16}] $tpg 0.6
+    kolvar_bias::hline metal2 [expr {$xns - 0.19}] [expr {$x2d + $nnf*$p/2.0 + 0.16}] $tns 0.6
     kolvar_bias::hline metal2 $xr0 $xre $tvs 0.6
     # gate bars along the pair's pads, north and south (every unit fed from both ends), from
     # 2A's first finger to 2D's last
@@ -241,7 +246,10 @@ proc build_kolvar_bias {} {
     set sw [expr {$xN1 - $nfs*$p/2.0}]; set se [expr {$xN1 + $nfs*$p/2.0}]
     set rw [expr {$xN1 - [dict get $gs hx]}]; set re [expr {$xN1 + [dict get $gs hx]}]
     kolvar_bias::hline metal2 $ir0 [expr {$se + 0.16}] $tsi 0.8
-    kolvar_bias::hline metal2 [expr {$sw - 0.16}] 81.7 $tsv 1.0
+    # VSS risers (metal3) west and east of XMNO, mirrored about XMN1's centre line
+    set vrw [list [expr {$xN1-22.52}] [expr {$xN1-21.02}]]
+    set vre [list [expr {$xN1+21.02}] [expr {$xN1+22.52}]]
+    kolvar_bias::hline metal2 [lindex $vrw 0] [lindex $vre 1] $tsv 1.0
     rect metal1 [expr {$rw-0.2}] 1.45 [expr {$re+0.2}] [expr {$yring+0.145}]
     rect mcon [expr {$rw+0.6}] [expr {$yring-0.085}] [expr {$re-0.6}] [expr {$yring+0.085}]
     kolvar_bias::varr via1 [expr {$rw+0.1}] 1.7 [expr {$re-0.1}] 3.1
@@ -262,10 +270,9 @@ proc build_kolvar_bias {} {
     }
     set nw0 [expr {$xN1 - $nfn*$p/2.0}]; set ne0 [expr {$xN1 + $nfn*$p/2.0}]
     set rnw [expr {$xN1 - [dict get $gn hx]}]; set rne [expr {$xN1 + [dict get $gn hx]}]
-    set xir 40.1                                        ;# the IREF riser (metal3)
-    kolvar_bias::hline metal2 [expr {$xir - 0.19}] [expr {$ne0 + 0.16}] $tni 0.8
-    kolvar_bias::hline metal2 [expr {$nw0 - 0.16}] 81.7 $tnv 1.0
-    rect metal1 [expr {$rnw-0.2}] [expr {$yrn-0.145}] 81.7 [expr {$yrn+0.145}]
+    kolvar_bias::hline metal2 $ir0 [expr {$ne0 + 0.16}] $tni 0.8
+    kolvar_bias::hline metal2 [lindex $vrw 0] [lindex $vre 1] $tnv 1.0
+    rect metal1 [lindex $vrw 0] [expr {$yrn-0.145}] [lindex $vre 1] [expr {$yrn+0.145}]
     rect mcon [expr {$rnw+0.6}] [expr {$yrn-0.085}] [expr {$rne-0.6}] [expr {$yrn+0.085}]
 
     # kick: metal1 plates from each XMNO half's pads to the pair's gate bar facing it
@@ -273,31 +280,41 @@ proc build_kolvar_bias {} {
         [expr {$yP+[dict get $gu bq1]}]
     rect metal1 [expr {$nw0 + 0.165}] [expr {$yP+[dict get $gu tq0]}] [expr {$ne0 - 0.165}] \
         [expr {$yN+[dict get $gn bq1]}]
+    # the kick line leaves from this plate's west end, north of the pair row's diffusion
+    set xkick [expr {$nw0 - 1.8}]
+    set ykick [expr {($yP+[dict get $gu tq1] + $yN+[dict get $gn bq0])/2.0}]
+    rect metal1 [expr {$xkick-0.6}] [expr {$yP+[dict get $gu tq0]}] [expr {$nw0 + 0.2}] \
+        [expr {$yN+[dict get $gn bq1]}]
+    kolvar_bias::v1 $xkick $ykick
+    kolvar_bias::v2 $xkick $ykick
 
-    # IREF: the north half's track down the riser onto the south half's track, which runs west
-    # to the IREF pin column
-    kolvar_bias::vline metal3 $xir [expr {$tsi-0.19}] [expr {$tni+0.19}] 0.5
-    kolvar_bias::v2 $xir $tsi
-    kolvar_bias::v2 $xir $tni
-    rect metal3 $ir0 0 $ir1 [expr {$tsi+0.4}]
-    kolvar_bias::varr via2 [expr {$ir0+0.1}] [expr {$tsi-0.3}] [expr {$ir1-0.1}] [expr {$tsi+0.3}]
+    # IREF: both halves' tracks run west, past the pair row's west end, to the IREF pin column
+    rect metal3 $ir0 0 $ir1 [expr {$tni+0.4}]
+    foreach y [list $tsi $tni] {
+        kolvar_bias::varr via2 [expr {$ir0+0.1}] [expr {$y-0.3}] [expr {$ir1-0.1}] [expr {$y+0.3}]
+    }
 
-    # VSS: the bus along the south edge; the VSS-E pin column up to the pair's VSS track; a
-    # riser east of XMNO (the halves' tracks and strap, the pair's VSS track, the logic's rail)
-    # and a column at the row's east end
+    # VSS: the bus along the south edge; the VSS-E pin column up to the pair's VSS track; the two
+    # risers beside XMNO (its halves' tracks and straps, the pair's VSS track; the east one also
+    # the logic's rail) and a column at the row's east end
+    lassign $vrw w0 w1; lassign $vre e0 e1
     rect metal2 $vsw0 1.4 110.6 3.4
     foreach {x0 x1 ytop} [list $vsw0 $vsw1 [expr {$yR+0.6}] $vse0 $vse1 [expr {$tvs+0.3}] \
-                              80.2 81.7 [expr {$yrn+0.24}] 106.5 108.5 [expr {$tvs+0.3}]] {
-        rect metal3 $x0 [expr {$x0 < 80 ? 0 : 1.4}] $x1 $ytop
+                              $w0 $w1 [expr {$yrn+0.24}] $e0 $e1 [expr {$yrn+0.24}] \
+                              106.5 108.5 [expr {$tvs+0.3}]] {
+        rect metal3 $x0 [expr {$x0 < 30 ? 0 : 1.4}] $x1 $ytop
         kolvar_bias::varr via2 [expr {$x0+0.1}] 1.5 [expr {$x1-0.1}] 3.3
         if {$x0 > 5} {
             kolvar_bias::varr via2 [expr {$x0+0.1}] [expr {$tvs-0.2}] [expr {$x1-0.1}] [expr {$tvs+0.2}]
         }
     }
-    kolvar_bias::varr via2 80.3 [expr {$tsv-0.4}] 81.6 [expr {$tsv+0.4}]
-    rect metal2 80.2 [expr {$ynb-0.35}] 81.7 [expr {$yrn+0.24}]
-    kolvar_bias::varr via2 80.3 [expr {$ynb-0.25}] 81.6 [expr {$yrn+0.14}]
-    kolvar_bias::varr via1 80.3 [expr {$ynb-0.25}] 81.6 [expr {$yrn+0.14}]
+    foreach {x0 x1 yb} [list $w0 $w1 [expr {$tnv-0.5}] $e0 $e1 [expr {$ynb-0.35}]] {
+        kolvar_bias::varr via2 [expr {$x0+0.1}] [expr {$tsv-0.4}] [expr {$x1-0.1}] [expr {$tsv+0.4}]
+        rect metal2 $x0 $yb $x1 [expr {$yrn+0.24}]
+        rect metal1 $x0 $yb $x1 [expr {$yrn+0.24}]
+        kolvar_bias::varr via2 [expr {$x0+0.1}] [expr {$yb+0.1}] [expr {$x1-0.1}] [expr {$yrn+0.14}]
+        kolvar_bias::varr via1 [expr {$x0+0.1}] [expr {$yb+0.1}] [expr {$x1-0.1}] [expr {$yrn+0.14}]
+    }
 
     # ================= RS, turned east-west, in its own ring =================
     set cd [dev XRS sky130_fd_pr__res_high_po_1p41 $xR $yR [list l $rsl]]
@@ -317,24 +334,26 @@ proc build_kolvar_bias {} {
     rect mcon [expr {$xk-0.085}] [expr {$yR-0.5}] [expr {$xk+0.085}] [expr {$yR+0.5}]
     rect metal1 [expr {$xk-0.13}] [expr {$yR-0.56}] [expr {$xvh0+0.2}] [expr {$yR+0.56}]
 
-    # ns: from the pair's ns track up to RS's east head
-    set xns 35.0
+    # ns: from the pair's ns track (over the west dummy) north, east under RS (metal2) and up into
+    # RS's east head
+    set xnr [expr {($xnh0+$xnh1)/2.0}]
+    set yns [expr {$yR - 3.2}]
     kolvar_bias::v2 $xns $tns
-    kolvar_bias::vline metal3 $xns [expr {$tns-0.19}] $yR 0.5
+    kolvar_bias::vline metal3 $xns [expr {$tns-0.19}] [expr {$yns+0.19}] 0.5
+    kolvar_bias::v2 $xns $yns
+    kolvar_bias::hline metal2 [expr {$xns-0.19}] [expr {$xnr+0.19}] $yns 0.4
+    kolvar_bias::v2 $xnr $yns
+    kolvar_bias::vline metal3 $xnr [expr {$yns-0.19}] $yR 0.5
 
     # ================= the channel: pg and kick risers, lines east =================
     set lpd [expr {$ynb+2.4}]; set lkick [expr {$ynb+3.0}]; set lsx [expr {$ynb+3.6}]
     set lpdb [expr {$ynb+4.2}]; set lpg [expr {$ynb+4.8}]
-    set xpg 36.9
     kolvar_bias::v2 $xpg $tpg
     kolvar_bias::vline metal3 $xpg [expr {$tpg-0.19}] [expr {$lpg+0.19}] 0.5
     kolvar_bias::v2 $xpg $lpg
-    # kick from the pair's north gate bar (at the centre of 2B's second finger)
-    set xk1 [expr {[lindex $xu 1] - $p/2.0}]
-    set yb [expr {$yP + ([dict get $gu tq0]+[dict get $gu tq1])/2.0}]
-    kolvar_bias::v1 $xk1 $yb
-    kolvar_bias::v2 $xk1 $yb
-    kolvar_bias::vline metal3 $xk1 [expr {$yb-0.19}] [expr {$lkick+0.19}] 0.5
+    # kick from the plate north of the pair row (west of XMNO's north half)
+    set xk1 $xkick
+    kolvar_bias::vline metal3 $xk1 [expr {$ykick-0.19}] [expr {$lkick+0.19}] 0.5
     kolvar_bias::v2 $xk1 $lkick
     set xkr 106.5                                       ;# kick riser to the start-up stack
     kolvar_bias::hline metal2 [expr {$xk1-0.19}] [expr {$xkr+0.19}] $lkick 0.3
@@ -503,7 +522,7 @@ proc build_kolvar_bias {} {
 
     # names of the inner nets (labels, not ports)
     foreach {net layer x y} [list kick metal1 $xN1 [expr {$yP+[dict get $gu tq1]-0.05}] \
-                                 pg metal2 [expr {$x2a}] $tpg ns metal2 [expr {$x2a}] $tns \
+                                 pg metal2 [expr {$x2a}] $tpg ns metal2 [expr {$x2a + $p/2.0}] $tns \
                                  pdb metal2 [expr {$g0+0.5}] $lpdb] {
         box $x $y $x $y; label $net c $layer
     }

@@ -226,3 +226,18 @@ corners (the kit's ss or ff devices with high or low resistors and capacitors).
 - **What failed:** the model bench's first sign-off run (`make signoff`, 2026-12-24) read model_iip3 and model_p1db 1.54 dB at ss, -40 C, 1.62 V, B = 5 (circuit IIP3 +13.8 dBm, P1dB -4.8 dBm: a gap of 18.5 dB); tt and ff kept 0.30 and 0.68 dB.
 - **Cause:** two. The fit held k3 at most 0.30 on the compressive branch, where the bare limiting function's IIP3 - P1dB is about 14.7 dB; and the fit set imax by scaling, which holds only while the IM3 at the two-tone levels is cubic: near a3 = 0 the fifth-order term takes over, and moving imax moved the gap by 1.4 dB.
 - **Fix:** k3 up to 0.325 (a3 still below 0; the bare function's gap near 20 dB) and, after the fit, up to three runs of Newton steps on both errors at once with every instance measured (kolvar/model_large.py, refine): 0.13 dB at ss B = 5 (`signoff sim signoff/kolvar.toml model --corner ss --samples 0`); tt and ff unchanged, where the middle codes' error is the limiting form's floor on IIP3 - P1dB.
+
+## Layout (bias): a via1 array on a ring strap had no room for its cuts
+- **What failed:** the first build of kolvar_bias ended with Magic's "CIF error in cell kolvar_bias, layer VIA1: no room for contacts in area" while writing the GDS; DRC and LVS say nothing of a cut that is never written.
+- **Cause:** the via1 area from XMNO north half's VSS strap to the VSS riser was drawn as tall as the guard-ring strip under it (0.17 um); a via1 cut needs 0.26 um with its enclosure.
+- **Fix:** one via1 array over the riser's whole metal1 and metal2 block; the build (layout/kolvar_bias.tcl) now writes its GDS with no feedback entry.
+
+## Layout (bias): metal1 notches beside the start-up stack's stripes
+- **What failed:** DRC m1.2 / met1.2 (4 in KLayout's deck, 12 in Magic's rules) where XMSP2's and XMSP4's end stripes meet their vias.
+- **Cause:** the bridges from the 0.42 um tall stripes to the via squares were 0.3 um tall, which left notches of 0.06 to 0.1 um between stripe, bridge and via square.
+- **Fix:** bridges as tall as the stripes, over the via squares: DRC clean.
+
+## Layout (bias): the risers crossed one side of the matched pair
+- **What failed:** the first drawn cut (commit ebbe8be, DRC and LVS clean) took ns, pg, kick and IREF north on metal3 over XMN2B and nothing over XMN2C: the metal over the pair row was not symmetric about XMN1. No bench can show it (the kit's mismatch model has no such term; IREF was the same to 5 digits).
+- **Cause:** the risers started from the pair's tracks and gate bar at the nearest free x, west of XMNO's north half.
+- **Fix:** ns and pg leave their tracks over the west dummy, kick leaves from the plate north of the row, IREF runs west past the row's end to its pin; the only metal3 over active units is the two VSS risers, mirrored about XMN1 (Kolvar bias and bias DAC: design, Layout).

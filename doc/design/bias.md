@@ -71,6 +71,86 @@ is 8.5 um (14.4 before), so that IREF x R stays near 0.36 V.
   trimmed core current's sigma/mean is 4.8% (stretch row bias_mismatch), over the mirror's own 4.4%
   (mirror_mismatch: core current over IREF x (2 + B)).
 
+## Layout
+
+kolvar_bias is drawn by layout/kolvar_bias.tcl from the kit's generators (`make layout` writes
+build/layout/kolvar_bias.mag and kolvar_bias.gds; `make layout-png` its picture,
+doc/kolvar_bias_layout.png). The start-up branch is drawn flat inside the cell; in the extraction its
+inner nets come back as xstart_sa, xstart_sb, xstart_sc and xstart_sx, on which the start-up bench
+finds its seven devices. The cell is 117.5 x 35.84 um (4211 um2), origin at its lower-left corner.
+Its pins are metal3 rectangles on the south edge, 1 um deep, west to east: VSS (x 0 to 3), IREF
+(4.5 to 6.5), VSS (8 to 11), PD (112 to 113.5), VDD (114.5 to 117.5); the ports are labelled in the
+schematic's order IREF VDD VSS PD, and `kolvar_bias_terminals` lists the same rectangles.
+
+![kolvar_bias layout](../kolvar_bias_layout.png)
+
+Floorplan, south to north (x east, um):
+
+- South edge: the pins and a VSS bus (metal2, y 1.4 to 3.4, x 0 to 110.6) that joins both VSS
+  pins, XMNO's south half, the two VSS risers and the column at the row's east end.
+- The NMOS block, three rows centred on XMN1's vertical line (x 59.18), gates north-south, L = 4:
+  XMNO's south half (9 fingers), the pair row, XMNO's north half (8 fingers); their guard rings
+  1 um apart, centre lines 6.415 um apart.
+- A channel (y 22.6 to 26) with the kick and pg lines (metal2) from the NMOS block east, under the
+  mirror, to the logic.
+- The PMOS mirror at x 63.5, y 30.9: one generated device of 10 fingers.
+- RS at the north-west (centre x 19.7, y 30.0), turned east-west, in the generator's guard ring (its
+  body, tied to its VSS head): 4.3 um from the mirror's n-well and 12 um from the pair row.
+- The logic at the north-east: an NMOS row on a VSS rail (XMIN, XMND, XMSN2, XMSN1, XMSN3), five gate
+  lines (PD, kick, sx, pdb, pg), a PMOS row under a VDD rail (XMIP, XMPD, XMSP1), and over it the
+  start-up pull-up XMSP2..4 (w=0.42 l=20 each), stacked with shared ring strips and wired in series
+  (sa, sb, sc, sx) as a serpentine, its gates on kick.
+
+Matching as drawn:
+
+- The pair: one row of seven separate instances of one generated unit (w=4 l=4 nf=4 per unit,
+  18.3 um pitch), `dummy 2A 2B XMN1 2C 2D dummy`: XMN2's four units stand 18.3 and 36.6 um either
+  side of XMN1, so their centroid is XMN1's centre exactly. Neighbouring units share their
+  guard-ring strips, so every unit has a substrate tap strip on both sides and the same
+  surroundings; the two end units face a one-finger dummy (gate, drain, source and body on VSS,
+  dropped by LVS as shorted). Every unit's gate is fed from both ends (metal1 bars along the north
+  and south gate contacts); XMN1's drain stripes rise into the north bar (the diode).
+- XMNO: 9 fingers south and 8 north of the pair row, each centred on XMN1's vertical line, same
+  orientation and L. Its centroid lies on XMN1's vertical line, 0.38 um south of XMN1's centre. Each
+  half faces the pair row with its gate contacts, and kick is one metal1 plate from the half's
+  contacts to the pair's bar.
+- The mirror: XMP1 and XMP2 are the eight inner fingers of one device, drain stripes A B B A (A:
+  XMP1, kick; B: XMP2, pg), so both have the device's centre as centroid and share every source
+  stripe; one dummy finger at each end (gate, source, drain on VDD). The gates are one pg bar along
+  the south contacts, into which XMP2's drain stripes rise.
+- Metal over the pair: the only metal3 over an active unit is the two VSS risers, mirrored about
+  XMN1 (over 2B and 2C). ns and pg leave their tracks over the west dummy, kick leaves from the plate
+  north of the row (west of XMNO's north half), and IREF runs west past the row's end to its pin.
+  The tracks over the row (metal2: pg, ns, VSS) run along its whole length.
+- Ground returns: XMNO's south half takes its sources straight down onto the VSS bus; XMN1 (the
+  pair's VSS track) and XMNO's north half return through both VSS risers; RS's VSS head sits on the
+  west VSS pin's column. The sign-off's extraction keeps no wire resistance (parasitics "c"). By
+  estimate (metal1 and metal2 0.125, metal3 0.047 ohm per square), these paths differ by under
+  0.1 mV, which moves IREF by under 0.1% (gm/I near 12 per V on XMNO, I x RS near 0.28 V in the loop).
+
+Extracted against schematic: `signoff sim signoff/kolvar_bias.toml bias --corner tt,ss,ff -j 3`
+(extracted, C only) and the same with `--schematic`; benches/bias.cir, the bias alone into one DAC
+unit's PMOS diode after a 1 us supply ramp, PD low. IREF is the mean over 25 to 30 us; t_on the
+time at which IREF first reaches 90% of it (the start-up branch starts the loop at every corner).
+
+| corner | IREF schematic | IREF extracted | extracted / schematic | t_on schematic | t_on extracted |
+|---|---|---|---|---|---|
+| tt, 27 C, 1.8 V | 42.484 uA | 42.484 uA | 1.000 | 1.21 us | 1.34 us |
+| ss, -40 C, 1.62 V, high res | 28.833 uA | 28.738 uA | 0.997 | 1.43 us | 1.68 us |
+| ff, 105 C, 1.98 V, low res | 63.570 uA | 63.686 uA | 1.002 | 1.09 us | 1.17 us |
+
+- IREF is a DC figure, so the extracted capacitance does not move it; the extraction gives every
+  finger as its own device with its own diffusion areas, which the kit's models treat a little
+  differently from one device of nf fingers (a design-time scratch run, deck not kept: the schematic
+  with every device split into single fingers read 29.008 uA at ss, +0.6%). The extracted
+  capacitance (337 fF of wiring) delays the start by 0.08 to 0.25 us.
+- `signoff run signoff/kolvar_bias.toml`: SIGNOFF PASS (DRC clean in Magic's full rules and in
+  KLayout's deck, LVS matched, extraction, row iref met at tt, ss and ff). Its row holds all three
+  corners at once (27.9 to 65.5 uA: the lowest schematic IREF less 3%, the highest plus 3%); the
+  table above is the per-corner check.
+- Power-down on the extraction (design-time scratch DC op, deck not kept; tt, 27 C, 1.8 V, PD =
+  VDD, the DAC unit's diode on IREF): IREF 25 pA, supply current 81 pA.
+
 ## kolvar_dac
 
 - One unit for everything matched: the diode XMD, the VC leg XLVC and all 17 legs are pfet_01v8
