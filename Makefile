@@ -6,12 +6,13 @@
 #   make trim [DIE=tt | DIE=ff_seed3]      trim one simulated die at 27 C, 1.8 V; print its codes
 #   make sizing                            the core's sizing sweep (doc/sizing/)
 #   make test                              pytest, then the whole sign-off run
-#   make layout                            the core drawn by Magic (layout/kolvar_core.tcl) into build/layout
+#   make layout                            the core and the macro drawn by Magic (layout/kolvar_core.tcl,
+#                                          kolvar_macro.tcl) into build/layout, the macro's LEF, its antenna check
 #   make extract                           the sign-off's extraction of the drawn core (build/extracted)
 #   make extract-shielded                  the project's own shielded extraction of the drawn core (review
 #                                          R25: the MIM plane between metal3 and metal4 in a copy of the
 #                                          kit's Magic deck) into build/shielded; prints both totals
-#   make layout-png                        doc/kolvar_core_layout.png, the layout's picture (committed)
+#   make layout-png                        doc/kolvar_core_layout.png and doc/kolvar_macro_layout.png (committed)
 #   make signoff                           the layout, then the three sign-off runs: the core, the macro,
 #                                          then the sp rows on the shielded extraction (review R25)
 #   make datasheet                         doc/datasheet.md and its plots from the last sign-off run (make
@@ -59,14 +60,37 @@ signoff: $(DEPS) layout
 	signoff run signoff/kolvar_shielded.toml
 
 # The core drawn by its script from the kit's generators; Magic writes every cell into build/layout.
+# The macro's script (layout/kolvar_macro.tcl) builds the core and the bias again, places and wires
+# them, and writes kolvar_macro.gds and kolvar_macro.lef; then Magic's antenna check on the whole
+# macro (layout/antenna.tcl, in build/antenna) fails the target on any violation, or when its
+# report or its count is missing.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SRC := $(wildcard layout/*.tcl)
-layout: build/layout/kolvar_core.mag
+layout: build/layout/kolvar_core.mag build/layout/kolvar_macro.mag build/antenna/kolvar_macro.antenna
 build/layout/kolvar_core.mag: $(LAYOUT_SRC)
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/kolvar_core.tcl > magic.log 2>&1 \
 	  || { tail -n 30 magic.log >&2; exit 1; }
 	@grep -q "^kolvar_core built" build/layout/magic.log || { tail -n 30 build/layout/magic.log >&2; exit 1; }
+
+build/layout/kolvar_macro.mag: $(LAYOUT_SRC) build/layout/kolvar_core.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/kolvar_macro.tcl > macro.log 2>&1 \
+	  || { tail -n 30 macro.log >&2; exit 1; }
+	@grep "^kolvar_macro built" build/layout/macro.log || { tail -n 30 build/layout/macro.log >&2; exit 1; }
+	@touch $@    # writeall also rewrites the core's cells, maybe after this one
+
+build/antenna/kolvar_macro.antenna: build/layout/kolvar_macro.mag layout/antenna.tcl
+	@mkdir -p build/antenna && rm -f $@
+	cd build/antenna && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/antenna.tcl > antenna.log 2>&1 \
+	  || { tail -n 30 antenna.log >&2; exit 1; }
+	@cd build/antenna; \
+	  n=$$(sed -n 's/^antenna feedback areas: \([0-9][0-9]*\)$$/\1/p' antenna.log); \
+	  if ! grep -q "^Running antenna checks" antenna.log || ! grep -q "^antennacheck finished" antenna.log \
+	     || [ -z "$$n" ]; then echo "antenna check: no report or no count in build/antenna/antenna.log" >&2; exit 1; fi; \
+	  v=$$(grep -c "Antenna violation detected" antenna.log); \
+	  echo "antennacheck kolvar_macro (flat): $$v violations, $$n feedback areas"; \
+	  if [ "$$v" -ne 0 ] || [ "$$n" -ne 0 ]; then grep -A3 "Antenna violation detected" antenna.log >&2; exit 1; fi; \
+	  echo "$$v violations" > kolvar_macro.antenna
 
 extract: layout
 	signoff extract signoff/kolvar_core.toml kolvar_core
@@ -78,6 +102,7 @@ extract-shielded: extract
 
 layout-png: layout
 	$${PYTHON_EXE:-python3} layout/png.py build/layout/kolvar_core.gds doc/kolvar_core_layout.png
+	$${PYTHON_EXE:-python3} layout/png.py build/layout/kolvar_macro.gds doc/kolvar_macro_layout.png
 
 # The behavioural model at one corner: the model bench through the sign-off, then its table of
 # errors per code (kolvar/model_table.py). About 12 minutes a corner on one thread.
