@@ -6,8 +6,9 @@
 #   make trim [DIE=tt | DIE=ff_seed3]      trim one simulated die at 27 C, 1.8 V; print its codes
 #   make sizing                            the core's sizing sweep (doc/sizing/)
 #   make test                              pytest, then the whole sign-off run
-#   make layout                            the core and the macro drawn by Magic (layout/kolvar_core.tcl,
-#                                          kolvar_macro.tcl) into build/layout, the macro's LEF, its antenna check
+#   make layout                            the core, the bias and the macro drawn by Magic (layout/kolvar_core.tcl,
+#                                          kolvar_bias.tcl, kolvar_macro.tcl) into build/layout, the macro's LEF
+#                                          and its antenna check
 #   make extract                           the sign-off's extraction of the drawn core (build/extracted)
 #   make extract-shielded                  the project's own shielded extraction of the drawn core (review
 #                                          R25: the MIM plane between metal3 and metal4 in a copy of the
@@ -66,14 +67,22 @@ signoff: $(DEPS) layout
 # report or its count is missing.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SRC := $(wildcard layout/*.tcl)
-layout: build/layout/kolvar_core.mag build/layout/kolvar_macro.mag build/antenna/kolvar_macro.antenna
+layout: build/layout/kolvar_core.mag build/layout/kolvar_bias.mag build/layout/kolvar_macro.mag \
+        build/antenna/kolvar_macro.antenna
 build/layout/kolvar_core.mag: $(LAYOUT_SRC)
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/kolvar_core.tcl > magic.log 2>&1 \
 	  || { tail -n 30 magic.log >&2; exit 1; }
 	@grep -q "^kolvar_core built" build/layout/magic.log || { tail -n 30 build/layout/magic.log >&2; exit 1; }
 
-build/layout/kolvar_macro.mag: $(LAYOUT_SRC) build/layout/kolvar_core.mag
+# The bias (kolvar_bias) by its own script, in the same folder.
+build/layout/kolvar_bias.mag: layout/kolvar_bias.tcl layout/common.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/kolvar_bias.tcl > magic_bias.log 2>&1 \
+	  || { tail -n 30 magic_bias.log >&2; exit 1; }
+	@grep -q "^kolvar_bias built" build/layout/magic_bias.log || { tail -n 30 build/layout/magic_bias.log >&2; exit 1; }
+
+build/layout/kolvar_macro.mag: $(LAYOUT_SRC) build/layout/kolvar_core.mag build/layout/kolvar_bias.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/kolvar_macro.tcl > macro.log 2>&1 \
 	  || { tail -n 30 macro.log >&2; exit 1; }
 	@grep "^kolvar_macro built" build/layout/macro.log || { tail -n 30 build/layout/macro.log >&2; exit 1; }
