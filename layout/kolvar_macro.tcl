@@ -6,8 +6,8 @@
 # scripts' procs; this script places them and draws the wires between them and to the macro's pins,
 # rectangle by rectangle.
 #
-# Floorplan (x east, y north; um; the core at the origin, so the macro's lower-left corner is at
-# (xw, ys), west of and below the core):
+# Floorplan (x east, y north; um; the core at the origin, so the macro's lower-left corner, at the
+# G pad's west edge and the south edge ys, lies west of and below the core):
 #   kolvar_core at (0, 0), 222.3 x 173.0.
 #   kolvar_bias north of it, its south edge at yb: its IREF pin straight over the core's IREF pin,
 #     between the logic lines B3..B0 (west) and F2..F0 (east), which run straight north past it.
@@ -26,21 +26,25 @@
 #     of the bias), F2..F0, VSS (the top of the VSS lane, metal4, 8 um).
 #
 # RF routes: series R from the layers' sheet resistance in Magic's sky130A deck (metal3 and metal4
-# 0.047, metal5 0.029 ohm per square; metal4 under metal5 with via4 along: 0.018 ohm per square),
-# length along the current's path. L from the partial self-inductance of a straight flat bar,
-# L = 0.2 l (ln(2 l / (w + t)) + 0.5) nH (l, w, t in mm; t = 1.3 um), summed over the straight
-# pieces (perpendicular pieces have no mutual inductance): 0.6 to 0.8 nH/mm at these widths, under
-# the 1 nH/mm of a narrow line. Capacitance is left to the extraction.
-#   G:      metal3 + metal4 + metal5 pad, 12 um wide, 26 um from the pad's edge to the middle of
-#           the core's pin: R 0.03 ohm, L 0.01 nH (Lg 7.8 nH: 0.2%).
-#   S:      metal4 + metal5 pad, 11 um wide, 12 um long: R 0.02 ohm, L 0.005 nH (Ls 1.1 nH: 0.5%).
-#   RF_OUT: metal4 + metal5 off the core's OUT pin, 8.25 um wide, 19 um east, then metal4 + metal5
-#           12 um wide, 130 um south to the pad: R 0.24 ohm, L 0.10 nH (in series with a 50 ohm
-#           load: a 1.3 ohm reactance at 2 GHz).
-#   D:      metal4 + metal5, 12 um wide: 12 um up off the core's D pin, 147 um east, 192 um south
-#           to the pad: R 0.55 ohm, L 0.25 nH. In series with Ld (3.1 nH, 3.9 ohm at Q = 10): Ld
-#           as the macro sees it is 8% larger and its Q 12% lower, unless the receiver chip's Ld
-#           is set for it (the extraction has neither: parasitics "c").
+# 0.047, metal5 0.029 ohm per square; metal3 + metal4 + metal5 stacked 0.013, metal4 + metal5 with
+# via4 all along 0.018 ohm per square), over the length of the current's path from the pad's middle.
+# L from the partial self-inductance of a straight flat bar, L = 0.2 l (ln(2 l / (w + t)) + 0.5) nH
+# (l, w, t in mm; t = 1.3 um), summed over the straight pieces (perpendicular pieces have no mutual
+# inductance): 0.7 to 0.8 nH/mm at 12 um wide over these lengths, under the 1 nH/mm of a narrow
+# line. The capacitance is the extraction's.
+#   G:      metal3 + metal4 + metal5, 12 um wide, 21 um from the pad's middle to the middle of the
+#           core's pin, then 2.2 um of metal3 across into the pin along its 28 um: R 0.03 ohm,
+#           L 0.01 nH (Lg 7.8 nH: 0.1%).
+#   S:      metal4 + metal5, 11 um wide, 6 um from the pad's middle to the core's pin: R 0.01 ohm,
+#           L under 0.005 nH (Ls 1.1 nH: under 0.5%).
+#   RF_OUT: metal4 + metal5 off the core's OUT pin, 8.25 um wide, 19 um east (8 um of it metal5
+#           alone, over the VSS lane), then 12 um wide, 130 um south to the pad's middle: R 0.25 ohm,
+#           L 0.10 nH (in series with a 50 ohm load: 1.3 ohm of reactance at 2 GHz).
+#   D:      metal4 + metal5, 12 um wide: 7 um up off the core's D pin, 141 um east (9 um of it metal5
+#           alone, over the VSS lane), 186 um south to the pad's middle: R 0.53 ohm, L 0.25 nH. In
+#           series with Ld (3.1 nH, 3.90 ohm for Q = 10 at 2 GHz): 3.35 nH and 4.43 ohm (Q 9.5), 8%
+#           more inductance, which the receiver chip's Ld must give back. Neither is in the
+#           extraction (parasitics "c", no inductance).
 
 set here [file dirname [file normalize [info script]]]
 drc off
@@ -50,7 +54,6 @@ set kolvar_core_no_run 1
 source $here/kolvar_core.tcl
 set kolvar_bias_no_run 1
 source $here/kolvar_bias.tcl
-set here [file dirname [file normalize [info script]]]
 
 namespace eval kolvar_macro {
     variable ys -12.0            ;# south edge: the RF pads' strip under the core
@@ -138,6 +141,7 @@ proc build_kolvar_macro {} {
 
     # --- G: the core's pin (metal3 on its west edge) joined along its length to a
     #     metal3 + metal4 + metal5 pad west of the core that ends on the south edge
+    #     (12 um wide, 21 um to the pin's middle: 0.03 ohm, 0.01 nH)
     lassign [lrange $cp(G) 1 end] x0 y0 x1 y1
     lassign $gx g0 g1
     rect metal3 [expr {$g1-0.2}] $y0 $x1 $y1
@@ -146,6 +150,7 @@ proc build_kolvar_macro {} {
     rect via4 [expr {$g0+0.2}] [expr {$ys+0.2}] [expr {$g1-0.2}] [expr {$y1-0.2}]
 
     # --- S: the core's pin (metal4, south edge) straight down into a metal4 + metal5 pad
+    #     (11 um wide, 6 um to the pin: 0.01 ohm, under 0.005 nH)
     lassign [lrange $cp(S) 1 end] s0 y0 s1 y1
     rect metal4 $s0 $ys $s1 $y1
     kolvar_macro::m45 $s0 $ys $s1 -0.3
@@ -164,7 +169,8 @@ proc build_kolvar_macro {} {
     rect via3 [expr {$l0+0.2}] [expr {[lindex $yvs 0]+0.2}] [expr {$l1-0.2}] [expr {$yn-0.2}]
 
     # --- RF_OUT: the core's OUT pin (metal4, east edge) east over the VSS lane on metal5, then
-    #     down its lane (metal4 + metal5) to the south edge
+    #     down its lane (metal4 + metal5) to the south edge (8.25 um wide 19 um, 12 um wide 130 um:
+    #     0.25 ohm, 0.10 nH)
     lassign [lrange $cp(OUT) 1 end] x0 o0 x1 o1
     lassign $outl r0 r1
     kolvar_macro::m45 $x0 $o0 [expr {$l0-0.6}] $o1
@@ -172,7 +178,8 @@ proc build_kolvar_macro {} {
     kolvar_macro::m45 $r0 $ys $r1 $o1
 
     # --- D: the core's D pin (metal4, north edge) up into D's run, east (metal5 alone over the VSS
-    #     lane) and down its lane to the south edge
+    #     lane) and down its lane to the south edge (metal4 + metal5, 12 um wide, 7 + 141 + 186 um:
+    #     0.53 ohm, 0.25 nH, in series with Ld)
     lassign [lrange $cp(D) 1 end] d0 y0 d1 y1
     lassign $yd e0 e1
     lassign $dl q0 q1

@@ -202,6 +202,11 @@ corners (the kit's ss or ff devices with high or low resistors and capacitors).
 - **Cause:** the generator's rounding at the shortest length.
 - **Fix:** l = 0.51 in the schematic and the layout (R2 up about 1%).
 
+## Layout (macro): G's pad too close to the core's corner MIM
+- **What failed:** the macro's first cut gave two Magic DRC errors, capm.11 (MIM spacing to unrelated metal3 < 1.34 um), at the core's south-west corner.
+- **Cause:** G's pad (metal3 + metal4 + metal5) west of the core had its east edge 1.0 um west of the core, 1.27 um from Cblk's corner unit, whose cap layer starts 0.27 um inside the core.
+- **Fix:** the pad's east edge 1.5 um west of the core; a 2.2 um metal3 strip joins it to the core's G pin along its length.
+
 ## Model: the compiled model lost the tank capacitance
 - **What failed:** the first model bench run at tt read the model's S21 at 2.0 GHz up to 3.0 dB under the circuit's, while the fit's own equations (kolvar/model.py) were within 0.24 dB; S11 agreed to 1e-8 dB.
 - **Cause:** in the compiled module the contribution `I(d, vss) <+ cd * ddt(V(d, vss))` had next to no effect: the model with cd read about what the equations give with cd = 0 (1.60 against 1.66 dB at F = 4, B = 0), and with cd set to 1e-18 F model and equations agreed. Seen with OpenVAF and ngspice 45 here; not traced further.
