@@ -45,7 +45,7 @@ at (-13.5, -12.0), so the LEF's frame is the layout's moved by (13.5, 12.0) (its
   sides; a metal3 VSS plane over it that runs into the bias's two VSS pins, which flank IREF's; a
   metal4 VSS plane over all, joined by via2 and via3 arrays and part of the VSS run; the VDD run
   crosses it on metal5, over the metal4 plane. Extracted, IREF has no capacitance to D, G, S or
-  RF_OUT, 0.18 fF to PD and 0.01 fF to B0..B2 (inside the DAC), 28.6 fF to VSS.
+  RF_OUT, 0.18 fF to PD and 0.01 fF to B0..B2 (inside the DAC), 32.2 fF to VSS.
 - **North edge** (y 238.34): VDD (metal3 + metal4 column, 8 um, via3 array), B3..B0, PD, F2..F0
   (metal2), VSS (the top of the VSS lane, metal4, 8 um). Every crossing changes layer.
 
@@ -106,7 +106,7 @@ route (0.25 nH, 0.53 ohm) beside Ld, as it carries RGATE and RSTRAP.
 Extracted capacitance that the macro adds on the RF nets (fF; the macro's extraction against the
 core alone's, Kolvar core: design, Layout): D-VSS 138.7 (55; the route's plate and the crossing of
 the VSS lane), D-RF_OUT 84.1 (79), G-VSS 56.9 (42), RF_OUT-VSS 48.4 (16), S-VSS 39.2 (36). Whole
-macro 3772 fF of wiring.
+macro 3783 fF of wiring.
 
 ## The LEF: the view handed over
 
@@ -140,7 +140,7 @@ series resistor of Q = 10 at 2 GHz, 50 ohm ports; at least 11 dB at every corner
 
 `make layout && signoff run signoff/kolvar_macro.toml` (2026-12-25): SIGNOFF PASS (DRC clean in
 Magic's full rules and the kit's KLayout deck; LVS 112 devices and 14 ports matched; extracted,
-3772 fF of wiring; lef 3 of 3; the row met). The row's figures, extracted, beside the schematic's
+3783 fF of wiring; lef 3 of 3; the row met). The row's figures, extracted, beside the schematic's
 (`signoff sim signoff/kolvar_macro.toml macro --schematic --corner tt,ss,ff`):
 
 | corner | s21_top_db extracted | core_ma extracted | s21_top_db schematic | core_ma schematic |
