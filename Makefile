@@ -1,11 +1,11 @@
 # Kolvar LNA: make targets. Every simulation goes through the sign-off's own corner header
 # (`signoff sim`), so a bench by hand sees the same models, corner passives and seed as sign-off,
-# and the same netlist: the drawn core's extraction (so the benches need `make layout` first).
+# and the same netlist: the drawn core's and bias's extraction (so the benches need `make layout` first).
 #
 #   make bench [CORNER=tt VDD=1.8 T=27]   trim, then sp (S-parameters, NF, mu) and iip3 at one point
 #   make trim [DIE=tt | DIE=ff_seed3]      trim one simulated die at 27 C, 1.8 V; print its codes
 #   make sizing                            the core's sizing sweep (doc/sizing/)
-#   make test                              pytest, then the whole sign-off run
+#   make test                              pytest, then the layout and the five sign-off runs
 #   make layout                            the core, the bias and the macro drawn by Magic (layout/kolvar_core.tcl,
 #                                          kolvar_bias.tcl, kolvar_macro.tcl) into build/layout, the macro's LEF
 #                                          and its antenna check
@@ -15,8 +15,9 @@
 #                                          kit's Magic deck) into build/shielded; prints both totals
 #   make layout-png                        doc/kolvar_core_layout.png, doc/kolvar_bias_layout.png and
 #                                          doc/kolvar_macro_layout.png, the layouts' pictures (committed)
-#   make signoff                           the layout, then the three sign-off runs: the core, the macro,
-#                                          then the sp rows on the shielded extraction (review R25)
+#   make signoff                           the layout, then the five sign-off runs: the core, the bias and
+#                                          the macro alone, the specification's rows, then the sp rows on
+#                                          the shielded extraction (review R25)
 #   make datasheet                         doc/datasheet.md and its plots from the last sign-off run (make
 #                                          signoff); runs the inductor-tolerance bench (R19) when missing
 #   make model [CORNER=tt]                 fit the Verilog-A model at one corner, compare, print the errors per code
@@ -51,12 +52,15 @@ pytest: $(DEPS)
 
 test: pytest signoff
 
-# The three configurations: the drawn core alone (DRC, LVS, extraction, its own row), then the
-# macro, whose benches simulate the sign-off's extraction of the core, then the sp rows on the
-# project's shielded extraction (review R25), made just before its run. The layout is built first:
-# the sign-off builds nothing.
+# The five configurations: the drawn cells, each alone (DRC, LVS, extraction, its own row): the
+# core, the bias, and the macro that joins them (with its LEF); then the specification's rows,
+# whose benches simulate the sign-off's extraction of the two leaves (core and bias); then the sp
+# rows on the project's shielded extraction of the core (review R25), made just before its run.
+# The layout is built first: the sign-off builds nothing.
 signoff: $(DEPS) layout
 	signoff run signoff/kolvar_core.toml
+	signoff run signoff/kolvar_bias.toml
+	signoff run signoff/kolvar_macro.toml
 	signoff run $(CONFIG)
 	$(MAKE) --no-print-directory extract-shielded
 	signoff run signoff/kolvar_shielded.toml

@@ -15,8 +15,12 @@ Lg rfin lgm 7.8n
 Rlg lgm g 9.802
 Ls s lsm 1.1n
 Rls lsm 0 1.382
-Ld vdl ldm 3.1n
-Rld ldm d 3.896
+* Ld as the top level has it (2.78 nH, Q = 10) with D's route in the macro (0.25 nH, 0.53 ohm; the
+* C-only extraction drops both; spice/kolvar.spice carries them the same way)
+Ld vdl ldm 2.78n
+Rld ldm ldr 3.493
+LRD ldr ldt 0.25n
+RRD ldt d 0.53
 Vpd pd 0 0
 Vb3 b3 0 {vdd}
 Vb2 b2 0 {vdd}

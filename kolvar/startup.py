@@ -103,12 +103,39 @@ def with_monitor(text):
     return "\n".join(lines)
 
 
+def element_nets(fields):
+    """The nets of one element line: a subcircuit instance's up to its model (the first field that
+    starts with sky130_ or holds '='; else all but the last, the subcircuit's name), or an R, C, L,
+    V or I line's first two."""
+    if fields[0].lower().startswith("x"):
+        for k, f in enumerate(fields[1:], 1):
+            if "=" in f or f.lower().startswith("sky130_"):
+                return fields[1:k]
+        return fields[1:-1]
+    return fields[1:3]
+
+
 def without_start(text):
     """The netlist with the start-up branch removed (with the capacitors on its inner nets, in an
-    extraction) and the kick pulse in its place."""
+    extraction) and the kick pulse in its place. In an extraction, a net that the removal leaves
+    with capacitors alone (no device, no port) would float at DC: its capacitors go too."""
     lines, found = start_branch(text)
     for i, _ in found:
         lines[i] = "* start-up branch removed (bench): " + lines[i]
+    _, first, end = bias_body("\n".join(lines))
+    live = {n.lower() for n in lines[first].split()[2:]}
+    caps = []
+    for i in range(first + 1, end):
+        fields = lines[i].split()
+        if not fields or fields[0].startswith(("*", "+")):
+            continue
+        if fields[0].lower().startswith("c"):
+            caps.append(i)
+        else:
+            live.update(n.lower() for n in element_nets(fields))
+    for i in caps:
+        if any(n.lower() not in live for n in lines[i].split()[1:3]):
+            lines[i] = "* start-up branch removed (bench; a net left with capacitors alone): " + lines[i]
     lines[found[0][0]] += "\n" + KICK + "   $ reference run: start-up branch removed (bench)"
     return "\n".join(lines)
 

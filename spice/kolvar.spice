@@ -29,7 +29,7 @@
 *   RVC = 2.20 + 0.5 = 2.7 ohm (about 40 ohm before R26), in series with VC's 9.6 pF at M2's gate
 .param rvc=2.7
 
-.subckt kolvar RF_IN RF_OUT VDD VSS PD B3 B2 B1 B0 F2 F1 F0 lg=7.8n ls=1.1n ld=3.1n
+.subckt kolvar RF_IN RF_OUT VDD VSS PD B3 B2 B1 B0 F2 F1 F0 lg=7.8n ls=1.1n ld=2.78n
 * lg, ls, ld: the off-core inductors, the integrator's parts; the values here are the design's
 * (their tolerance held after trim is in "Kolvar core: design", R19).
 * Lg: with Ls, resonates the input loop (Cblk in series with Ct = Cgs + Cex + wiring, about
@@ -63,7 +63,9 @@ XLg RF_IN gx kolvar_ind L={lg}
 *      = 0.24 ohm, in series with Lg whole, and the via stack to it (via3 arrays): 0.06 ohm
 *   RGATE = 0.26 + 0.24 + 0.06 = 0.56 ohm (0.39 ohm before: the contacts and the hub's vias were
 *   left out, and the strap was taken as fed from its middle)
-RGATE gx G 0.56
+RGATE gx gr 0.56
+* G's route in the macro (below): 0.03 ohm
+RRG gr G 0.03
 * RSTRAP: M1's source strap to the S pin, which the C-only extraction leaves out (R17):
 *   metal3 bus 40 um long, 10 um wide: 0.047 ohm/sq * 4 sq = 0.19 ohm; via2/via1 pairs to each of
 *   the 67 source stripes (about 2.5 ohm a stripe) and their metal1 (1 ohm a stripe), in
@@ -72,16 +74,46 @@ RSTRAP S sl 0.30
 * Ls: Re(Zin) = gm Ls / Ct plus the loss of Lg and Ls: 46 to 53 ohm over the band at the trimmed
 * codes (sp at tt, ss, ff, 27 C), near the 50 ohm source; the slow die's gain headroom for it comes
 * from the DAC's unit current (IREF 42.5 uA, kolvar_bias), review R27.
-XLs sl VSS kolvar_ind L={ls}
+XLs slp VSS kolvar_ind L={ls}
 * VCORE: 0 V monitor, i(VCORE) is the core's supply current through Ld.
 VCORE VDD vdl 0
 * Ld: output tank. Loaded Q = Rp / (w Ld) near 1.6, the tank above the band, which the input
-* network's slope pulls to an S21 peak at 2.0 GHz. 3.10 nH (3.25 nH before the input was centred,
-* review R27) keeps the kept band codes inner ones: F = 3 at tt, 1 at ss, 4 at ff (sp, 27 C,
-* 1.8 V, extracted core), and the 90 mismatch dies at -40 C, 1.62 V at F = 1 to 4.
-XLd vdl D kolvar_ind L={ld}
+* network's slope pulls to an S21 peak at 2.0 GHz. 2.78 nH at the macro's D pad, in series with D's
+* route in the macro (0.25 nH, below), which also adds 87 fF on D: 3.03 nH in all (3.10 nH on the
+* core's pin before the macro was drawn; 3.25 nH before the input was centred, review R27). The
+* trial on the sign-off's extraction (sp, 27 C, 1.8 V, F and B kept at tt / ss / ff): 2.70 nH kept
+* F = 3 / 1 / 4 but the ss die needed B = 13 (the 87 fF cost the tank's inductance, so gain);
+* 2.85 nH put the ss peak at F = 1 to 1.99 GHz, towards F = 0, the band window's edge; 2.78 nH
+* keeps F = 2 / 1 / 4 and B = 5 / 11 / 2, the ss die where it was before the macro was drawn
+* (F = 1, B = 11, its peak at 2.01 GHz).
+XLd vdl dpad kolvar_ind L={ld}
+* The macro's routes between its pads (south edge, where the inductors sit) and the core's pins
+* (layout/kolvar_macro.tcl, "Kolvar macro: design"). The sign-off simulates the leaves' extraction
+* (the core, the bias), so what the macro's own wiring adds is carried here, as RGATE and RSTRAP
+* carry the straps. Series R from the layers' sheet resistance, L from a straight flat bar's partial
+* self-inductance (about 0.75 nH/mm at 12 um wide); shunt C from the macro's extraction (`signoff
+* extract signoff/kolvar_macro.toml kolvar_macro`) less the core's (`signoff extract
+* signoff/kolvar_core.toml kolvar_core`), on the same net pairs, 2026-12-25:
+*   D:      metal4 + metal5, 12 um, 7 + 141 + 186 um round the core's east side: 0.53 ohm, 0.25 nH;
+*           D-VSS +81.8 fF, D-RF_OUT +5.4 fF
+*   RF_OUT: metal4 + metal5, 8.25 then 12 um, 19 + 130 um: 0.25 ohm, 0.10 nH; RF_OUT-VSS +34.8 fF
+*   G:      metal3 + metal4 + metal5, 12 um, 21 um: 0.03 ohm, 0.01 nH (0.1% of Lg, left out);
+*           G-VSS +14.6 fF
+*   S:      metal4 + metal5, 11 um, 6 um: 0.01 ohm, under 0.005 nH (left out); S-VSS +3.4 fF
+* The C sits at the core's end of each route. D's route puts 0.25 nH in series with Ld: Ld's design
+* value is what the tank needs less the route (see Ld).
+LRD dpad drt 0.25n
+RRD drt D 0.53
+CRD D VSS 81.8f
+CRDO D ro 5.4f
+LRO RF_OUT rot 0.10n
+RRO rot ro 0.25
+CRO ro VSS 34.8f
+CRG G VSS 14.6f
+RRS sl slp 0.01
+CRS S VSS 3.4f
 * The macro: the drawn cell kolvar_macro (spice/kolvar_macro.spice: the core and the bias, IREF
 * inside). A bench puts a 0 V monitor VIREF in its own copy of kolvar_macro, between the core's and
 * the bias's IREF (kolvar.ngspice.macro_with_monitor): i(v.xdut.xmacro.viref) is IREF.
-Xmacro G S D RF_OUT VDD VSS PD B3 B2 B1 B0 F2 F1 F0 kolvar_macro
+Xmacro G S D ro VDD VSS PD B3 B2 B1 B0 F2 F1 F0 kolvar_macro
 .ends kolvar

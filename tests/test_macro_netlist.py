@@ -79,3 +79,13 @@ def test_schematic_start_branch():
 def test_no_start_branch_fails():
     with pytest.raises(NgspiceError, match="no single start-up branch"):
         start_branch(".subckt kolvar_bias IREF VDD VSS PD\nX0 kick kick VSS VSS nfet w=1 l=1\n.ends\n")
+
+
+def test_extracted_without_start_drops_capacitors_of_a_net_left_floating():
+    # the injector's drain on a net of its own (su_open, as the planted fault draws it): once the
+    # branch is gone that net holds capacitors alone, which would float at DC, so they go too
+    text = EXTRACTED_BIAS.replace("X6 pg xstart_sx", "X6 su_open xstart_sx").replace(
+        "C1 kick VSS 20f", "C1 kick VSS 20f\nC2 su_open VSS 0.6f\nC3 pg su_open 0.04f")
+    live = fields("\n".join(l for l in without_start(text).splitlines() if not l.startswith("*")))
+    assert "C2" not in live and "C3" not in live
+    assert "C1" in live and "X0" in live
