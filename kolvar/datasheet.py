@@ -13,12 +13,15 @@ Inputs, all read from their run folders, none typed in:
   large_signal.csv, nf_codes.csv);
 - the inductor-tolerance runs (R19) in build/signoff/kolvar.sim.inductors, which `make datasheet`
   runs when its stamp is missing;
-- build/layout/magic.log (`make layout`: the drawn core's size) and doc/kolvar_core_layout.png.
+- `make layout`'s Magic logs build/layout/macro.log, magic.log and magic_bias.log (the drawn macro's,
+  core's and bias's sizes), the macro's LEF build/layout/kolvar_macro.lef (its pins) and
+  doc/kolvar_macro_layout.png.
 
 Each figure is marked with the netlist that made it, read from the run folder's own deck stack:
-"extracted core (bias from schematic)" where the run included the sign-off netlist with the core as
-Magic extracted it (kolvar_bias is not drawn), "schematic core" where the run replaced the core with
-its schematic (kolvar.ngspice.schematic_core, the iip3 bench).
+"extracted" where the run included the sign-off netlist with both drawn leaves, the core and the
+bias, as Magic extracted them ("extracted core (bias from schematic)" if a run had the bias's
+schematic), "schematic core" where the run replaced the core with its schematic
+(kolvar.ngspice.schematic_core, the iip3 bench; the bias stays as the sign-off netlist has it).
 
 Any input that is missing or does not parse stops the datasheet (exit 1) with the file and the
 command that makes it; nothing is written then. No figure is ever written as a zero or a blank.
@@ -45,8 +48,11 @@ from kolvar.ngspice import ROOT, NgspiceError, read_wrdata
 CONFIG = ROOT / "signoff" / "kolvar.toml"
 RUN = ROOT / "build" / "signoff" / "kolvar"
 INDUCTORS = ROOT / "build" / "signoff" / "kolvar.sim.inductors"
-LAYOUT_LOG = ROOT / "build" / "layout" / "magic.log"
-LAYOUT_PNG = ROOT / "doc" / "kolvar_core_layout.png"
+LAYOUT_LOG = ROOT / "build" / "layout" / "macro.log"
+LAYOUT_PNG = ROOT / "doc" / "kolvar_macro_layout.png"
+MACRO_LEF = ROOT / "build" / "layout" / "kolvar_macro.lef"
+CELL_LOGS = {"kolvar_core": ROOT / "build" / "layout" / "magic.log",
+             "kolvar_bias": ROOT / "build" / "layout" / "magic_bias.log"}
 DOC = ROOT / "doc" / "datasheet.md"
 PLOTS = ROOT / "doc" / "datasheet"
 TOUCHSTONE = ROOT / "build" / "datasheet"
@@ -733,14 +739,47 @@ def read_inductors(base=INDUCTORS):
     return out
 
 
-def read_layout(log=LAYOUT_LOG, png=LAYOUT_PNG):
-    """(width, height) in um of the drawn core, from `make layout`'s Magic log."""
-    text = need(log, MAKES_LAYOUT).read_text()
-    m = re.findall(r"^kolvar_core built: ([\d.]+) x ([\d.]+) um", text, re.M)
-    if not m:
-        raise DatasheetError(f"{rel(log)}: no 'kolvar_core built' line; {MAKES_LAYOUT}")
+def read_layout(log=LAYOUT_LOG, png=LAYOUT_PNG, lef=MACRO_LEF, cell_logs=None):
+    """{cell: (width, height)} in um of the drawn macro and its two cells, from `make layout`'s
+    Magic logs, and the macro's pins from its LEF: {"sizes": ..., "pins": [(name, direction, use,
+    layer, (x0, y0, x1, y1)), ...]} in the LEF's frame (lower-left corner at the origin)."""
+    sizes = {}
+    for cell, path in [("kolvar_macro", Path(log))] + list((cell_logs or CELL_LOGS).items()):
+        text = need(path, MAKES_LAYOUT).read_text()
+        m = re.findall(rf"^{cell} built: ([\d.]+) x ([\d.]+) um", text, re.M)
+        if not m:
+            raise DatasheetError(f"{rel(path)}: no '{cell} built' line; {MAKES_LAYOUT}")
+        sizes[cell] = (fnum(m[-1][0], rel(path)), fnum(m[-1][1], rel(path)))
     need(png, MAKES_LAYOUT_PNG)
-    return fnum(m[-1][0], rel(log)), fnum(m[-1][1], rel(log))
+    return {"sizes": sizes, "pins": read_lef_pins(need(lef, MAKES_LAYOUT))}
+
+
+def read_lef_pins(path):
+    """[(name, direction, use, layer, (x0, y0, x1, y1))] of a LEF MACRO's pins, one entry a port
+    rectangle, moved by the MACRO's ORIGIN into its own frame."""
+    text = Path(path).read_text()
+    origin = re.search(r"^\s*ORIGIN\s+(\S+)\s+(\S+)\s*;", text, re.M)
+    if not origin:
+        raise DatasheetError(f"{rel(path)}: no ORIGIN; {MAKES_LAYOUT}")
+    ox, oy = (fnum(v, rel(path)) for v in origin.groups())
+    pins = []
+    for m in re.finditer(r"^\s*PIN\s+(\S+)\s*\n(.*?)^\s*END\s+\1\s*$", text, re.M | re.S):
+        name, body = m.group(1), m.group(2)
+        direction = re.search(r"DIRECTION\s+(\S+)\s*;", body)
+        use = re.search(r"USE\s+(\S+)\s*;", body)
+        if not direction or not use:
+            raise DatasheetError(f"{rel(path)}: pin {name} has no DIRECTION or USE")
+        layer = None
+        for line in body.splitlines():
+            t = line.split()
+            if t[:1] == ["LAYER"]:
+                layer = t[1]
+            elif t[:1] == ["RECT"]:
+                x0, y0, x1, y1 = (fnum(v, rel(path)) + o for v, o in zip(t[1:5], (ox, oy, ox, oy)))
+                pins.append((name, direction.group(1), use.group(1), layer, (x0, y0, x1, y1)))
+    if not pins:
+        raise DatasheetError(f"{rel(path)}: no PIN with a RECT; {MAKES_LAYOUT}")
+    return pins
 
 
 def read_pins():
@@ -804,6 +843,11 @@ def md_table(head, rows):
     return lines
 
 
+def labels(runs):
+    """The netlist mark of a set of runs, from their own deck stacks: one, or each of them."""
+    return " and ".join(sorted({run.netlist for run in runs}))
+
+
 def render(ctx):
     """The datasheet's Markdown, from the figures read (ctx: a dict of everything read)."""
     date, verdict, corners, rows = ctx["date"], ctx["verdict"], ctx["corners"], ctx["rows"]
@@ -821,14 +865,14 @@ def render(ctx):
           f"- **Sign-off run**: `{SIGNOFF_CMD}` (`make signoff`), folder {base}, report of {date}, "
           f"verdict SIGNOFF {verdict}. Its benches run per corner and point in "
           f"{base}/spec/<bench>/<corner or point>/.",
-          "- **Netlists.** The sign-off table labels every row \"on the schematic\": it takes the "
-          "label of the least-extracted cell it lists, and kolvar_bias (the specification does not "
-          "draw it) is simulated from its schematic. The core itself is drawn. A figure marked "
-          "**extracted core (bias from schematic)** comes from a run that simulated the core as "
-          "Magic extracted it (capacitance only; the straps' resistance stays the top level's "
-          "estimate, RGATE and RSTRAP) with kolvar_bias from its schematic; one marked **schematic "
-          "core** from a run that replaced the core with its schematic "
-          "(kolvar.ngspice.schematic_core), as the specification takes IIP3. The datasheet reads "
+          "- **Netlists.** Both leaves of the macro are drawn, the core (kolvar_core) and the "
+          "bias (kolvar_bias), and every bench of the run simulates them as Magic extracted them "
+          "(capacitance only; the resistance of the straps and the inductance and resistance of "
+          "the macro's routes stay the top level's estimates: RGATE, RSTRAP, RVC and the routes, "
+          "spice/kolvar.spice), so the sign-off table labels its rows extracted. A figure marked "
+          "**extracted** comes from such a run; one marked **schematic core** from a run that "
+          "replaced the core with its schematic (kolvar.ngspice.schematic_core), as the "
+          "specification takes IIP3, with the bias still extracted. The datasheet reads "
           "each mark from the run folder's own deck stack (stack.spice and the netlist it "
           "includes). In this run: " + "; ".join(
               f"{', '.join(sorted(benches))}: {label}"
@@ -843,7 +887,8 @@ def render(ctx):
     for name, run in ctx["inductors"].items():
         L.append(f"- **Inductor tolerance, {name}** (review R19, not part of the sign-off run): "
                  f"`{run.sim_command}` (`make datasheet` runs it when missing); {run.named()}.")
-    L.append(f"- **Layout**: `make layout` (layout/kolvar_core.tcl, Magic), {rel(LAYOUT_LOG)}.")
+    L.append(f"- **Layout**: `make layout` (layout/kolvar_macro.tcl with kolvar_core.tcl and "
+             f"kolvar_bias.tcl, Magic), {rel(LAYOUT_LOG)}, {rel(MACRO_LEF)}.")
     L.append("")
 
     # 1. pins
@@ -857,6 +902,20 @@ def render(ctx):
                   [(INDUCTOR_PLACES[k][0], f"{v * 1e9:g} nH", INDUCTOR_PLACES[k][1])
                    for k, v in ind.items()])
     L += ["", "Their tolerance held after trim is under Off-core inductor tolerance.", ""]
+    pins = ctx["layout"]["pins"]
+    mw, mh = ctx["layout"]["sizes"]["kolvar_macro"]
+    L += ["The hard macro as handed over, kolvar_macro (spice/kolvar_macro.spice; GDS and LEF "
+          f"from `make layout`, {rel(MACRO_LEF)}): {mw:g} x {mh:g} um, its pins as its LEF gives "
+          "them, in the LEF's frame (lower-left corner at the origin), um. Lg, Ls and Ld are wired "
+          "at G, S and D on the south edge; RF_IN reaches G through Lg. Every other metal of the "
+          "macro is under OBS.", ""]
+    L += md_table(["pin", "direction", "use", "layer", "x0, y0 .. x1, y1", "width", "edge"],
+                  [(n, d.lower(), u.lower(), layer, f"{x0:.3f}, {y0:.3f} .. {x1:.3f}, {y1:.3f}",
+                    f"{x1 - x0:.2f}",
+                    "south" if y0 <= 0.01 else "north" if y1 >= mh - 0.01 else
+                    "west" if x0 <= 0.01 else "east" if x1 >= mw - 0.01 else "inside")
+                   for n, d, u, layer, (x0, y0, x1, y1) in pins])
+    L.append("")
 
     # 2. electrical table
     L += ["## Electrical characteristics", "",
@@ -876,7 +935,7 @@ def render(ctx):
           f"![S21, S11, S22 and NF at the three corners]({plots['s_nf']})", "",
           "At each corner's own point with its trimmed codes; S from sp_bench/sp/sp_meas.txt "
           "(0.1 to 10 GHz, 10 MHz steps), NF from sp_bench/noise/noise_meas.txt (the band, source "
-          "at 290 K); extracted core (bias from schematic). Figures over 1.83 to 2.17 GHz, "
+          f"at 290 K); {labels(c.sp for c in corners)}. Figures over 1.83 to 2.17 GHz, "
           "recomputed from those files and equal to what the bench printed:", ""]
     head = ["corner and point", "F, B", "S21 least", "S21 at 2.0 GHz", "S11 most", "S22 most",
             "NF most", "run folder"]
@@ -899,8 +958,8 @@ def render(ctx):
     L += ["## Against the trim codes: circuit and model", "",
           f"![S21 at 2.0 GHz against B]({plots['s21_codes']})", "",
           "S21 at 2.0 GHz against the bias code B at each corner's own point, at the band code F "
-          "that the corner's die keeps (the sp bench's trim); circuit: extracted core (bias from "
-          "schematic), model: the Verilog-A model. From the model bench's "
+          "that the corner's die keeps (the sp bench's trim); circuit: "
+          f"{labels(c.sp for c in corners)}, model: the Verilog-A model. From the model bench's "
           "model_bench/s21_codes.csv, which holds all 128 codes:", ""]
     body = []
     for c in corners:
@@ -936,8 +995,9 @@ def render(ctx):
     L += ["## Stability from 0.01 to 20 GHz", "",
           f"![mu from 0.01 to 20 GHz]({plots['mu']})", "",
           "The Edwards-Sinsky factor mu over 0.01 to 20 GHz (sp_bench/sp/sp_wide.txt, 100 points a "
-          "decade) at each corner's own point and trimmed codes, extracted core (bias from "
-          "schematic); the specification's row takes 0.1 to 10 GHz (electrical table).", ""]
+          "decade) at each corner's own point and trimmed codes, "
+          f"{labels(c.sp for c in corners)}; the specification's row takes 0.1 to 10 GHz "
+          "(electrical table).", ""]
     body = []
     for c in corners:
         m = mu(c.wide)
@@ -950,7 +1010,7 @@ def render(ctx):
     # 6. supply, power-down, start-up
     L += ["## Supply, power-down and start-up", "",
           "The start-up bench at each corner's own point with its trimmed codes (printed figures "
-          "of startup/<corner>/command.log), extracted core (bias from schematic). Power is the "
+          f"of startup/<corner>/command.log), {labels(c.startup for c in corners)}. Power is the "
           "supply's current after a 1 us supply ramp times VDD; power-down current is read 18 to "
           "25 us after PD rises. The start ratio is IREF after each event over IREF with the "
           "start-up branch removed and the loop kicked on (three events: 1 us ramp, 100 us ramp, "
@@ -1059,11 +1119,16 @@ def render(ctx):
     L += rest_notes + ([""] if rest_notes else [])
 
     # 10. layout
-    w, h = ctx["layout"]
-    L += ["## Layout", "", f"![the drawn core]({plots['layout']})", "",
-          f"The drawn core, kolvar_core: {w:g} x {h:g} um ({num(w * h, ',.0f')} um2), from "
-          f"`make layout` ({rel(LAYOUT_LOG)}); picture from `make layout-png`. Lg, Ls and Ld are "
-          "off the core.", ""]
+    sizes = ctx["layout"]["sizes"]
+    (w, h), (cw, ch), (bw, bh) = (sizes[k] for k in ("kolvar_macro", "kolvar_core", "kolvar_bias"))
+    L += ["## Layout", "", f"![the drawn macro]({plots['layout']})", "",
+          f"The drawn macro, kolvar_macro: {w:g} x {h:g} um ({num(w * h, ',.0f')} um2), the core "
+          f"(kolvar_core, {cw:g} x {ch:g} um) at its south-west with the bias (kolvar_bias, "
+          f"{bw:g} x {bh:g} um) north of it, from `make layout` ({rel(LAYOUT_LOG)}, "
+          f"{rel(CELL_LOGS['kolvar_core'])}, {rel(CELL_LOGS['kolvar_bias'])}); picture from `make "
+          "layout-png`. Lg, Ls and Ld are off the macro. The views handed over: the GDS and the "
+          f"LEF ({rel(MACRO_LEF)}, pins under Pins); `make layout` also runs Magic's antenna check "
+          "on the whole macro and fails on any violation.", ""]
 
     # regeneration
     L += ["## Regenerating", "",

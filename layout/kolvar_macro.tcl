@@ -41,10 +41,10 @@
 #           alone, over the VSS lane), then 12 um wide, 130 um south to the pad's middle: R 0.25 ohm,
 #           L 0.10 nH (in series with a 50 ohm load: 1.3 ohm of reactance at 2 GHz).
 #   D:      metal4 + metal5, 12 um wide: 7 um up off the core's D pin, 141 um east (9 um of it metal5
-#           alone, over the VSS lane), 186 um south to the pad's middle: R 0.53 ohm, L 0.25 nH. In
-#           series with Ld (3.1 nH, 3.90 ohm for Q = 10 at 2 GHz): 3.35 nH and 4.43 ohm (Q 9.5), 8%
-#           more inductance, which the receiver chip's Ld must give back. Neither is in the
-#           extraction (parasitics "c", no inductance).
+#           alone, over the VSS lane), 186 um south to the pad's middle: R 0.53 ohm, L 0.25 nH, in
+#           series with Ld, whose design value at the D pad (2.78 nH) gives it back. Neither is in
+#           the extraction (parasitics "c", no inductance): the top level (spice/kolvar.spice)
+#           carries every route's R and L, and the C the macro adds over the core's.
 
 set here [file dirname [file normalize [info script]]]
 drc off
@@ -70,6 +70,14 @@ namespace eval kolvar_macro {
     variable vddc {0.4 8.4}      ;# VDD column over the core's VDD pin (metal3 + metal4)
     variable ws 1.0              ;# IREF's metal2 shields: width, and their gap to the line
     variable gs 0.5
+}
+
+# A pin of the macro (layout/common.tcl's pin) with its port class and use, which the LEF writes
+# as the pin's DIRECTION and USE.
+proc kolvar_macro::mpin {name layer x0 y0 x1 y1 class use} {
+    pin $name $layer $x0 $y0 $x1 $y1
+    port class $class
+    port use $use
 }
 
 # A pin of the core just built (the cell in the layout window): {layer x0 y0 x1 y1} of its label
@@ -254,20 +262,22 @@ proc build_kolvar_macro {} {
         rect metal2 $x0 $y0 $x1 $yn
     }
 
-    # --- the macro's pins, labelled in the schematic's order; VSS twice (south pad, north lane)
+    # --- the macro's pins, labelled in the schematic's order; VSS twice (south pad, north lane);
+    #     each with the direction and use its LEF gives the receiver chip (LEF DIRECTION and USE:
+    #     the RF pads analog, the supplies power and ground, the controls signal)
     set yt [expr {$yn - 1.0}]
-    pin G metal5 $g0 $ys $g1 0
-    pin S metal5 $s0 $ys $s1 -0.3
-    pin D metal5 $q0 $ys $q1 0
-    pin RF_OUT metal5 $r0 $ys $r1 0
-    pin VDD metal4 $c0 $yt $c1 $yn
-    pin VSS metal5 $v0 $ys $v1 -0.3
-    pin PD metal2 $xpd $yt [expr {$xpd+0.6}] $yn
+    kolvar_macro::mpin G metal5 $g0 $ys $g1 0 input analog
+    kolvar_macro::mpin S metal5 $s0 $ys $s1 -0.3 inout analog
+    kolvar_macro::mpin D metal5 $q0 $ys $q1 0 inout analog
+    kolvar_macro::mpin RF_OUT metal5 $r0 $ys $r1 0 output analog
+    kolvar_macro::mpin VDD metal4 $c0 $yt $c1 $yn inout power
+    kolvar_macro::mpin VSS metal5 $v0 $ys $v1 -0.3 inout ground
+    kolvar_macro::mpin PD metal2 $xpd $yt [expr {$xpd+0.6}] $yn input signal
     foreach net {B3 B2 B1 B0 F2 F1 F0} {
         lassign [lrange $cp($net) 1 end] x0 y0 x1 y1
-        pin $net metal2 $x0 $yt $x1 $yn
+        kolvar_macro::mpin $net metal2 $x0 $yt $x1 $yn input signal
     }
-    pin VSS metal4 $l0 $yt $l1 $yn
+    kolvar_macro::mpin VSS metal4 $l0 $yt $l1 $yn inout ground
     select top cell
     return [box values]
 }

@@ -214,3 +214,49 @@ def test_inductor_design_values_follow_the_top_level():
     assert got == pytest.approx({"lg": 7.8e-9, "ls": 1.1e-9, "ld": 3.1e-9})
     with pytest.raises(ValueError):
         design_values(".subckt kolvar A B lg=7.8n ls=1.1n\n")
+
+
+LEF = """MACRO kolvar_macro
+  CLASS BLOCK ;
+  ORIGIN 13.500 12.000 ;
+  SIZE 278.500 BY 250.340 ;
+  PIN G
+    DIRECTION INPUT ;
+    USE ANALOG ;
+    PORT
+      LAYER met5 ;
+        RECT -13.500 -12.000 -1.500 0.000 ;
+    END
+  END G
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met5 ;
+        RECT 110.800 -12.000 122.000 -0.300 ;
+    END
+    PORT
+      LAYER met4 ;
+        RECT 224.000 237.340 232.000 238.340 ;
+    END
+  END VSS
+END kolvar_macro
+"""
+
+
+def test_lef_pins_in_the_macros_own_frame(tmp_path):
+    path = tmp_path / "kolvar_macro.lef"
+    path.write_text(LEF)
+    pins = ds.read_lef_pins(path)
+    assert [(n, d, u, layer) for n, d, u, layer, _ in pins] == [
+        ("G", "INPUT", "ANALOG", "met5"), ("VSS", "INOUT", "GROUND", "met5"),
+        ("VSS", "INOUT", "GROUND", "met4")]
+    assert pins[0][4] == pytest.approx((0.0, 0.0, 12.0, 12.0))
+    assert pins[2][4] == pytest.approx((237.5, 249.34, 245.5, 250.34))
+
+
+def test_lef_pin_without_direction_fails(tmp_path):
+    path = tmp_path / "kolvar_macro.lef"
+    path.write_text(LEF.replace("    DIRECTION INPUT ;\n", ""))
+    with pytest.raises(ds.DatasheetError, match="pin G has no DIRECTION"):
+        ds.read_lef_pins(path)

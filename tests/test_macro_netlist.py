@@ -89,3 +89,16 @@ def test_extracted_without_start_drops_capacitors_of_a_net_left_floating():
     live = fields("\n".join(l for l in without_start(text).splitlines() if not l.startswith("*")))
     assert "C2" not in live and "C3" not in live
     assert "C1" in live and "X0" in live
+
+
+def test_iip3_deck_saves_every_device_node():
+    # the iip3 bench reads the voltage across each large-signal device from tones.txt: every node
+    # that kolvar.iip3.device_nodes names must be saved and written by benches/iip3.cir
+    from kolvar.iip3 import device_nodes
+    deck = (ROOT / "benches" / "iip3.cir").read_text().splitlines()
+    save = next(l for l in deck if l.startswith("save ")).split()
+    wrdata = next(l for l in deck if l.startswith("wrdata tones.txt")).split()
+    for device, nodes in device_nodes().items():
+        for node in nodes:
+            if node != "0":
+                assert f"v({node})" in save and f"v({node})" in wrdata, (device, node)

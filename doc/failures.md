@@ -246,3 +246,13 @@ corners (the kit's ss or ff devices with high or low resistors and capacitors).
 - **What failed:** the first drawn cut (commit ebbe8be, DRC and LVS clean) took ns, pg, kick and IREF north on metal3 over XMN2B and nothing over XMN2C: the metal over the pair row was not symmetric about XMN1. No bench can show it (the kit's mismatch model has no such term; IREF was the same to 5 digits).
 - **Cause:** the risers started from the pair's tracks and gate bar at the nearest free x, west of XMNO's north half.
 - **Fix:** ns and pg leave their tracks over the west dummy, kick leaves from the plate north of the row, IREF runs west past the row's end to its pin; the only metal3 over active units is the two VSS risers, mirrored about XMN1 (Kolvar bias and bias DAC: design, Layout).
+
+## Macro: D's route took the tank's inductance and the slow die's gain
+- **What failed:** drawn as one cell, the macro brings D from the core's north edge to its south pad over 334 um (metal4 + metal5, 12 um): 0.25 nH and 0.53 ohm in series with Ld and 81.8 fF more on D (the macro's extraction against the core's). The sign-off simulates the leaves, so none of it reached a row; a copy of the macro's bench moved the S21 peak 3.6% down (1.96 to 1.89 GHz at tt).
+- **Cause:** the tank's inductance and capacitance both grew; with Ld cut to give the same resonance, the tank's larger C asks for a smaller L, and the gain at 2.0 GHz falls with it: the top level with the routes and Ld 2.70 nH (sp, 27 C, 1.8 V, extracted) kept the band codes (F = 3 / 1 / 4 at tt / ss / ff) but the ss die needed B = 13 of 15 (B = 11 before), too near the top code for its mismatch dies.
+- **Fix:** the top level carries each route's R and L and the macro's added C (spice/kolvar.spice), and Ld at the D pad is 2.78 nH (3.03 nH with the route): the ss die keeps F = 1, B = 11 with its peak at 2.01 GHz as before; 2.85 nH put that peak at 1.99 GHz, towards F = 0, the window's edge. tt moved to F = 2, B = 5 (from F = 3, B = 4).
+
+## Benches: the planted start-up fault on the drawn bias left a floating net
+- **What failed:** with the bias drawn and its extraction simulated, the planted fault (the start-up branch disconnected) first drew the start-up bench's reference run into an operating-point fallback ("Transient op started"), so the start row had no value rather than a failing one (a crash is no catch).
+- **Cause:** the fault, drawn in the layout and the schematic alike, leaves the injector's drain on a net of its own (su_open); the reference run removes the start-up branch's devices and the capacitors on its xstart_* nets, which left su_open with five capacitors and no DC path.
+- **Fix:** the reference run also drops the capacitors of a net that the removal leaves with capacitors alone (kolvar/startup.py, without_start; a pytest case): the faulty die reads start_ratio 1.5e-6 at tt and the start row fails, as it must.
