@@ -51,7 +51,11 @@ alter vton dc=1
 * the steps stay short where the cascode node x swings between two nearly-off devices at the top
 * one-tone levels: with 7 the ff die (IREF 40 uA, B = 2) stopped at +5 dBm with "timestep too
 * small" at x ("Kolvar design failures"). Smaller steps, no damping: the integration stays trap.
-option reltol=1e-5 abstol=1e-14 vntol=1e-8 trtol=1
+* abstol = 1e-12 A: IM3 currents at the lowest level are near 0.1 uA, far above it; 1e-14 A (the
+* first choice) let the ff die's step control stall at a DAC logic node that carries only leakage
+* (xdac.x0, "timestep too small" at a level step), once the macro's routes were in the top level
+* ("Kolvar design failures").
+option reltol=1e-5 abstol=1e-12 vntol=1e-8 trtol=1
 * the tones: trapezoidal integration, which adds no numerical damping at 100 points a period
 option method=trap
 tran 5p $&t_stop 0 5p

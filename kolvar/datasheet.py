@@ -93,9 +93,11 @@ PINS = {
                            "F = 0 puts the gain peak highest)"),
 }
 INDUCTOR_PLACES = {
-    "lg": ("Lg", "RF_IN to the core's G pin (through RGATE, the gate-resistance estimate)"),
-    "ls": ("Ls", "the core's S pin (M1's source, through RSTRAP) to VSS"),
-    "ld": ("Ld", "VDD to the core's D pin (the output tank)"),
+    "lg": ("Lg", "RF_IN to the macro's G pad (the top level puts RGATE, the gate-resistance "
+                 "estimate, and G's route in series)"),
+    "ls": ("Ls", "the macro's S pad (M1's source; RSTRAP and S's route in series) to VSS"),
+    "ld": ("Ld", "VDD to the macro's D pad (the output tank; D's route in the macro, 0.25 nH, in "
+                 "series)"),
 }
 # The model bench's outputs (its contract with this datasheet): file, columns, rows.
 MODEL_FILES = {

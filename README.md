@@ -19,10 +19,13 @@ constant-gm bias, a 4-bit bias trim, a 3-bit band trim and power-down. 50 ohm in
                    │  PD: clamps g1, nr and VC to VSS, DAC gates to VDD             ▲
                    └──────────────────────────────────────────────────────┬───────┘
  S ── Ls (off-core, Q = 10) ── VSS                          IREF (sunk)    │
-                                      kolvar_bias: beta multiplier, start-up, PD (schematic), IREF 42.5 uA
+                                      kolvar_bias (drawn): beta multiplier, start-up, PD, IREF 42.5 uA
+
+ kolvar_macro (drawn, one cell with its LEF): kolvar_core and kolvar_bias, the pads G, S, D and
+ RF_OUT on its south edge, where Lg, Ls and Ld sit; VDD, VSS, PD, B[3:0], F[2:0] on its north edge
 ```
 
-![the drawn core, 222.3 x 173.0 um](doc/kolvar_core_layout.png)
+![the drawn macro, 278.5 x 250.3 um: the core south-west, the bias north of it, the RF pads along the south edge](doc/kolvar_macro_layout.png)
 
 | row | limit | typical | worst, sign-off's extraction | where | worst, shielded extraction (where) |
 |---|---|---|---|---|---|
@@ -121,7 +124,7 @@ On a fresh machine (ngspice, Magic, netgen, the SKY130 kit under `$PDK_ROOT` and
 command are the machine's; Python packages install on first use):
 
     make bench      # the main job: the layout, then trim, S-parameters, NF, mu and IIP3 at tt, 27 C, 1.8 V
-    make test       # the tests (pytest), then the layout and the three sign-off runs
+    make test       # the tests (pytest), then the layout and the five sign-off runs
 
 The project needs the machine's `signoff` command: it is the project's sign-off, and its last line
 decides. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands on the
@@ -134,11 +137,11 @@ Other targets:
     make bench CORNER=ss VDD=1.62 T=-40   # one bench point at another corner
     make trim DIE=ff_seed3                # trim one simulated die (corner, mismatch sample); prints F and B
     make sizing                           # the core's sizing sweep (doc/sizing, generated)
-    make layout                           # the drawn core into build/layout (Magic; never committed)
+    make layout                           # the drawn core, bias and macro, the macro's LEF and its antenna check, into build/layout (Magic; never committed)
     make extract                          # the sign-off's extraction of the core (build/extracted)
     make extract-shielded                 # the project's shielded extraction of the core (build/shielded, review R25)
-    make layout-png                       # doc/kolvar_core_layout.png, the layout's picture
-    make signoff                          # the layout and the three sign-off runs alone (core, macro, shielded)
+    make layout-png                       # doc/kolvar_macro_layout.png, kolvar_core_layout.png, kolvar_bias_layout.png: the layouts' pictures
+    make signoff                          # the layout and the five sign-off runs alone (core, bias, macro, kolvar, shielded)
     make datasheet                        # doc/datasheet.md, its plots and Touchstone files from the last sign-off run
     make model CORNER=tt                  # fit the model at one corner, compare, print the errors per code
 
@@ -164,24 +167,25 @@ attempts, or analysis, did not reach (NF of 2.3 dB at tt, S21 least of 10.5 dB a
 current within +-3% over supply at -40 C, sigma/mean near 1%). None is a limit of the
 specification.
 
-Not built yet, in the order of the issues: the bias drawn and the macro as one cell with its LEF
-(R29), a bypass mode, the model as a stand-in for the macro (R30), the mixer that shares the bias.
+Not built yet, in the order of the issues: a bypass mode, the model as a stand-in for the macro
+(R30), the mixer that shares the bias.
 
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
-| spice/ | one block a file: kolvar_core, kolvar_band, kolvar_dac, kolvar_bias, kolvar_ind, and the top level kolvar |
-| layout/ | the core's Magic Tcl: kolvar_core.tcl joins the blocks kolvar_pair, kolvar_dac, kolvar_band, kolvar_out; common.tcl, the three drawing steps; png.py, the picture |
-| benches/ | plain ngspice decks: trim, trim_bias, sp, noise, iip3, startup, startup_ref, core (the core alone, for kolvar_core.toml), and the model bench's model_ac, model_noise, model_tones (the circuit) and model_va, model_tones_va (the model) |
+| spice/ | one block a file: kolvar_core, kolvar_band, kolvar_dac, kolvar_bias, kolvar_ind; kolvar_macro, the hard macro (the core and the bias, no inductors); and the top level kolvar (the macro, the three inductors and the estimates of the straps and the macro's routes) |
+| layout/ | Magic Tcl: kolvar_macro.tcl places and wires kolvar_core.tcl (which joins the blocks kolvar_pair, kolvar_dac, kolvar_band, kolvar_out) and kolvar_bias.tcl, and writes the GDS and the LEF; antenna.tcl, Magic's antenna check of the macro; common.tcl, the three drawing steps; png.py, the pictures |
+| benches/ | plain ngspice decks: trim, trim_bias, sp, noise, iip3, startup, startup_ref, core (the core alone, for kolvar_core.toml), bias (the bias alone, for kolvar_bias.toml), macro (the macro alone, for kolvar_macro.toml), and the model bench's model_ac, model_noise, model_tones (the circuit) and model_va, model_tones_va (the model) |
 | kolvar/ | Python: the bench drivers (sp, iip3, startup, trim, inductors, model_bench with model_large), measurement, the ngspice runner (with split_vc, RVC in every bench's netlist), the fixture, the shielded extraction (shielded_extraction, with its Magic script), sizing, the model's equations and fit (model), make model's table (model_table), the datasheet (datasheet, datasheet_plots) |
 | model/ | the Verilog-A model, kolvar.va (compiled by OpenVAF into the model bench's run folder; never committed) |
 | tests/ | pytest: the specification's four measurement cases, the trim's decisions, the log and reader checks, the device list, the shielded extraction's deck change and net names, split_vc; tests/cases holds the test inputs that the project writes itself (the planted fault); files taken from elsewhere would go to tests/fixtures (there are none) |
-| signoff/ | the sign-off configurations (kolvar.toml, kolvar_core.toml, kolvar_shielded.toml), the locked limits' copy, the pending list |
+| signoff/ | the sign-off configurations (kolvar.toml, the specification's rows; kolvar_core.toml, kolvar_bias.toml and kolvar_macro.toml, the drawn cells; kolvar_shielded.toml), the locked limits' copy, the pending list |
 | doc/ | the documents below; doc/sizing holds the sizing sweep, doc/datasheet.md and doc/datasheet/ the datasheet and its plots (both generated, with their generators named) |
 
 Documents: "Kolvar: the production trim" (the tester steps), "Kolvar: review table" (the design
 review's findings and the test or run for each), "Kolvar core: design" (with the layout), "Kolvar
-bias and bias DAC: design", "Kolvar benches: design and ngspice facts", "Kolvar design failures",
+bias and bias DAC: design" (with the bias's layout), "Kolvar macro: design" (the drawn macro, its
+pins, routes, LEF and antenna check), "Kolvar benches: design and ngspice facts", "Kolvar design failures",
 "Kolvar behavioural model: design", "Kolvar: datasheet" (generated), and "Kolvar: cases from the
 second review of the plan".
