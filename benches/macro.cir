@@ -16,10 +16,10 @@ Lg rfin lgm 7.8n
 Rlg lgm g 9.802
 Ls s lsm 1.1n
 Rls lsm 0 1.382
-* Ld as the top level has it (2.78 nH, Q = 10) with D's route in the macro (0.25 nH, 0.53 ohm; the
+* Ld as the top level has it (2.74 nH, Q = 10) with D's route in the macro (0.25 nH, 0.53 ohm; the
 * C-only extraction drops both; spice/kolvar.spice carries them the same way)
-Ld vdl ldm 2.78n
-Rld ldm ldr 3.493
+Ld vdl ldm 2.74n
+Rld ldm ldr 3.443
 LRD ldr ldt 0.25n
 RRD ldt d 0.53
 Vpd pd 0 0

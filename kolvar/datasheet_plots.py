@@ -24,6 +24,11 @@ BAND = (1.83, 2.17)                    # GHz
 plt.rcParams.update({"font.size": 8, "axes.grid": True, "grid.alpha": 0.3, "lines.linewidth": 1.2})
 
 
+
+def netlists(corners):
+    """The netlist mark of the corners' sp runs (read by the datasheet from their deck stacks)."""
+    return " and ".join(sorted({c.sp.netlist for c in corners}))
+
 def _save(fig, path):
     """The figure as a PNG of 64 colours (line plots need no more): a third of the RGBA's size."""
     fig.tight_layout()
@@ -62,7 +67,7 @@ def s_nf(corners, path):
     axes[1, 1].set_xlabel("frequency (GHz)")
     axes[0, 0].legend(loc="lower center", fontsize=7)
     fig.suptitle("Kolvar: S-parameters and NF at each corner's own point, trimmed "
-                 "(extracted core, bias from schematic; dashed: the row's limit)", fontsize=8)
+                 f"({netlists(corners)}; dashed: the row's limit)", fontsize=8)
     _save(fig, path)
 
 
@@ -127,5 +132,5 @@ def mu_wide(corners, path):
     ax.set_ylabel("mu")
     ax.legend(fontsize=7)
     ax.set_title("Stability factor mu (shaded: the row's 0.1 to 10 GHz, dashed: its 1.05; "
-                 "extracted core, bias from schematic)")
+                 f"{netlists(corners)})")
     _save(fig, path)

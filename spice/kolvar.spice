@@ -29,7 +29,7 @@
 *   RVC = 2.20 + 0.5 = 2.7 ohm (about 40 ohm before R26), in series with VC's 9.6 pF at M2's gate
 .param rvc=2.7
 
-.subckt kolvar RF_IN RF_OUT VDD VSS PD B3 B2 B1 B0 F2 F1 F0 lg=7.8n ls=1.1n ld=2.78n
+.subckt kolvar RF_IN RF_OUT VDD VSS PD B3 B2 B1 B0 F2 F1 F0 lg=7.8n ls=1.1n ld=2.74n
 * lg, ls, ld: the off-core inductors, the integrator's parts; the values here are the design's
 * (their tolerance held after trim is in "Kolvar core: design", R19).
 * Lg: with Ls, resonates the input loop (Cblk in series with Ct = Cgs + Cex + wiring, about
@@ -78,14 +78,16 @@ XLs slp VSS kolvar_ind L={ls}
 * VCORE: 0 V monitor, i(VCORE) is the core's supply current through Ld.
 VCORE VDD vdl 0
 * Ld: output tank. Loaded Q = Rp / (w Ld) near 1.6, the tank above the band, which the input
-* network's slope pulls to an S21 peak at 2.0 GHz. 2.78 nH at the macro's D pad, in series with D's
-* route in the macro (0.25 nH, below), which also adds 87 fF on D: 3.03 nH in all (3.10 nH on the
+* network's slope pulls to an S21 peak at 2.0 GHz. 2.74 nH at the macro's D pad, in series with D's
+* route in the macro (0.25 nH, below), which also adds 87 fF on D: 2.99 nH in all (3.10 nH on the
 * core's pin before the macro was drawn; 3.25 nH before the input was centred, review R27). The
-* trial on the sign-off's extraction (sp, 27 C, 1.8 V, F and B kept at tt / ss / ff): 2.70 nH kept
-* F = 3 / 1 / 4 but the ss die needed B = 13 (the 87 fF cost the tank's inductance, so gain);
-* 2.85 nH put the ss peak at F = 1 to 1.99 GHz, towards F = 0, the band window's edge; 2.78 nH
-* keeps F = 2 / 1 / 4 and B = 5 / 11 / 2, the ss die where it was before the macro was drawn
-* (F = 1, B = 11, its peak at 2.01 GHz).
+* trials on the sign-off's extraction (sp, 27 C, 1.8 V, F and B kept at tt / ss / ff; the
+* inductor-tolerance bench at -40 C, 1.62 V, R19): 2.70 nH kept F = 3 / 1 / 4 but the ss die needed
+* B = 13 (the 87 fF cost the tank's inductance, so gain); 2.85 nH put the ss peak at F = 1 to
+* 1.99 GHz, towards F = 0, the band window's edge; 2.78 nH kept F = 2 / 1 / 4, B = 5 / 11 / 2, but
+* the ss die with Lg +5% then kept F = 0 and had no code (10.98 dB at B = 15); 2.74 nH keeps
+* F = 3 / 1 / 4, B = 5 / 12 / 2, every inductor case trims (ss B = 9 to 13), and the 30 ss mismatch
+* dies at -40 C, 1.62 V keep F = 1, B = 10 to 13 ("Kolvar design failures", macro).
 XLd vdl dpad kolvar_ind L={ld}
 * The macro's routes between its pads (south edge, where the inductors sit) and the core's pins
 * (layout/kolvar_macro.tcl, "Kolvar macro: design"). The sign-off simulates the leaves' extraction

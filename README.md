@@ -29,94 +29,115 @@ constant-gm bias, a 4-bit bias trim, a 3-bit band trim and power-down. 50 ohm in
 
 | row | limit | typical | worst, sign-off's extraction | where | worst, shielded extraction (where) |
 |---|---|---|---|---|---|
-| S21, least over 1.83 to 2.17 GHz | >= 10 dB | 10.56 dB | 10.34 dB | tt, 105 C, 1.62 V | 10.47 dB (ss, 105 C, 1.62 V) |
-| NF, most over the band | <= 4.0 dB | 2.58 dB | 3.16 dB | tt, 105 C, 1.62 V | 3.22 dB (ss, 105 C, 1.62 V) |
-| S11, most over the band | <= -8 dB | -14.90 dB | -12.47 dB | ff, -40 C, 1.98 V | -11.65 dB (ff, -40 C, 1.98 V) |
+| S21, least over 1.83 to 2.17 GHz | >= 10 dB | 10.67 dB | 10.33 dB | ff, -40 C, 1.62 V | 10.39 dB (tt, 105 C, 1.62 V) |
+| NF, most over the band | <= 4.0 dB | 2.54 dB | 3.19 dB | ss, 105 C, 1.62 V | 3.15 dB (ss, 105 C, 1.62 V) |
+| S11, most over the band | <= -8 dB | -14.86 dB | -12.94 dB | ff, -40 C, 1.98 V | -12.03 dB (ff, -40 C, 1.98 V) |
 | stability factor mu, 0.1 to 10 GHz | >= 1.05 | 1.095 | 1.082 | ss, 105 C, 1.62 V (at 0.1 GHz) | 1.082 (ss, 105 C, 1.62 V) |
-| S21(2.0 GHz) drift from its trimmed value | <= 1.5 dB | 0 dB | 0.28 dB | ss, -40 C, 1.98 V | 0.27 dB (ff, -40 C, 1.62 V) |
-| IIP3, tones at 2.00 and 2.02 GHz (schematic core) | >= -12 dBm | +3.8 dBm | +1.9 dBm | ss | |
-| supply power (typical only) | <= 16 mW | 8.74 mW | | | |
+| S21(2.0 GHz) drift from its trimmed value | <= 1.5 dB | 0 dB | 0.29 dB | ss, -40 C, 1.98 V | 0.28 dB (ff, -40 C, 1.62 V) |
+| IIP3, tones at 2.00 and 2.02 GHz (schematic core, extracted bias) | >= -12 dBm | +3.4 dBm | +2.0 dBm | ss | |
+| supply power (typical only) | <= 16 mW | 10.06 mW | | | |
 | start-up ratio, each event | 0.9 to 1.1 | 1.000 | 1.000 | all three corners | |
-| S21 over the band, 30 mismatch samples at tt | >= 10 dB | | 10.55 dB | sample 8 | |
-| model S21 at 2.0 GHz against the extracted core, worst of 128 codes | <= 0.5 dB | 0.030 dB | 0.035 dB | ff | |
-| stretch: NF at typical | <= 3.0 dB | 2.58 dB | | | |
-| stretch: S11 | <= -10 dB | -14.90 dB | -12.47 dB | ff, -40 C, 1.98 V | -11.65 dB (met) |
+| S21 over the band, 30 mismatch samples at tt | >= 10 dB | | 10.55 dB | sample 2 | |
+| model S21 at 2.0 GHz against the extracted core, worst of 128 codes | <= 0.5 dB | 0.031 dB | 0.035 dB | ff | |
+| stretch: NF at typical | <= 3.0 dB | 2.54 dB | | | |
+| stretch: S11 | <= -10 dB | -14.86 dB | -12.94 dB | ff, -40 C, 1.98 V | -12.03 dB (met) |
 | reported: power-down current, ff at 105 C | | | 0.012 uA | ff | |
-| reported: core current sigma/mean, 30 samples | | | 4.8 % | tt | |
-| reported: model IIP3 and P1dB against the circuit (schematic core), worst of 16 bias codes | | 0.30 / 0.30 dB | 0.55 / 0.55 dB | ff, B = 3 | |
-| own row: S21, 30 mismatch samples at each corner, -40 C, 1.62 V | >= 10 dB | | 10.27 dB | ff, sample 5 | |
+| reported: core current sigma/mean, 30 samples | | | 4.9 % | tt | |
+| reported: model IIP3 and P1dB against the circuit (schematic core), worst of 16 bias codes | | 0.31 / 0.31 dB | 0.59 / 0.59 dB | ff | |
+| own row: S21, 30 mismatch samples at each corner, -40 C, 1.62 V | >= 10 dB | | 10.17 dB | ff, sample 8 | |
 | own row: kept codes of those 90 dies, a code each way | B 1 to 14, F 1 to 6 | | B 2 to 12, F 1 to 4 | | |
-| own row: mirror with its DAC alone, sigma/mean, 30 samples | | | 4.4 % | tt | |
+| own row: mirror with its DAC alone, sigma/mean, 30 samples | | | 4.3 % | tt | |
 | own row: RF port DC shift from 0.9 V via 10 kOhm | <= 10 mV | < 1 uV | < 1 uV | | |
-| own row: start-up bench operating point against its ramp | <= 2 % | 0.000 % | 0.0002 % | ss | |
-| core alone (kolvar_core.toml): S21(2.0 GHz) at B = 15, ideal parts | >= 11 dB | 13.07 dB | 13.04 dB | ss | |
+| own row: start-up bench operating point against its ramp | <= 2 % | 0.000 % | 0.0003 % | ss | |
+| core alone (kolvar_core.toml): S21(2.0 GHz) at B = 15, ideal parts | >= 11 dB | 12.86 dB | 12.86 dB | tt | |
+| bias alone (kolvar_bias.toml): IREF after a 1 us ramp, within 3% of the schematic's at each corner | 41.20 to 43.76 uA (tt), 27.96 to 29.70 (ss), 61.66 to 65.48 (ff) | 42.48 uA | 28.74 uA (ss), 63.69 uA (ff) | | |
+| macro alone (kolvar_macro.toml): S21(2.0 GHz) at B = 15, its own bias, Q = 10 inductors | >= 11 dB | 13.05 dB | 12.23 dB | ss | |
 
 After the trim (27 C, 1.8 V; each bench trims its own die and freezes the codes). Worst is over the
 corners tt, ss and ff and, for the rows that ask it, every combination of -40, 27, 105 C with
-1.62, 1.8, 1.98 V; typical is tt at 27 C, 1.8 V. All from `make signoff` of 2026-12-24, that is
-`signoff run signoff/kolvar_core.toml`, `signoff run signoff/kolvar.toml` and `signoff run
-signoff/kolvar_shielded.toml`, all three SIGNOFF PASS. Caveats:
+1.62, 1.8, 1.98 V; typical is tt at 27 C, 1.8 V. All from `make signoff` of 2026-12-25, that is
+`signoff run` of signoff/kolvar_core.toml, kolvar_bias.toml, kolvar_macro.toml, kolvar.toml and
+kolvar_shielded.toml, all five SIGNOFF PASS. Caveats:
 
-- The benches simulate the drawn core as Magic extracted it (capacitance only) with kolvar_bias,
-  which is not drawn yet, from its schematic; the sign-off's table therefore labels every row "on
-  the schematic" (it takes the label of the least-extracted cell it lists). The straps' resistance
-  is the top level's estimate: RGATE (0.56 ohm), RSTRAP (0.30 ohm) and RVC (2.7 ohm, VC's wiring to
-  M2's gates, put in every bench's netlist), each with its calculation in spice/kolvar.spice.
+- The benches simulate the two drawn leaves, the core and the bias, as Magic extracted them
+  (capacitance only): no row is "on the schematic" any more (the sign-off's values.csv labels them
+  `configured`, its netlists as configured: the two extractions). What a C-only extraction of the
+  leaves leaves out is the top level's estimate, each with its calculation in spice/kolvar.spice:
+  the straps' resistance, RGATE (0.56 ohm), RSTRAP (0.30 ohm) and RVC (2.7 ohm, VC's wiring to M2's
+  gates, put in every bench's netlist), and the macro's own routes between the core's pins and its
+  pads (R and L in series, and the capacitance the macro's extraction adds over the core's: D's
+  route 0.25 nH, 0.53 ohm and 87 fF, RF_OUT's 0.10 nH, 0.25 ohm and 35 fF).
 - Two extractions (review R25). The sign-off's (signoff/kolvar.toml, every row) counts the MIM
   plates' capacitance a second time: Magic's sky130A deck puts the MIM plane after metal4, so metal4
   over a MIM's top plate adds overlap capacitance the kit's MIM model already holds (3186 fF of
   wiring on the core). The project's shielded extraction (`make extract-shielded`, a copy of the
   kit's deck with the MIM plane between metal3 and metal4: 2017 fF) runs the sp bench at the same
-  27 points (signoff/kolvar_shielded.toml, the locked rows' limits). The last column is that run;
-  its input resonates about 30 MHz higher, and its ss die keeps other codes (F = 2, B = 8).
-- IIP3 is on the schematic core, as the specification takes it.
-- The last two targets of the issue that centred the input are missed and stand on the pending
-  list: NF at tt 2.58 dB (target 2.3) and S21 least 10.34 dB at tt, 105 C, 1.62 V (target 10.5);
-  the rows hold.
+  27 points (signoff/kolvar_shielded.toml, the locked rows' limits; the bias as the sign-off
+  extracts it: it holds no MIM). The last column is that run; its input resonates about 30 MHz
+  higher, and its dies keep other codes (tt F = 3, B = 4; ss F = 1, B = 10).
+- IIP3 is on the schematic core, as the specification takes it (the bias extracted).
+- Two targets of the issue that centred the input are missed and stand on the pending list: NF at
+  tt 2.54 dB (target 2.3) and S21 least 10.33 dB at ff, -40 C, 1.62 V (target 10.5); the rows hold.
+  Power at tt is 10.06 mW (target 12 mW): the macro's routes cost the tank inductance, and the tt
+  die now keeps B = 5 (B = 4, 8.74 mW, before the macro was drawn; "Kolvar design failures",
+  macro).
 
-The drawn core (`make layout`, picture from `make layout-png`) is 222.3 x 173.0 um (38,458 um2). It
-holds the cascode pair with the reference mirror (dummy fingers at both ends of its rows), Cex and
-Cblk, VC's decoupling beside M2, the band bank, the output tap and loss with the rest of VC's
-decoupling, and the DAC (a 5 x 5 array with its diode in the centre slot), as four blocks placed
-from the kit's generators by Magic Tcl scripts. `signoff run signoff/kolvar_core.toml` ends
-SIGNOFF PASS: DRC clean (Magic's full rules and the kit's KLayout deck), LVS matched, extracted,
-and its own row met.
+The hard macro, kolvar_macro, is one drawn cell of 278.5 x 250.34 um (69,720 um2; `make layout`,
+picture from `make layout-png`): the core (222.3 x 173.0 um) at its south-west and the bias
+(117.5 x 35.84 um) north of it, IREF between them on a 28.5 um line shielded by VSS on both sides,
+over and under it. Its pads G, S, D and RF_OUT are 11 to 12 um of metal5 on the south edge, where
+the receiver chip puts Lg, Ls and Ld (G and S straight down from the core, a VSS pad beside S for
+Ls's return, D and RF_OUT down a channel east of the core, 128 um and more from S); VDD, VSS, PD,
+B[3:0] and F[2:0] are on the north edge. The views handed over are the GDS and the LEF
+(build/layout/kolvar_macro.lef, written by Magic's `lef write -pinonly` in `make layout`: each pin
+on its own metal with its direction and use, all other metal under OBS); the pins with their
+coordinates are in the datasheet and in "Kolvar macro: design". `make layout` also runs Magic's
+antenna check on the whole macro, flattened, and fails on any violation or an unreadable report: 0
+violations. Each drawn cell has its own sign-off run, each SIGNOFF PASS (DRC clean in Magic's full
+rules and the kit's KLayout deck, LVS matched, extracted, its own row met): signoff/kolvar_core.toml
+(the core: four blocks placed from the kit's generators, the DAC a 5 x 5 array with its diode in
+the centre slot), signoff/kolvar_bias.toml (the bias: its pair common-centroid with end dummies,
+RS in its own ring) and signoff/kolvar_macro.toml (the macro, with its LEF).
 
 Further figures of the same runs (sign-off's extraction unless stated):
 
-- Trimmed codes, F and B: tt 3 and 4 (core 4.50 mA), ss 1 and 11, ff 4 and 2 (on the shielded
-  extraction ss 2 and 8, ff 5 and 2). The 30 mismatch dies of each corner at -40 C, 1.62 V kept
-  B = 4 to 5 (tt), 10 to 12 (ss), 2 to 3 (ff) and F = 1 to 4. IREF is 42.5 uA, the slow die's
-  headroom for the centred input (review R27): the top code would draw about 12.5 mA at tt, a code
-  the trim never keeps there.
-- Input (review R27): resonance 2.00 GHz at tt, 2.01 at ss, 2.05 at ff (2.03, 2.00, 2.07 GHz on the
-  shielded extraction), Re(Zin) 46 to 53 ohm over the band; Lg 7.8 nH, Ls 1.1 nH, Ld 3.10 nH.
+- Trimmed codes, F and B: tt 2 and 5 (core 5.19 mA), ss 1 and 11, ff 4 and 2 (on the shielded
+  extraction tt 3 and 4, ss 1 and 10, ff 4 and 2). The 30 mismatch dies of each corner at -40 C,
+  1.62 V kept B = 4 to 6 (tt), 9 to 12 (ss), 2 to 3 (ff) and F = 2 to 3 (tt), 1 (ss), 4 (ff). IREF
+  is 42.5 uA, the slow die's headroom for the centred input (review R27): the top code draws
+  12.25 mA at tt (the macro alone, kolvar_macro.toml), a code the trim never keeps there.
+- Inductors at the macro's pads: Lg 7.8 nH, Ls 1.1 nH, Ld 2.78 nH (3.03 nH with D's route in the
+  macro; "Kolvar macro: design"). Input (review R27, from `make signoff` of 2026-12-24, before the
+  macro's routes, which add 14.6 fF and 0.03 ohm at G; not measured again): resonance 2.00 GHz at
+  tt, 2.01 at ss, 2.05 at ff (2.03, 2.00, 2.07 GHz on the shielded extraction), Re(Zin) 46 to 53
+  ohm over the band.
 - The off-core inductors: each of Lg, Ls and Ld at -5% and +5%, every case trimmed on its own, at tt
   and ss, -40 C, 1.62 V (`signoff sim signoff/kolvar.toml inductors --corner tt,ss --at temp=-40
   --at vdd=1.62 --samples 0 -j 2`, run by `make datasheet`): S21 least 10.47 dB, S11 worst -13.16
   dB. The macro holds +-5% on each inductor after trim.
-- S22 over the band (no row, review R21): worst -2.66 dB (ss), -3.72 dB (tt), -3.98 dB (ff).
+- S22 over the band (no row, review R21): worst -3.02 dB (ss), -3.44 dB (tt), -4.50 dB (ff).
   Matching the output at the tank's loaded Q would cost about 2 dB of S21, which the gain window
   cannot give.
-- mu from 0.01 to 20 GHz: least 1.025 (ff), 1.031 (tt), 1.037 (ss), always at 0.01 GHz, where Cmu
+- mu from 0.01 to 20 GHz (each corner's own point): least 1.025 (ff), 1.032 (tt), 1.037 (ss), at 0.01 GHz, where Cmu
   no longer lets Rmu load the output; above 1 everywhere.
-- Input P1dB (schematic core): -4.9 dBm at tt, -8.2 dBm at ss, -2.7 dBm at ff; the largest voltage
-  across two terminals of a core device there: 2.60, 2.16, 3.16 V.
+- Input P1dB (schematic core): -5.8 dBm at tt, -8.3 dBm at ss, -2.7 dBm at ff; the largest voltage
+  across two terminals of a core device there: 2.56, 2.14, 3.14 V.
 - Core current over 1.62 to 1.98 V: -3.1 / +2.7% at tt, 27 C; -3.9 / +3.4% at worst (ff, -40 C),
   where IREF itself moves about as much (on the pending list against the +-3% target).
 - The behavioural model (model/kolvar.va, "Kolvar behavioural model: design"), refitted by the
-  model bench in the same run at each corner's own point: S21 at 2.0 GHz within 0.030 / 0.026 /
-  0.035 dB of the extracted core at every one of the 128 codes (tt / ss / ff), NF within 0.13 dB
-  over the band; IIP3 and P1dB within 0.30 / 0.03 / 0.55 dB of the schematic core at every bias
-  code.
+  model bench in the same run at each corner's own point: S21 at 2.0 GHz within 0.031 / 0.034 /
+  0.035 dB of the extracted circuit at every one of the 128 codes (tt / ss / ff), NF within
+  0.08 dB over the band; IIP3 and P1dB within 0.31 / 0.02 / 0.59 dB of the schematic core at
+  every bias code.
 - The datasheet, [doc/datasheet.md](doc/datasheet.md) ("Kolvar: datasheet"), generated by `make
   datasheet` from this run: pins, the electrical table, S-parameters and NF against frequency, S21,
   IIP3 and P1dB against B (circuit and model), mu to 20 GHz, start-up and power-down, the trim as
   tester steps, the inductor tolerance, the absolute maximum RF input and the layout.
-- Times on this machine's 8 cores: `make layout` 4 s; `signoff run signoff/kolvar_core.toml` 22 s;
-  `make signoff` (the layout, the three runs and the shielded extraction) 18 to 20 minutes; `make
-  model` at one corner about 7 to 12 minutes. The whole CI run (`.ci/run` on a clean clone with an empty HOME,
-  commit 23bc50b, 2026-12-25) took 23 min 46 s: 88 tests passed, all three sign-off runs SIGNOFF PASS.
+- Times on this machine's 8 cores: `make layout` (the core, the bias, the macro, its LEF and the
+  antenna check) 12 s; `signoff run` of signoff/kolvar_core.toml, kolvar_bias.toml and
+  kolvar_macro.toml about 35 s together; `make signoff` (the layout, the five runs and the shielded
+  extraction) 29 minutes (2026-12-25); `make model` at one corner about 7 to 12 minutes.
+  CI_TIME_LINE
 
 ## Set-up
 
@@ -128,8 +149,8 @@ command are the machine's; Python packages install on first use):
 
 The project needs the machine's `signoff` command: it is the project's sign-off, and its last line
 decides. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands on the
-pending list, `signoff/pending`, which CI prints. Today all three runs end SIGNOFF PASS (`make
-signoff` of 2026-12-24); the pending list holds the design targets of the issues that are not met,
+pending list, `signoff/pending`, which CI prints. Today all five runs end SIGNOFF PASS (`make
+signoff` of 2026-12-25); the pending list holds the design targets of the issues that are not met,
 none of them a row of the specification.
 
 Other targets:
@@ -147,15 +168,18 @@ Other targets:
 
 ## Status
 
-Built: every block as transistors; the core drawn in Magic from the kit's generators (DRC, LVS and
-extraction through the sign-off), and every row of the macro taken on its extraction; the project's
-shielded extraction beside it, with the sp rows on it (review R25); the top level with the off-core
-inductors as parameters (Q = 10 at 2 GHz) and the gate, source and VC strap estimates (RGATE,
-RSTRAP, RVC); the sizing script; the trim; the benches sp, iip3, startup, trim and inductors; the
-measurement code and its tests; a planted fault (the start-up branch disconnected) that the start
-row catches; the Verilog-A model (model/kolvar.va, "Kolvar behavioural model: design"), its bench
-(`model`, rows model_s21, model_iip3, model_p1db) and `make model`; the datasheet (`make datasheet`,
-doc/datasheet.md).
+Built: every block as transistors; the core and the bias drawn in Magic from the kit's generators,
+and the hard macro that joins them as one drawn cell with its LEF and an antenna check (DRC, LVS
+and extraction of each through the sign-off, review R29); every row of the specification taken on
+the two leaves' extraction; the project's shielded extraction of the core beside it, with the sp
+rows on it (review R25); the top level with the off-core inductors as parameters (Q = 10 at 2 GHz)
+and the estimates of the gate, source and VC straps and the macro's routes (RGATE, RSTRAP, RVC,
+the routes); the sizing script; the trim; the benches sp, iip3, startup, trim and inductors, and
+the drawn cells' own benches core, bias and macro; the measurement code and its tests; a planted
+fault (the start-up branch disconnected, drawn in the bias's layout and its schematic alike) that
+the start row catches; the Verilog-A model (model/kolvar.va, "Kolvar behavioural model: design"),
+its bench (`model`, rows model_s21, model_iip3, model_p1db) and `make model`; the datasheet (`make
+datasheet`, doc/datasheet.md).
 
 The input match has its margin (reviews R25 to R28): the slow die's headroom from the DAC's unit
 current (IREF 42.5 uA), the input resonance inside the band on both extractions, VC decoupled beside
@@ -163,9 +187,8 @@ M2, the DAC's diode at its array's centre and dummies at the mirror's rows. Ever
 specification is met, and of the stretch rows s11_stretch too, on both extractions.
 
 Still on `signoff/pending`, with their best figures: the design targets of the issues that three
-attempts, or analysis, did not reach (NF of 2.3 dB at tt, S21 least of 10.5 dB at ff, the core
-current within +-3% over supply at -40 C, sigma/mean near 1%). None is a limit of the
-specification.
+attempts, or analysis, did not reach (NF of 2.3 dB at tt, S21 least of 10.5 dB, the core current
+within +-3% over supply at -40 C, sigma/mean near 1%). None is a limit of the specification.
 
 Not built yet, in the order of the issues: a bypass mode, the model as a stand-in for the macro
 (R30), the mixer that shares the bias.

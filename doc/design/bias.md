@@ -144,10 +144,17 @@ time at which IREF first reaches 90% of it (the start-up branch starts the loop 
   differently from one device of nf fingers (a design-time scratch run, deck not kept: the schematic
   with every device split into single fingers read 29.008 uA at ss, +0.6%). The extracted
   capacitance (337 fF of wiring) delays the start by 0.08 to 0.25 us.
-- `signoff run signoff/kolvar_bias.toml`: SIGNOFF PASS (DRC clean in Magic's full rules and in
-  KLayout's deck, LVS matched, extraction, row iref met at tt, ss and ff). Its row holds all three
-  corners at once (27.9 to 65.5 uA: the lowest schematic IREF less 3%, the highest plus 3%); the
-  table above is the per-corner check.
+- `signoff run signoff/kolvar_bias.toml` (`make signoff` of 2026-12-25): SIGNOFF PASS (DRC clean
+  in Magic's full rules and in KLayout's deck, LVS matched, extraction, rows iref_tt, iref_ss and
+  iref_ff met: one row a corner, each IREF within 3% of the schematic's there, 41.20 to 43.76,
+  27.96 to 29.70 and 61.66 to 65.48 uA). The first cut's single row held all three corners at once
+  (27.9 to 65.5 uA), too wide to see a few per cent at one corner; the rows replaced it.
+- In the macro's rows (`signoff run signoff/kolvar.toml` of the same `make signoff`), every bench
+  simulates this extraction. The start-up bench at each corner's own point: IREF 42.484 uA (tt),
+  28.737 uA (ss), 63.687 uA (ff) after a 1 us ramp, start_ratio 1.000 for every event at every
+  corner (the start row), power-down supply current 0.0008 / 0.0006 / 0.012 uA. The planted fault
+  (the injector's drain cut from pg, in the layout and the schematic alike:
+  tests/cases/startup_disconnected.patch) leaves the loop off: start_ratio 1.5e-6 at tt.
 - Power-down on the extraction (design-time scratch DC op, deck not kept; tt, 27 C, 1.8 V, PD =
   VDD, the DAC unit's diode on IREF): IREF 25 pA, supply current 81 pA.
 
@@ -383,10 +390,8 @@ at -40, 27, 105 C and 1.62, 1.8, 1.98 V; not sign-off figures.
   sp bench's .noise of the whole macro, but has not been analysed on its own.
 - Kick size: 100 nA is too small; the bench's +10 uA, 2 us pulse started the loop with margin at tt,
   ss and ff in the first-cut runs.
-- The start-up bench at the sign-off's corners (`signoff run signoff/kolvar.toml`, 2026-12-24)
-  read IREF 10.023 uA (tt), 6.785 uA (ss), 15.023 uA (ff) after a 1 us ramp, equal to its kicked
-  reference, and start_ratio 1.000 for every event; the other figures above have not been run
-  through the benches.
+- The start-up bench runs on the drawn bias's extraction (above); the other figures of the first
+  cut above have not been run through the benches.
 - Supply ramps slower than 100 us, and a supply that dips and recovers, have not been run.
 - The core current now follows IREF over the supply (Kolvar core: design, Reference mirror), so
   IREF's supply sensitivity is the core's: -3.1 / +2.7% at -40 C (tt) takes the core current past
