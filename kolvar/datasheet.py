@@ -340,13 +340,15 @@ def netlist_label(text, where):
 
 
 def stack_label(stack, base):
-    """The netlist label of one ngspice run folder, from its stack.spice: the second include is
-    the netlist (the sign-off's cells.spice or the run's own copy). Its absolute path is mapped
-    into `base` (the sign-off folder that holds spec/), so a copied run reads its own files."""
+    """The netlist label of one ngspice run folder, from its stack.spice (kolvar.ngspice.
+    write_stack: header, netlist, kolvar_macro's own lines, top level): the second include is the
+    netlist (the sign-off's cells.spice or the run's own copy). Its absolute path is mapped into
+    `base` (the sign-off folder that holds spec/), so a copied run reads its own files."""
     stack = need(stack, MAKES_SIGNOFF)
     includes = re.findall(r"^\.include\s+(\S+)", stack.read_text(), re.M | re.I)
-    if len(includes) != 3:
-        raise DatasheetError(f"{rel(stack)}: {len(includes)} includes, not header, netlist, top")
+    if len(includes) != 4:
+        raise DatasheetError(f"{rel(stack)}: {len(includes)} includes, not header, netlist, "
+                             "macro, top")
     parts = Path(includes[1]).parts
     if "spec" not in parts:
         raise DatasheetError(f"{rel(stack)}: the netlist {includes[1]} is outside a sign-off run")
@@ -871,7 +873,9 @@ def render(ctx):
           "bias (kolvar_bias), and every bench of the run simulates them as Magic extracted them "
           "(capacitance only; the resistance of the straps and the inductance and resistance of "
           "the macro's routes stay the top level's estimates: RGATE, RSTRAP, RVC and the routes, "
-          "spice/kolvar.spice), so the sign-off table labels its rows extracted. A figure marked "
+          "spice/kolvar.spice), so no row of the sign-off table is on the schematic (its "
+          "values.csv marks each row `configured`: the netlists as the configuration gives them, "
+          "the two extractions). A figure marked "
           "**extracted** comes from such a run; one marked **schematic core** from a run that "
           "replaced the core with its schematic (kolvar.ngspice.schematic_core), as the "
           "specification takes IIP3, with the bias still extracted. The datasheet reads "
@@ -895,8 +899,8 @@ def render(ctx):
 
     # 1. pins
     ports, ind, q = ctx["pins"]
-    L += ["## Pins", "", "The macro's ports (the top level `kolvar`, spice/kolvar.spice). Logic "
-          "inputs swing from VSS to VDD.", ""]
+    L += ["## Pins", "", "The application circuit's ports (the top level `kolvar`, spice/kolvar.spice: "
+          "the macro with its three off-macro inductors). Logic inputs swing from VSS to VDD.", ""]
     L += md_table(["pin", "direction", "meaning"], [(p, *PINS[p]) for p in ports])
     L += ["", f"Off-core inductors, the integrator's parts (design values of the top level, "
           f"modelled with Q = {q:g} at 2 GHz, a series resistor):", ""]

@@ -42,7 +42,7 @@
 #           L 0.10 nH (in series with a 50 ohm load: 1.3 ohm of reactance at 2 GHz).
 #   D:      metal4 + metal5, 12 um wide: 7 um up off the core's D pin, 141 um east (9 um of it metal5
 #           alone, over the VSS lane), 186 um south to the pad's middle: R 0.53 ohm, L 0.25 nH, in
-#           series with Ld, whose design value at the D pad (2.78 nH) gives it back. Neither is in
+#           series with Ld, whose design value at the D pad (2.74 nH) gives it back. Neither is in
 #           the extraction (parasitics "c", no inductance): the top level (spice/kolvar.spice)
 #           carries every route's R and L, and the C the macro adds over the core's.
 

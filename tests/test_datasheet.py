@@ -49,6 +49,7 @@ def sign_off_run(tmp_path, cells=EXTRACTED):
         (folder / "sp_bench" / "sp" / "stack.spice").write_text(
             f".include /elsewhere/build/signoff/kolvar/spec/sp/{point}/header.spice\n"
             f".include /elsewhere/build/signoff/kolvar/spec/sp/{point}/cells.spice\n"
+            f".include /elsewhere/build/signoff/kolvar/spec/sp/{point}/sp_bench/sp/macro.spice\n"
             ".include /elsewhere/spice/kolvar.spice\n")
     return base
 

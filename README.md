@@ -29,29 +29,29 @@ constant-gm bias, a 4-bit bias trim, a 3-bit band trim and power-down. 50 ohm in
 
 | row | limit | typical | worst, sign-off's extraction | where | worst, shielded extraction (where) |
 |---|---|---|---|---|---|
-| S21, least over 1.83 to 2.17 GHz | >= 10 dB | 10.67 dB | 10.33 dB | ff, -40 C, 1.62 V | 10.39 dB (tt, 105 C, 1.62 V) |
-| NF, most over the band | <= 4.0 dB | 2.54 dB | 3.19 dB | ss, 105 C, 1.62 V | 3.15 dB (ss, 105 C, 1.62 V) |
-| S11, most over the band | <= -8 dB | -14.86 dB | -12.94 dB | ff, -40 C, 1.98 V | -12.03 dB (ff, -40 C, 1.98 V) |
+| S21, least over 1.83 to 2.17 GHz | >= 10 dB | 10.79 dB | 10.31 dB | ff, -40 C, 1.62 V | 10.44 dB (ff, 105 C, 1.62 V) |
+| NF, most over the band | <= 4.0 dB | 2.55 dB | 3.14 dB | ss, 105 C, 1.62 V | 3.23 dB (ss, 105 C, 1.62 V) |
+| S11, most over the band | <= -8 dB | -14.93 dB | -12.92 dB | ff, -40 C, 1.98 V | -12.08 dB (ff, -40 C, 1.98 V) |
 | stability factor mu, 0.1 to 10 GHz | >= 1.05 | 1.095 | 1.082 | ss, 105 C, 1.62 V (at 0.1 GHz) | 1.082 (ss, 105 C, 1.62 V) |
-| S21(2.0 GHz) drift from its trimmed value | <= 1.5 dB | 0 dB | 0.29 dB | ss, -40 C, 1.98 V | 0.28 dB (ff, -40 C, 1.62 V) |
-| IIP3, tones at 2.00 and 2.02 GHz (schematic core, extracted bias) | >= -12 dBm | +3.4 dBm | +2.0 dBm | ss | |
+| S21(2.0 GHz) drift from its trimmed value | <= 1.5 dB | 0 dB | 0.30 dB | ss, -40 C, 1.98 V | 0.28 dB (ss, -40 C, 1.98 V) |
+| IIP3, tones at 2.00 and 2.02 GHz (schematic core, extracted bias) | >= -12 dBm | +3.4 dBm | +1.9 dBm | ss | |
 | supply power (typical only) | <= 16 mW | 10.06 mW | | | |
 | start-up ratio, each event | 0.9 to 1.1 | 1.000 | 1.000 | all three corners | |
-| S21 over the band, 30 mismatch samples at tt | >= 10 dB | | 10.55 dB | sample 2 | |
-| model S21 at 2.0 GHz against the extracted core, worst of 128 codes | <= 0.5 dB | 0.031 dB | 0.035 dB | ff | |
-| stretch: NF at typical | <= 3.0 dB | 2.54 dB | | | |
-| stretch: S11 | <= -10 dB | -14.86 dB | -12.94 dB | ff, -40 C, 1.98 V | -12.03 dB (met) |
+| S21 over the band, 30 mismatch samples at tt | >= 10 dB | | 10.56 dB | sample 19 | |
+| model S21 at 2.0 GHz against the extracted circuit, worst of 128 codes | <= 0.5 dB | 0.032 dB | 0.036 dB | ff | |
+| stretch: NF at typical | <= 3.0 dB | 2.55 dB | | | |
+| stretch: S11 | <= -10 dB | -14.93 dB | -12.92 dB | ff, -40 C, 1.98 V | -12.08 dB (met) |
 | reported: power-down current, ff at 105 C | | | 0.012 uA | ff | |
-| reported: core current sigma/mean, 30 samples | | | 4.9 % | tt | |
-| reported: model IIP3 and P1dB against the circuit (schematic core), worst of 16 bias codes | | 0.31 / 0.31 dB | 0.59 / 0.59 dB | ff | |
-| own row: S21, 30 mismatch samples at each corner, -40 C, 1.62 V | >= 10 dB | | 10.17 dB | ff, sample 8 | |
-| own row: kept codes of those 90 dies, a code each way | B 1 to 14, F 1 to 6 | | B 2 to 12, F 1 to 4 | | |
-| own row: mirror with its DAC alone, sigma/mean, 30 samples | | | 4.3 % | tt | |
+| reported: core current sigma/mean, 30 samples | | | 3.2 % | tt | |
+| reported: model IIP3 and P1dB against the circuit (schematic core), worst of 16 bias codes | | 0.34 / 0.34 dB | 0.59 / 0.59 dB | ff, B = 3 | |
+| own row: S21, 30 mismatch samples at each corner, -40 C, 1.62 V | >= 10 dB | | 10.24 dB | ff, sample 17 | |
+| own row: kept codes of those 90 dies, a code each way | B 1 to 14, F 1 to 6 | | B 2 to 13, F 1 to 4 | | |
+| own row: mirror with its DAC alone, sigma/mean, 30 samples | | | 4.1 % | tt | |
 | own row: RF port DC shift from 0.9 V via 10 kOhm | <= 10 mV | < 1 uV | < 1 uV | | |
 | own row: start-up bench operating point against its ramp | <= 2 % | 0.000 % | 0.0003 % | ss | |
-| core alone (kolvar_core.toml): S21(2.0 GHz) at B = 15, ideal parts | >= 11 dB | 12.86 dB | 12.86 dB | tt | |
+| core alone (kolvar_core.toml): S21(2.0 GHz) at B = 15, ideal parts | >= 11 dB | 12.78 dB | 12.78 dB | tt | |
 | bias alone (kolvar_bias.toml): IREF after a 1 us ramp, within 3% of the schematic's at each corner | 41.20 to 43.76 uA (tt), 27.96 to 29.70 (ss), 61.66 to 65.48 (ff) | 42.48 uA | 28.74 uA (ss), 63.69 uA (ff) | | |
-| macro alone (kolvar_macro.toml): S21(2.0 GHz) at B = 15, its own bias, Q = 10 inductors | >= 11 dB | 13.05 dB | 12.23 dB | ss | |
+| macro alone (kolvar_macro.toml): S21(2.0 GHz) at B = 15, its own bias, Q = 10 inductors | >= 11 dB | 12.98 dB | 12.18 dB | ss | |
 
 After the trim (27 C, 1.8 V; each bench trims its own die and freezes the codes). Worst is over the
 corners tt, ss and ff and, for the rows that ask it, every combination of -40, 27, 105 C with
@@ -74,10 +74,10 @@ kolvar_shielded.toml, all five SIGNOFF PASS. Caveats:
   kit's deck with the MIM plane between metal3 and metal4: 2017 fF) runs the sp bench at the same
   27 points (signoff/kolvar_shielded.toml, the locked rows' limits; the bias as the sign-off
   extracts it: it holds no MIM). The last column is that run; its input resonates about 30 MHz
-  higher, and its dies keep other codes (tt F = 3, B = 4; ss F = 1, B = 10).
+  higher, and its ss and ff dies keep other codes (ss F = 2, B = 9; ff F = 5, B = 2).
 - IIP3 is on the schematic core, as the specification takes it (the bias extracted).
 - Two targets of the issue that centred the input are missed and stand on the pending list: NF at
-  tt 2.54 dB (target 2.3) and S21 least 10.33 dB at ff, -40 C, 1.62 V (target 10.5); the rows hold.
+  tt 2.55 dB (target 2.3) and S21 least 10.31 dB at ff, -40 C, 1.62 V (target 10.5); the rows hold.
   Power at tt is 10.06 mW (target 12 mW): the macro's routes cost the tank inductance, and the tt
   die now keeps B = 5 (B = 4, 8.74 mW, before the macro was drawn; "Kolvar design failures",
   macro).
@@ -101,33 +101,33 @@ RS in its own ring) and signoff/kolvar_macro.toml (the macro, with its LEF).
 
 Further figures of the same runs (sign-off's extraction unless stated):
 
-- Trimmed codes, F and B: tt 2 and 5 (core 5.19 mA), ss 1 and 11, ff 4 and 2 (on the shielded
-  extraction tt 3 and 4, ss 1 and 10, ff 4 and 2). The 30 mismatch dies of each corner at -40 C,
-  1.62 V kept B = 4 to 6 (tt), 9 to 12 (ss), 2 to 3 (ff) and F = 2 to 3 (tt), 1 (ss), 4 (ff). IREF
+- Trimmed codes, F and B: tt 3 and 5 (core 5.19 mA), ss 1 and 12, ff 4 and 2 (on the shielded
+  extraction tt 3 and 5, ss 2 and 9, ff 5 and 2). The 30 mismatch dies of each corner at -40 C,
+  1.62 V kept B = 4 to 6 (tt), 10 to 13 (ss), 2 to 3 (ff) and F = 3 (tt), 1 (ss), 4 (ff). IREF
   is 42.5 uA, the slow die's headroom for the centred input (review R27): the top code draws
   12.25 mA at tt (the macro alone, kolvar_macro.toml), a code the trim never keeps there.
-- Inductors at the macro's pads: Lg 7.8 nH, Ls 1.1 nH, Ld 2.78 nH (3.03 nH with D's route in the
+- Inductors at the macro's pads: Lg 7.8 nH, Ls 1.1 nH, Ld 2.74 nH (2.99 nH with D's route in the
   macro; "Kolvar macro: design"). Input (review R27, from `make signoff` of 2026-12-24, before the
   macro's routes, which add 14.6 fF and 0.03 ohm at G; not measured again): resonance 2.00 GHz at
   tt, 2.01 at ss, 2.05 at ff (2.03, 2.00, 2.07 GHz on the shielded extraction), Re(Zin) 46 to 53
   ohm over the band.
 - The off-core inductors: each of Lg, Ls and Ld at -5% and +5%, every case trimmed on its own, at tt
   and ss, -40 C, 1.62 V (`signoff sim signoff/kolvar.toml inductors --corner tt,ss --at temp=-40
-  --at vdd=1.62 --samples 0 -j 2`, run by `make datasheet`): S21 least 10.47 dB, S11 worst -13.16
-  dB. The macro holds +-5% on each inductor after trim.
-- S22 over the band (no row, review R21): worst -3.02 dB (ss), -3.44 dB (tt), -4.50 dB (ff).
+  --at vdd=1.62 --samples 0 -j 2`, run by `make datasheet`): S21 least 10.47 dB, S11 worst -13.21
+  dB; the ss die's codes B = 9 to 13. The macro holds +-5% on each inductor after trim.
+- S22 over the band (no row, review R21): worst -2.95 dB (ss), -4.09 dB (tt), -4.35 dB (ff).
   Matching the output at the tank's loaded Q would cost about 2 dB of S21, which the gain window
   cannot give.
 - mu from 0.01 to 20 GHz (each corner's own point): least 1.025 (ff), 1.032 (tt), 1.037 (ss), at 0.01 GHz, where Cmu
   no longer lets Rmu load the output; above 1 everywhere.
-- Input P1dB (schematic core): -5.8 dBm at tt, -8.3 dBm at ss, -2.7 dBm at ff; the largest voltage
-  across two terminals of a core device there: 2.56, 2.14, 3.14 V.
+- Input P1dB (schematic core): -5.7 dBm at tt, -8.5 dBm at ss, -2.7 dBm at ff; the largest voltage
+  across two terminals of a core device there: 2.55, 2.14, 3.14 V.
 - Core current over 1.62 to 1.98 V: -3.1 / +2.7% at tt, 27 C; -3.9 / +3.4% at worst (ff, -40 C),
   where IREF itself moves about as much (on the pending list against the +-3% target).
 - The behavioural model (model/kolvar.va, "Kolvar behavioural model: design"), refitted by the
-  model bench in the same run at each corner's own point: S21 at 2.0 GHz within 0.031 / 0.034 /
-  0.035 dB of the extracted circuit at every one of the 128 codes (tt / ss / ff), NF within
-  0.08 dB over the band; IIP3 and P1dB within 0.31 / 0.02 / 0.59 dB of the schematic core at
+  model bench in the same run at each corner's own point: S21 at 2.0 GHz within 0.032 / 0.035 /
+  0.036 dB of the extracted circuit at every one of the 128 codes (tt / ss / ff), NF within
+  0.08 dB over the band; IIP3 and P1dB within 0.34 / 0.02 / 0.59 dB of the schematic core at
   every bias code.
 - The datasheet, [doc/datasheet.md](doc/datasheet.md) ("Kolvar: datasheet"), generated by `make
   datasheet` from this run: pins, the electrical table, S-parameters and NF against frequency, S21,

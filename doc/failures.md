@@ -250,7 +250,7 @@ corners (the kit's ss or ff devices with high or low resistors and capacitors).
 ## Macro: D's route took the tank's inductance and the slow die's gain
 - **What failed:** drawn as one cell, the macro brings D from the core's north edge to its south pad over 334 um (metal4 + metal5, 12 um): 0.25 nH and 0.53 ohm in series with Ld and 81.8 fF more on D (the macro's extraction against the core's). The sign-off simulates the leaves, so none of it reached a row; a copy of the macro's bench moved the S21 peak 3.6% down (1.96 to 1.89 GHz at tt).
 - **Cause:** the tank's inductance and capacitance both grew; with Ld cut to give the same resonance, the tank's larger C asks for a smaller L, and the gain at 2.0 GHz falls with it: the top level with the routes and Ld 2.70 nH (sp, 27 C, 1.8 V, extracted) kept the band codes (F = 3 / 1 / 4 at tt / ss / ff) but the ss die needed B = 13 of 15 (B = 11 before), too near the top code for its mismatch dies.
-- **Fix:** the top level carries each route's R and L and the macro's added C (spice/kolvar.spice), and Ld at the D pad is 2.78 nH (3.03 nH with the route): the ss die keeps F = 1, B = 11 with its peak at 2.01 GHz as before; 2.85 nH put that peak at 1.99 GHz, towards F = 0, the window's edge. tt moved to F = 2, B = 5 (from F = 3, B = 4).
+- **Fix:** the top level carries each route's R and L and the macro's added C (spice/kolvar.spice), and Ld at the D pad is 2.74 nH (2.99 nH with the route). On the way: 2.85 nH put the ss die's peak at F = 1 to 1.99 GHz, towards F = 0, the window's edge; 2.78 nH kept the ss die at F = 1, B = 11 with its peak at 2.01 GHz, but the inductor-tolerance bench (R19, `make datasheet` after `make signoff`) then left the ss die with Lg +5% at F = 0 with no code (10.98 dB at B = 15): its band peak at F = 0 (2.015 GHz) lay nearer 2.0 GHz than F = 1's (1.975 GHz). 2.74 nH keeps F = 3 / 1 / 4 and B = 5 / 12 / 2 (tt / ss / ff, 27 C, 1.8 V), every inductor case trims (ss B = 9 to 13), and the 30 ss mismatch dies at -40 C, 1.62 V keep F = 1, B = 10 to 13 (`signoff sim signoff/kolvar.toml sp --corner ss --at temp=-40 --at vdd=1.62 --samples 30`).
 
 ## Benches: the planted start-up fault on the drawn bias left a floating net
 - **What failed:** with the bias drawn and its extraction simulated, the planted fault (the start-up branch disconnected) first drew the start-up bench's reference run into an operating-point fallback ("Transient op started"), so the start row had no value rather than a failing one (a crash is no catch).

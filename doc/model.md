@@ -97,14 +97,14 @@ those changes, SIGNOFF PASS), the same quantities:
 | ff, 105 C, 1.98 V | 0.035 dB (F = 3, B = 7) | 0.128 dB | 0.55 dB (B = 3) | 0.55 dB (B = 3) |
 
 Refitted again in `make signoff` of 2026-12-25 (review R29: the bias drawn and extracted, the
-macro's routes in the top level, Ld 2.78 nH at the D pad; SIGNOFF PASS), the same quantities
+macro's routes in the top level, Ld 2.74 nH at the D pad; SIGNOFF PASS), the same quantities
 (S21 and NF: model against the extracted core and bias):
 
 | corner and point | S21 at 2.0 GHz, worst of 128 codes | NF over the band | IIP3, worst of 16 codes | P1dB, worst of 16 codes |
 |---|---|---|---|---|
-| tt, 27 C, 1.8 V | 0.031 dB (F = 2, B = 11) | 0.049 dB | 0.31 dB (B = 3) | 0.31 dB (B = 3) |
-| ss, -40 C, 1.62 V | 0.034 dB (F = 0, B = 0) | 0.021 dB | 0.02 dB (B = 1) | 0.02 dB (B = 1) |
-| ff, 105 C, 1.98 V | 0.035 dB (F = 3, B = 8) | 0.081 dB | 0.59 dB (B = 3) | 0.59 dB (B = 3) |
+| tt, 27 C, 1.8 V | 0.032 dB (F = 2, B = 11) | 0.048 dB | 0.34 dB (B = 3) | 0.34 dB (B = 3) |
+| ss, -40 C, 1.62 V | 0.035 dB (F = 0, B = 0) | 0.022 dB | 0.02 dB (B = 1) | 0.02 dB (B = 1) |
+| ff, 105 C, 1.98 V | 0.036 dB (F = 3, B = 8) | 0.079 dB | 0.59 dB (B = 3) | 0.59 dB (B = 3) |
 
 The first table and the text below are of the run before the input was centred.
 

@@ -60,5 +60,5 @@ three SIGNOFF PASS; "Figures on the extracted core" in "Kolvar core: design" has
 | R26 M2's gate decoupling 40 ohm away from M2 | VC's decoupling in two parts (4.6 pF beside M2's gate straps in kolvar_pair, fed along the row; 5.0 pF at kolvar_out's west edge), VC wide with via arrays, away from D; RVC (2.7 ohm, its calculation in the top level) put between VC and M2's gates in every bench's netlist (kolvar.ngspice.split_vc, tests/test_split_vc.py); RGATE recomputed as drawn (0.56 ohm) | the rows above are taken with RVC and RGATE in place; at the design stage, 43 ohm in RVC's place cost 0.09 dB of NF and 0.4 dB of S11 at tt against none |
 | R27 the input match above the band for want of the slow die's gain | IREF 25 -> 42.5 uA (the DAC's unit current), then Lg 7.8 nH, Ls 1.1 nH, Ld 3.10 nH; the attempts on the failures page (core input centred); sp at every point on both extractions; the mismatch rows at -40 C, 1.62 V; the inductor-tolerance run (R19) | input resonance 2.00 GHz at tt (2.01 ss, 2.05 ff; 2.00 to 2.07 GHz shielded), Re(Zin) 46 to 53 ohm; S11 -10 dB met everywhere on both extractions; codes tt 3/4, ss 1/11, ff 4/2, the 90 mismatch dies B = 2 to 12 and F = 1 to 4 (a code each way); power 8.74 mW at tt; model_s21 0.035 dB at worst after the refit. Missed targets, on pending: NF at tt 2.58 dB (target 2.3), S21 least 10.34 dB (target 10.5) |
 | R28 the drawn mirror and DAC break the netlist's matching | the DAC's array 5 x 5 with the diode in its centre slot, every group point-symmetric about it, the VC leg beside it; two dummy fingers at both ends of Mref's and XMRC's rows; the stretch rows bias_mismatch (core current after trim) and mirror_mismatch (core current over IREF x (2 + B): the mirror with its DAC alone), 30 samples at tt | 4.8% after trim, 4.4% for the mirror alone (on pending against "near 1%"); the kit's mismatch draws carry no gradient, so the placement itself moves no simulated figure (Kolvar bias and bias DAC: design, the array as drawn) |
-| R29 the bias is not drawn | kolvar_bias drawn (layout/kolvar_bias.tcl: XMN1 in the middle of a common-centroid row with XMN2A..D and end dummies, XMNO's 17 fingers in two halves about it, the PMOS mirror ABBA with dummy fingers, RS in its own ring, the start-up branch, PD inverter and clamps); `signoff run signoff/kolvar_bias.toml` (DRC, LVS, extraction, rows iref_tt, iref_ss, iref_ff: IREF into one DAC unit's diode after a 1 us ramp within 3% of the schematic's at each corner); the macro kolvar_macro as one drawn cell (layout/kolvar_macro.tcl) with its LEF, `signoff run signoff/kolvar_macro.toml` (DRC, LVS, lef, row s21_top); Magic's antenna check in `make layout`; kolvar_bias listed with its layout in signoff/kolvar.toml and signoff/kolvar_shielded.toml, so every bench simulates its extraction, the start-up bench included; the planted start-up fault drawn in the layout and the schematic alike; the macro's routes carried in the top level (Kolvar macro: design) | `make signoff` of 2026-12-25, all five runs SIGNOFF PASS. IREF extracted / schematic: 42.484 / 42.484 uA (tt), 28.738 / 28.833 (ss), 63.686 / 63.570 (ff). Macro alone S21(2.0 GHz) at F = 3, B = 15: 13.05 / 12.23 / 13.80 dB (tt / ss / ff; row >= 11). Antenna check: 0 violations. The specification's rows on both leaves' extraction (no row "on the schematic"): start ratio 1.000 at every corner and event; the fault is caught (start_ratio 1.5e-6 at tt); every locked row met (figures in the README's table) |
+| R29 the bias is not drawn | kolvar_bias drawn (layout/kolvar_bias.tcl: XMN1 in the middle of a common-centroid row with XMN2A..D and end dummies, XMNO's 17 fingers in two halves about it, the PMOS mirror ABBA with dummy fingers, RS in its own ring, the start-up branch, PD inverter and clamps); `signoff run signoff/kolvar_bias.toml` (DRC, LVS, extraction, rows iref_tt, iref_ss, iref_ff: IREF into one DAC unit's diode after a 1 us ramp within 3% of the schematic's at each corner); the macro kolvar_macro as one drawn cell (layout/kolvar_macro.tcl) with its LEF, `signoff run signoff/kolvar_macro.toml` (DRC, LVS, lef, row s21_top); Magic's antenna check in `make layout`; kolvar_bias listed with its layout in signoff/kolvar.toml and signoff/kolvar_shielded.toml, so every bench simulates its extraction, the start-up bench included; the planted start-up fault drawn in the layout and the schematic alike; the macro's routes carried in the top level (Kolvar macro: design) | `make signoff` of 2026-12-25, all five runs SIGNOFF PASS. IREF extracted / schematic: 42.484 / 42.484 uA (tt), 28.738 / 28.833 (ss), 63.686 / 63.570 (ff). Macro alone S21(2.0 GHz) at F = 3, B = 15: 12.98 / 12.18 / 13.71 dB (tt / ss / ff; row >= 11). Antenna check: 0 violations. The specification's rows on both leaves' extraction (no row "on the schematic"): start ratio 1.000 at every corner and event; the fault is caught (start_ratio 1.5e-6 at tt); every locked row met on both extractions (S21 least 10.31 / 10.44 dB, NF worst 3.14 / 3.23 dB, S11 worst -12.92 / -12.08 dB, sign-off's / shielded; the README's table); the macro's routes, which the sign-off does not see (it extracts the leaves), carried in the top level, and Ld 2.74 nH at the D pad so that the ss die keeps F = 1 (B = 12) and every inductor case of R19 trims (the failures page, macro) |
 | R30 the model cannot stand in for the macro | planned: the issue on the model as a stand-in for the macro | not built yet; the model bench's rows of this run: model_s21 0.030 / 0.026 / 0.035 dB (tt / ss / ff) |

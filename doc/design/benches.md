@@ -222,19 +222,19 @@ signoff` runs it last, after the drawn cells' runs and the specification's.
 
 Figures of the design as it now stands (`make signoff` of 2026-12-25, after review R29: the bias
 drawn and extracted, listed with its layout in both configurations, the macro's routes in the top
-level, Ld 2.78 nH at the D pad): the core's extractions as below (3185.5 fF against 2017.3 fF
+level, Ld 2.74 nH at the D pad): the core's extractions as below (3185.5 fF against 2017.3 fF
 shielded); `signoff run signoff/kolvar_shielded.toml` ends SIGNOFF PASS, every row and the stretch
 row met; worst over the 27 points (the sign-off's extraction beside it, from `signoff run
 signoff/kolvar.toml` of the same `make signoff`):
 
 | row | limit | shielded | where | sign-off's extraction |
 |---|---|---|---|---|
-| s21_shielded | >= 10 dB | 10.394 dB | tt, 105 C, 1.62 V | 10.330 dB (ff, -40 C, 1.62 V) |
-| nf_shielded | <= 4.0 dB | 3.148 dB | ss, 105 C, 1.62 V | 3.187 dB |
-| s11_shielded | <= -8 dB | -12.034 dB | ff, -40 C, 1.98 V | -12.936 dB |
+| s21_shielded | >= 10 dB | 10.441 dB | ff, 105 C, 1.62 V | 10.314 dB (ff, -40 C, 1.62 V) |
+| nf_shielded | <= 4.0 dB | 3.225 dB | ss, 105 C, 1.62 V | 3.145 dB |
+| s11_shielded | <= -8 dB | -12.080 dB | ff, -40 C, 1.98 V | -12.920 dB |
 | mu_shielded | >= 1.05 | 1.0816 | ss, 105 C, 1.62 V | 1.0817 |
-| s21_drift_shielded | <= 1.5 dB | 0.278 dB | ff, -40 C, 1.62 V | 0.287 dB |
-| s11_stretch_shielded (stretch) | <= -10 dB | -12.034 dB (met) | ff, -40 C, 1.98 V | -12.936 dB (met) |
+| s21_drift_shielded | <= 1.5 dB | 0.285 dB | ss, -40 C, 1.98 V | 0.302 dB |
+| s11_stretch_shielded (stretch) | <= -10 dB | -12.080 dB (met) | ff, -40 C, 1.98 V | -12.920 dB (met) |
 
 The figures of the run before (2026-12-24, the bias from its schematic, no routes), kept for the
 record:

@@ -30,7 +30,7 @@ m units. Every contacted diffusion carries ad, as, pd and ps, so drain capacitan
 | Rbig | res_high_po_0p35, l = 100: 100 kOhm | bias feed from Mref to M1's gate; at least 50 kOhm (the design review, R12) |
 | Lg | 7.8 nH, Q = 10 | with Ls, resonates the input loop inside the band, near 2.00 GHz at tt (2.01 at the high MIM corner, 2.05 at the low one; about 0.03 GHz higher on the shielded extraction): Zin's reactance stays within about -25 to +15 ohm over the band at every corner, so S11 holds -10 dB untrimmed on both extractions (review R25, R27; see Input network centred). 6.6 nH put the resonance at 2.15 GHz, above the band, for the slow die's gain (see Input network) |
 | Ls | 1.1 nH, Q = 10 | Re(Zin) = gm Ls / Ct plus the loss of Lg and Ls: 46 to 53 ohm at the trimmed codes, near the source's 50 ohm; the slow die's gain for it comes from IREF = 42.5 uA (review R27; 1.0 nH and 37 to 42 ohm before) |
-| Ld | 2.78 nH at the macro's D pad, Q = 10, with D's route in the macro (0.25 nH, 0.53 ohm, 87 fF; Kolvar macro: design) | with the bank, a tank above the band: the input network's slope pulls the S21 peak below the tank; 3.03 nH in all (3.10 nH on the core's pin before the macro was drawn, 3.25 before the input was centred) keeps the kept band codes inner ones (F = 2 at tt, 1 at ss, 4 at ff; the 90 mismatch dies F = 1 to 4) |
+| Ld | 2.74 nH at the macro's D pad, Q = 10, with D's route in the macro (0.25 nH, 0.53 ohm, 87 fF; Kolvar macro: design) | with the bank, a tank above the band: the input network's slope pulls the S21 peak below the tank; 2.99 nH in all (3.10 nH on the core's pin before the macro was drawn, 3.25 before the input was centred) keeps the kept band codes inner ones (F = 3 at tt, 1 at ss, 4 at ff) and every inductor case trimmed (R19; the trials are beside Ld in spice/kolvar.spice) |
 | RGATE | 0.56 ohm, top level, gx to G | what the kit's MOS cards and a C-only extraction leave out (R15, R17), as drawn (R26): from Cex's plate to M1's channel 4.24 ohm (poly 0.41, the 132 gate contacts 1.22, the bars 0.07, the g1 strap fed from the west hub 1.67, the hub's vias 0.88), bypassed by Cex and so scaled by (Cgs/Ct)^2 = 0.061 at G (0.26 ohm), plus the G strap to Cblk's bottom plate and its vias (0.30 ohm, in series with Lg whole); the calculation sits beside RGATE (0.39 ohm before: the contacts and the hub were left out and the strap taken as fed from its middle) |
 | RVC | 2.7 ohm, the parameter rvc of the top level | VC's wiring from its decoupling to M2's gates (R26), which the C-only extraction drops: 2.20 ohm from XCDECA's plates to M2's channel (straps, contacts, poly), 0.5 ohm for the two decoupling parts' routes and VSS returns in parallel; every bench puts it in the core's netlist between vc and M2's gates (kolvar.ngspice.split_vc); the calculation sits in the top level. Before R26, VC reached its 10 pF through about 40 ohm |
 | RSTRAP | 0.30 ohm, top level, S to Ls | M1's source strap (R17): a metal3 bus of 4 squares (0.19 ohm), the vias and metal1 of the 67 source stripes in parallel (0.05 ohm), the via3 to the pin (0.06 ohm); the drawn pair's own grid solve of its S strap gives 0.20 ohm (helper's estimate, not extracted) |
@@ -281,7 +281,7 @@ this layout.
 ## Figures on the extracted core
 
 Run: `make signoff` (2026-12-25, after review R29: the bias drawn, the macro's routes in the top
-level, Ld 2.78 nH at the D pad): the sp bench at each corner's nine supply and temperature points,
+level, Ld 2.74 nH at the D pad): the sp bench at each corner's nine supply and temperature points,
 every point on its own trimmed die (codes frozen at 27 C, 1.8 V), kolvar_bias as Magic extracted
 it, the straps' resistance and the macro's routes as the top level's estimates (RGATE, RSTRAP,
 RVC, the routes). The core as the sign-off's extraction gives it (signoff/kolvar.toml), then as the
@@ -291,17 +291,17 @@ build/signoff/kolvar_shielded/spec/sp/.
 
 | corner | extraction | F, B | core current | S21 least in band | droop | drift | NF worst in band | S11 worst | mu least | S22 worst |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | sign-off's | 2, 5 | 4.11 to 6.31 mA | 10.51 to 10.76 dB | 0.36 to 0.42 dB | <= 0.16 dB | 2.03 to 3.10 dB | -14.68 dB | 1.092 | -3.44 dB |
-| tt | shielded | 3, 4 | 3.56 to 5.46 mA | 10.39 to 10.76 dB | 0.40 to 0.47 dB | <= 0.19 dB | 2.06 to 3.14 dB | -14.27 dB | 1.091 | -4.06 dB |
-| ss | sign-off's | 1, 11 | 6.28 to 9.69 mA | 10.53 to 11.02 dB | 0.27 to 0.33 dB | <= 0.29 dB | 2.06 to 3.19 dB | -15.42 dB | 1.082 | -3.02 dB |
-| ss | shielded | 1, 10 | 5.83 to 8.98 mA | 10.47 to 10.91 dB | 0.33 to 0.39 dB | <= 0.26 dB | 2.04 to 3.15 dB | -14.90 dB | 1.082 | -2.96 dB |
-| ff | sign-off's | 4, 2 | 2.99 to 4.62 mA | 10.33 to 10.78 dB | 0.48 to 0.55 dB | <= 0.28 dB | 1.96 to 3.00 dB | -12.94 dB | 1.105 | -4.50 dB |
-| ff | shielded | 4, 2 | 2.99 to 4.62 mA | 10.46 to 10.86 dB | 0.48 to 0.58 dB | <= 0.28 dB | 1.89 to 2.92 dB | -12.03 dB | 1.105 | -4.29 dB |
+| tt | sign-off's | 3, 5 | 4.11 to 6.31 mA | 10.56 to 10.97 dB | 0.41 to 0.48 dB | <= 0.19 dB | 2.04 to 3.12 dB | -14.74 dB | 1.092 | -4.09 dB |
+| tt | shielded | 3, 5 | 4.11 to 6.31 mA | 10.79 to 11.10 dB | 0.37 to 0.42 dB | <= 0.18 dB | 1.97 to 3.02 dB | -13.74 dB | 1.091 | -3.96 dB |
+| ss | sign-off's | 1, 12 | 6.74 to 10.41 mA | 10.50 to 11.02 dB | 0.30 to 0.36 dB | <= 0.30 dB | 2.03 to 3.14 dB | -14.97 dB | 1.082 | -2.95 dB |
+| ss | shielded | 2, 9 | 5.37 to 8.27 mA | 10.46 to 11.09 dB | 0.31 to 0.39 dB | <= 0.28 dB | 2.09 to 3.23 dB | -15.48 dB | 1.082 | -3.60 dB |
+| ff | sign-off's | 4, 2 | 2.99 to 4.62 mA | 10.31 to 10.75 dB | 0.45 to 0.50 dB | <= 0.28 dB | 1.96 to 3.00 dB | -12.92 dB | 1.105 | -4.35 dB |
+| ff | shielded | 5, 2 | 2.99 to 4.62 mA | 10.44 to 10.91 dB | 0.57 to 0.65 dB | <= 0.27 dB | 1.90 to 2.93 dB | -12.08 dB | 1.105 | -4.99 dB |
 
 Core current over 1.62 / 1.8 / 1.98 V: tt at 27 C -3.1 / +2.7% (5.187 mA at 1.8 V), at -40 C
--3.7 / +3.3%, at 105 C -2.6 / +2.3%; ss alike; ff -3.9 / +3.4% at -40 C. IREF moves about that
-much itself (Kolvar bias and bias DAC: design). At tt, 27 C, 1.8 V (sign-off's extraction): S21(2.0
-GHz) 11.06 dB, NF 2.54 dB (2.49 dB with RGATE at 1 mohm), S11 -14.86 dB, final S21 peak 2.013 GHz.
+-3.7 / +3.3%; ss alike; ff -3.9 / +3.4% at -40 C. IREF moves about that much itself (Kolvar bias
+and bias DAC: design). At tt, 27 C, 1.8 V (sign-off's extraction): S21(2.0 GHz) 11.23 dB, NF
+2.55 dB (2.50 dB with RGATE at 1 mohm), S11 -14.93 dB, final S21 peak 1.974 GHz.
 Before the macro was drawn (`make signoff` of 2026-12-24: the bias from its schematic, Ld 3.10 nH on
 the core's pin, no routes) the tt die kept F = 3, B = 4 (4.50 mA) and read NF 2.58 dB, S21 least
 10.34 dB at worst (tt, 105 C, 1.62 V), S11 -12.47 dB at worst (ff, -40 C, 1.98 V).
@@ -309,39 +309,40 @@ the core's pin, no routes) the tt die kept F = 3, B = 4 (4.50 mA) and read NF 2.
 ## Inductor tolerance (review R19)
 
 Run: `signoff sim signoff/kolvar.toml inductors --corner tt,ss --at temp=-40 --at vdd=1.62
---samples 0 -j 2` (extracted core; `make datasheet` runs it, after the sign-off run of this
-design): each of Lg, Ls and Ld at -5% and +5% of its design value (7.8, 1.1, 3.10 nH, read from
-the top level), every case trimmed on its own at 27 C, 1.8 V and measured at -40 C, 1.62 V.
+--samples 0 -j 2` (extracted core and bias; `make datasheet` runs it, after the sign-off run of
+this design, 2026-12-25): each of Lg, Ls and Ld at -5% and +5% of its design value (7.8, 1.1,
+2.74 nH, read from the top level; D's route in the macro stays as it is), every case trimmed on its
+own at 27 C, 1.8 V and measured at -40 C, 1.62 V.
 
 | case | tt: F, B | tt: S21 least | tt: S11 worst | ss: F, B | ss: S21 least | ss: S11 worst |
 |---|---|---|---|---|---|---|
-| Lg -5% | 3, 4 | 10.47 dB | -13.16 dB | 1, 10 | 10.70 dB | -13.84 dB |
-| Lg +5% | 2, 5 | 10.60 dB | -14.71 dB | 1, 11 | 10.90 dB | -14.95 dB |
-| Ls -5% | 3, 4 | 10.52 dB | -15.15 dB | 1, 9 | 10.75 dB | -15.65 dB |
-| Ls +5% | 3, 5 | 10.68 dB | -14.34 dB | 1, 12 | 10.81 dB | -14.34 dB |
-| Ld -5% | 3, 5 | 10.54 dB | -14.54 dB | 2, 10 | 10.76 dB | -15.87 dB |
-| Ld +5% | 2, 4 | 10.47 dB | -15.13 dB | 0, 11 | 10.81 dB | -15.32 dB |
+| Lg -5% | 3, 5 | 10.73 dB | -13.21 dB | 2, 9 | 10.69 dB | -14.88 dB |
+| Lg +5% | 2, 6 | 10.75 dB | -14.97 dB | 1, 12 | 10.84 dB | -14.75 dB |
+| Ls -5% | 3, 5 | 10.79 dB | -15.36 dB | 1, 11 | 10.89 dB | -16.07 dB |
+| Ls +5% | 3, 5 | 10.47 dB | -14.96 dB | 1, 13 | 10.73 dB | -14.69 dB |
+| Ld -5% | 3, 6 | 10.71 dB | -14.57 dB | 2, 12 | 10.87 dB | -15.71 dB |
+| Ld +5% | 2, 5 | 10.74 dB | -15.18 dB | 0, 12 | 10.74 dB | -15.65 dB |
 
 Every case trims and keeps S21 >= 10 dB (least 10.47 dB) and S11 under -13 dB: the macro holds
-+-5% on each off-core inductor after trim. Ld +5% takes the ss die to the end band code F = 0, with
-its peak within half a step of 2.0 GHz. At IREF 40 uA the ss die with Lg +5% had no code (Kolvar
-design failures, core input centred).
++-5% on each off-core inductor after trim. Ld +5% takes the ss die to the end band code F = 0.
+With Ld at 2.78 nH the ss die with Lg +5% kept F = 0 and had no code (10.98 dB at B = 15), as it
+had at IREF 40 uA (Kolvar design failures, core input centred and macro).
 
 ## Open points
 
-- NF at tt is 2.54 dB, over the 2.3 dB target of the issue that centred the input (on pending):
+- NF at tt is 2.55 dB, over the 2.3 dB target of the issue that centred the input (on pending):
   it peaks at 2.17 GHz, above the input resonance, and Lg's Q of 10 is its largest term. The
   limit (4.0) and the stretch (3.0 at typical) hold.
-- S21 least is 10.33 dB at ff (-40 C, 1.62 V), 10.39 dB on the shielded extraction (tt, 105 C,
+- S21 least is 10.31 dB at ff (-40 C, 1.62 V), 10.44 dB on the shielded extraction (ff, 105 C,
   1.62 V), under the issue's 10.5 dB target (on pending): the trim stops at 11.0 dB at 2.0 GHz,
   and droop with drift takes more than 0.5 dB.
 - The core current's supply sensitivity at -40 C (-3.9 / +3.4% at worst) is IREF's own
   (kolvar_bias, where no cascode fits at 1.62 V); the mirror and the DAC add little. On pending.
-- Core current sigma/mean after trim is 4.9% at tt (30 samples; the dies split between B = 4, 5
-  and 6, a step of one leg in 7), the mirror with its DAC alone 4.3%: Mref's small gate area sets
+- Core current sigma/mean after trim is 3.2% at tt (30 samples; the dies split between B = 4, 5
+  and 6, a step of one leg in 7), the mirror with its DAC alone 4.1%: Mref's small gate area sets
   most of it. On pending.
 - The wide-swing mirror holds x near 0.44 V; M1 compresses sooner than in the first cut (input P1dB
-  -5.8 dBm at tt on the schematic core, -2.25 dBm before). No row bounds P1dB; IIP3 keeps +2.0 dBm
+  -5.7 dBm at tt on the schematic core, -2.25 dBm before). No row bounds P1dB; IIP3 keeps +1.9 dBm
   at worst.
 - S22 is poor (-3.0 to -4.5 dB over the band); the specification sets no output-match row (R21).
 - The sign-off's extraction counts the MIM plates' capacitance twice (R25); the rows hold on it and

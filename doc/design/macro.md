@@ -93,7 +93,7 @@ t = 1.3 um), summed over straight pieces (perpendicular pieces have no mutual in
 | G | metal3 + metal4 + metal5, then metal3 across into the pin | 12 um | 21 um + 2.2 um | 0.03 ohm | 0.01 nH | Lg 7.8 nH: 0.1% |
 | S | metal4 + metal5 | 11 um | 6 um | 0.01 ohm | < 0.005 nH | Ls 1.1 nH: < 0.5% |
 | RF_OUT | metal4 + metal5 (metal5 alone over the VSS lane) | 8.25 um, then 12 um | 19 um + 130 um | 0.25 ohm | 0.10 nH | 50 ohm load: 1.3 ohm of reactance at 2 GHz |
-| D | metal4 + metal5 (metal5 alone over the VSS lane) | 7.5 um, then 12 um | 7 + 141 + 186 um | 0.53 ohm | 0.25 nH | Ld 2.78 nH, 3.49 ohm: 3.03 nH, 4.02 ohm (Q 9.5) |
+| D | metal4 + metal5 (metal5 alone over the VSS lane) | 7.5 um, then 12 um | 7 + 141 + 186 um | 0.53 ohm | 0.25 nH | Ld 2.74 nH, 3.44 ohm: 2.99 nH, 3.97 ohm (Q 9.5) |
 
 D's route is in series with Ld. A first copy of the bench (not committed), with Ld = 3.1 nH (the
 design value on the core's pin before the macro was drawn) plus the route, 3.35 nH and 4.43 ohm,
@@ -102,8 +102,8 @@ moved the peak of S21 at F = 3, B = 15 from 1.96 to 1.89 GHz at tt (1.89 to 1.82
 1.96 GHz at ff), 3.6% lower. The sign-off simulates the leaves' extraction, not the macro's, so the
 top level (spice/kolvar.spice) now carries what the macro's wiring adds: each route's R and L in
 series, and the C that the macro's extraction adds over the core's, at the core's end of each
-route (the table below). With the route's 0.25 nH and 87 fF on D, Ld at the D pad is 2.78 nH
-(3.03 nH in all): the trial that chose it is beside Ld in spice/kolvar.spice. The row's bench
+route (the table below). With the route's 0.25 nH and 87 fF on D, Ld at the D pad is 2.74 nH
+(2.99 nH in all): the trials that chose it are beside Ld in spice/kolvar.spice. The row's bench
 (below) has the same Ld and D's route in series, as the top level.
 
 Extracted capacitance on the RF nets (fF; the macro's extraction, `signoff extract
@@ -140,7 +140,7 @@ and 8 feedback areas.
 ## The row and its figures
 
 One row on the macro alone (signoff/kolvar_macro.toml, bench benches/macro.cir): S21(2.0 GHz) at
-F = 3, B = 15 with the macro's own bias (no ideal IREF), Lg 7.8 nH, Ls 1.1 nH, Ld 2.78 nH each with
+F = 3, B = 15 with the macro's own bias (no ideal IREF), Lg 7.8 nH, Ls 1.1 nH, Ld 2.74 nH each with
 the series resistor of Q = 10 at 2 GHz, D's route (0.25 nH, 0.53 ohm) in series with Ld, 50 ohm
 ports; at least 11 dB at every corner.
 
@@ -151,12 +151,12 @@ schematic's (`signoff sim signoff/kolvar_macro.toml macro --schematic --corner t
 
 | corner | s21_top_db extracted | core_ma extracted | s21_top_db schematic | core_ma schematic |
 |---|---|---|---|---|
-| tt, 27 C, 1.8 V | 13.055 | 12.25 | 12.588 | 12.25 |
-| ss, -40 C, 1.62 V | 12.234 | 8.29 | 12.130 | 8.37 |
-| ff, 105 C, 1.98 V | 13.804 | 18.24 | 12.959 | 18.14 |
+| tt, 27 C, 1.8 V | 12.984 | 12.25 | 12.481 | 12.25 |
+| ss, -40 C, 1.62 V | 12.183 | 8.29 | 12.042 | 8.37 |
+| ff, 105 C, 1.98 V | 13.711 | 18.24 | 12.832 | 18.14 |
 
 The core alone with its ideal 42.5 uA reference (signoff/kolvar_core.toml, the same Ld and route)
-reads 12.86, 12.87 and 12.91 dB extracted (12.26, 11.93, 12.56 mA): the drawn bias gives the same
+reads 12.78, 12.81 and 12.81 dB extracted (12.26, 11.93, 12.56 mA): the drawn bias gives the same
 core current at tt; at ss and ff its IREF follows the constant-gm loop (Kolvar bias and bias DAC:
 design). The macro's extraction reads higher than its schematic because the routes' capacitance on
 D moves the tank from above 2.0 GHz towards it.
