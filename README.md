@@ -137,7 +137,9 @@ Further figures of the same runs (sign-off's extraction unless stated):
   antenna check) 12 s; `signoff run` of signoff/kolvar_core.toml, kolvar_bias.toml and
   kolvar_macro.toml about 35 s together; `make signoff` (the layout, the five runs and the shielded
   extraction) 29 minutes (2026-12-25); `make model` at one corner about 7 to 12 minutes.
-  CI_TIME_LINE
+  The whole CI run (`.ci/run` on a clean clone with an empty HOME, commit a2465f4,
+  2026-12-25) took 32 min 2 s, within the 35-minute budget: 92 tests passed, all five sign-off runs
+  SIGNOFF PASS.
 
 ## Set-up
 
