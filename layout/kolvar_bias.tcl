@@ -62,19 +62,8 @@ namespace eval kolvar_bias {
     variable pins {VSSW {0.0 3.0} IREF {4.5 6.5} VSSE {8.0 11.0} PD {112.0 113.5} VDD {114.5 117.5}}
 }
 
-# --- small drawing helpers (as in the DAC's script): via1 and via2 centred on a point, a track
-proc kolvar_bias::v1 {x y} {
-    rect metal1 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
-    rect metal2 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
-proc kolvar_bias::v2 {x y} {
-    rect metal2 [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]
-    rect metal3 [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]
-    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-}
-proc kolvar_bias::hline {layer x0 x1 y w} { rect $layer $x0 [expr {$y-$w/2.0}] $x1 [expr {$y+$w/2.0}] }
-proc kolvar_bias::vline {layer x y0 y1 w} { rect $layer [expr {$x-$w/2.0}] $y0 [expr {$x+$w/2.0}] $y1 }
+# --- small drawing helpers: v1, v2, hline, vline from layout/common.tcl (kolvar_draw), as the DAC
+namespace eval kolvar_bias { namespace import ::kolvar_draw::* }
 # a via array over a rectangle (cuts made by Magic), its two metals 0.06 past it
 proc kolvar_bias::varr {via x0 y0 x1 y1} {
     set m [dict get {via1 {metal1 metal2} via2 {metal2 metal3} mcon {locali metal1}} $via]

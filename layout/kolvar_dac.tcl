@@ -60,24 +60,8 @@ namespace eval kolvar_dac {
     variable bitpitch 12.8      ;# one bit: four columns 3.0 apart and the gaps for its verticals
 }
 
-# --- small drawing helpers: a via1 or via2 centred on a point with its metals 0.03 to 0.05 past
-#     the via area (via.5a, via2.4a), and a metal track on a centre line
-proc kolvar_dac::v1 {x y} {
-    rect metal1 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
-    rect metal2 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
-proc kolvar_dac::v2 {x y} {
-    rect metal2 [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]
-    rect metal3 [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]
-    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-}
-proc kolvar_dac::hline {layer x0 x1 y w} {
-    rect $layer $x0 [expr {$y-$w/2.0}] $x1 [expr {$y+$w/2.0}]
-}
-proc kolvar_dac::vline {layer x y0 y1 w} {
-    rect $layer [expr {$x-$w/2.0}] $y0 [expr {$x+$w/2.0}] $y1
-}
+# --- small drawing helpers: v1, v2, hline, vline from layout/common.tcl (kolvar_draw)
+namespace eval kolvar_dac { namespace import ::kolvar_draw::* }
 
 # --- the unit's geometry from its parameters (gen: finger pitch l + 0.29, ring strip centre 0.57
 #     past the outer stripes and 0.83 past the diffusion); neighbours sit one ring pitch apart
