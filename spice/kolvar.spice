@@ -29,9 +29,10 @@
 *   RVC = 2.20 + 0.5 = 2.7 ohm (about 40 ohm before R26), in series with VC's 9.6 pF at M2's gate
 .param rvc=2.7
 
-.subckt kolvar RF_IN RF_OUT VDD VSS PD B3 B2 B1 B0 F2 F1 F0 lg=7.8n ls=1.1n ld=2.74n
+.subckt kolvar RF_IN RF_OUT VDD VSS PD B3 B2 B1 B0 F2 F1 F0 lg=7.8n ls=1.1n ld=2.74n lgnd=0
 * lg, ls, ld: the off-core inductors, the integrator's parts; the values here are the design's
-* (their tolerance held after trim is in "Kolvar core: design", R19).
+* (their tolerance held after trim is in "Kolvar core: design", R19). lgnd: the ground return
+* (review R31), 0 by default; see Lgnd below.
 * Lg: with Ls, resonates the input loop (Cblk in series with Ct = Cgs + Cex + wiring, about
 * 0.81 pF) inside the band (review R27): at 2.00 GHz at tt, 2.01 GHz at ss and 2.05 GHz at ff
 * (Zin's reactance crosses zero there; sp at 27 C, 1.8 V, the sign-off's extraction; 2.00 to
@@ -74,7 +75,7 @@ RSTRAP S sl 0.30
 * Ls: Re(Zin) = gm Ls / Ct plus the loss of Lg and Ls: 46 to 53 ohm over the band at the trimmed
 * codes (sp at tt, ss, ff, 27 C), near the 50 ohm source; the slow die's gain headroom for it comes
 * from the DAC's unit current (IREF 42.5 uA, kolvar_bias), review R27.
-XLs slp VSS kolvar_ind L={ls}
+XLs slp vsm kolvar_ind L={ls}
 * VCORE: 0 V monitor, i(VCORE) is the core's supply current through Ld.
 VCORE VDD vdl 0
 * Ld: output tank. Loaded Q = Rp / (w Ld) near 1.6, the tank above the band, which the input
@@ -106,16 +107,25 @@ XLd vdl dpad kolvar_ind L={ld}
 * value is what the tank needs less the route (see Ld).
 LRD dpad drt 0.25n
 RRD drt D 0.53
-CRD D VSS 81.8f
+CRD D vsm 81.8f
 CRDO D ro 5.4f
 LRO RF_OUT rot 0.10n
 RRO rot ro 0.25
-CRO ro VSS 34.8f
-CRG G VSS 14.6f
+CRO ro vsm 34.8f
+CRG G vsm 14.6f
 RRS sl slp 0.01
-CRS S VSS 3.4f
+CRS S vsm 3.4f
 * The macro: the drawn cell kolvar_macro (spice/kolvar_macro.spice: the core and the bias, IREF
 * inside). A bench puts a 0 V monitor VIREF in its own copy of kolvar_macro, between the core's and
 * the bias's IREF (kolvar.ngspice.macro_with_monitor): i(v.xdut.xmacro.viref) is IREF.
-Xmacro G S D ro VDD VSS PD B3 B2 B1 B0 F2 F1 F0 kolvar_macro
+Xmacro G S D ro VDD vsm PD B3 B2 B1 B0 F2 F1 F0 kolvar_macro
+* Lgnd, Rgnd: the ground return (review R31), the inductance between the macro's VSS (vsm: its VSS
+* pads, Ls's return beside S, the routes' and the tap's returns) and the ground of the 50 ohm ports
+* (VSS of this subcircuit, where the benches put both ports' and the supply's reference). An
+* on-chip ground path or a package downbond has some 0.1 nH. It is common to the input's return
+* (Ls) and the output's (the band bank, C2 and R2, Rmu and Cmu, the routes' C), so it adds to Ls
+* in the input loop (0.1 nH is +9% of Ls) and couples the two ports. Q = 10 at 2 GHz, as the
+* off-core inductors; 0 by default (Rgnd then 1 uohm, so that ngspice never sees a zero resistor).
+Lgnd vsm vgr {lgnd}
+Rgnd vgr VSS {6.283185307*2e9*lgnd/10 + 1e-6}
 .ends kolvar
