@@ -13,8 +13,8 @@ VP1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 VP2 out 0 dc 0 ac 0 portnum 2 z0 50
 Lg rfin lgm 7.8n
 Rlg lgm g 9.802
-Ls s lsm 1.1n
-Rls lsm 0 1.382
+Ls s lsm 0.95n   $ as the top level (review R31)
+Rls lsm 0 1.194
 * Ld as the top level has it (2.74 nH, Q = 10) with D's route in the macro (0.25 nH, 0.53 ohm; the
 * C-only extraction drops both; spice/kolvar.spice carries them the same way)
 Ld vdl ldm 2.74n

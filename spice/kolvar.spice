@@ -29,7 +29,7 @@
 *   RVC = 2.20 + 0.5 = 2.7 ohm (about 40 ohm before R26), in series with VC's 9.6 pF at M2's gate
 .param rvc=2.7
 
-.subckt kolvar RF_IN RF_OUT VDD VSS PD B3 B2 B1 B0 F2 F1 F0 lg=7.8n ls=1.1n ld=2.74n lgnd=0
+.subckt kolvar RF_IN RF_OUT VDD VSS PD B3 B2 B1 B0 F2 F1 F0 lg=7.8n ls=0.95n ld=2.74n lgnd=0
 * lg, ls, ld: the off-core inductors, the integrator's parts; the values here are the design's
 * (their tolerance held after trim is in "Kolvar core: design", R19). lgnd: the ground return
 * (review R31), 0 by default; see Lgnd below.
@@ -72,9 +72,17 @@ RRG gr G 0.03
 *   the 67 source stripes (about 2.5 ohm a stripe) and their metal1 (1 ohm a stripe), in
 *   parallel: 3.5 / 67 = 0.05 ohm; via3 to the pin: 0.06 ohm.  RSTRAP = 0.30 ohm
 RSTRAP S sl 0.30
-* Ls: Re(Zin) = gm Ls / Ct plus the loss of Lg and Ls: 46 to 53 ohm over the band at the trimmed
-* codes (sp at tt, ss, ff, 27 C), near the 50 ohm source; the slow die's gain headroom for it comes
-* from the DAC's unit current (IREF 42.5 uA, kolvar_bias), review R27.
+* Ls: Re(Zin) = gm Ls / Ct plus the loss of Lg and Ls: 41 to 46 ohm over the band at the trimmed
+* codes (sp at tt, ss, ff, 27 C, 1.8 V), near the 50 ohm source. 0.95 nH (1.1 nH before review
+* R31): the stage's transconductance cannot exceed 1 / (w Ls) however large gm grows, since
+* Re(Zin) grows with gm (Id = gm Vs / (j w Ct (Rs + gm Ls / Ct)) -> Vs / (j w Ls)), so the slow die's
+* S21 flattened near the top bias codes (11.35 dB at B = 15 at ss with 1.1 nH) and any ground return
+* in series with Ls (lgnd) lowered that ceiling further. At 0.95 nH the nominal ss die keeps B = 9,
+* and every corner's die trims with 0.1 nH of ground return and with Ls at -10% and +10%, a code
+* each way (the returns bench). Trials, trim at 27 C, 1.8 V on the sign-off's extraction (nominal
+* F, B at tt / ss / ff): 1.1 nH 3, 5 / 1, 12 (final peak reported) / 4, 2, and the ss die with Ls
+* +10% had no code (10.97 dB at B = 15); 1.0 nH 3, 4 (reported) / 1, 10 / 4, 2; 0.95 nH 2, 4 /
+* 1, 9 / 4, 2, no nominal die reported, every case trims ("Kolvar design failures", ground return).
 XLs slp vsm kolvar_ind L={ls}
 * VCORE: 0 V monitor, i(VCORE) is the core's supply current through Ld.
 VCORE VDD vdl 0

@@ -211,8 +211,8 @@ def test_tester_steps_missing_or_empty_fail(tmp_path):
 def test_inductor_design_values_follow_the_top_level():
     """The inductor-tolerance bench takes its design values from the top level's .subckt line."""
     from kolvar.inductors import design_values
-    got = design_values(".subckt kolvar RF_IN RF_OUT VDD VSS lg=7.8n ls=1.1n ld=3.1n\n.ends\n")
-    assert got == pytest.approx({"lg": 7.8e-9, "ls": 1.1e-9, "ld": 3.1e-9})
+    got = design_values(".subckt kolvar RF_IN RF_OUT VDD VSS lg=7.8n ls=0.95n ld=3.1n lgnd=0\n.ends\n")
+    assert got == pytest.approx({"lg": 7.8e-9, "ls": 0.95e-9, "ld": 3.1e-9})
     with pytest.raises(ValueError):
         design_values(".subckt kolvar A B lg=7.8n ls=1.1n\n")
 
