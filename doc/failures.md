@@ -256,3 +256,9 @@ corners (the kit's ss or ff devices with high or low resistors and capacitors).
 - **What failed:** with the bias drawn and its extraction simulated, the planted fault (the start-up branch disconnected) first drew the start-up bench's reference run into an operating-point fallback ("Transient op started"), so the start row had no value rather than a failing one (a crash is no catch).
 - **Cause:** the fault, drawn in the layout and the schematic alike, leaves the injector's drain on a net of its own (su_open); the reference run removes the start-up branch's devices and the capacitors on its xstart_* nets, which left su_open with five capacitors and no DC path.
 - **Fix:** the reference run also drops the capacitors of a net that the removal leaves with capacitors alone (kolvar/startup.py, without_start; a pytest case): the faulty die reads start_ratio 1.5e-6 at tt and the start row fails, as it must.
+
+## Core input: the slow die against a ground return (review R31)
+- **What failed:** with 0.1 nH (Q = 10) between the macro's VSS and the ports' ground (the top level's lgnd), or with Ls at +10%, the nominal ss die could not trim: with Ls +10% it reached 10.97 dB at B = 15, short of the trim's 11 dB (`signoff sim signoff/kolvar.toml returns --corner tt,ss,ff --at temp=-40 --at vdd=1.62 --samples 0`, sign-off's extraction, 2026-12-25, Ls 1.1 nH). The nominal ss die itself kept B = 12 of 15 with its final peak reported (R34).
+- **Cause:** the stage's transconductance is bounded: Id = gm Vs / (j w Ct (Rs + gm Ls / Ct)) tends to Vs / (j w Ls) as gm grows, so S21 flattens at the top codes (ss: 0.07 dB a code at B = 15) and more current buys nearly nothing. A ground return in series with Ls lowers that bound further. The DAC's range was not the limit.
+- **Attempts (trim at 27 C, 1.8 V in each case, nominal dies; the cases' codes from the same trim):** 1. Ls 1.0 nH: ss B = 10, every case trims (ss B = 8 to 12), but the tt die's final peak is reported (1.964 GHz, 36 MHz from 2.0 GHz against a half step of 26 MHz). 2. Ls 0.95 nH: tt F = 2, B = 4, ss 1, 9, ff 4, 2; final peaks 2.007 / 1.997 / 1.986 GHz, none reported; every case trims (B 2 to 11, F 1 to 5). 3. Ls 0.95 nH with Lg 7.6 nH (to put the input resonance back at 2.0 GHz, 1.971 GHz at tt with 7.8 nH): the tt die's final peak is reported again (1.971 GHz) for 0.05 dB of NF.
+- **Fix:** Ls 0.95 nH, Lg 7.8 nH kept. At the nine points of each corner (`signoff sim signoff/kolvar.toml sp --corner tt,ss,ff --at temp=-40,27,105 --at vdd=1.62,1.8,1.98 --samples 0`, before the output lanes were redrawn): S21 least 10.43 dB (tt, -40 C, 1.62 V; 10.31 dB with 1.1 nH), S11 worst -12.70 dB, mu least 1.082, NF at tt 2.61 dB (2.55 dB with 1.1 nH: the tt die trims one code lower, 4.54 mA against 5.19 mA). Re(Zin) falls to 41 to 46 ohm.
