@@ -5,7 +5,7 @@
 #   make bench [CORNER=tt VDD=1.8 T=27]   trim, then sp (S-parameters, NF, mu) and iip3 at one point
 #   make trim [DIE=tt | DIE=ff_seed3]      trim one simulated die at 27 C, 1.8 V; print its codes
 #   make sizing                            the core's sizing sweep (doc/sizing/)
-#   make test                              pytest, then the layout and the five sign-off runs
+#   make test                              the layout, pytest (it reads the macro's LEF), then the five sign-off runs
 #   make layout                            the core, the bias and the macro drawn by Magic (layout/kolvar_core.tcl,
 #                                          kolvar_bias.tcl, kolvar_macro.tcl) into build/layout, the macro's LEF
 #                                          and its antenna check
@@ -47,7 +47,8 @@ trim: $(DEPS) layout
 sizing: $(DEPS)
 	$(PYTHON) -m kolvar.sizing
 
-pytest: $(DEPS)
+# The tests read the built layout's LEF (tests/test_lef.py), so the layout comes first.
+pytest: $(DEPS) layout
 	$(PYTHON) -m pytest -q tests
 
 test: pytest signoff

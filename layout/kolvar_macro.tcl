@@ -14,16 +14,22 @@
 #   South strip (ys .. 0): the RF pads on metal5, 12 um deep: G (west of the core, straight down
 #     from the core's G pin on its west edge), S (straight down from the core's S pin) and a VSS pad
 #     beside S (Ls's ground return, over the core's south VSS bar).
-#   East channel (east of the core), west to east: the VSS lane (metal3, from the south VSS bar up
-#     to the north edge), the RF_OUT lane and the D lane (metal4 + metal5), whose pads end on the
-#     south edge, 128 um and more from G and S.
+#   East channel (east of the core), west to east (review R32): the RF_OUT lane (metal4 + metal5,
+#     12 um, straight off the core's OUT pin down the core's east edge), a VSS lane (metal3 +
+#     metal4 + metal5, 7 um; its own VSS pad on the south edge), the D lane (metal4 + metal5, 12 um)
+#     and a VSS lane along the macro's east edge (4 um), 2 um apart; the two VSS lanes join on the
+#     south edge (a metal3 bar under the RF_OUT and D pads, to the south VSS strip) and in the VSS
+#     run. They are the band bank's return beside D's route, so that its current leaves little
+#     flux through RF_OUT's lane; D and RF_OUT have no capacitance between them in the macro.
 #   North channel (between the core and the bias), south to north: D's run (metal4 + metal5, from
-#     the core's D pin east to the D lane), PD's run (metal2), the VSS run (metal4), the VDD run
-#     (metal5). IREF rises straight between VSS shields: metal2 line, metal2 VSS lines on both
-#     sides, a metal3 VSS plane over it that ends in the bias's two VSS pins, a metal4 VSS plane
-#     over all.
+#     the core's D pin east to the D lane, metal5 alone over the VSS lane), PD's run (metal2), the
+#     VSS run (metal3 + metal4, 0.6 um over D's run, from the IREF planes east to both VSS lanes),
+#     the VDD run (metal5). The tie: the core's VSS riser (between its PD riser and its D bus; the
+#     band's VSS joins it) carried up into the VSS run. IREF rises straight between VSS shields:
+#     metal2 line, metal2 VSS lines on both sides, a metal3 VSS plane over it that ends in the
+#     bias's two VSS pins, a metal4 VSS plane over all.
 #   North edge: VDD (over the core's VDD pin, metal3 + metal4, 8 um), B3..B0, PD (metal2 riser east
-#     of the bias), F2..F0, VSS (the top of the VSS lane, metal4, 8 um).
+#     of the bias), F2..F0, VSS (a stub up from the VSS run, metal3 + metal4, 8 um).
 #
 # RF routes: series R from the layers' sheet resistance in Magic's sky130A deck (metal3 and metal4
 # 0.047, metal5 0.029 ohm per square; metal3 + metal4 + metal5 stacked 0.013, metal4 + metal5 with
@@ -37,14 +43,17 @@
 #           L 0.01 nH (Lg 7.8 nH: 0.1%).
 #   S:      metal4 + metal5, 11 um wide, 6 um from the pad's middle to the core's pin: R 0.01 ohm,
 #           L under 0.005 nH (Ls 1.1 nH: under 0.5%).
-#   RF_OUT: metal4 + metal5 off the core's OUT pin, 8.25 um wide, 19 um east (8 um of it metal5
-#           alone, over the VSS lane), then 12 um wide, 130 um south to the pad's middle: R 0.25 ohm,
-#           L 0.10 nH (in series with a 50 ohm load: 1.3 ohm of reactance at 2 GHz).
-#   D:      metal4 + metal5, 12 um wide: 7 um up off the core's D pin, 141 um east (9 um of it metal5
-#           alone, over the VSS lane), 186 um south to the pad's middle: R 0.53 ohm, L 0.25 nH, in
-#           series with Ld, whose design value at the D pad (2.74 nH) gives it back. Neither is in
-#           the extraction (parasitics "c", no inductance): the top level (spice/kolvar.spice)
-#           carries every route's R and L, and the C the macro adds over the core's.
+#   RF_OUT: metal4 + metal5, 8.25 um wide 8 um east off the core's OUT pin, then 12 um wide 130 um
+#           south to the pad's middle: R 0.21 ohm, partial L 0.09 nH.
+#   D:      metal4 + metal5, 12 um wide: 7 um up off the core's D pin, 135 um east (8 um of it
+#           metal5 alone, over the VSS lane), 186 um south to the pad's middle: R 0.52 ohm, partial
+#           L 0.23 nH, in series with Ld.
+#   The D and RF_OUT lanes' mutual (0.05 nH) and the return beside them make the inductance the
+#   circuit sees a matter of loops: the tank's (through D's route and the VSS return) and the
+#   output's (through D's route, C1 and RF_OUT's route). Their figures, by partial inductances of
+#   all the bars with the return's split, are beside LRD, LRO and KRDO in spice/kolvar.spice. None
+#   is in the extraction (parasitics "c", no inductance): the top level carries every route's R
+#   and L, their K, and the C the macro adds over the core's.
 
 set here [file dirname [file normalize [info script]]]
 drc off
@@ -59,12 +68,15 @@ namespace eval kolvar_macro {
     variable ys -12.0            ;# south edge: the RF pads' strip under the core
     variable gx {-13.5 -1.5}     ;# G's pad, west of the core (its west edge is the macro's): 1.34 um off
                                  ;# the core's corner MIM (capm.11)
-    variable vsl {224.0 232.0}   ;# VSS lane, east of the core (metal3)
-    variable outl {235.0 247.0}  ;# RF_OUT lane (metal4 + metal5)
-    variable dl {253.0 265.0}    ;# D lane (metal4 + metal5); its east edge is the macro's
+    variable outl {224.0 236.0}  ;# RF_OUT lane (metal4 + metal5), along the core's east edge
+    variable vl {238.0 245.0}    ;# VSS lane between RF_OUT and D (metal3 + metal4 + metal5): their return
+    variable dl {247.0 259.0}    ;# D lane (metal4 + metal5)
+    variable v3l {261.0 265.0}   ;# VSS lane east of D (metal3 + metal4 + metal5); its east edge is the macro's
+    variable vnl {224.0 232.0}   ;# the VSS stub from the VSS run to the north edge (metal3 + metal4)
+    variable ysb 3.0             ;# the south VSS bar under the RF_OUT and D pads (metal3): its height
     variable yd {174.0 186.0}    ;# D's run north of the core (metal4 + metal5)
-    variable ypd {187.0 187.8}   ;# PD's run (metal2)
-    variable yvs {188.5 193.5}   ;# VSS run (metal4)
+    variable ypd {187.0 187.8}   ;# PD's run (metal2), under the VSS run
+    variable yvs {186.6 193.5}   ;# VSS run (metal3 + metal4): D's run's return
     variable yvd {194.5 200.5}   ;# VDD run (metal5)
     variable yb 201.5            ;# the bias's south edge
     variable vddc {0.4 8.4}      ;# VDD column over the core's VDD pin (metal3 + metal4)
@@ -121,7 +133,7 @@ proc kolvar_macro::m45 {x0 y0 x1 y1} {
 }
 
 proc build_kolvar_macro {} {
-    namespace upvar kolvar_macro ys ys gx gx vsl vsl outl outl dl dl yd yd ypd ypd yvs yvs \
+    namespace upvar kolvar_macro ys ys gx gx vl vl v3l v3l vnl vnl ysb ysb outl outl dl dl yd yd ypd ypd yvs yvs \
         yvd yvd yb yb vddc vddc ws ws gs gs
     set cbox [build_kolvar_core]
     lassign $cbox cx0 cy0 cx1 cy1
@@ -163,38 +175,45 @@ proc build_kolvar_macro {} {
     rect metal4 $s0 $ys $s1 $y1
     kolvar_macro::m45 $s0 $ys $s1 -0.3
 
-    # --- VSS, south: the core's south bar (metal3) widened down to the south edge and east to the
-    #     VSS lane; the pad beside S (metal3 + metal4 + metal5) under the bar's west end
+    # --- VSS, south: the core's south bar (metal3) widened down to the south edge as far as the
+    #     core's east edge; the pad beside S (metal3 + metal4 + metal5) under the bar's west end; a
+    #     bar (metal3, ysb high) along the south edge under the RF_OUT and D pads to the two VSS lanes
     lassign [lrange $cp(VSS) 1 end] v0 y0 v1 y1
-    lassign $vsl l0 l1
-    rect metal3 $v0 $ys $l1 [expr {($y0+$y1)/2}]
+    lassign $vl va0 va1
+    lassign $v3l vb0 vb1
+    lassign $yvs h0 h1
+    lassign $yd e0 e1
+    rect metal3 $v0 $ys $cx1 [expr {($y0+$y1)/2}]
+    rect metal3 $cx1 $ys $vb1 [expr {$ys+$ysb}]
     rect metal4 $v0 $ys $v1 -0.3
     rect via3 [expr {$v0+0.2}] [expr {$ys+0.2}] [expr {$v1-0.2}] -0.5
     kolvar_macro::m45 $v0 $ys $v1 -0.3
-    # the VSS lane up to the north edge; metal4 over it north of D's run
-    rect metal3 $l0 $ys $l1 $yn
-    rect metal4 $l0 [lindex $yvs 0] $l1 $yn
-    rect via3 [expr {$l0+0.2}] [expr {[lindex $yvs 0]+0.2}] [expr {$l1-0.2}] [expr {$yn-0.2}]
+    # the VSS lane between RF_OUT and D: metal3 + metal4 + metal5 from the south edge (its pad) up
+    # to 1.6 um under D's run, metal3 alone under D's run (D crosses on metal5), into the VSS run;
+    # the VSS lane east of D: metal3 + metal4 + metal5 from the south edge into the VSS run
+    set yv5 [expr {$e0-1.6}]
+    rect metal3 $va0 $ys $va1 $h1
+    kolvar_macro::m45 $va0 $ys $va1 $yv5
+    rect via3 [expr {$va0+0.2}] [expr {$ys+0.2}] [expr {$va1-0.2}] [expr {$yv5-0.2}]
+    rect metal3 $vb0 $ys $vb1 $h1
+    kolvar_macro::m45 $vb0 $ys $vb1 $h1
+    rect via3 [expr {$vb0+0.2}] [expr {$ys+0.2}] [expr {$vb1-0.2}] [expr {$h1-0.2}]
 
-    # --- RF_OUT: the core's OUT pin (metal4, east edge) east over the VSS lane on metal5, then
-    #     down its lane (metal4 + metal5) to the south edge (8.25 um wide 19 um, 12 um wide 130 um:
-    #     0.25 ohm, 0.10 nH)
+    # --- RF_OUT: the core's OUT pin (metal4, east edge) straight east into its lane, which runs
+    #     down the core's east edge (metal4 + metal5, 12 um) to the south edge
     lassign [lrange $cp(OUT) 1 end] x0 o0 x1 o1
     lassign $outl r0 r1
-    kolvar_macro::m45 $x0 $o0 [expr {$l0-0.6}] $o1
-    rect metal5 $x0 $o0 $r1 $o1
+    kolvar_macro::m45 $x0 $o0 $r1 $o1
     kolvar_macro::m45 $r0 $ys $r1 $o1
 
     # --- D: the core's D pin (metal4, north edge) up into D's run, east (metal5 alone over the VSS
-    #     lane) and down its lane to the south edge (metal4 + metal5, 12 um wide, 7 + 141 + 186 um:
-    #     0.53 ohm, 0.25 nH, in series with Ld)
+    #     lane) and down its lane to the south edge (metal4 + metal5, 12 um)
     lassign [lrange $cp(D) 1 end] d0 y0 d1 y1
-    lassign $yd e0 e1
     lassign $dl q0 q1
     rect metal4 $d0 $y0 $d1 $e1
-    kolvar_macro::m45 $d0 $e0 [expr {$l0-0.6}] $e1
+    kolvar_macro::m45 $d0 $e0 [expr {$va0-0.6}] $e1
     rect metal5 $d0 $e0 $q1 $e1
-    kolvar_macro::m45 [expr {$l1+0.6}] $e0 $q1 $e1
+    kolvar_macro::m45 [expr {$va1+0.6}] $e0 $q1 $e1
     kolvar_macro::m45 $q0 $ys $q1 $e1
 
     # --- IREF: straight up on metal2 from the core's pin, via2 just under the bias, a metal3 stub
@@ -222,9 +241,28 @@ proc build_kolvar_macro {} {
     rect metal4 $p0 $ysh $p1 [expr {$yb-0.3}]
     rect via3 [expr {$p0+0.2}] [expr {$ysh+0.2}] [expr {$p1-0.2}] [expr {$yj-0.8}]
 
-    # --- VSS run (metal4) from the IREF planes east to the VSS lane
-    lassign $yvs h0 h1
-    rect metal4 $p0 $h0 $l1 $h1
+    # --- VSS run (metal4) from the IREF planes east over D's run to the VSS lanes, with metal3
+    #     under it east of the tie (but round the bias's PD drop); the tie: the core's VSS riser
+    #     (metal3, between its PD riser and the D bus; the band's VSS joins it) carried up from its
+    #     top into the run (metal3, metal4 over the core's edge), so that the band's return runs
+    #     beside D's route all the way: the riser beside the D bus, the run over D's run, the lanes
+    #     either side of D's lane. The stub from the run to the north edge (metal3 + metal4).
+    rect metal4 $p0 $h0 $vb1 $h1
+    lassign $kolvar_core::vssx t0 t1
+    lassign [kolvar_core::term kolvar_dac VDD 0 $kolvar_core::yc] l x0 y0 x1 ydt
+    set ytie [expr {$ydt + 1.0}]                  ;# the core's VSS crossing over the DAC: the riser's top
+    rect metal3 $t0 $ytie $t1 $h1
+    rect metal4 $t0 [expr {$cy1+0.5}] $t1 $h1
+    rect via3 [expr {$t0+0.2}] [expr {$cy1+0.7}] [expr {$t1-0.2}] [expr {$h1-0.2}]
+    lassign [kolvar_macro::bpin PD $bx $yb] l x0 y0 x1 y1
+    foreach {a b} [list $t0 [expr {$x0-0.4}] [expr {$x1+0.4}] $vb1] {
+        rect metal3 $a $h0 $b $h1
+        rect via3 [expr {$a+0.2}] [expr {$h0+0.2}] [expr {$b-0.2}] [expr {$h1-0.2}]
+    }
+    lassign $vnl n0 n1
+    rect metal3 $n0 $h0 $n1 $yn
+    rect metal4 $n0 $h0 $n1 $yn
+    rect via3 [expr {$n0+0.2}] [expr {$h1}] [expr {$n1-0.2}] [expr {$yn-0.2}]
 
     # --- PD: the core's pin up to PD's run (metal2), east past the bias to the riser up to the
     #     north edge; the bias's PD pin drops into the run
@@ -272,24 +310,68 @@ proc build_kolvar_macro {} {
     kolvar_macro::mpin RF_OUT metal5 $r0 $ys $r1 0 output analog
     kolvar_macro::mpin VDD metal4 $c0 $yt $c1 $yn inout power
     kolvar_macro::mpin VSS metal5 $v0 $ys $v1 -0.3 inout ground
+    kolvar_macro::mpin VSS metal5 $va0 $ys $va1 0 inout ground
     kolvar_macro::mpin PD metal2 $xpd $yt [expr {$xpd+0.6}] $yn input signal
     foreach net {B3 B2 B1 B0 F2 F1 F0} {
         lassign [lrange $cp($net) 1 end] x0 y0 x1 y1
         kolvar_macro::mpin $net metal2 $x0 $yt $x1 $yn input signal
     }
-    kolvar_macro::mpin VSS metal4 $l0 $yt $l1 $yn inout ground
+    kolvar_macro::mpin VSS metal4 $n0 $yt $n1 $yn inout ground
     select top cell
     return [box values]
 }
 
-# Batch build: every cell into the current folder, the GDS, and the LEF (pins on their own metal,
-# the rest of every net and all other metal under OBS).
+# The LEF (review R33): each pin its labelled rectangle on its own metal (-pinonly keeps the rest of
+# a pin's net out of the PIN), and li1 and metal1 to metal5 obstructed over the whole macro but for
+# the pins and the spacing the writer leaves round them, so that no router runs over the RF core.
+# Magic's -hide obstructs, on each layer, the extent of that layer's paint less the pins; the cell's
+# OBS_BBOX property (internal units, set here after the .mag and the GDS are written, so neither
+# keeps it) widens that to the whole macro on the layers that carry pins. li1 and metal1 carry none,
+# and -hide leaves them at their paint's extent (the core's), so their OBS is rewritten as the
+# macro's box. Every routing layer is then checked to be in the OBS.
+proc kolvar_macro::write_lef {path} {
+    select top cell
+    units internal
+    set ib [box values]
+    units microns
+    set b [box values]
+    property OBS_BBOX $ib
+    lef write $path -hide -pinonly
+    set f [open $path]; set text [read $f]; close $f
+    set full [format "        RECT %.3f %.3f %.3f %.3f ;" {*}$b]
+    set out {}; set inobs 0; set skip 0; set seen {}
+    foreach line [split [string trimright $text "\n"] "\n"] {
+        set t [string trim $line]
+        if {$t eq "OBS"} { set inobs 1; lappend out $line; continue }
+        if {$inobs && $t eq "END"} {
+            foreach l {li1 met1} {
+                if {$l ni $seen} { lappend out "      LAYER $l ;" $full; lappend seen $l }
+            }
+            set inobs 0; set skip 0; lappend out $line; continue
+        }
+        if {$inobs && [regexp {^LAYER (\S+) ;$} $t -> l]} {
+            lappend seen $l
+            set skip [expr {$l in {li1 met1}}]
+            lappend out $line
+            if {$skip} { lappend out $full }
+            continue
+        }
+        if {$inobs && $skip} continue
+        lappend out $line
+    }
+    foreach l {li1 met1 met2 met3 met4 met5} {
+        if {$l ni $seen} { error "kolvar_macro: the LEF's OBS has no $l" }
+    }
+    set f [open $path w]; puts $f [join $out "\n"]; close $f
+}
+
+# Batch build: every cell into the current folder, the GDS, and the LEF.
 if {![info exists kolvar_macro_no_run]} {
     puts "kolvar_macro: [time {set bbox [build_kolvar_macro]}]"
     writeall force
     cif ostyle gdsii
     gds write kolvar_macro.gds
-    lef write kolvar_macro.lef -pinonly
+    kolvar_macro::write_lef kolvar_macro.lef
     lassign $bbox x0 y0 x1 y1
     puts [format "kolvar_macro built: %.2f x %.2f um" [expr {$x1-$x0}] [expr {$y1-$y0}]]
     quit -noprompt

@@ -93,25 +93,56 @@ XLd vdl dpad kolvar_ind L={ld}
 * The macro's routes between its pads (south edge, where the inductors sit) and the core's pins
 * (layout/kolvar_macro.tcl, "Kolvar macro: design"). The sign-off simulates the leaves' extraction
 * (the core, the bias), so what the macro's own wiring adds is carried here, as RGATE and RSTRAP
-* carry the straps. Series R from the layers' sheet resistance, L from a straight flat bar's partial
-* self-inductance (about 0.75 nH/mm at 12 um wide); shunt C from the macro's extraction (`signoff
-* extract signoff/kolvar_macro.toml kolvar_macro`) less the core's (`signoff extract
-* signoff/kolvar_core.toml kolvar_core`), on the same net pairs, 2026-12-25:
-*   D:      metal4 + metal5, 12 um, 7 + 141 + 186 um round the core's east side: 0.53 ohm, 0.25 nH;
-*           D-VSS +81.8 fF, D-RF_OUT +5.4 fF
-*   RF_OUT: metal4 + metal5, 8.25 then 12 um, 19 + 130 um: 0.25 ohm, 0.10 nH; RF_OUT-VSS +34.8 fF
+* carry the straps. Series R from the layers' sheet resistance (metal4 + metal5 with via4 all along
+* 0.018, metal5 0.029, metal3 + metal4 + metal5 0.013 ohm/sq), the routes' own metal only (the top
+* level carries no VSS wiring's R). Shunt C from the macro's extraction (`signoff extract
+* signoff/kolvar_macro.toml kolvar_macro`) less the core's (`signoff extract
+* signoff/kolvar_core.toml kolvar_core`), on the same net pairs, 2026-12-25 (lanes redrawn, R32):
+*   D:      metal4 + metal5, 12 um: 7 um up off the core's D pin, 135 um east (8 um of it metal5
+*           alone, over the VSS lane), 186 um south to the pad's middle: 0.52 ohm; D-VSS +120.4 fF
+*           (the VSS lanes either side of D's lane, the VSS run over D's run); D-RF_OUT +0.0 fF
+*           (the VSS lane between the two lanes: no CRDO now; 5.4 fF before)
+*   RF_OUT: metal4 + metal5: 8 um east off the core's OUT pin (8.25 um), 130 um south down the
+*           core's east edge (12 um): 0.21 ohm; RF_OUT-VSS +46.3 fF
 *   G:      metal3 + metal4 + metal5, 12 um, 21 um: 0.03 ohm, 0.01 nH (0.1% of Lg, left out);
 *           G-VSS +14.6 fF
 *   S:      metal4 + metal5, 11 um, 6 um: 0.01 ohm, under 0.005 nH (left out); S-VSS +3.4 fF
-* The C sits at the core's end of each route. D's route puts 0.25 nH in series with Ld: Ld's design
-* value is what the tank needs less the route (see Ld).
-LRD dpad drt 0.25n
-RRD drt D 0.53
-CRD D vsm 81.8f
-CRDO D ro 5.4f
-LRO RF_OUT rot 0.10n
-RRO rot ro 0.25
-CRO ro vsm 34.8f
+* L and K (review R32): the lanes were drawn so that the band bank's return runs beside D's route:
+* the core's VSS riser (beside its D bus, where the band's VSS joins) carried up into a VSS run over
+* D's run (metal3 + metal4, 6.9 um, 0.6 um off it), then down a VSS lane between the RF_OUT and D
+* lanes (7 um, 2 um off each) and one east of D's lane (4 um), joined on the south edge, where the
+* lane between has its VSS pad (Ld's decoupling and the RF_OUT load are grounded there). Two loops
+* run through the routes: the tank's (D pad, D's route, the core, the band's VSS, the return) and
+* the output's (D pad, D's route, C1, RF_OUT's route, the load), which shares D's route but not the
+* return. Partial inductances of straight bars along the currents' paths (Ruehli: each bar's cross-
+* section in 0.6 um filaments on its metals' heights, metal4 + metal5 sharing the current by their
+* sheet conductance; filaments of equal length l at distance d: M = 0.2 l (asinh(l/d)
+* - sqrt(1 + (d/l)^2) + d/l) nH, l and d in mm, their own GMD 0.2235 (w + t); for unequal, offset
+* spans the four-term form; perpendicular bars 0), nH:
+*   selfs: D's lane 0.139, D's run 0.093, RF_OUT's lane 0.088, VSS lane between 0.160, east of D
+*     0.172, VSS run 0.100, the tie up from the core's riser 0.011, the south strip and bars 0.097
+*   mutuals: D's lane with RF_OUT's lane 0.052, with the lane between 0.100, with the east lane
+*     0.105; RF_OUT's lane with the lane between 0.070, with the east lane 0.044; D's run with the
+*     VSS run 0.063
+*   The return's split, from the network of these bars with their R at 2 GHz and the core's riser
+*   (which also leads it down to the south bar and along the south strip): 44% in the lane
+*   between, 33% in the east lane, 26% by the core's south bar and the south strip.
+*   Over the macro's bars (the core's own wiring left out, as before): tank loop Ltt = 0.120 nH,
+*   output loop Loo = 0.218 nH, their mutual Lto = 0.098 nH. As two inductors with a K, their
+*   currents i(LRD) = it + io and i(LRO) = -io: LRD = Ltt = 0.120 nH, LRO = Loo + Ltt - 2 Lto
+*   = 0.142 nH, M = Ltt - Lto = 0.022 nH, K = 0.022 / sqrt(0.120 * 0.142) = 0.17. The coupling
+*   proper, the tank loop's flux through RF_OUT's route, is -0.008 nH per A (-0.052 nH with no
+*   return beside the lanes: their mutual alone); before (lanes 6 um apart, the return through the
+*   core's south bar, off the macro) the review's form was LRD 0.25, LRO 0.10 nH and M 0.055 nH
+*   (K 0.35), which the top level left out.
+* The C sits at the core's end of each route.
+LRD dpad drt 0.120n
+RRD drt D 0.52
+CRD D vsm 120.4f
+LRO RF_OUT rot 0.142n
+RRO rot ro 0.21
+CRO ro vsm 46.3f
+KRDO LRD LRO 0.17
 CRG G vsm 14.6f
 RRS sl slp 0.01
 CRS S vsm 3.4f

@@ -256,3 +256,13 @@ corners (the kit's ss or ff devices with high or low resistors and capacitors).
 - **What failed:** with the bias drawn and its extraction simulated, the planted fault (the start-up branch disconnected) first drew the start-up bench's reference run into an operating-point fallback ("Transient op started"), so the start row had no value rather than a failing one (a crash is no catch).
 - **Cause:** the fault, drawn in the layout and the schematic alike, leaves the injector's drain on a net of its own (su_open); the reference run removes the start-up branch's devices and the capacitors on its xstart_* nets, which left su_open with five capacitors and no DC path.
 - **Fix:** the reference run also drops the capacitors of a net that the removal leaves with capacitors alone (kolvar/startup.py, without_start; a pytest case): the faulty die reads start_ratio 1.5e-6 at tt and the start row fails, as it must.
+
+## Macro: a VSS lane between D and RF_OUT was no return by itself (review R32)
+- **What failed:** the first plan for R32, a VSS lane between the RF_OUT and D lanes, took nothing away on paper. Partial inductances of the lanes (layout/kolvar_macro.tcl's geometry, the calculation beside KRDO in spice/kolvar.spice): with the band's return down that one lane, the loops' mutual was 0.030 to 0.033 nH, k 0.3, against 0.058 nH for the lanes' mutual before; and as drawn, the core's VSS reached the macro only at its south bar, so no return current would run up any lane at all and the lanes' mutual (0.046 nH at the wider spacing) would stay whole.
+- **Cause:** one return lane shared by both routes couples them through its own inductance; and a lane carries return current only if it joins the core's VSS at the far end too, where the tank's current enters the core.
+- **Fix:** the tie (the core's VSS riser, beside its D bus where the band bank's VSS joins, carried up into the VSS run over D's run) and a second VSS lane on D's east side, the two lanes joined on the south edge and in the run: the return splits 44 / 33 / 26% (lane between, east lane, the core's south bar), the tank current's flux through RF_OUT's route is -0.008 nH per A (was -0.052 to -0.058), D-RF_OUT capacitance 0 (was 5.4 fF). In the top level: LRD 0.120 nH, LRO 0.142 nH, K 0.17 (Kolvar macro: design, RF routes).
+
+## Macro LEF: `lef write -hide` obstructed each layer only where it is painted (review R33)
+- **What failed:** the LEF written with `-pinonly` left, of the whole macro, li1 98%, metal1 96%, metal2 95%, metal3 63%, metal4 61%, metal5 89% unobstructed (tests/test_lef.py's check). With `-hide` instead, metal5 stopped at y 200.5 (the highest metal5), metal1 and li1 at the core's extent, metal2 at x 221.8.
+- **Cause:** Magic's `-hide` obstructs, layer by layer, the bounding box of that layer's paint less the pins; `-hide` without `-pinonly` also turned each logic pin into its whole metal2 line.
+- **Fix:** `-hide -pinonly` with the cell's OBS_BBOX property set to the macro's box (set after the .mag and GDS are written), which widens the obstruction to the whole macro on the layers with pins; li1 and metal1, which have none, rewritten as the macro's box by layout/kolvar_macro.tcl, which fails the build if a routing layer is missing from the OBS. tests/test_lef.py finds every layer closed but the pins and their spacing; the macro's sign-off passes its lef check.
