@@ -262,3 +262,13 @@ corners (the kit's ss or ff devices with high or low resistors and capacitors).
 - **Cause:** the stage's transconductance is bounded: Id = gm Vs / (j w Ct (Rs + gm Ls / Ct)) tends to Vs / (j w Ls) as gm grows, so S21 flattens at the top codes (ss: 0.07 dB a code at B = 15) and more current buys nearly nothing. A ground return in series with Ls lowers that bound further. The DAC's range was not the limit.
 - **Attempts (trim at 27 C, 1.8 V in each case, nominal dies; the cases' codes from the same trim):** 1. Ls 1.0 nH: ss B = 10, every case trims (ss B = 8 to 12), but the tt die's final peak is reported (1.964 GHz, 36 MHz from 2.0 GHz against a half step of 26 MHz). 2. Ls 0.95 nH: tt F = 2, B = 4, ss 1, 9, ff 4, 2; final peaks 2.007 / 1.997 / 1.986 GHz, none reported; every case trims (B 2 to 11, F 1 to 5). 3. Ls 0.95 nH with Lg 7.6 nH (to put the input resonance back at 2.0 GHz, 1.971 GHz at tt with 7.8 nH): the tt die's final peak is reported again (1.971 GHz) for 0.05 dB of NF.
 - **Fix:** Ls 0.95 nH, Lg 7.8 nH kept. At the nine points of each corner (`signoff sim signoff/kolvar.toml sp --corner tt,ss,ff --at temp=-40,27,105 --at vdd=1.62,1.8,1.98 --samples 0`, before the output lanes were redrawn): S21 least 10.43 dB (tt, -40 C, 1.62 V; 10.31 dB with 1.1 nH), S11 worst -12.70 dB, mu least 1.082, NF at tt 2.61 dB (2.55 dB with 1.1 nH: the tt die trims one code lower, 4.54 mA against 5.19 mA). Re(Zin) falls to 41 to 46 ohm.
+
+## Macro: a VSS lane between D and RF_OUT was no return by itself (review R32)
+- **What failed:** the first plan for R32, a VSS lane between the RF_OUT and D lanes, took nothing away on paper. Partial inductances of the lanes (layout/kolvar_macro.tcl's geometry, the calculation beside KRDO in spice/kolvar.spice): with the band's return down that one lane, the loops' mutual was 0.030 to 0.033 nH, k 0.3, against 0.058 nH for the lanes' mutual before; and as drawn, the core's VSS reached the macro only at its south bar, so no return current would run up any lane at all and the lanes' mutual (0.046 nH at the wider spacing) would stay whole.
+- **Cause:** one return lane shared by both routes couples them through its own inductance; and a lane carries return current only if it joins the core's VSS at the far end too, where the tank's current enters the core.
+- **Fix:** the tie (the core's VSS riser, beside its D bus where the band bank's VSS joins, carried up into the VSS run over D's run) and a second VSS lane on D's east side, the two lanes joined on the south edge and in the run: the return splits 44 / 33 / 26% (lane between, east lane, the core's south bar), the tank current's flux through RF_OUT's route is -0.008 nH per A (was -0.052 to -0.058), D-RF_OUT capacitance 0 (was 5.4 fF). In the top level: LRD 0.120 nH, LRO 0.142 nH, K 0.17 (Kolvar macro: design, RF routes).
+
+## Macro LEF: `lef write -hide` obstructed each layer only where it is painted (review R33)
+- **What failed:** the LEF written with `-pinonly` left, of the whole macro, li1 98%, metal1 96%, metal2 95%, metal3 63%, metal4 61%, metal5 89% unobstructed (tests/test_lef.py's check). With `-hide` instead, metal5 stopped at y 200.5 (the highest metal5), metal1 and li1 at the core's extent, metal2 at x 221.8.
+- **Cause:** Magic's `-hide` obstructs, layer by layer, the bounding box of that layer's paint less the pins; `-hide` without `-pinonly` also turned each logic pin into its whole metal2 line.
+- **Fix:** `-hide -pinonly` with the cell's OBS_BBOX property set to the macro's box (set after the .mag and GDS are written), which widens the obstruction to the whole macro on the layers with pins; li1 and metal1, which have none, rewritten as the macro's box by layout/kolvar_macro.tcl, which fails the build if a routing layer is missing from the OBS. tests/test_lef.py finds every layer closed but the pins and their spacing; the macro's sign-off passes its lef check.
