@@ -16,12 +16,12 @@ Lg rfin lgm 7.8n
 Rlg lgm g 9.802
 Ls s lsm 0.95n   $ as the top level (review R31)
 Rls lsm 0 1.194
-* Ld as the top level has it (2.74 nH, Q = 10) with D's route in the macro (0.25 nH, 0.53 ohm; the
+* Ld as the top level has it (2.80 nH, Q = 10) with D's route in the macro (0.120 nH, 0.52 ohm; the
 * C-only extraction drops both; spice/kolvar.spice carries them the same way)
-Ld vdl ldm 2.74n
-Rld ldm ldr 3.443
-LRD ldr ldt 0.25n
-RRD ldt d 0.53
+Ld vdl ldm 2.80n
+Rld ldm ldr 3.519
+LRD ldr ldt 0.120n
+RRD ldt d 0.52
 Vpd pd 0 0
 Vb3 b3 0 {vdd}
 Vb2 b2 0 {vdd}

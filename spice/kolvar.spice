@@ -29,7 +29,7 @@
 *   RVC = 2.20 + 0.5 = 2.7 ohm (about 40 ohm before R26), in series with VC's 9.6 pF at M2's gate
 .param rvc=2.7
 
-.subckt kolvar RF_IN RF_OUT VDD VSS PD B3 B2 B1 B0 F2 F1 F0 lg=7.8n ls=0.95n ld=2.74n lgnd=0
+.subckt kolvar RF_IN RF_OUT VDD VSS PD B3 B2 B1 B0 F2 F1 F0 lg=7.8n ls=0.95n ld=2.80n lgnd=0
 * lg, ls, ld: the off-core inductors, the integrator's parts; the values here are the design's
 * (their tolerance held after trim is in "Kolvar core: design", R19). lgnd: the ground return
 * (review R31), 0 by default; see Lgnd below.
@@ -87,16 +87,20 @@ XLs slp vsm kolvar_ind L={ls}
 * VCORE: 0 V monitor, i(VCORE) is the core's supply current through Ld.
 VCORE VDD vdl 0
 * Ld: output tank. Loaded Q = Rp / (w Ld) near 1.6, the tank above the band, which the input
-* network's slope pulls to an S21 peak at 2.0 GHz. 2.74 nH at the macro's D pad, in series with D's
-* route in the macro (0.25 nH, below), which also adds 87 fF on D: 2.99 nH in all (3.10 nH on the
-* core's pin before the macro was drawn; 3.25 nH before the input was centred, review R27). The
-* trials on the sign-off's extraction (sp, 27 C, 1.8 V, F and B kept at tt / ss / ff; the
-* inductor-tolerance bench at -40 C, 1.62 V, R19): 2.70 nH kept F = 3 / 1 / 4 but the ss die needed
-* B = 13 (the 87 fF cost the tank's inductance, so gain); 2.85 nH put the ss peak at F = 1 to
-* 1.99 GHz, towards F = 0, the band window's edge; 2.78 nH kept F = 2 / 1 / 4, B = 5 / 11 / 2, but
-* the ss die with Lg +5% then kept F = 0 and had no code (10.98 dB at B = 15); 2.74 nH keeps
-* F = 3 / 1 / 4, B = 5 / 12 / 2, every inductor case trims (ss B = 9 to 13), and the 30 ss mismatch
-* dies at -40 C, 1.62 V keep F = 1, B = 10 to 13 ("Kolvar design failures", macro).
+* network's slope pulls to an S21 peak at 2.0 GHz. 2.80 nH at the macro's D pad, in series with D's
+* route in the macro (0.120 nH, with 120.4 fF more on D; below): 2.92 nH in all. Chosen so that
+* the nominal die of every corner keeps its final S21 peak within half a band step of 2.0 GHz
+* (review R34: the peak moves with the bias code, and the band code is kept at B = 8). Trials with
+* the output lanes redrawn (R32) and Ls 0.95 nH, the trim at 27 C, 1.8 V on the sign-off's
+* extraction (F, B and final peak at tt / ss / ff; half a step is 25.5 / 20.3 / 25.2 MHz):
+*   2.74 nH: 3, 4, 1.994 / 2, 9, 1.982 / 5, 2, 1.974 GHz (ff reported)
+*   2.79 nH: 3, 4, 1.980 / 1, 10, 2.021 GHz (ss reported) / 4, 2, 2.004 GHz
+*   2.80 nH: 3, 4, 1.977 / 1, 9, 2.015 / 4, 2, 2.001 GHz: none reported (kept)
+*   2.82 nH: 3, 4, 1.972 GHz (tt reported) / 1, 9, 2.009 / 4, 2, 1.995 GHz
+* The tt and ss dies pull opposite ways (tt trims at B = 4, whose peak sits 12 MHz under B = 8's;
+* ss at B = 9, 4 MHz over), so the window is about 0.01 nH wide. Before the lanes were redrawn:
+* 2.74 nH with D's route at 0.25 nH and 87 fF (3.10 nH on the core's pin before the macro was
+* drawn, 3.25 nH before the input was centred, review R27; "Kolvar design failures", macro).
 XLd vdl dpad kolvar_ind L={ld}
 * The macro's routes between its pads (south edge, where the inductors sit) and the core's pins
 * (layout/kolvar_macro.tcl, "Kolvar macro: design"). The sign-off simulates the leaves' extraction
