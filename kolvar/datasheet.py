@@ -61,6 +61,7 @@ BAND_LO, BAND_HI, F_CENTRE = 1.83e9, 2.17e9, 2.0e9
 SETTLE = 0.01              # start-up time: the current within 1% of its settled value, for good
 INDUCTOR_POINT = (-40.0, 1.62)
 INDUCTOR_CORNERS = ("tt", "ss")
+RETURNS_CASES = {"gnd_0p1": "ground return 0.1 nH", "ls_m10": "Ls -10%", "ls_p10": "Ls +10%"}
 
 SIGNOFF_CMD = "signoff run signoff/kolvar.toml"
 MAKES_SIGNOFF = f"`make signoff` makes it ({SIGNOFF_CMD}, after the core's run; 15+ minutes)"
@@ -80,7 +81,10 @@ PINS = {
     "RF_OUT": ("output, RF", "50 ohm output: the capacitive tap C1 from the output tank; DC-free "
                              "(project row port_dc)"),
     "VDD": ("supply", "1.8 V, 1.62 to 1.98 V; feeds the cascode through the off-core Ld"),
-    "VSS": ("ground", "ground; the return of the off-core Ls"),
+    "VSS": ("ground", "ground: the return of the off-core Ls (the pad beside S), and of Ld's "
+                      "decoupling and the RF_OUT load (the pad between RF_OUT and D, review R32); "
+                      "the ports' ground should join it with little inductance (the macro holds "
+                      "0.1 nH: Ground return)"),
     "PD": ("input, logic", "power-down: VDD turns the core, its bias and the DAC off; VSS in operation"),
     "B3": ("input, logic", "bias code B, most significant bit"),
     "B2": ("input, logic", "bias code B"),
@@ -96,7 +100,7 @@ INDUCTOR_PLACES = {
     "lg": ("Lg", "RF_IN to the macro's G pad (the top level puts RGATE, the gate-resistance "
                  "estimate, and G's route in series)"),
     "ls": ("Ls", "the macro's S pad (M1's source; RSTRAP and S's route in series) to VSS"),
-    "ld": ("Ld", "VDD to the macro's D pad (the output tank; D's route in the macro, 0.25 nH, in "
+    "ld": ("Ld", "VDD to the macro's D pad (the output tank; D's route in the macro, 0.120 nH, in "
                  "series)"),
 }
 # The model bench's outputs (its contract with this datasheet): file, columns, rows.
@@ -743,6 +747,22 @@ def read_inductors(base=INDUCTORS):
     return out
 
 
+def read_returns(base, corners):
+    """The ground-return bench's runs (review R31) of the sign-off run at -40 C, 1.62 V: {corner:
+    Run}, every case's figures present, each case on the run's netlist."""
+    out = {}
+    for c in corners:
+        run = bench_run(base, "returns", c.name, *INDUCTOR_POINT, "returns_gnd_0p1/sp")
+        for case in RETURNS_CASES:
+            label = stack_label(run.folder / f"returns_{case}" / "sp" / "stack.spice", base)
+            if label != run.netlist:
+                raise DatasheetError(f"{rel(run.folder)}: case {case} ran on {label}")
+            for key in ("band_code", "bias_code", "s21_min_db", "s11_max_db", "mu_min", "nf_max_db"):
+                run.figure(f"{case}_{key}")
+        out[c.name] = run
+    return out
+
+
 def read_layout(log=LAYOUT_LOG, png=LAYOUT_PNG, lef=MACRO_LEF, cell_logs=None):
     """{cell: (width, height)} in um of the drawn macro and its two cells, from `make layout`'s
     Magic logs, and the macro's pins from its LEF: {"sizes": ..., "pins": [(name, direction, use,
@@ -913,8 +933,9 @@ def render(ctx):
     L += ["The hard macro as handed over, kolvar_macro (spice/kolvar_macro.spice; GDS and LEF "
           f"from `make layout`, {rel(MACRO_LEF)}): {mw:g} x {mh:g} um, its pins as its LEF gives "
           "them, in the LEF's frame (lower-left corner at the origin), um. Lg, Ls and Ld are wired "
-          "at G, S and D on the south edge; RF_IN reaches G through Lg. Every other metal of the "
-          "macro is under OBS.", ""]
+          "at G, S and D on the south edge; RF_IN reaches G through Lg. The LEF obstructs li1 and "
+          "metal1 to metal5 over the whole macro, leaving only the pins (review R33): no routing "
+          "runs over the macro.", ""]
     L += md_table(["pin", "direction", "use", "layer", "x0, y0 .. x1, y1", "width", "edge"],
                   [(n, d.lower(), u.lower(), layer, f"{x0:.3f}, {y0:.3f} .. {x1:.3f}, {y1:.3f}",
                     f"{x1 - x0:.2f}",
@@ -1086,6 +1107,40 @@ def render(ctx):
           f"inductor after trim at this point. Run folders: "
           + ", ".join(rel(r.folder) for r in ctx["inductors"].values()) + ".", ""]
 
+    # 8b. ground return
+    L += ["## Ground return", "",
+          "The inductance between the macro's VSS and the ground of the 50 ohm ports (an on-chip "
+          "ground path, a package downbond) is common to the input's return (Ls) and the output's "
+          "(the band bank, the tap, the stability network): it adds to Ls in the input loop and "
+          "couples the two ports. The top level carries it as lgnd (Q = 10, 0 by default). The "
+          "macro holds 0.1 nH of it, and Ls at -10% and +10% of its design value, each case "
+          "trimmed on its own at 27 C, 1.8 V and measured at -40 C, 1.62 V, where S21 is least "
+          "(the returns bench of the sign-off run, rows returns_s21, returns_s11, returns_mu and "
+          "the kept codes' rows; review R31):", ""]
+    body = []
+    for name, run in ctx["returns"].items():
+        for case, words in RETURNS_CASES.items():
+            body.append((name, words,
+                         f"{int(run.figure(case + '_band_code'))}, {int(run.figure(case + '_bias_code'))}",
+                         f"{num(run.figure(case + '_s21_min_db'), '.2f')} dB",
+                         f"{num(run.figure(case + '_s11_max_db'), '.2f')} dB",
+                         f"{num(run.figure(case + '_mu_min'), '.3f')}",
+                         f"{num(run.figure(case + '_nf_max_db'), '.2f')} dB"))
+    L += md_table(["corner", "case", "F, B", "S21 least", "S11 most", "mu least", "NF most"], body)
+    runs = list(ctx["returns"].values())
+    s21 = min(r.figure(c + "_s21_min_db") for r in runs for c in RETURNS_CASES)
+    s11 = max(r.figure(c + "_s11_max_db") for r in runs for c in RETURNS_CASES)
+    mu_least = min(r.figure(c + "_mu_min") for r in runs for c in RETURNS_CASES)
+    b = [int(r.figure(c + "_bias_code")) for r in runs for c in RETURNS_CASES]
+    f = [int(r.figure(c + "_band_code")) for r in runs for c in RETURNS_CASES]
+    holds = s21 >= 10 and s11 <= -8 and mu_least >= 1.05 and min(b) >= 1 and max(b) <= 14 \
+        and min(f) >= 1 and max(f) <= 6
+    L += ["", f"Over the nine cases: S21 least {num(s21, '.2f')} dB, S11 most {num(s11, '.2f')} dB, "
+          f"mu least {num(mu_least, '.3f')}, bias codes {min(b)} to {max(b)}, band codes {min(f)} to "
+          f"{max(f)}, against 10 dB, -8 dB, 1.05 and a code to spare each way: the macro "
+          f"{'holds' if holds else 'does not hold'} them. Run folders: "
+          + ", ".join(rel(r.folder) for r in runs) + ".", ""]
+
     # 9. absolute maximum
     L += ["## Absolute maximum RF input", "",
           "The one-tone input level (available power of the 50 ohm source at 2.00 GHz) at which a "
@@ -1134,7 +1189,10 @@ def render(ctx):
           f"{rel(CELL_LOGS['kolvar_core'])}, {rel(CELL_LOGS['kolvar_bias'])}); picture from `make "
           "layout-png`. Lg, Ls and Ld are off the macro. The views handed over: the GDS and the "
           f"LEF ({rel(MACRO_LEF)}, pins under Pins); `make layout` also runs Magic's antenna check "
-          "on the whole macro and fails on any violation.", ""]
+          "on the whole macro and fails on any violation. No routing runs over the macro: its "
+          "LEF obstructs li1 and metal1 to metal5 over the whole cell but the pins (review R33). "
+          "Ld's decoupling and the RF_OUT load are grounded at the VSS pad between the RF_OUT and "
+          "D pads, whose lane is the return of both routes (review R32).", ""]
 
     # regeneration
     L += ["## Regenerating", "",
@@ -1179,9 +1237,11 @@ def build(base=RUN, inductors=INDUCTORS, doc=DOC, plots=PLOTS, touchstone=TOUCHS
     corners = read_corners(base, corner_defs)
     ctx = {"date": date, "verdict": verdict, "corners": corners, "rows": rows, "base": base,
            "pins": read_pins(), "layout": read_layout(layout_log, layout_png),
-           "inductors": read_inductors(inductors), "touchstone_dir": Path(touchstone)}
+           "inductors": read_inductors(inductors), "touchstone_dir": Path(touchstone),
+           "returns": read_returns(base, corners)}
     ctx["bench_netlists"] = {}
-    for run in [r for c in corners for r in (c.sp, c.startup, c.iip3)] + list(ctx["inductors"].values()):
+    for run in ([r for c in corners for r in (c.sp, c.startup, c.iip3)] + list(ctx["inductors"].values())
+                + list(ctx["returns"].values())):
         ctx["bench_netlists"].setdefault(run.netlist, set()).add(run.bench)
     for r in rows:
         bench = r["run"].split("/")[1] if r["run"] else ""
