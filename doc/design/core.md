@@ -177,6 +177,49 @@ loss (9.8 ohm at Q = 10) grows with Lg: NF 2.58 dB at tt, 27 C, 1.8 V (2.33 dB w
 2.15 GHz). The design-time attempts and what they gave are in Kolvar design failures (core input
 centred).
 
+## Ground return and the slow die's headroom (reviews R31, R34)
+
+**The ground return.** Whatever joins the macro's VSS to the ground of the 50 ohm ports (an on-chip
+ground path, a package downbond) is common to the input's return (Ls, beside S) and the output's
+(the band bank, C2 and R2, Rmu and Cmu, the routes' C): it adds to Ls in the input loop (0.1 nH is
++11% of Ls) and couples the two ports. The top level carries it as the parameter lgnd (Lgnd with
+Rgnd for Q = 10 at 2 GHz, 0 by default) between the macro's VSS (node vsm) and the VSS of the
+subcircuit, where the benches put both ports' and the supply's reference. What the macro holds:
+0.1 nH of ground return, and Ls at -10% and +10% of its design value (the returns bench, every
+corner's nominal die, each case trimmed on its own at 27 C, 1.8 V and measured at -40 C, 1.62 V;
+rows returns_s21, returns_s11, returns_mu and the kept codes' rows in signoff/kolvar.toml).
+
+**Why the slow die had no headroom.** The stage's transconductance is bounded: with Re(Zin) =
+gm Ls / Ct, Id = gm Vs / (j w Ct (Rs + gm Ls / Ct)), which tends to Vs / (j w Ls) as gm grows. At
+ss, with its high MIM corner and its low gm per current, S21 had flattened near the top codes
+(0.07 dB a code at B = 15, 11.35 dB there), so the DAC's range was not the limit: a ground return
+in series with Ls lowered the bound, and the ss die with Ls +10% reached 10.97 dB at B = 15 and
+failed its trim. Ls went from 1.1 to 0.95 nH (Kolvar design failures, ground return): the nominal
+ss die keeps B = 9, every case trims with a code each way, and Re(Zin) falls to 41 to 46 ohm.
+
+**Band centring (R34).** The trim keeps the band code at B = 8, and the S21 peak moves with the bias
+code (the input loop's Q falls as gm, so Re(Zin), rises): the tt die, which keeps B = 4, ends
+12 MHz under its B = 8 peak, the ss die (B = 9) 4 MHz over it, the ff die (B = 2) 16 MHz under.
+With the output lanes redrawn (R32: D's route 0.120 nH, 120.4 fF) Ld was chosen at 2.80 nH so that
+every corner's nominal die keeps its final peak within half a band step of 2.0 GHz (row
+band_centred); the trials are beside Ld in the top level. The window is narrow (about 0.01 nH):
+the tt and ss dies pull opposite ways.
+
+Runs (2026-12-25, sign-off's extraction of both leaves, the macro's routes as redrawn; `signoff sim
+signoff/kolvar.toml sp --corner tt,ss,ff --at temp=-40,27,105 --at vdd=1.62,1.8,1.98 --samples 0`
+and `signoff sim signoff/kolvar.toml returns --corner tt,ss,ff --at temp=-40 --at vdd=1.62
+--samples 0`):
+
+| corner | nominal F, B | final peak (half step) | S21 least, 9 points | S11 worst | returns: F, B over the cases | returns: S21 least | returns: S11 worst | returns: mu least |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3, 4 | 1.977 GHz (25.5 MHz) | 10.48 dB | -13.11 dB | 3 to 4, 4 to 5 | 10.49 dB | -11.96 dB | 1.097 |
+| ss | 1, 9 | 2.015 GHz (20.3 MHz) | 10.48 dB | -13.22 dB | 1 to 2, 8 to 11 | 10.70 dB | -11.86 dB | 1.087 |
+| ff | 4, 2 | 2.001 GHz (25.2 MHz) | 10.59 dB | -12.69 dB | 4 to 5, 2 | 10.29 dB | -11.81 dB | 1.112 |
+
+Input resonance at 27 C, 1.8 V (Zin's reactance through zero): 1.97 GHz (tt), 1.95 (ss), 2.02 (ff).
+The price: the tt die trims one code lower (4.54 mA against 5.19 mA) and its NF is 2.63 dB at 27 C,
+1.8 V (2.55 dB before); the figures of the sign-off run are in the README.
+
 ## Layout
 
 `make layout` runs layout/kolvar_core.tcl in Magic (batch, about 4 s) and writes every cell and
