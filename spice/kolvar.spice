@@ -34,10 +34,12 @@
 * (their tolerance held after trim is in "Kolvar core: design", R19). lgnd: the ground return
 * (review R31), 0 by default; see Lgnd below.
 * Lg: with Ls, resonates the input loop (Cblk in series with Ct = Cgs + Cex + wiring, about
-* 0.81 pF) inside the band (review R27): at 2.00 GHz at tt, 2.01 GHz at ss and 2.05 GHz at ff
-* (Zin's reactance crosses zero there; sp at 27 C, 1.8 V, the sign-off's extraction; 2.00 to
-* 2.07 GHz on the shielded extraction, R25). Zin's reactance then stays within -26 to +15 ohm over
-* 1.83 to 2.17 GHz, so S11 holds -10 dB with the input untrimmed: -11.65 dB at worst (make signoff).
+* 0.81 pF) inside the band (review R27): at 1.97 GHz at tt, 1.95 GHz at ss and 2.02 GHz at ff with
+* Ls 0.95 nH (Zin's reactance crosses zero there; sp at 27 C, 1.8 V, the sign-off's extraction,
+* 2026-12-25; 2.00 / 2.01 / 2.05 GHz with Ls 1.1 nH). Zin's reactance then stays within -19 to
+* +20 ohm over 1.83 to 2.17 GHz, so S11 holds -10 dB with the input untrimmed: -12.69 dB at worst
+* (ff, -40 C, 1.98 V; `signoff sim signoff/kolvar.toml sp` at the 27 points; -12.92 dB with Ls
+* 1.1 nH, make signoff of 2026-12-25).
 * Lg's own loss (Q = 10: 9.8 ohm at 2 GHz) is the largest single noise term; a resonance higher
 * in the band lowers the NF at 2.17 GHz and raises S11 at 1.83 GHz (6.6 nH put it at 2.15 GHz:
 * S11 -8.6 dB at ff; 7.6 nH left the shielded ff die at F = 5 with 0.68 dB of droop; Kolvar design
