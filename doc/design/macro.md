@@ -55,8 +55,13 @@ at (-13.5, -12.0), so the LEF's frame is the layout's moved by (13.5, 12.0) (its
   the bias, via2, a metal3 stub into the pin. Metal2 VSS lines 1 um wide, 0.5 um off it on both
   sides; a metal3 VSS plane over it that runs into the bias's two VSS pins, which flank IREF's; a
   metal4 VSS plane over all, joined by via2 and via3 arrays and part of the VSS run; the VDD run
-  crosses it on metal5, over the metal4 plane. Extracted, IREF has no capacitance to D, G, S or
-  RF_OUT, 0.18 fF to PD and 0.01 fF to B0..B2 (inside the DAC), 32.2 fF to VSS.
+  crosses it on metal5, over the metal4 plane. Extracted (the flat macro, `signoff extract
+  signoff/kolvar_macro.toml kolvar_macro`, 2026-12-25), IREF has no capacitance to D, G, S or
+  RF_OUT; to the core's bias nodes it has 3.73 fF to VC (M2's gate, decoupled by 9.6 pF: at
+  2 GHz that is a divider of about 1/2600) and 16.2 fF to nr (Mref's gate, which Rbig isolates
+  from g1), 6.3 fF to the DAC's gate line; 10.8 fF to the bias's kick node, 51.9 fF to VDD and
+  32.2 fF to VSS; 0.18 fF to PD and 0.01 fF to B0..B2 (inside the DAC). (The VC figure was left
+  out before.)
 - **North edge** (y 238.34): VDD (metal3 + metal4 column, 8 um, via3 array), B3..B0, PD, F2..F0
   (metal2), VSS (a stub up from the VSS run, metal3 + metal4, 8 um, x 224 to 232). Every crossing
   changes layer.
