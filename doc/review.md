@@ -62,3 +62,18 @@ three SIGNOFF PASS; "Figures on the extracted core" in "Kolvar core: design" has
 | R28 the drawn mirror and DAC break the netlist's matching | the DAC's array 5 x 5 with the diode in its centre slot, every group point-symmetric about it, the VC leg beside it; two dummy fingers at both ends of Mref's and XMRC's rows; the stretch rows bias_mismatch (core current after trim) and mirror_mismatch (core current over IREF x (2 + B): the mirror with its DAC alone), 30 samples at tt | 4.8% after trim, 4.4% for the mirror alone (on pending against "near 1%"); the kit's mismatch draws carry no gradient, so the placement itself moves no simulated figure (Kolvar bias and bias DAC: design, the array as drawn) |
 | R29 the bias is not drawn | kolvar_bias drawn (layout/kolvar_bias.tcl: XMN1 in the middle of a common-centroid row with XMN2A..D and end dummies, XMNO's 17 fingers in two halves about it, the PMOS mirror ABBA with dummy fingers, RS in its own ring, the start-up branch, PD inverter and clamps); `signoff run signoff/kolvar_bias.toml` (DRC, LVS, extraction, rows iref_tt, iref_ss, iref_ff: IREF into one DAC unit's diode after a 1 us ramp within 3% of the schematic's at each corner); the macro kolvar_macro as one drawn cell (layout/kolvar_macro.tcl) with its LEF, `signoff run signoff/kolvar_macro.toml` (DRC, LVS, lef, row s21_top); Magic's antenna check in `make layout`; kolvar_bias listed with its layout in signoff/kolvar.toml and signoff/kolvar_shielded.toml, so every bench simulates its extraction, the start-up bench included; the planted start-up fault drawn in the layout and the schematic alike; the macro's routes carried in the top level (Kolvar macro: design) | `make signoff` of 2026-12-25, all five runs SIGNOFF PASS. IREF extracted / schematic: 42.484 / 42.484 uA (tt), 28.738 / 28.833 (ss), 63.686 / 63.570 (ff). Macro alone S21(2.0 GHz) at F = 3, B = 15: 12.98 / 12.18 / 13.71 dB (tt / ss / ff; row >= 11). Antenna check: 0 violations. The specification's rows on both leaves' extraction (no row "on the schematic"): start ratio 1.000 at every corner and event; the fault is caught (start_ratio 1.5e-6 at tt); every locked row met on both extractions (S21 least 10.31 / 10.44 dB, NF worst 3.14 / 3.23 dB, S11 worst -12.92 / -12.08 dB, sign-off's / shielded; the README's table); the macro's routes, which the sign-off does not see (it extracts the leaves), carried in the top level, and Ld 2.74 nH at the D pad so that the ss die keeps F = 1 (B = 12) and every inductor case of R19 trims (the failures page, macro) |
 | R30 the model cannot stand in for the macro | planned: the issue on the model as a stand-in for the macro | not built yet; the model bench's rows of this run: model_s21 0.030 / 0.026 / 0.035 dB (tt / ss / ff) |
+
+## Review of the drawn bias and macro: R31 to R34
+
+Runs of 2026-12-25 on the sign-off's extraction of both leaves with the macro's routes as redrawn:
+`signoff sim signoff/kolvar.toml sp --corner tt,ss,ff --at temp=-40,27,105 --at vdd=1.62,1.8,1.98
+--samples 0`, `signoff sim signoff/kolvar.toml returns --corner tt,ss,ff --at temp=-40 --at
+vdd=1.62 --samples 0` and `signoff run signoff/kolvar_macro.toml`; the README's table has the
+sign-off run's figures (rows returns_*, ss_bias_code, band_centred).
+
+| finding | test or run | result |
+|---|---|---|
+| R31 a little ground-return inductance scraps the slow die | the top level's lgnd (Q = 10, 0 by default) between the macro's VSS and the ports' ground, common to both returns; the returns bench: every corner's nominal die trimmed on its own with 0.1 nH, with Ls -10% and with Ls +10%, measured at -40 C, 1.62 V (rows returns_s21, returns_s11, returns_mu, returns_bias_low/high, returns_band_low/high); row ss_bias_code (the nominal ss die at B <= 11); Ls 1.1 -> 0.95 nH (Kolvar core: design, Ground return) | every case trims: B 2 to 11, F 1 to 5; S21 least 10.29 dB (ff, Ls +10%), S11 worst -11.81 dB (ff, 0.1 nH), mu least 1.087; the nominal ss die keeps B = 9 (B = 12 with Ls 1.1 nH, where the ss die with Ls +10% had no code: 10.97 dB at B = 15) |
+| R32 the D and RF_OUT lanes couple magnetically | layout/kolvar_macro.tcl: a VSS lane between the RF_OUT and D lanes and one east of D's, tied to the core's VSS riser beside its D bus by a VSS run over D's run, so the band bank's return runs beside D's route; the remaining coupling as KRDO (K = 0.17, its partial-inductance calculation beside it) with the routes' L, R and C recomputed in the top level; sp at the worst S21 point (ff, -40 C, 1.62 V) with K | the tank loop's flux through RF_OUT's route -0.008 nH per A (-0.058 before); D-RF_OUT capacitance none (5.4 fF before); D's route 0.120 nH (0.25 before); the ff die keeps F = 4 at every point with Ld 2.80 nH; `signoff run signoff/kolvar_macro.toml` SIGNOFF PASS ("Kolvar macro: design") |
+| R33 the LEF lets a chip's router run over the RF core | Magic's `lef write -hide -pinonly` with the cell's OBS_BBOX set to the macro's box, li1 and metal1 rewritten to the box; tests/test_lef.py reads the built LEF (`make pytest` builds it) and fails on any open area of li1 and metal1 to metal5 beyond the pins and the writer's spacing round them, and on small LEF texts with a layer left open | passes (tests); the sign-off's LEF check passes (SIGNOFF PASS, kolvar_macro.toml); open before: li1 98%, metal1 96%, metal2 95%, metal3 63%, metal4 61%, metal5 89% of the macro; the datasheet says no routing runs over the macro |
+| R34 the nominal slow die is already a reported die | row band_centred (final_peak_reported = 0 for the nominal die of tt, ss and ff); Ld 2.74 -> 2.80 nH after the lanes and Ls changed (its trials beside Ld in the top level) | final peaks 1.977 / 2.015 / 2.001 GHz at tt / ss / ff against half steps of 25.5 / 20.3 / 25.2 MHz: none reported (the ss die was at 2.023 GHz with 21.9 MHz) |
