@@ -17,7 +17,7 @@ set wr_vecnames
 * Gear integration for the supply-ramp transients: trapezoidal integration rings on the IREF
 * monitor, whose line carries the DAC's gate capacitance ("Kolvar design failures", benches).
 option method=gear
-save i(v.xdut.vcore) i(v.xdut.xmacro.viref) v(vs) v(lev) v(rfout) v(rfin) v(xdut.ro) v(xdut.g) v(xdut.xmacro.xcore.g1) v(xdut.s) v(xdut.xmacro.xcore.x) v(xdut.d) v(xdut.xmacro.xcore.vc) v(vdd)
+save i(v.xdut.vcore) i(v.xdut.xmacro.viref) v(vs) v(lev) v(rfout) v(rfin) v(xdut.ro) v(xdut.g) v(xdut.xmacro.xcore.g1) v(xdut.s) v(xdut.xmacro.xcore.x) v(xdut.d) v(xdut.xmacro.xcore.vc) v(vdd) v(xdut.vsm)
 
 * --- 1. trim point
 option temp=27
@@ -59,6 +59,6 @@ option reltol=1e-5 abstol=1e-12 vntol=1e-8 trtol=1
 * the tones: trapezoidal integration, which adds no numerical damping at 100 points a period
 option method=trap
 tran 5p $&t_stop 0 5p
-wrdata tones.txt v(lev) v(rfout) v(xdut.ro) v(xdut.g) v(xdut.xmacro.xcore.g1) v(xdut.s) v(xdut.xmacro.xcore.x) v(xdut.d) v(xdut.xmacro.xcore.vc) v(vdd)
+wrdata tones.txt v(lev) v(rfout) v(xdut.ro) v(xdut.g) v(xdut.xmacro.xcore.g1) v(xdut.s) v(xdut.xmacro.xcore.x) v(xdut.d) v(xdut.xmacro.xcore.vc) v(vdd) v(xdut.vsm)
 .endc
 .end
