@@ -17,6 +17,8 @@ set wr_vecnames
 * Gear integration for the supply-ramp transients: trapezoidal integration rings on the IREF
 * monitor, whose line carries the DAC's gate capacitance ("Kolvar design failures", benches).
 option method=gear
+* The supply ramps: 20 us at steps of at most 200 ns, as in benches/sp.cir (where the comment says
+* why the settle test holds the same).
 save i(v.xdut.vcore) i(v.xdut.xmacro.viref) v(vs) v(lev) v(rfout) v(rfin) v(xdut.ro) v(xdut.g) v(xdut.xmacro.xcore.g1) v(xdut.s) v(xdut.xmacro.xcore.x) v(xdut.d) v(xdut.xmacro.xcore.vc) v(vdd) v(xdut.vsm)
 
 * --- 1. trim point
@@ -27,7 +29,7 @@ op
 let op_core_trim = i(v.xdut.vcore)
 let op_iref_trim = i(v.xdut.xmacro.viref)
 print op_core_trim op_iref_trim
-tran 20n 20u 0 20n
+tran 200n 20u 0 200n
 wrdata ramp_trim.txt i(v.xdut.vcore) i(v.xdut.xmacro.viref)
 ac lin 1 2e9 2e9
 let s21_trim_db = db(2 * v(rfout) / v(vs))
@@ -41,7 +43,7 @@ op
 let op_core_meas = i(v.xdut.vcore)
 let op_iref_meas = i(v.xdut.xmacro.viref)
 print op_core_meas op_iref_meas
-tran 20n 20u 0 20n
+tran 200n 20u 0 200n
 wrdata ramp_meas.txt i(v.xdut.vcore) i(v.xdut.xmacro.viref)
 alter @vdd[pwl] = [ 0 $&v_meas 1 $&v_meas ]
 alter vton dc=1

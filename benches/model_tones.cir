@@ -17,7 +17,9 @@ Kolvar model bench, circuit part: IIP3 and input P1dB at every bias code, band c
 set wr_singlescale
 set wr_vecnames
 * Gear integration for the supply-ramp transients (trapezoidal rings on the IREF monitor, "Kolvar
-* design failures", benches); the tone transients are trapezoidal (no numerical damping).
+* design failures", benches); the tone transients are trapezoidal (no numerical damping). The
+* ramps run 20 us at steps of at most 200 ns, as in benches/sp.cir (where the comment says why the
+* settle test holds the same).
 option method=gear
 save i(v.xdut.vcore) i(v.xdut.xmacro.viref) v(vs) v(rfout)
 
@@ -29,7 +31,7 @@ op
 let op_core_trim = i(v.xdut.vcore)
 let op_iref_trim = i(v.xdut.xmacro.viref)
 print op_core_trim op_iref_trim
-tran 20n 20u 0 20n
+tran 200n 20u 0 200n
 wrdata ramp_trim.txt i(v.xdut.vcore) i(v.xdut.xmacro.viref)
 ac lin 1 2e9 2e9
 let s21_trim_db = db(2 * v(rfout) / v(vs))
@@ -58,7 +60,7 @@ foreach bc 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let opi = i(v.xdut.xmacro.viref)
   echo "op_core_b$bc = $&opc"
   echo "op_iref_b$bc = $&opi"
-  tran 20n 20u 0 20n
+  tran 200n 20u 0 200n
   wrdata ramp_b{$bc}.txt i(v.xdut.vcore) i(v.xdut.xmacro.viref)
   destroy all
   * the tones, supply held. Two tones: IM3 lies 80 dB under the tones at the lower level, so

@@ -24,9 +24,10 @@ let op_core_trim = i(v.xdut.vcore)
 let op_iref_trim = i(v.xdut.xmacro.viref)
 print op_core_trim op_iref_trim
 * only the two monitor currents are kept from the transient (the extracted core has thousands of
-* nodes); `delete all` lets the .sp analyses keep their S-parameters again
+* nodes); `delete all` lets the .sp analyses keep their S-parameters again. 20 us at steps of at
+* most 200 ns, as in benches/sp.cir (where the comment says why the settle test holds the same).
 save i(v.xdut.vcore) i(v.xdut.xmacro.viref)
-tran 20n 20u 0 20n
+tran 200n 20u 0 200n
 wrdata ramp_trim.txt i(v.xdut.vcore) i(v.xdut.xmacro.viref)
 delete all
 destroy all

@@ -170,6 +170,28 @@ def check_point(log, rundir, point):
     return op_check(op, ramp, where=f"{rundir}: {point} point"), ramp
 
 
+def is_trim_point(t_meas, v_meas):
+    """The measure point is the trim point (27 C, 1.8 V), as the decks compare it
+    (`if t_meas = 27 and v_meas = 1.8`, exact) on the values the fixture gives them (.csparam,
+    written with format g)."""
+    return float(f"{t_meas:g}") == TEMP_TRIM and float(f"{v_meas:g}") == VDD_TRIM
+
+
+def measure_is_trim(log, t_meas, v_meas, where=""):
+    """Whether a deck ran its measure point's op and ramp (meas_is_trim = 0) or, the measure point
+    being the trim point, left them to its trim point's (meas_is_trim = 1: the same circuit, codes
+    and point, which would repeat to the last digit). The deck's own comparison must agree with
+    the run's point, else it raises NgspiceError: a deck that skipped the check at another point
+    would leave that point unchecked."""
+    said = read_prints(log, ["meas_is_trim"])["meas_is_trim"]
+    if said not in (0.0, 1.0):
+        raise NgspiceError(f"{where}: meas_is_trim = {said:g}, neither 0 nor 1")
+    if bool(said) != is_trim_point(t_meas, v_meas):
+        raise NgspiceError(f"{where}: the deck says meas_is_trim = {said:g} at {t_meas:g} C, "
+                           f"{v_meas:g} V (the trim point is {TEMP_TRIM:g} C, {VDD_TRIM:g} V)")
+    return bool(said)
+
+
 def point_error(log, rundir, point):
     """The op check of one point as a figure, without raising on a large error: the worst
     relative error between op and settled currents (1.0 or more when the ramp leaves the circuit

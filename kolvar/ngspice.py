@@ -15,8 +15,11 @@ temperature), $SIGNOFF_NETLIST (kolvar_core with band and DAC, kolvar_bias), kol
 (spice/kolvar_macro.spice, with the bench's IREF monitor), spice/kolvar.spice.
 Hand runs go through `signoff sim` too: without SIGNOFF_HEADER there is no stack.
 """
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -74,15 +77,30 @@ def data_rows(text):
     return [int(n) for n in re.findall(r"No\. of Data Rows\s*:\s*(\d+)", text)]
 
 
-def run(deck, rundir, max_rows=200_000):
+def run(deck, rundir, max_rows=200_000, reuse=False):
     """Run `deck` (a file in `rundir`) with ngspice -b; return its log text (stdout + stderr).
 
-    The log is also written to rundir/<deck stem>.log. Raises NgspiceError (or a subclass)."""
+    The log is also written to rundir/<deck stem>.log. Raises NgspiceError (or a subclass).
+    With reuse=True, a run whose inputs equal, byte for byte, those of a run already made in this
+    sign-off run is not simulated again: its outputs and log are copied (see reused_run)."""
     rundir = Path(rundir)
     env = dict(os.environ)
     if not env.get("SPICE_USERINIT_DIR"):
         (rundir / ".spiceinit").write_text(SPICEINIT)
         env["SPICE_USERINIT_DIR"] = str(rundir)
+    if reuse:
+        log = reused_run(deck, rundir, env, lambda: _simulate(deck, rundir, env))
+    else:
+        log = _simulate(deck, rundir, env)
+    check_log(log)
+    if not data_rows(log):
+        raise OutputError(f"ngspice ran no analysis in {deck}")
+    if max(data_rows(log)) > max_rows:
+        raise NgspiceError(f"{deck}: {max(data_rows(log))} rows, more than the bound {max_rows}")
+    return log
+
+
+def _simulate(deck, rundir, env):
     done = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=rundir, env=env,
                           capture_output=True, text=True)
     log = done.stdout + "\n" + done.stderr
@@ -90,11 +108,143 @@ def run(deck, rundir, max_rows=200_000):
     if done.returncode != 0:
         raise NgspiceError(f"ngspice exit {done.returncode} on {deck}:\n{log[-2000:]}")
     check_log(log)
-    if not data_rows(log):
-        raise OutputError(f"ngspice ran no analysis in {deck}")
-    if max(data_rows(log)) > max_rows:
-        raise NgspiceError(f"{deck}: {max(data_rows(log))} rows, more than the bound {max_rows}")
     return log
+
+
+# --- reuse of a run whose inputs are those of a run already made (the trim of one die) ---------
+#
+# Within one sign-off run the same die is trimmed many times: every measure point of a corner (nine
+# points, the same process corner and seed), the two mismatch rows' samples at tt (s21_mismatch and
+# s21_mismatch_cold draw the same seeds), and the start-up bench's trim at each corner. The trim
+# runs at 27 C, 1.8 V whatever the measure point, on a stack whose header is the sign-off's set to
+# that point (kolvar.trim.trim_point_header): its runs' inputs are then the same files, byte for
+# byte, and ngspice, run on the same inputs, gives the same outputs (it has no random draw that
+# is not seeded in the header). Such a run is simulated once a sign-off run: the others copy its
+# outputs and its log, and the bench decides on them as on its own (the same code, the same
+# checks). The key is a digest of every input: the deck, every file that it includes, to the kit's
+# model files (each include line stands for the digest of the file it names, so the run folder's
+# own path does not count), the start-up file, the ngspice program (path, size, time) and the
+# environment variables that ngspice reads. Decks that load other files (source, pre_osdi, shell,
+# codemodel) are never reused. The store lives in the sign-off run's own output folder
+# ($SIGNOFF_DIR/../../reused_runs), which every sign-off run empties first; outside the sign-off
+# (no SIGNOFF_DIR) nothing is reused.
+
+REUSE_STORE = "reused_runs"
+_INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(?:\s+(\S+))?\s*$", re.I)
+_LOADS = re.compile(r"^\s*(source|pre_osdi|shell|codemodel|osdi|load)\b", re.I)
+_digests = {}
+
+
+class _NotReusable(Exception):
+    """A run whose inputs cannot all be named: it is simulated, never reused."""
+
+
+def reuse_store():
+    """The folder of reusable runs of this sign-off run, or None outside the sign-off."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        return None
+    return Path(folder).resolve().parents[1] / REUSE_STORE
+
+
+def _resolve(name, including, rundir):
+    """The file that an include line names, as ngspice looks for it: as given when absolute, else
+    beside the including file, in the run folder, in the project's root (the sign-off's
+    sourcepath)."""
+    name = name.strip("'\"")
+    path = Path(name)
+    for candidate in ([path] if path.is_absolute() else
+                      [including.parent / path, rundir / path, ROOT / path]):
+        if candidate.is_file():
+            return candidate.resolve()
+    raise _NotReusable(f"{including}: no file {name}")
+
+
+def input_digest(path, rundir):
+    """Digest of a deck or an included file: its lines, each include line replaced by the digest
+    of the file it names (and the library section it takes). Raises _NotReusable on a line that
+    loads a file some other way, or an include that names no file."""
+    path = Path(path).resolve()
+    stat = path.stat()
+    memo = (path, stat.st_size, stat.st_mtime_ns)
+    if memo in _digests:
+        return _digests[memo]
+    lines = []
+    for line in path.read_text(errors="surrogateescape").splitlines():
+        if _LOADS.match(line):
+            raise _NotReusable(f"{path}: {line.strip()}")
+        m = _INCLUDE.match(line)
+        if m and (m.group(1).lower() != "lib" or m.group(3)):   # `.lib NAME` alone opens a section
+            target = _resolve(m.group(2), path, rundir)
+            lines.append(f".include {input_digest(target, rundir)} {m.group(3) or ''}")
+        else:
+            lines.append(line)
+    digest = hashlib.sha256("\n".join(lines).encode("utf-8", "surrogateescape")).hexdigest()
+    _digests[memo] = digest
+    return digest
+
+
+def run_key(deck, rundir, env):
+    """The digest of every input of a run of `deck` in `rundir` (see above)."""
+    rundir = Path(rundir)
+    program = shutil.which("ngspice", path=env.get("PATH"))
+    if program is None:
+        raise _NotReusable("no ngspice on PATH")
+    stat = Path(program).stat()
+    spiceinit = Path(env["SPICE_USERINIT_DIR"], ".spiceinit")
+    parts = ["kolvar reuse 1", f"{program} {stat.st_size} {stat.st_mtime_ns}",
+             spiceinit.read_text() if spiceinit.is_file() else "",
+             *sorted(f"{k}={v}" for k, v in env.items()
+                     if k.upper().startswith(("SPICE", "NGSPICE")) and k != "SPICE_USERINIT_DIR"),
+             Path(deck).name, input_digest(rundir / Path(deck).name, rundir)]
+    return hashlib.sha256("\n".join(parts).encode()).hexdigest()
+
+
+def _files(rundir):
+    return {p.name: (p.stat().st_mtime_ns, p.stat().st_size) for p in Path(rundir).iterdir()
+            if p.is_file()}
+
+
+def reused_run(deck, rundir, env, simulate):
+    """Run `simulate()` (the ngspice run of `deck` in `rundir`) once for its inputs in this
+    sign-off run: the first run with these inputs simulates and stores the files it wrote (its
+    outputs and log); a run with the same inputs waits for it (a lock on the key), then copies
+    them into its own folder, writes `<deck stem>.reused` saying from where, and returns the log.
+    A run that fails stores nothing, so the next one simulates again. Outside the sign-off, or
+    for a deck whose inputs cannot all be named, it simulates."""
+    store = reuse_store()
+    try:
+        key = run_key(deck, rundir, env) if store is not None else None
+    except (_NotReusable, OSError):
+        key = None
+    if key is None:
+        return simulate()
+    store.mkdir(parents=True, exist_ok=True)
+    stem = Path(deck).stem
+    entry = store / key
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (entry / "origin").is_file():
+            names = (entry / "outputs").read_text().split()
+            for name in names:
+                shutil.copyfile(entry / name, Path(rundir) / name)
+            (Path(rundir) / f"{stem}.reused").write_text(
+                f"{deck}: inputs (digest {key}) equal to those of the run in "
+                f"{(entry / 'origin').read_text().strip()}: its outputs {' '.join(names)} are "
+                "copied from there (kolvar.ngspice.reused_run)\n")
+            return (Path(rundir) / f"{stem}.log").read_text()
+        before = _files(rundir)
+        log = simulate()
+        after = _files(rundir)
+        names = sorted(n for n, seen in after.items() if before.get(n) != seen)
+        partial = store / f"{key}.{os.getpid()}"
+        partial.mkdir()
+        for name in names:
+            shutil.copyfile(Path(rundir) / name, partial / name)
+        (partial / "outputs").write_text("\n".join(names) + "\n")
+        (partial / "origin").write_text(f"{Path(rundir).resolve()}\n")
+        os.rename(partial, entry)
+        return log
 
 
 def read_wrdata(path, columns=None, appended=False):
@@ -168,14 +318,16 @@ def read_prints(text, names):
     return values
 
 
-def write_stack(rundir, netlist=None):
+def write_stack(rundir, netlist=None, header=None):
     """Write rundir/stack.spice: the sign-off header and netlist, then the macro's top level.
 
     The run always simulates its own copy of the netlist (rundir/cells.spice), with M2's gate split
     from VC through RVC (split_vc: the estimate of VC's wiring, which a C-only extraction drops).
     `netlist`, a function of the sign-off netlist's text, changes that copy first: the start-up
-    bench's monitor and reference run, the iip3 bench's schematic core. Returns (header, netlist
-    file used, top level).
+    bench's monitor and reference run, the iip3 bench's schematic core. `header`, a function of the
+    sign-off header's text, gives the run its own copy of the header (rundir/header.spice): the
+    trim's, at the trim point (kolvar.trim.trim_point_header). Returns (header, netlist file used,
+    top level).
     Raises NgspiceError when SIGNOFF_HEADER or SIGNOFF_NETLIST is unset or names no file."""
     files = []
     for var in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
@@ -187,6 +339,10 @@ def write_stack(rundir, netlist=None):
         if not Path(value).is_file():
             raise NgspiceError(f"{var} = {value}: no such file")
         files.append(Path(value).resolve())
+    if header is not None:
+        own_header = Path(rundir, "header.spice").resolve()
+        own_header.write_text(header(files[0].read_text()))
+        files[0] = own_header
     text = files[1].read_text()
     own = Path(rundir, "cells.spice").resolve()
     own.write_text(split_vc(netlist(text) if netlist is not None else text))

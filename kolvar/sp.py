@@ -6,7 +6,9 @@ Runs, all on the die of $SIGNOFF_HEADER (same seed, same circuit):
   trim/   benches/trim.cir   the tester's trim at 27 C, 1.8 V (kolvar/trim.py)
   sp/     benches/sp.cir     op check at the trim and measure points, S21(2.0 GHz) at the trim point
                              (same die), idle core current from the ramp transient, .sp 0.1-10 GHz,
-                             .sp 0.01-20 GHz for the wide mu (R20)
+                             .sp 0.01-20 GHz for the wide mu (R20). When the measure point is the
+                             trim point, the deck runs that point's op and ramp once and says so
+                             (meas_is_trim = 1): the trim point's check and ramp stand for both.
   noise/  benches/noise.cir  S21(2.0 GHz) at the trim point (same die), op currents, .noise over
                              the band with RGATE and with RGATE at 1 mohm (R15)
 Prints only figure lines `name = number`; exits non-zero on any failure (a failed trim too, R8).
@@ -32,8 +34,14 @@ def measure(base=None, inductors=None):
 
     folder = dut.prepare(base / "sp", "sp.cir", "sp", trim, t_meas, v_meas)
     log = run("sp.cir", folder, max_rows=20000)
-    err_trim, _ = dut.check_point(log, folder, "trim")
-    err_meas, ramp = dut.check_point(log, folder, "meas")
+    err_trim, ramp_trim = dut.check_point(log, folder, "trim")
+    if dut.measure_is_trim(log, t_meas, v_meas, "sp run"):
+        # the deck ran the trim point's op and ramp once (meas_is_trim = 1): they stand for both
+        meas = "trim"
+        err_meas, ramp = err_trim, ramp_trim
+    else:
+        meas = "meas"
+        err_meas, ramp = dut.check_point(log, folder, "meas")
     check_same_die(trim, read_prints(log, ["s21_trim_db"])["s21_trim_db"], "sp run")
     ntwk = read_sp(folder / "sp_meas.txt")
     wide = read_sp(folder / "sp_wide.txt")
@@ -42,7 +50,8 @@ def measure(base=None, inductors=None):
     log = run("noise.cir", folder, max_rows=1000)
     check_same_die(trim, read_prints(log, ["s21_trim_db"])["s21_trim_db"], "noise run")
     op = read_prints(log, ["op_core_meas", "op_iref_meas"])
-    sp_op = read_prints((base / "sp" / "sp.log").read_text(), ["op_core_meas", "op_iref_meas"])
+    sp_op = read_prints((base / "sp" / "sp.log").read_text(), [f"op_core_{meas}", f"op_iref_{meas}"])
+    sp_op = {"op_core_meas": sp_op[f"op_core_{meas}"], "op_iref_meas": sp_op[f"op_iref_{meas}"]}
     for name in op:
         if abs(op[name] - sp_op[name]) > 1e-3 * abs(sp_op[name]):
             raise NgspiceError(f"noise run: {name} {op[name]:.6g} differs from the sp run's "

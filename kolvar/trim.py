@@ -21,6 +21,7 @@ seed for every run of a bench) and decides.
 
     python3 -m kolvar.trim      (as a sign-off command bench) prints the codes and trim figures.
 """
+import re
 import shutil
 import sys
 from dataclasses import dataclass
@@ -179,14 +180,17 @@ def run_trim(rundir=None, strict_op=True, inductors=None, netlist=None):
     measures. Returns (Trim, op-check worst error). Raises TrimFailed, NgspiceError."""
     rundir = Path(rundir or run_dir("trim"))
     rundir.mkdir(parents=True, exist_ok=True)
-    write_stack(rundir, netlist)
+    # The trim's stack takes the sign-off header at the trim point, and its two runs are reused
+    # within a sign-off run (kolvar.ngspice.reused_run): every measure point of a die trims it
+    # from the same files, so the die is simulated once and its trim decided on those outputs.
+    write_stack(rundir, netlist, header=trim_point_header)
     for old in rundir.glob("*.txt"):
         old.unlink()
     freq = sweep_frequencies()
 
     dut.write_fixture(rundir, "sp", band_code=3, bias_code=START_BIAS, inductors=inductors)
     shutil.copy(ROOT / "benches" / "trim.cir", rundir / "trim.cir")
-    log = run("trim.cir", rundir, max_rows=20000)
+    log = run("trim.cir", rundir, max_rows=20000, reuse=True)
     if strict_op:
         worst, _ = dut.check_point(log, rundir, "trim")
     else:
@@ -197,9 +201,33 @@ def run_trim(rundir=None, strict_op=True, inductors=None, netlist=None):
     dut.write_fixture(rundir, "sp", band_code=trim.band_code, bias_code=START_BIAS,
                       inductors=inductors)
     shutil.copy(ROOT / "benches" / "trim_bias.cir", rundir / "trim_bias.cir")
-    run("trim_bias.cir", rundir, max_rows=1000)
+    run("trim_bias.cir", rundir, max_rows=1000, reuse=True)
     sweeps = [read_sweep(rundir / f"trim_bias_{b}.txt", freq) for b in BIAS_CODES]
     return decide_bias(trim, freq, sweeps), worst
+
+
+def trim_point_header(text):
+    """The sign-off header (SIGNOFF_HEADER's text) set to the trim point, for the trim's runs: its
+    .temp line at 27 C, its supply parameter vdd at 1.8 V, and the point in its title comment
+    likewise. These are the only lines that differ between the measure points of one die (process
+    corner, corner resistors and capacitors, mismatch switch and seed stay), and the trim decks set
+    the temperature (option temp) and the supply (alter) themselves before any analysis: a trim at
+    -40 C, 1.62 V and one at 105 C gave the same files, byte for byte, with the headers as they
+    were. Raises NgspiceError when the header holds more than one .temp line or vdd parameter."""
+    lines, temps, supplies = [], 0, 0
+    for line in text.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".temp") and len(low.split()) == 2:
+            line, temps = f".temp {dut.TEMP_TRIM:g}", temps + 1
+        elif re.fullmatch(r"\.param\s+vdd\s*=\s*\S+", low):
+            line, supplies = f".param vdd={dut.VDD_TRIM:g}", supplies + 1
+        elif low.startswith("*"):
+            line = re.sub(r"\bvdd=\S+", f"vdd={dut.VDD_TRIM:g}",
+                          re.sub(r"\btemp=\S+", f"temp={dut.TEMP_TRIM:g}", line))
+        lines.append(line)
+    if temps > 1 or supplies > 1:
+        raise NgspiceError("the sign-off header holds more than one .temp line or vdd parameter")
+    return "\n".join(lines) + "\n"
 
 
 def check_same_die(trim, s21_2g_db, where):
