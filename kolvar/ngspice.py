@@ -123,8 +123,8 @@ def _simulate(deck, rundir, env):
 # outputs and its log, and the bench decides on them as on its own (the same code, the same
 # checks). The key is a digest of every input: the deck, every file that it includes, to the kit's
 # model files (each include line stands for the digest of the file it names, so the run folder's
-# own path does not count), the start-up file, the ngspice program (path, size, time) and the
-# environment variables that ngspice reads. Decks that load other files (source, pre_osdi, shell,
+# own path does not count; comment lines do not count either), the start-up file, the ngspice
+# program (path, size, time) and the environment variables that ngspice reads. Decks that load other files (source, pre_osdi, shell,
 # codemodel) are never reused. The store lives in the sign-off run's own output folder
 # ($SIGNOFF_DIR/../../reused_runs), which every sign-off run empties first; outside the sign-off
 # (no SIGNOFF_DIR) nothing is reused.
@@ -161,26 +161,34 @@ def _resolve(name, including, rundir):
 
 
 def input_digest(path, rundir):
-    """Digest of a deck or an included file: its lines, each include line replaced by the digest
-    of the file it names (and the library section it takes). Raises _NotReusable on a line that
-    loads a file some other way, or an include that names no file."""
+    """Digest of a deck or an included file: its lines but comments (a `*` in the first column:
+    ngspice reads nothing there, and the sign-off's files name the bench and the point in them),
+    each include line replaced by the digest of the file it names (and the library section it
+    takes). Raises _NotReusable on a line that loads a file some other way, or an include that
+    names no file."""
     path = Path(path).resolve()
     stat = path.stat()
     memo = (path, stat.st_size, stat.st_mtime_ns)
     if memo in _digests:
         return _digests[memo]
-    lines = []
+    lines, leaf = [], True
     for line in path.read_text(errors="surrogateescape").splitlines():
+        if line.startswith("*"):
+            continue
         if _LOADS.match(line):
             raise _NotReusable(f"{path}: {line.strip()}")
         m = _INCLUDE.match(line)
+        if not m and re.match(r"\s*\.(include|inc|lib)\b", line, re.I):
+            raise _NotReusable(f"{path}: an include line that names no plain file: {line.strip()}")
         if m and (m.group(1).lower() != "lib" or m.group(3)):   # `.lib NAME` alone opens a section
             target = _resolve(m.group(2), path, rundir)
             lines.append(f".include {input_digest(target, rundir)} {m.group(3) or ''}")
+            leaf = False
         else:
             lines.append(line)
     digest = hashlib.sha256("\n".join(lines).encode("utf-8", "surrogateescape")).hexdigest()
-    _digests[memo] = digest
+    if leaf:            # a file that includes others is digested again each time: they may change
+        _digests[memo] = digest
     return digest
 
 

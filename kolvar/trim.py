@@ -208,10 +208,11 @@ def run_trim(rundir=None, strict_op=True, inductors=None, netlist=None):
 
 def trim_point_header(text):
     """The sign-off header (SIGNOFF_HEADER's text) set to the trim point, for the trim's runs: its
-    .temp line at 27 C, its supply parameter vdd at 1.8 V, and the point in its title comment
-    likewise. These are the only lines that differ between the measure points of one die (process
-    corner, corner resistors and capacitors, mismatch switch and seed stay), and the trim decks set
-    the temperature (option temp) and the supply (alter) themselves before any analysis: a trim at
+    .temp line at 27 C and its supply parameter vdd at 1.8 V, with a comment saying so. These are
+    the only lines that differ between the measure points of one die (process corner, corner
+    resistors and capacitors, mismatch switch and seed stay; the title comment names the point, and
+    comments do not count in kolvar.ngspice's digest of the inputs), and the trim decks set the
+    temperature (option temp) and the supply (alter) themselves before any analysis: a trim at
     -40 C, 1.62 V and one at 105 C gave the same files, byte for byte, with the headers as they
     were. Raises NgspiceError when the header holds more than one .temp line or vdd parameter."""
     lines, temps, supplies = [], 0, 0
@@ -221,13 +222,11 @@ def trim_point_header(text):
             line, temps = f".temp {dut.TEMP_TRIM:g}", temps + 1
         elif re.fullmatch(r"\.param\s+vdd\s*=\s*\S+", low):
             line, supplies = f".param vdd={dut.VDD_TRIM:g}", supplies + 1
-        elif low.startswith("*"):
-            line = re.sub(r"\bvdd=\S+", f"vdd={dut.VDD_TRIM:g}",
-                          re.sub(r"\btemp=\S+", f"temp={dut.TEMP_TRIM:g}", line))
         lines.append(line)
     if temps > 1 or supplies > 1:
         raise NgspiceError("the sign-off header holds more than one .temp line or vdd parameter")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + [f"* kolvar.trim: the sign-off header above, set to the trim point "
+                               f"({dut.TEMP_TRIM:g} C, {dut.VDD_TRIM:g} V) for the trim's runs"]) + "\n"
 
 
 def check_same_die(trim, s21_2g_db, where):

@@ -135,14 +135,20 @@ HEADER = """* ss temp={t} vdd={v} sample 3
 """
 
 
+def uncommented(text):
+    return [line for line in text.splitlines() if not line.startswith("*")]
+
+
 def test_trim_header_is_the_same_at_every_measure_point():
     at = [trim_point_header(HEADER.format(t=t, v=v)) for t, v in
           (("-40.0", "1.62"), ("105.0", "1.98"), ("27.0", "1.8"))]
-    assert at[0] == at[1] == at[2]
+    assert uncommented(at[0]) == uncommented(at[1]) == uncommented(at[2])
     assert ".temp 27\n" in at[0] and ".param vdd=1.8\n" in at[0]
-    assert ".option seed=3" in at[0] and "MC_MM_SWITCH=1" in at[0] and "sample 3" in at[0]
+    assert ".option seed=3" in at[0] and "MC_MM_SWITCH=1" in at[0]
+    assert at[0].startswith("* ss temp=-40.0 vdd=1.62 sample 3\n")   # the title says whose copy
     # another die stays another die
-    assert trim_point_header(HEADER.format(t="27.0", v="1.8").replace("seed=3", "seed=4")) != at[0]
+    other = trim_point_header(HEADER.format(t="27.0", v="1.8").replace("seed=3", "seed=4"))
+    assert uncommented(other) != uncommented(at[0])
     with pytest.raises(NgspiceError):
         trim_point_header(HEADER.format(t="27.0", v="1.8") + ".temp 30\n")
 
@@ -188,6 +194,18 @@ def test_equal_inputs_are_simulated_once(signoff_dirs, monkeypatch):
     assert "copied" in (second / "deck.reused").read_text()
     assert (second / "out.txt").read_text() == (first / "out.txt").read_text()
     assert read_prints(log, ["v(2)"])["v(2)"] == pytest.approx(0.5)
+
+
+def test_comments_do_not_count_but_every_other_line_does(signoff_dirs):
+    (first, second), _ = signoff_dirs
+    write_run(first)
+    write_run(second)
+    (second / "parts.spice").write_text("* the cells of another bench\n"
+                                        + (second / "parts.spice").read_text())
+    env = {"SPICE_USERINIT_DIR": str(first), "PATH": __import__("os").environ["PATH"]}
+    assert ngspice.run_key("deck.cir", first, env) == ngspice.run_key("deck.cir", second, env)
+    (second / "parts.spice").write_text((second / "parts.spice").read_text() + ".temp 30\n")
+    assert ngspice.run_key("deck.cir", first, env) != ngspice.run_key("deck.cir", second, env)
 
 
 def test_another_input_is_another_run(signoff_dirs, monkeypatch):

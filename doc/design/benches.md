@@ -24,6 +24,19 @@ makes the bench exit non-zero and print no figures.
 - No run is bounded in seconds. ngspice has no total step limit, so runs are bounded by counts: a
   fixed largest step in every transient, the iteration limits, ngspice's own abort on a too-small
   step, and the row count checked afterwards (`run(max_rows=...)`).
+- Reuse within a sign-off run (`run(reuse=True)`, the trim's two runs only): a run whose inputs
+  are byte for byte those of a run already made in the same sign-off run is not simulated again;
+  its outputs and log are copied into the run folder, with `<deck>.reused` naming the folder of
+  the run that made them. The key is a SHA-256 digest of the deck and of every file it includes,
+  down to the kit's model files (an include line counts as the digest of the file it names, so the
+  run folder's own path does not count), of the start-up file, the ngspice program (path, size,
+  time) and the SPICE* environment variables. A deck that loads a file any other way (source,
+  pre_osdi, shell, codemodel) is never reused; a run that fails stores nothing, so the next one
+  simulates again. Runs with the same key wait on a lock for the first, so parallel jobs simulate a
+  die once. The store is `<out>/spec/reused_runs` of the sign-off run ($SIGNOFF_DIR/../..), which
+  every sign-off run empties first: each sign-off run simulates each distinct trim once. Outside
+  the sign-off (no SIGNOFF_DIR) nothing is reused. Why the trim's inputs repeat: see The trim's
+  reuse, below.
 
 ## The fixture and the same-die check (kolvar/dut.py)
 
@@ -49,6 +62,23 @@ makes the bench exit non-zero and print no figures.
   currents are read as window means, never as point samples (Kolvar design failures, the
   trapezoidal ringing). The sp, iip3 and trim benches end their run on a failed check; the start-up
   bench prints the error as op_err_pct for the row op_start.
+- The ramp of the op check (trim.cir, sp.cir, iip3.cir, model_tones.cir) is
+  `tran 200n 20u 0 200n` with gear: 20 us, of which the settle test's tenths are 16 to 18 and 18 to
+  20 us (10 points each), as with the 20 ns bound it had until the issue "Integration margins"
+  (part 6). The bound limits only the flat part: ngspice's truncation-error control takes shorter
+  steps where the currents move (about 60 points in the first microsecond, 60 more while the loop
+  starts), and a current that still drifts at 16 to 20 us drifts the same at either bound, so the
+  settle test fails as before (test_ramp_settle_test_at_the_decks_step runs both bounds on an RC of
+  0.5 us, settled, and of 5 us, not settled). The settled currents equal the 20 ns bound's to 1e-9
+  at tt and 1.3e-7 at ss, -40 C, 1.62 V (where the bias lines settle slowest), and every figure
+  of the benches is unchanged (CI's cost, below).
+- The sp deck at the trim point: when the measure point is the trim point (27 C, 1.8 V: each
+  corner's point there and the 30 mismatch samples of s21_mismatch), part 2's op and ramp would be
+  part 1's to the last digit (the same circuit, codes and point; the 2026-12-25 runs wrote equal
+  ramp files). The deck compares the point itself (`if t_meas = 27 and v_meas = 1.8`), prints
+  `meas_is_trim = 1` and runs them once; kolvar/sp.py then takes part 1's check and ramp (core_ma,
+  mirror_gain) for the measure point, and fails the run when the deck's word disagrees with the
+  run's point (dut.measure_is_trim).
 
 ## The noise fixture
 
