@@ -24,31 +24,23 @@ makes the bench exit non-zero and print no figures.
 - No run is bounded in seconds. ngspice has no total step limit, so runs are bounded by counts: a
   fixed largest step in every transient, the iteration limits, ngspice's own abort on a too-small
   step, and the row count checked afterwards (`run(max_rows=...)`).
-
-## The fixture and the same-die check (kolvar/dut.py)
-
-- The fixture is `Xdut rfin rfout vdd 0 pd b3 b2 b1 b0 f2 f1 f0 kolvar`, its supply
-  `Vdd vdd 0 dc V pwl(0 0 1u V)` (the dc value for `op`, a 1 us ramp for the transients) and its
-  logic pins, VCVS from VDD with gain 0 or 1, so a logic 1 follows the supply through the ramp and
-  an alter of VDD. The trim alters the gains; the circuit stays the same.
-- Terminations by kind: `sp`, ports VP1 and VP2 (50 ohm, `portnum`, `z0 50`); `noise`, see below;
-  `tones`, a behavioural two-tone source gated by Vton, an AC source Vac, a 50 ohm source and load;
-  `startup`, each RF port tied to 0.9 V through 10 kOhm, and PD = v(pdctl) times the supply.
-- Every termination is an ideal element, so the kit's mismatch draws come from the macro alone, in
-  the same order: every run of a bench sees the same die, whichever terminations it uses.
-- Same-die check: each measurement run first re-measures S21(2.0 GHz) at 27 C, 1.8 V with the frozen
-  codes; it must equal the trim run's value within 0.01 dB, or the bench fails. Only then does the
-  run move to its own temperature (`option temp`) and supply (an alter of VDD). The check was run by
-  hand on a mismatch sample (tt, seed 1): the sp and noise runs each re-measured S21(2.0 GHz) within
-  0.01 dB of the trim run, and the same noise deck with the seed set to 2 fell outside it (figures
-  below).
-- Operating-point check (the design review of the plan, R10): the core current and IREF from `op`
-  must agree within 2% with the settled values of a supply-ramp transient, at the trim point (every
-  trim run) and at the measure point (sp, iip3 and startup runs). Settled is the mean of the
-  transient's last tenth, which must agree with the tenth before it within 0.2% (or 1 nA): transient
-  currents are read as window means, never as point samples (Kolvar design failures, the
-  trapezoidal ringing). The sp, iip3 and trim benches end their run on a failed check; the start-up
-  bench prints the error as op_err_pct for the row op_start.
+- The ramp of the op check (trim.cir, sp.cir, iip3.cir, model_tones.cir) is
+  `tran 200n 20u 0 200n` with gear: 20 us, of which the settle test's tenths are 16 to 18 and 18 to
+  20 us (10 points each), as with the 20 ns bound it had until the issue "Integration margins"
+  (part 6). The bound limits only the flat part: ngspice's truncation-error control takes shorter
+  steps where the currents move (about 60 points in the first microsecond, 60 more while the loop
+  starts), and a current that still drifts at 16 to 20 us drifts the same at either bound, so the
+  settle test fails as before (test_ramp_settle_test_at_the_decks_step runs both bounds on an RC of
+  0.5 us, settled, and of 5 us, not settled). The settled currents equal the 20 ns bound's to 1e-9
+  at tt and 1.3e-7 at ss, -40 C, 1.62 V (where the bias lines settle slowest), and every figure
+  of the benches is unchanged (CI's cost, below).
+- The sp deck at the trim point: when the measure point is the trim point (27 C, 1.8 V: each
+  corner's point there and the 30 mismatch samples of s21_mismatch), part 2's op and ramp would be
+  part 1's to the last digit (the same circuit, codes and point; the 2026-12-25 runs wrote equal
+  ramp files). The deck compares the point itself (`if t_meas = 27 and v_meas = 1.8`), prints
+  `meas_is_trim = 1` and runs them once; kolvar/sp.py then takes part 1's check and ramp (core_ma,
+  mirror_gain) for the measure point, and fails the run when the deck's word disagrees with the
+  run's point (dut.measure_is_trim).
 
 ## The noise fixture
 
