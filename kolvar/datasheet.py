@@ -422,7 +422,8 @@ def bench_run(base, bench, corner, temp, vdd, stack_dir, makes=MAKES_SIGNOFF):
 
 # --- the electrical table -------------------------------------------------------------------------
 
-BENCH_STACK = {"sp": "sp_bench/sp", "iip3": "iip3_bench/iip3", "startup": "startup_bench/events"}
+BENCH_STACK = {"sp": "sp_bench/sp", "iip3": "iip3_bench/iip3", "startup": "startup_bench/events",
+               "returns": "returns_gnd_0p1/sp"}
 
 
 def electrical_rows(table, values, specs, corners, base):
@@ -468,7 +469,7 @@ def electrical_rows(table, values, specs, corners, base):
                                      and math.isclose(float(w["vdd"]), tt["vdd"])):
                 typical.append(v["value"])
         if typical:
-            row["typical"] = " / ".join(sorted({typical_text(spec["name"], x, unit)
+            row["typical"] = " / ".join(sorted({typical_text(spec["name"], x, unit, fig)
                                                 for x in typical}))
         else:
             row["typical"] = "not taken at tt, 27 C, 1.8 V"
@@ -489,11 +490,13 @@ def electrical_rows(table, values, specs, corners, base):
     return out
 
 
-def typical_text(name, x, unit):
-    """The typical value; the drift row is zero at its own trim point by its definition."""
+def typical_text(name, x, unit, figure=""):
+    """The typical value; the drift row is zero at its own trim point by its definition, and a
+    code or a 0/1 flag (final_peak_reported) may be zero as measured."""
     if name == "s21_drift" and x == 0:
         return f"0 {unit} (the trim point itself)"
-    return f"{num(x, '.5g')} {unit}".strip()
+    flag = figure.endswith("_reported") or "code" in figure
+    return f"{num(x, '.5g', zero_ok=flag)} {unit}".strip()
 
 
 def bench_labels(base, bench, values, specs):

@@ -7,7 +7,7 @@ Kolvar is a 1.83 to 2.17 GHz low-noise amplifier hard macro on SKY130: an induct
 ## The runs and their netlists
 
 - **Sign-off run**: `signoff run signoff/kolvar.toml` (`make signoff`), folder build/signoff/kolvar, report of 2026-12-25, verdict SIGNOFF PASS. Its benches run per corner and point in build/signoff/kolvar/spec/<bench>/<corner or point>/.
-- **Netlists.** Both leaves of the macro are drawn, the core (kolvar_core) and the bias (kolvar_bias), and every bench of the run simulates them as Magic extracted them (capacitance only; the resistance of the straps and the inductance and resistance of the macro's routes stay the top level's estimates: RGATE, RSTRAP, RVC and the routes, spice/kolvar.spice), so no row of the sign-off table is on the schematic (its values.csv marks each row `configured`: the netlists as the configuration gives them, the two extractions). A figure marked **extracted** comes from such a run; one marked **schematic core** from a run that replaced the core with its schematic (kolvar.ngspice.schematic_core), as the specification takes IIP3, with the bias still extracted. The datasheet reads each mark from the run folder's own deck stack (stack.spice and the netlist it includes). In this run: inductors, sp, startup: extracted; iip3: schematic core. The model bench's circuit is as that bench describes it: S21 and NF on the extracted core, IIP3 and P1dB on the schematic core.
+- **Netlists.** Both leaves of the macro are drawn, the core (kolvar_core) and the bias (kolvar_bias), and every bench of the run simulates them as Magic extracted them (capacitance only; the resistance of the straps and the inductance and resistance of the macro's routes stay the top level's estimates: RGATE, RSTRAP, RVC and the routes, spice/kolvar.spice), so no row of the sign-off table is on the schematic (its values.csv marks each row `configured`: the netlists as the configuration gives them, the two extractions). A figure marked **extracted** comes from such a run; one marked **schematic core** from a run that replaced the core with its schematic (kolvar.ngspice.schematic_core), as the specification takes IIP3, with the bias still extracted. The datasheet reads each mark from the run folder's own deck stack (stack.spice and the netlist it includes). In this run: inductors, returns, sp, startup: extracted; iip3: schematic core. The model bench's circuit is as that bench describes it: S21 and NF on the extracted core, IIP3 and P1dB on the schematic core.
 - **tt, 27 C, 1.8 V** (the corner's own point): bench sp (`python3 -m kolvar.sp`), tt at 27 C, 1.8 V, build/signoff/kolvar/spec/sp/tt_temp_27_vdd_1.8, extracted; bench startup (`python3 -m kolvar.startup`), tt at 27 C, 1.8 V, build/signoff/kolvar/spec/startup/tt, extracted; bench iip3 (`python3 -m kolvar.iip3`), tt at 27 C, 1.8 V, build/signoff/kolvar/spec/iip3/tt, schematic core; model bench `python3 -m kolvar.model_bench`, build/signoff/kolvar/spec/model/tt.
 - **ss, -40 C, 1.62 V** (the corner's own point): bench sp (`python3 -m kolvar.sp`), ss at -40 C, 1.62 V, build/signoff/kolvar/spec/sp/ss_temp_-40_vdd_1.62, extracted; bench startup (`python3 -m kolvar.startup`), ss at -40 C, 1.62 V, build/signoff/kolvar/spec/startup/ss, extracted; bench iip3 (`python3 -m kolvar.iip3`), ss at -40 C, 1.62 V, build/signoff/kolvar/spec/iip3/ss, schematic core; model bench `python3 -m kolvar.model_bench`, build/signoff/kolvar/spec/model/ss.
 - **ff, 105 C, 1.98 V** (the corner's own point): bench sp (`python3 -m kolvar.sp`), ff at 105 C, 1.98 V, build/signoff/kolvar/spec/sp/ff_temp_105_vdd_1.98, extracted; bench startup (`python3 -m kolvar.startup`), ff at 105 C, 1.98 V, build/signoff/kolvar/spec/startup/ff, extracted; bench iip3 (`python3 -m kolvar.iip3`), ff at 105 C, 1.98 V, build/signoff/kolvar/spec/iip3/ff, schematic core; model bench `python3 -m kolvar.model_bench`, build/signoff/kolvar/spec/model/ff.
@@ -24,7 +24,7 @@ The application circuit's ports (the top level `kolvar`, spice/kolvar.spice: the
 | RF_IN | input, RF | 50 ohm input, 1.83 to 2.17 GHz; to the core's gate pin G through the off-core Lg; DC-free (project row port_dc) |
 | RF_OUT | output, RF | 50 ohm output: the capacitive tap C1 from the output tank; DC-free (project row port_dc) |
 | VDD | supply | 1.8 V, 1.62 to 1.98 V; feeds the cascode through the off-core Ld |
-| VSS | ground | ground; the return of the off-core Ls |
+| VSS | ground | ground: the return of the off-core Ls (the pad beside S), and of Ld's decoupling and the RF_OUT load (the pad between RF_OUT and D, review R32); the ports' ground should join it with little inductance (the macro holds 0.1 nH: Ground return) |
 | PD | input, logic | power-down: VDD turns the core, its bias and the DAC off; VSS in operation |
 | B3 | input, logic | bias code B, most significant bit |
 | B2 | input, logic | bias code B |
@@ -39,21 +39,22 @@ Off-core inductors, the integrator's parts (design values of the top level, mode
 | part | value | between |
 |---|---|---|
 | Lg | 7.8 nH | RF_IN to the macro's G pad (the top level puts RGATE, the gate-resistance estimate, and G's route in series) |
-| Ls | 1.1 nH | the macro's S pad (M1's source; RSTRAP and S's route in series) to VSS |
-| Ld | 2.74 nH | VDD to the macro's D pad (the output tank; D's route in the macro, 0.25 nH, in series) |
+| Ls | 0.95 nH | the macro's S pad (M1's source; RSTRAP and S's route in series) to VSS |
+| Ld | 2.8 nH | VDD to the macro's D pad (the output tank; D's route in the macro, 0.120 nH, in series) |
 
 Their tolerance held after trim is under Off-core inductor tolerance.
 
-The hard macro as handed over, kolvar_macro (spice/kolvar_macro.spice; GDS and LEF from `make layout`, build/layout/kolvar_macro.lef): 278.5 x 250.34 um, its pins as its LEF gives them, in the LEF's frame (lower-left corner at the origin), um. Lg, Ls and Ld are wired at G, S and D on the south edge; RF_IN reaches G through Lg. Every other metal of the macro is under OBS.
+The hard macro as handed over, kolvar_macro (spice/kolvar_macro.spice; GDS and LEF from `make layout`, build/layout/kolvar_macro.lef): 278.5 x 250.34 um, its pins as its LEF gives them, in the LEF's frame (lower-left corner at the origin), um. Lg, Ls and Ld are wired at G, S and D on the south edge; RF_IN reaches G through Lg. The LEF obstructs li1 and metal1 to metal5 over the whole macro, leaving only the pins (review R33): no routing runs over the macro.
 
 | pin | direction | use | layer | x0, y0 .. x1, y1 | width | edge |
 |---|---|---|---|---|---|---|
 | G | input | analog | met5 | 0.000, 0.000 .. 12.000, 12.000 | 12.00 | south |
 | S | inout | analog | met5 | 109.500, 0.000 .. 120.500, 11.700 | 11.00 | south |
-| D | inout | analog | met5 | 266.500, 0.000 .. 278.500, 12.000 | 12.00 | south |
-| RF_OUT | output | analog | met5 | 248.500, 0.000 .. 260.500, 12.000 | 12.00 | south |
+| D | inout | analog | met5 | 260.500, 0.000 .. 272.500, 12.000 | 12.00 | south |
+| RF_OUT | output | analog | met5 | 237.500, 0.000 .. 249.500, 12.000 | 12.00 | south |
 | VDD | inout | power | met4 | 13.900, 249.340 .. 21.900, 250.340 | 8.00 | north |
 | VSS | inout | ground | met5 | 124.300, 0.000 .. 135.500, 11.700 | 11.20 | south |
+| VSS | inout | ground | met5 | 251.500, 0.000 .. 258.500, 12.000 | 7.00 | south |
 | VSS | inout | ground | met4 | 237.500, 249.340 .. 245.500, 250.340 | 8.00 | north |
 | PD | input | signal | met2 | 210.435, 249.340 .. 211.035, 250.340 | 0.60 | north |
 | B3 | input | signal | met2 | 44.085, 249.340 .. 44.385, 250.340 | 0.30 | north |
@@ -70,27 +71,36 @@ Every row of the sign-off table (build/signoff/kolvar/spec/table.md, values from
 
 | row | limit | typical | worst | where | status | netlist | run folder |
 |---|---|---|---|---|---|---|---|
-| S21, least over 1.83 to 2.17 GHz, after trim | at least 10 dB | 10.786 dB | 10.314 dB | ff, -40 C, 1.62 V | met | extracted | spec/sp/ff_temp_-40_vdd_1.62 |
-| noise figure, most over 1.83 to 2.17 GHz, after trim | at most 4 dB | 2.548 dB | 3.1447 dB | ss, 105 C, 1.62 V | met | extracted | spec/sp/ss_temp_105_vdd_1.62 |
-| S11, most over 1.83 to 2.17 GHz, after trim | at most -8 dB | -14.932 dB | -12.92 dB | ff, -40 C, 1.98 V | met | extracted | spec/sp/ff_temp_-40_vdd_1.98 |
+| S21, least over 1.83 to 2.17 GHz, after trim | at least 10 dB | 10.701 dB | 10.476 dB | tt, 105 C, 1.62 V | met | extracted | spec/sp/tt_temp_105_vdd_1.62 |
+| noise figure, most over 1.83 to 2.17 GHz, after trim | at most 4 dB | 2.6311 dB | 3.2751 dB | ss, 105 C, 1.62 V | met | extracted | spec/sp/ss_temp_105_vdd_1.62 |
+| S11, most over 1.83 to 2.17 GHz, after trim | at most -8 dB | -13.707 dB | -12.688 dB | ff, -40 C, 1.98 V | met | extracted | spec/sp/ff_temp_-40_vdd_1.98 |
 | stability factor mu, least over 0.1 to 10 GHz, after trim | at least 1.05 | 1.0951 | 1.0817 | ss, 105 C, 1.62 V | met | extracted | spec/sp/ss_temp_105_vdd_1.62 |
-| S21 at 2.0 GHz, distance from its trimmed 27 C, 1.8 V value, codes frozen | at most 1.5 dB | 0 dB (the trim point itself) | 0.3019 dB | ss, -40 C, 1.98 V | met | extracted | spec/sp/ss_temp_-40_vdd_1.98 |
-| input IP3, tones at 2.00 and 2.02 GHz, after trim | at least -12 dBm | 3.4426 dBm | 1.8786 dBm | ss (-40 C, 1.62 V) | met | schematic core | spec/iip3/ss |
-| supply power after start-up, after trim | at most 16 mW | 10.058 mW | 10.058 mW | tt (27 C, 1.8 V) | met | extracted | spec/startup/tt |
+| S21 at 2.0 GHz, distance from its trimmed 27 C, 1.8 V value, codes frozen | at most 1.5 dB | 0 dB (the trim point itself) | 0.2989 dB | ff, -40 C, 1.62 V | met | extracted | spec/sp/ff_temp_-40_vdd_1.62 |
+| input IP3, tones at 2.00 and 2.02 GHz, after trim | at least -12 dBm | 3.1047 dBm | 1.2275 dBm | ss (-40 C, 1.62 V) | met | schematic core | spec/iip3/ss |
+| supply power after start-up, after trim | at most 16 mW | 8.8144 mW | 8.8144 mW | tt (27 C, 1.8 V) | met | extracted | spec/startup/tt |
 | bias current after each supply ramp and after power-down release, over its value with the start-up branch removed and the loop kicked on | at least 0.9, at most 1.1 | 1 | 1 | ss (-40 C, 1.62 V) | met | extracted | spec/startup/ss |
-| S21, least over the band, each mismatch sample trimmed on its own | at least 10 dB | not taken at tt, 27 C, 1.8 V | 10.558 dB | tt, sample 19 | met | extracted | spec/sp/tt_sample_19 |
-| Verilog-A model against the extracted core: S21 at 2.0 GHz, worst over all trim codes | at most 0.5 dB | 0.0318 dB | 0.0358 dB | ff (105 C, 1.98 V) | met | model against the extracted core | spec/model/ff |
-| noise figure at typical, most over the band (stretch or reported) | at most 3 dB | 2.548 dB | 2.548 dB | tt (27 C, 1.8 V) | met (stretch) | extracted | spec/sp/tt |
-| S11 stretch goal, most over the band (stretch or reported) | at most -10 dB | -14.932 dB | -12.92 dB | ff, -40 C, 1.98 V | met (stretch) | extracted | spec/sp/ff_temp_-40_vdd_1.98 |
+| S21, least over the band, each mismatch sample trimmed on its own | at least 10 dB | not taken at tt, 27 C, 1.8 V | 10.564 dB | tt, sample 6 | met | extracted | spec/sp/tt_sample_6 |
+| Verilog-A model against the extracted core: S21 at 2.0 GHz, worst over all trim codes | at most 0.5 dB | 0.031 dB | 0.0349 dB | ff (105 C, 1.98 V) | met | model against the extracted core | spec/model/ff |
+| noise figure at typical, most over the band (stretch or reported) | at most 3 dB | 2.6311 dB | 2.6311 dB | tt (27 C, 1.8 V) | met (stretch) | extracted | spec/sp/tt |
+| S11 stretch goal, most over the band (stretch or reported) | at most -10 dB | -13.707 dB | -12.688 dB | ff, -40 C, 1.98 V | met (stretch) | extracted | spec/sp/ff_temp_-40_vdd_1.98 |
 | supply current in power-down, reported at the fast corner and 105 C (stretch or reported) | reported | not taken at tt, 27 C, 1.8 V | 0.012039 uA | ff (105 C, 1.98 V) | measured (stretch) | extracted | spec/startup/ff |
-| core current after trim, sigma over mean of the mismatch samples (a ratio) (stretch or reported) | reported | not taken at tt, 27 C, 1.8 V | 0.032277 | tt, sigma/mean of 30 samples | measured (stretch) | extracted | spec/sp/tt_sample_* |
-| Verilog-A model against the circuit: IIP3, worst over all trim codes (stretch or reported) | reported | 0.3353 dB | 0.3353 dB | tt (27 C, 1.8 V) | measured (stretch) | model against the schematic core | spec/model/tt |
-| Verilog-A model against the circuit: input 1 dB compression point, worst over all trim codes (stretch or reported) | reported | 0.3353 dB | 0.3353 dB | tt (27 C, 1.8 V) | measured (stretch) | model against the schematic core | spec/model/tt |
-| largest DC shift of RF_IN or RF_OUT from 0.9 V through 10 kOhm, powered and in power-down | at most 10 mV | 3e-08 mV | 3.49e-06 mV | ss (-40 C, 1.62 V) | met | extracted | spec/startup/ss |
-| start-up bench: operating point against the settled supply-ramp transient (worst current) | at most 2 % | 4.2874e-08 % | 0.00028326 % | ss (-40 C, 1.62 V) | met | extracted | spec/startup/ss |
-| reference mirror with its DAC: core current over IREF x (2 + B), sigma over mean of the mismatch samples (a ratio) (stretch or reported) | reported | not taken at tt, 27 C, 1.8 V | 0.040783 | tt, sigma/mean of 30 samples | measured (stretch) | extracted | spec/sp/tt_sample_* |
-| S21, least over the band, each of 30 mismatch samples trimmed on its own, at -40 C and 1.62 V | at least 10 dB | not taken at tt, 27 C, 1.8 V | 10.243 dB | ff, -40 C, 1.62 V, sample 17 | met | extracted | spec/sp/ff_temp_-40_vdd_1.62_sample_17 |
-| kept bias code of each mismatch sample (a code to spare each way) (stretch or reported) | at least 1, at most 14 | not taken at tt, 27 C, 1.8 V | 13 | ss, -40 C, 1.62 V, sample 5 | met (stretch) | extracted | spec/sp/ss_temp_-40_vdd_1.62_sample_5 |
+| core current after trim, sigma over mean of the mismatch samples (a ratio) (stretch or reported) | reported | not taken at tt, 27 C, 1.8 V | 0.039441 | tt, sigma/mean of 30 samples | measured (stretch) | extracted | spec/sp/tt_sample_* |
+| Verilog-A model against the circuit: IIP3, worst over all trim codes (stretch or reported) | reported | 0.4998 dB | 0.4998 dB | tt (27 C, 1.8 V) | measured (stretch) | model against the schematic core | spec/model/tt |
+| Verilog-A model against the circuit: input 1 dB compression point, worst over all trim codes (stretch or reported) | reported | 0.4998 dB | 0.4998 dB | tt (27 C, 1.8 V) | measured (stretch) | model against the schematic core | spec/model/tt |
+| largest DC shift of RF_IN or RF_OUT from 0.9 V through 10 kOhm, powered and in power-down | at most 10 mV | 2e-08 mV | 3.04e-06 mV | ss (-40 C, 1.62 V) | met | extracted | spec/startup/ss |
+| start-up bench: operating point against the settled supply-ramp transient (worst current) | at most 2 % | 3.5711e-08 % | 0.00028723 % | ss (-40 C, 1.62 V) | met | extracted | spec/startup/ss |
+| reference mirror with its DAC: core current over IREF x (2 + B), sigma over mean of the mismatch samples (a ratio) (stretch or reported) | reported | not taken at tt, 27 C, 1.8 V | 0.043797 | tt, sigma/mean of 30 samples | measured (stretch) | extracted | spec/sp/tt_sample_* |
+| S21, least over the band, over the three cases (ground return 0.1 nH; Ls -10%, +10%), each trimmed on its own, at -40 C, 1.62 V | at least 10 dB | not taken at tt, 27 C, 1.8 V | 10.289 dB | ff, -40 C, 1.62 V | met | extracted | spec/returns/ff_temp_-40_vdd_1.62 |
+| S11, most over the band, over the three ground-return and Ls cases, at -40 C, 1.62 V | at most -8 dB | not taken at tt, 27 C, 1.8 V | -11.805 dB | ff, -40 C, 1.62 V | met | extracted | spec/returns/ff_temp_-40_vdd_1.62 |
+| stability factor mu, least over 0.1 to 10 GHz, over the three ground-return and Ls cases, at -40 C, 1.62 V | at least 1.05 | not taken at tt, 27 C, 1.8 V | 1.0867 | ss, -40 C, 1.62 V | met | extracted | spec/returns/ss_temp_-40_vdd_1.62 |
+| lowest kept bias code over the three ground-return and Ls cases (a code to spare below) | at least 1 | not taken at tt, 27 C, 1.8 V | 2 | ff, -40 C, 1.62 V | met | extracted | spec/returns/ff_temp_-40_vdd_1.62 |
+| highest kept bias code over the three ground-return and Ls cases (a code to spare above) | at most 14 | not taken at tt, 27 C, 1.8 V | 11 | ss, -40 C, 1.62 V | met | extracted | spec/returns/ss_temp_-40_vdd_1.62 |
+| lowest kept band code over the three ground-return and Ls cases (a code to spare below) | at least 1 | not taken at tt, 27 C, 1.8 V | 1 | ss, -40 C, 1.62 V | met | extracted | spec/returns/ss_temp_-40_vdd_1.62 |
+| highest kept band code over the three ground-return and Ls cases (a code to spare above) | at most 6 | not taken at tt, 27 C, 1.8 V | 5 | ff, -40 C, 1.62 V | met | extracted | spec/returns/ff_temp_-40_vdd_1.62 |
+| kept bias code of the nominal slow die (headroom: four codes above it) | at most 11 | not taken at tt, 27 C, 1.8 V | 9 | ss (-40 C, 1.62 V) | met | extracted | spec/sp/ss |
+| nominal die's final S21 peak more than half a band step from 2.0 GHz (1: reported) | at most 0 | 0 | 0 | tt (27 C, 1.8 V) | met | extracted | spec/sp/tt |
+| S21, least over the band, each of 30 mismatch samples trimmed on its own, at -40 C and 1.62 V | at least 10 dB | not taken at tt, 27 C, 1.8 V | 10.139 dB | ff, -40 C, 1.62 V, sample 5 | met | extracted | spec/sp/ff_temp_-40_vdd_1.62_sample_5 |
+| kept bias code of each mismatch sample (a code to spare each way) (stretch or reported) | at least 1, at most 14 | not taken at tt, 27 C, 1.8 V | 1 | ff, -40 C, 1.62 V, sample 16 | met (stretch) | extracted | spec/sp/ff_temp_-40_vdd_1.62_sample_16 |
 | kept band code of each mismatch sample (a code to spare each way) (stretch or reported) | at least 1, at most 6 | not taken at tt, 27 C, 1.8 V | 1 | ss, -40 C, 1.62 V, sample 1 | met (stretch) | extracted | spec/sp/ss_temp_-40_vdd_1.62_sample_1 |
 
 ## S-parameters and noise figure against frequency
@@ -101,11 +111,11 @@ At each corner's own point with its trimmed codes; S from sp_bench/sp/sp_meas.tx
 
 | corner and point | F, B | S21 least | S21 at 2.0 GHz | S11 most | S22 most | NF most | run folder |
 |---|---|---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 3, 5 | 10.79 dB | 11.23 dB | -14.93 dB | -4.25 dB | 2.55 dB | build/signoff/kolvar/spec/sp/tt_temp_27_vdd_1.8 |
-| ss, -40 C, 1.62 V | 1, 12 | 10.82 dB | 11.16 dB | -15.68 dB | -3.01 dB | 2.08 dB | build/signoff/kolvar/spec/sp/ss_temp_-40_vdd_1.62 |
-| ff, 105 C, 1.98 V | 4, 2 | 10.65 dB | 11.11 dB | -13.12 dB | -4.59 dB | 2.91 dB | build/signoff/kolvar/spec/sp/ff_temp_105_vdd_1.98 |
+| tt, 27 C, 1.8 V | 3, 4 | 10.70 dB | 11.16 dB | -13.71 dB | -4.30 dB | 2.63 dB | build/signoff/kolvar/spec/sp/tt_temp_27_vdd_1.8 |
+| ss, -40 C, 1.62 V | 1, 9 | 10.69 dB | 11.02 dB | -13.60 dB | -3.05 dB | 2.19 dB | build/signoff/kolvar/spec/sp/ss_temp_-40_vdd_1.62 |
+| ff, 105 C, 1.98 V | 4, 2 | 10.97 dB | 11.45 dB | -12.92 dB | -4.65 dB | 2.89 dB | build/signoff/kolvar/spec/sp/ff_temp_105_vdd_1.98 |
 
-Touchstone files of these three runs (0.1 to 10 GHz, 50 ohm, written by `make datasheet` into build/datasheet, never committed): `kolvar_tt_27C_1.8V_F3_B5.s2p`, `kolvar_ss_-40C_1.62V_F1_B12.s2p`, `kolvar_ff_105C_1.98V_F4_B2.s2p`.
+Touchstone files of these three runs (0.1 to 10 GHz, 50 ohm, written by `make datasheet` into build/datasheet, never committed): `kolvar_tt_27C_1.8V_F3_B4.s2p`, `kolvar_ss_-40C_1.62V_F1_B9.s2p`, `kolvar_ff_105C_1.98V_F4_B2.s2p`.
 
 ## Against the trim codes: circuit and model
 
@@ -115,9 +125,9 @@ S21 at 2.0 GHz against the bias code B at each corner's own point, at the band c
 
 | corner and point | model S21 error, worst of 128 codes | at the kept F | circuit S21 over B at the kept F | model NF error, worst (nf_codes.csv) | run folder |
 |---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 0.032 dB | 0.031 dB (F = 3) | 6.56 to 12.80 dB | 0.048 dB | build/signoff/kolvar/spec/model/tt |
-| ss, -40 C, 1.62 V | 0.035 dB | 0.031 dB (F = 1) | 3.79 to 11.48 dB | 0.022 dB | build/signoff/kolvar/spec/model/ss |
-| ff, 105 C, 1.98 V | 0.036 dB | 0.035 dB (F = 4) | 8.49 to 13.76 dB | 0.079 dB | build/signoff/kolvar/spec/model/ff |
+| tt, 27 C, 1.8 V | 0.031 dB | 0.028 dB (F = 3) | 6.70 to 13.27 dB | 0.063 dB | build/signoff/kolvar/spec/model/tt |
+| ss, -40 C, 1.62 V | 0.033 dB | 0.020 dB (F = 1) | 3.86 to 11.88 dB | 0.042 dB | build/signoff/kolvar/spec/model/ss |
+| ff, 105 C, 1.98 V | 0.035 dB | 0.035 dB (F = 4) | 8.70 to 14.28 dB | 0.079 dB | build/signoff/kolvar/spec/model/ff |
 
 ![IIP3 and P1dB against B](datasheet/large_signal.png)
 
@@ -125,9 +135,9 @@ Input IP3 (tones at 2.00 and 2.02 GHz) and input P1dB against B at each corner's
 
 | corner and point | F | circuit IIP3 over B | model IIP3 error, worst | circuit P1dB over B | model P1dB error, worst |
 |---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 5 | -1.0 to +7.9 dBm | 0.34 dB | -6.7 to +1.7 dBm | 0.34 dB |
-| ss, -40 C, 1.62 V | 3 | -5.5 to +6.2 dBm | 0.02 dB | -9.1 to +2.3 dBm | 0.02 dB |
-| ff, 105 C, 1.98 V | 6 | +1.8 to +12.6 dBm | 0.59 dB | -4.8 to +1.5 dBm | 0.59 dB |
+| tt, 27 C, 1.8 V | 5 | -1.8 to +7.1 dBm | 0.50 dB | -7.5 to +1.6 dBm | 0.50 dB |
+| ss, -40 C, 1.62 V | 3 | -6.1 to +5.5 dBm | 0.01 dB | -9.7 to +2.3 dBm | 0.01 dB |
+| ff, 105 C, 1.98 V | 6 | +1.0 to +12.6 dBm | 0.74 dB | -5.6 to +1.3 dBm | 0.74 dB |
 
 ## Stability from 0.01 to 20 GHz
 
@@ -147,9 +157,9 @@ The start-up bench at each corner's own point with its trimmed codes (printed fi
 
 | corner and point | power | core current | IREF | power-down current | start ratio (3 events) | start-up after the ramp | after PD release | run folder |
 |---|---|---|---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 10.06 mW | 5.187 mA | 42.48 uA | 0.788 nA | 1.0000, 1.0000, 1.0000 | 5.14 us | 4.43 us | build/signoff/kolvar/spec/startup/tt |
-| ss, -40 C, 1.62 V | 11.67 mW | 6.736 mA | 28.74 uA | 0.637 nA | 1.0000, 1.0000, 1.0000 | 6.05 us | 5.16 us | build/signoff/kolvar/spec/startup/ss |
-| ff, 105 C, 1.98 V | 9.96 mW | 4.617 mA | 63.69 uA | 12 nA | 1.0000, 1.0000, 1.0000 | 4.30 us | 3.68 us | build/signoff/kolvar/spec/startup/ff |
+| tt, 27 C, 1.8 V | 8.81 mW | 4.538 mA | 42.48 uA | 0.786 nA | 1.0000, 1.0000, 1.0000 | 5.19 us | 4.48 us | build/signoff/kolvar/spec/startup/tt |
+| ss, -40 C, 1.62 V | 9.43 mW | 5.435 mA | 28.74 uA | 0.637 nA | 1.0000, 1.0000, 1.0000 | 6.12 us | 5.28 us | build/signoff/kolvar/spec/startup/ss |
+| ff, 105 C, 1.98 V | 10.04 mW | 4.661 mA | 63.69 uA | 12 nA | 1.0000, 1.0000, 1.0000 | 4.30 us | 3.68 us | build/signoff/kolvar/spec/startup/ff |
 
 ## Trim
 
@@ -179,9 +189,9 @@ Each bench trims its own die before it measures; the codes each kept (band_code,
 
 | corner | F, B: sp at the corner's point | sp at its 9 points | startup | iip3 (schematic core) | 30 mismatch dies (-40 C, 1.62 V) |
 |---|---|---|---|---|---|
-| tt | 3, 5 | 3, 5 at 9 points | 3, 5 | 5, 4 | F = 3, B = 4 to 6 |
-| ss | 1, 12 | 1, 12 at 9 points | 1, 12 | 3, 8 | F = 1, B = 10 to 13 |
-| ff | 4, 2 | 4, 2 at 9 points | 4, 2 | 6, 2 | F = 4, B = 2 to 3 |
+| tt | 3, 4 | 3, 4 at 9 points | 3, 4 | 5, 3 | F = 3, B = 3 to 5 |
+| ss | 1, 9 | 1, 9 at 9 points | 1, 9 | 3, 6 | F = 1, B = 8 to 11 |
+| ff | 4, 2 | 4, 2 at 9 points | 4, 2 | 6, 1 | F = 4, B = 1 to 2 |
 
 The iip3 bench trims the schematic core, whose codes may differ from the extracted core's by a code. The mismatch dies' codes are from the rows band_code_mismatch and bias_code_mismatch of values.csv.
 
@@ -191,20 +201,38 @@ Each of Lg, Ls and Ld in turn at -5% and +5% of its design value, every case tri
 
 | corner | case | F, B | S21 least | S11 most | NF most |
 |---|---|---|---|---|---|
-| tt | Lg -5% | 3, 5 | 10.73 dB | -13.21 dB | 2.00 dB |
-| tt | Lg +5% | 2, 6 | 10.75 dB | -14.97 dB | 2.12 dB |
-| tt | Ls -5% | 3, 5 | 10.79 dB | -15.36 dB | 2.09 dB |
-| tt | Ls +5% | 3, 5 | 10.47 dB | -14.96 dB | 2.11 dB |
-| tt | Ld -5% | 3, 6 | 10.71 dB | -14.57 dB | 2.03 dB |
-| tt | Ld +5% | 2, 5 | 10.74 dB | -15.18 dB | 2.09 dB |
-| ss | Lg -5% | 2, 9 | 10.69 dB | -14.88 dB | 2.10 dB |
-| ss | Lg +5% | 1, 12 | 10.84 dB | -14.75 dB | 2.19 dB |
-| ss | Ls -5% | 1, 11 | 10.89 dB | -16.07 dB | 2.11 dB |
-| ss | Ls +5% | 1, 13 | 10.73 dB | -14.69 dB | 2.06 dB |
-| ss | Ld -5% | 2, 12 | 10.87 dB | -15.71 dB | 2.09 dB |
-| ss | Ld +5% | 0, 12 | 10.74 dB | -15.65 dB | 2.07 dB |
+| tt | Lg -5% | 3, 4 | 10.62 dB | -13.31 dB | 2.07 dB |
+| tt | Lg +5% | 2, 5 | 10.70 dB | -12.34 dB | 2.18 dB |
+| tt | Ls -5% | 3, 4 | 10.62 dB | -12.53 dB | 2.17 dB |
+| tt | Ls +5% | 3, 4 | 10.35 dB | -13.70 dB | 2.18 dB |
+| tt | Ld -5% | 4, 4 | 10.31 dB | -13.13 dB | 2.19 dB |
+| tt | Ld +5% | 2, 4 | 10.60 dB | -13.10 dB | 2.17 dB |
+| ss | Lg -5% | 2, 8 | 10.84 dB | -15.10 dB | 2.14 dB |
+| ss | Lg +5% | 1, 10 | 10.89 dB | -12.21 dB | 2.26 dB |
+| ss | Ls -5% | 1, 9 | 10.87 dB | -12.97 dB | 2.18 dB |
+| ss | Ls +5% | 1, 10 | 10.71 dB | -14.81 dB | 2.15 dB |
+| ss | Ld -5% | 2, 9 | 10.70 dB | -13.59 dB | 2.20 dB |
+| ss | Ld +5% | 0, 10 | 10.84 dB | -14.15 dB | 2.13 dB |
 
-Over the twelve cases: S21 least 10.47 dB, S11 most -13.21 dB against the rows' 10 dB and -8 dB: the macro holds +-5% on each off-core inductor after trim at this point. Run folders: build/signoff/kolvar.sim.inductors/spec/inductors/tt_temp_-40.0_vdd_1.62, build/signoff/kolvar.sim.inductors/spec/inductors/ss_temp_-40.0_vdd_1.62.
+Over the twelve cases: S21 least 10.31 dB, S11 most -12.21 dB against the rows' 10 dB and -8 dB: the macro holds +-5% on each off-core inductor after trim at this point. Run folders: build/signoff/kolvar.sim.inductors/spec/inductors/tt_temp_-40.0_vdd_1.62, build/signoff/kolvar.sim.inductors/spec/inductors/ss_temp_-40.0_vdd_1.62.
+
+## Ground return
+
+The inductance between the macro's VSS and the ground of the 50 ohm ports (an on-chip ground path, a package downbond) is common to the input's return (Ls) and the output's (the band bank, the tap, the stability network): it adds to Ls in the input loop and couples the two ports. The top level carries it as lgnd (Q = 10, 0 by default). The macro holds 0.1 nH of it, and Ls at -10% and +10% of its design value, each case trimmed on its own at 27 C, 1.8 V and measured at -40 C, 1.62 V, where S21 is least (the returns bench of the sign-off run, rows returns_s21, returns_s11, returns_mu and the kept codes' rows; review R31):
+
+| corner | case | F, B | S21 least | S11 most | mu least | NF most |
+|---|---|---|---|---|---|---|
+| tt | ground return 0.1 nH | 4, 4 | 10.49 dB | -14.08 dB | 1.097 | 2.21 dB |
+| tt | Ls -10% | 3, 4 | 10.76 dB | -11.96 dB | 1.097 | 2.16 dB |
+| tt | Ls +10% | 3, 5 | 10.71 dB | -15.34 dB | 1.097 | 2.10 dB |
+| ss | ground return 0.1 nH | 2, 9 | 10.84 dB | -16.09 dB | 1.087 | 2.23 dB |
+| ss | Ls -10% | 1, 8 | 10.81 dB | -11.86 dB | 1.087 | 2.23 dB |
+| ss | Ls +10% | 1, 11 | 10.70 dB | -16.08 dB | 1.087 | 2.11 dB |
+| ff | ground return 0.1 nH | 5, 2 | 10.64 dB | -11.81 dB | 1.111 | 2.04 dB |
+| ff | Ls -10% | 4, 2 | 10.91 dB | -12.17 dB | 1.112 | 2.00 dB |
+| ff | Ls +10% | 4, 2 | 10.29 dB | -13.01 dB | 1.112 | 2.02 dB |
+
+Over the nine cases: S21 least 10.29 dB, S11 most -11.81 dB, mu least 1.087, bias codes 2 to 11, band codes 1 to 5, against 10 dB, -8 dB, 1.05 and a code to spare each way: the macro holds them. Run folders: build/signoff/kolvar/spec/returns/tt_temp_-40_vdd_1.62, build/signoff/kolvar/spec/returns/ss_temp_-40_vdd_1.62, build/signoff/kolvar/spec/returns/ff_temp_-40_vdd_1.62.
 
 ## Absolute maximum RF input
 
@@ -212,17 +240,17 @@ The one-tone input level (available power of the 50 ohm source at 2.00 GHz) at w
 
 | corner and point | absolute maximum input | device and terminals | largest device voltage at rest | figure | run folder |
 |---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | -18.6 dBm | XM2, drain (d) to body (VSS) | 1.782 V | printed by the bench (abs_max_dbm), equal to the record | build/signoff/kolvar/spec/iip3/tt |
-| ss, -40 C, 1.62 V | -12.1 dBm | XM2, drain (d) to body (VSS) | 1.600 V | printed by the bench (abs_max_dbm), equal to the record | build/signoff/kolvar/spec/iip3/ss |
-| ff, 105 C, 1.98 V | below -30 dBm (the sweep's lowest level) | XM2, drain (d) to body (VSS) | 1.962 V | printed by the bench (abs_max_dbm), equal to the record | build/signoff/kolvar/spec/iip3/ff |
+| tt, 27 C, 1.8 V | -18.7 dBm | XM2, drain (d) to body (vsm) | 1.785 V | printed by the bench (abs_max_dbm), equal to the record | build/signoff/kolvar/spec/iip3/tt |
+| ss, -40 C, 1.62 V | -12.2 dBm | XM2, drain (d) to body (vsm) | 1.604 V | printed by the bench (abs_max_dbm), equal to the record | build/signoff/kolvar/spec/iip3/ss |
+| ff, 105 C, 1.98 V | below -30 dBm (the sweep's lowest level) | XM2, drain (d) to body (vsm) | 1.966 V | printed by the bench (abs_max_dbm), equal to the record | build/signoff/kolvar/spec/iip3/ff |
 
-At ff (105 C, 1.98 V) the limit is reached below the sweep: XM2 sees 2.020 V from its drain (d) to its body (VSS) at the lowest level, -30 dBm, and XM2 1.962 V from its drain (d) to its body (VSS) at the operating point (t = 0 of the record), 18 mV under 1.98 V at rest. M2's drain sits at VDD less Ld's DC drop (review R14), so at a 1.98 V supply a swing of a few tens of millivolts at the drain reaches the limit; the record does not resolve the level further.
+At ff (105 C, 1.98 V) the limit is reached below the sweep: XM2 sees 2.022 V from its drain (d) to its body (vsm) at the lowest level, -30 dBm, and XC1 1.966 V from its top plate (ro) to its bottom plate (d) at the operating point (t = 0 of the record), 14 mV under 1.98 V at rest. M2's drain sits at VDD less Ld's DC drop (review R14), so at a 1.98 V supply a swing of a few tens of millivolts at the drain reaches the limit; the record does not resolve the level further.
 
 ## Layout
 
 ![the drawn macro](kolvar_macro_layout.png)
 
-The drawn macro, kolvar_macro: 278.5 x 250.34 um (69,720 um2), the core (kolvar_core, 222.3 x 173 um) at its south-west with the bias (kolvar_bias, 117.5 x 35.84 um) north of it, from `make layout` (build/layout/macro.log, build/layout/magic.log, build/layout/magic_bias.log); picture from `make layout-png`. Lg, Ls and Ld are off the macro. The views handed over: the GDS and the LEF (build/layout/kolvar_macro.lef, pins under Pins); `make layout` also runs Magic's antenna check on the whole macro and fails on any violation.
+The drawn macro, kolvar_macro: 278.5 x 250.34 um (69,720 um2), the core (kolvar_core, 222.3 x 173 um) at its south-west with the bias (kolvar_bias, 117.5 x 35.84 um) north of it, from `make layout` (build/layout/macro.log, build/layout/magic.log, build/layout/magic_bias.log); picture from `make layout-png`. Lg, Ls and Ld are off the macro. The views handed over: the GDS and the LEF (build/layout/kolvar_macro.lef, pins under Pins); `make layout` also runs Magic's antenna check on the whole macro and fails on any violation. No routing runs over the macro: its LEF obstructs li1 and metal1 to metal5 over the whole cell but the pins (review R33). Ld's decoupling and the RF_OUT load are grounded at the VSS pad between the RF_OUT and D pads, whose lane is the return of both routes (review R32).
 
 ## Regenerating
 
