@@ -59,17 +59,21 @@ is 8.5 um (14.4 before), so that IREF x R stays near 0.36 V.
 
 - 35 uA, then 40 uA, were tried first (Kolvar design failures, core input centred): at 35 uA one ss
   mismatch die of 30 had no code; at 40 uA the ss die with Lg +5% (the inductor-tolerance run,
-  R19) had none. At 42.5 uA the nominal dies keep B = 4 (tt), 11 (ss), 2 (ff), and the 90 mismatch
-  dies at -40 C, 1.62 V keep B = 4 to 5 (tt), 10 to 12 (ss), 2 to 3 (ff): a code to spare each way
-  (`make signoff`, extracted core).
-- Power: the tt die draws 4.50 mA in the core at B = 4 (8.74 mW for the macro, startup bench). The
+  R19) had none. At 42.5 uA, with the design as it stands now (Ls 0.95 nH, Ld 2.80 nH, the
+  macro's routes as redrawn; the CI run of commit 5ce2b86, 2026-12-25, extracted core and bias),
+  the nominal dies keep B = 4 (tt), 9 (ss), 2 (ff), and the 90 mismatch dies at -40 C, 1.62 V
+  keep B = 3 to 5 (tt), 8 to 11 (ss), 1 to 2 (ff): a code to spare each way. (Before the macro
+  was drawn: 4 / 11 / 2; with the macro's first routes and Ls 1.1 nH: 5 / 12 / 2, the ss die's
+  headroom that review R31 found short; "Kolvar core: design", Ground return.)
+- Power: the tt die draws 4.54 mA in the core at B = 4 (8.81 mW for the macro, startup bench, the
+  same CI run; 10.06 mW at B = 5 with Ls 1.1 nH and the macro's first routes). The
   top code would draw about 12.5 mA at tt (17 legs of 42.5 uA times the mirror's 17.6): the trim
   never keeps it there, and at ss, where the slow dies need the high codes, IREF is lower (28.8 uA
   at -40 C, 1.62 V).
 - A step near the tt code is now one leg in 6, about 0.45 dB of S21(2.0 GHz) (one in 9 before): the
-  price of the wider span in a 4-bit DAC. The 30 tt mismatch dies split between B = 4 and 5, so the
-  trimmed core current's sigma/mean is 4.8% (stretch row bias_mismatch), over the mirror's own 4.4%
-  (mirror_mismatch: core current over IREF x (2 + B)).
+  price of the wider span in a 4-bit DAC. The 30 tt mismatch dies split between B = 3, 4 and 5, so
+  the trimmed core current's sigma/mean is 3.9% (stretch row bias_mismatch, the same CI run), beside
+  the mirror's own 4.4% (mirror_mismatch: core current over IREF x (2 + B)).
 
 ## Layout
 

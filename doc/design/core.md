@@ -323,70 +323,76 @@ this layout.
 
 ## Figures on the extracted core
 
-Run: `make signoff` (2026-12-25, after review R29: the bias drawn, the macro's routes in the top
-level, Ld 2.74 nH at the D pad): the sp bench at each corner's nine supply and temperature points,
-every point on its own trimmed die (codes frozen at 27 C, 1.8 V), kolvar_bias as Magic extracted
-it, the straps' resistance and the macro's routes as the top level's estimates (RGATE, RSTRAP,
-RVC, the routes). The core as the sign-off's extraction gives it (signoff/kolvar.toml), then as the
-project's shielded extraction gives it (signoff/kolvar_shielded.toml, review R25). Ranges over the
-nine points; each run's figures are in its command.log under build/signoff/kolvar/spec/sp/ and
-build/signoff/kolvar_shielded/spec/sp/.
+Run: the CI run of commit 5ce2b86 (`.ci/run` on a clean clone with an empty HOME, 2026-12-25; its
+`make signoff`), after the issue on integration margins (reviews R31 to R34: Ls 0.95 nH, Ld
+2.80 nH, the output lanes redrawn with their K): the sp bench at each corner's nine supply and
+temperature points, every point on its own trimmed die (codes frozen at 27 C, 1.8 V), kolvar_bias
+as Magic extracted it, the straps' resistance and the macro's routes as the top level's estimates
+(RGATE, RSTRAP, RVC, the routes). The core as the sign-off's extraction gives it
+(signoff/kolvar.toml), then as the project's shielded extraction gives it
+(signoff/kolvar_shielded.toml, review R25). Ranges over the nine points; each run's figures are in
+its command.log under build/signoff/kolvar/spec/sp/ and build/signoff/kolvar_shielded/spec/sp/.
 
 | corner | extraction | F, B | core current | S21 least in band | droop | drift | NF worst in band | S11 worst | mu least | S22 worst |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | sign-off's | 3, 5 | 4.11 to 6.31 mA | 10.56 to 10.97 dB | 0.41 to 0.48 dB | <= 0.19 dB | 2.04 to 3.12 dB | -14.74 dB | 1.092 | -4.09 dB |
-| tt | shielded | 3, 5 | 4.11 to 6.31 mA | 10.79 to 11.10 dB | 0.37 to 0.42 dB | <= 0.18 dB | 1.97 to 3.02 dB | -13.74 dB | 1.091 | -3.96 dB |
-| ss | sign-off's | 1, 12 | 6.74 to 10.41 mA | 10.50 to 11.02 dB | 0.30 to 0.36 dB | <= 0.30 dB | 2.03 to 3.14 dB | -14.97 dB | 1.082 | -2.95 dB |
-| ss | shielded | 2, 9 | 5.37 to 8.27 mA | 10.46 to 11.09 dB | 0.31 to 0.39 dB | <= 0.28 dB | 2.09 to 3.23 dB | -15.48 dB | 1.082 | -3.60 dB |
-| ff | sign-off's | 4, 2 | 2.99 to 4.62 mA | 10.31 to 10.75 dB | 0.45 to 0.50 dB | <= 0.28 dB | 1.96 to 3.00 dB | -12.92 dB | 1.105 | -4.35 dB |
-| ff | shielded | 5, 2 | 2.99 to 4.62 mA | 10.44 to 10.91 dB | 0.57 to 0.65 dB | <= 0.27 dB | 1.90 to 2.93 dB | -12.08 dB | 1.105 | -4.99 dB |
+| tt | sign-off's | 3, 4 | 3.60 to 5.52 mA | 10.48 to 10.86 dB | 0.43 to 0.50 dB | <= 0.21 dB | 2.11 to 3.21 dB | -13.11 dB | 1.092 | -4.15 dB |
+| tt | shielded | 3, 4 | 3.60 to 5.52 mA | 10.68 to 11.00 dB | 0.40 to 0.45 dB | <= 0.21 dB | 2.04 to 3.12 dB | -13.93 dB | 1.091 | -4.01 dB |
+| ss | sign-off's | 1, 9 | 5.43 to 8.37 mA | 10.48 to 10.92 dB | 0.30 to 0.35 dB | <= 0.27 dB | 2.13 to 3.28 dB | -13.22 dB | 1.082 | -2.99 dB |
+| ss | shielded | 2, 7 | 4.50 to 6.91 mA | 10.38 to 10.94 dB | 0.34 to 0.42 dB | <= 0.26 dB | 2.19 to 3.35 dB | -12.96 dB | 1.082 | -3.66 dB |
+| ff | sign-off's | 4, 2 | 3.02 to 4.66 mA | 10.59 to 11.02 dB | 0.46 to 0.54 dB | <= 0.30 dB | 1.94 to 2.98 dB | -12.69 dB | 1.105 | -4.42 dB |
+| ff | shielded | 5, 2 | 3.02 to 4.66 mA | 10.81 to 11.29 dB | 0.54 to 0.62 dB | <= 0.29 dB | 1.89 to 2.91 dB | -11.91 dB | 1.105 | -5.06 dB |
 
-Core current over 1.62 / 1.8 / 1.98 V: tt at 27 C -3.1 / +2.7% (5.187 mA at 1.8 V), at -40 C
--3.7 / +3.3%; ss alike; ff -3.9 / +3.4% at -40 C. IREF moves about that much itself (Kolvar bias
-and bias DAC: design). At tt, 27 C, 1.8 V (sign-off's extraction): S21(2.0 GHz) 11.23 dB, NF
-2.55 dB (2.50 dB with RGATE at 1 mohm), S11 -14.93 dB, final S21 peak 1.974 GHz.
-Before the macro was drawn (`make signoff` of 2026-12-24: the bias from its schematic, Ld 3.10 nH on
-the core's pin, no routes) the tt die kept F = 3, B = 4 (4.50 mA) and read NF 2.58 dB, S21 least
-10.34 dB at worst (tt, 105 C, 1.62 V), S11 -12.47 dB at worst (ff, -40 C, 1.98 V).
+Core current over 1.62 / 1.8 / 1.98 V: tt at 27 C -3.1 / +2.7% (4.538 mA at 1.8 V), at -40 C
+-3.8 / +3.3%; ss at -40 C -3.7 / +3.3%; ff -3.9 / +3.4% at -40 C. IREF moves about that much
+itself (Kolvar bias and bias DAC: design). At tt, 27 C, 1.8 V (sign-off's extraction): S21 least
+10.70 dB, NF 2.63 dB (2.58 dB with RGATE at 1 mohm), S11 -13.71 dB, final S21 peak 1.977 GHz.
+The final peaks of the nominal dies: 1.977 / 2.015 / 2.001 GHz at tt / ss / ff on the sign-off's
+extraction, 2.001 / 1.980 / 1.984 GHz on the shielded one, none reported.
+Before the issue on integration margins (`make signoff` of 2026-12-25: Ls 1.1 nH, Ld 2.74 nH, the
+first routes): tt F = 3, B = 5 (5.19 mA), NF 2.55 dB, S21 least 10.31 dB (ff, -40 C, 1.62 V), S11
+-12.92 dB; ss F = 1, B = 12, a reported die.
 
 ## Inductor tolerance (review R19)
 
 Run: `signoff sim signoff/kolvar.toml inductors --corner tt,ss --at temp=-40 --at vdd=1.62
---samples 0 -j 2` (extracted core and bias; `make datasheet` runs it, after the sign-off run of
-this design, 2026-12-25): each of Lg, Ls and Ld at -5% and +5% of its design value (7.8, 1.1,
-2.74 nH, read from the top level; D's route in the macro stays as it is), every case trimmed on its
-own at 27 C, 1.8 V and measured at -40 C, 1.62 V.
+--samples 0 -j 2 --out build/signoff/kolvar.sim.inductors` (extracted core and bias; `make
+datasheet` ran it in the clone of the CI run of commit 5ce2b86, 2026-12-25): each of Lg, Ls and Ld
+at -5% and +5% of its design value (7.8, 0.95, 2.80 nH, read from the top level; D's route in the
+macro stays as it is), every case trimmed on its own at 27 C, 1.8 V and measured at -40 C,
+1.62 V. The ground return and Ls at +-10% are the returns bench's (Ground return, above).
 
 | case | tt: F, B | tt: S21 least | tt: S11 worst | ss: F, B | ss: S21 least | ss: S11 worst |
 |---|---|---|---|---|---|---|
-| Lg -5% | 3, 5 | 10.73 dB | -13.21 dB | 2, 9 | 10.69 dB | -14.88 dB |
-| Lg +5% | 2, 6 | 10.75 dB | -14.97 dB | 1, 12 | 10.84 dB | -14.75 dB |
-| Ls -5% | 3, 5 | 10.79 dB | -15.36 dB | 1, 11 | 10.89 dB | -16.07 dB |
-| Ls +5% | 3, 5 | 10.47 dB | -14.96 dB | 1, 13 | 10.73 dB | -14.69 dB |
-| Ld -5% | 3, 6 | 10.71 dB | -14.57 dB | 2, 12 | 10.87 dB | -15.71 dB |
-| Ld +5% | 2, 5 | 10.74 dB | -15.18 dB | 0, 12 | 10.74 dB | -15.65 dB |
+| Lg -5% | 3, 4 | 10.62 dB | -13.31 dB | 2, 8 | 10.84 dB | -15.10 dB |
+| Lg +5% | 2, 5 | 10.70 dB | -12.34 dB | 1, 10 | 10.89 dB | -12.21 dB |
+| Ls -5% | 3, 4 | 10.62 dB | -12.53 dB | 1, 9 | 10.87 dB | -12.97 dB |
+| Ls +5% | 3, 4 | 10.35 dB | -13.70 dB | 1, 10 | 10.71 dB | -14.81 dB |
+| Ld -5% | 4, 4 | 10.31 dB | -13.13 dB | 2, 9 | 10.70 dB | -13.59 dB |
+| Ld +5% | 2, 4 | 10.60 dB | -13.10 dB | 0, 10 | 10.84 dB | -14.15 dB |
 
-Every case trims and keeps S21 >= 10 dB (least 10.47 dB) and S11 under -13 dB: the macro holds
-+-5% on each off-core inductor after trim. Ld +5% takes the ss die to the end band code F = 0.
-With Ld at 2.78 nH the ss die with Lg +5% kept F = 0 and had no code (10.98 dB at B = 15), as it
-had at IREF 40 uA (Kolvar design failures, core input centred and macro).
+Every case trims and keeps S21 >= 10 dB (least 10.31 dB) and S11 under -12 dB: the macro holds
++-5% on each off-core inductor after trim. Ld +5% takes the ss die to the end band code F = 0,
+whose peak lies within half a step of 2.0 GHz, so it trims (as it did with Ls 1.1 nH and Ld
+2.74 nH). With Ld at 2.78 nH and Ls 1.1 nH the ss die with Lg +5% kept F = 0 and had no code
+(10.98 dB at B = 15), as it had at IREF 40 uA (Kolvar design failures, core input centred and
+macro).
 
 ## Open points
 
-- NF at tt is 2.55 dB, over the 2.3 dB target of the issue that centred the input (on pending):
+- NF at tt is 2.63 dB, over the 2.3 dB target of the issue that centred the input (on pending):
   it peaks at 2.17 GHz, above the input resonance, and Lg's Q of 10 is its largest term. The
   limit (4.0) and the stretch (3.0 at typical) hold.
-- S21 least is 10.31 dB at ff (-40 C, 1.62 V), 10.44 dB on the shielded extraction (ff, 105 C,
-  1.62 V), under the issue's 10.5 dB target (on pending): the trim stops at 11.0 dB at 2.0 GHz,
-  and droop with drift takes more than 0.5 dB.
+- S21 least is 10.48 dB at tt (105 C, 1.62 V), 10.38 dB on the shielded extraction (ss, 105 C,
+  1.62 V), under the 10.5 dB target (on pending): the trim stops at 11.0 dB at 2.0 GHz, and droop
+  with drift takes more than 0.5 dB.
 - The core current's supply sensitivity at -40 C (-3.9 / +3.4% at worst) is IREF's own
   (kolvar_bias, where no cascode fits at 1.62 V); the mirror and the DAC add little. On pending.
-- Core current sigma/mean after trim is 3.2% at tt (30 samples; the dies split between B = 4, 5
-  and 6, a step of one leg in 7), the mirror with its DAC alone 4.1%: Mref's small gate area sets
+- Core current sigma/mean after trim is 3.9% at tt (30 samples; the dies split between B = 3, 4
+  and 5, a step of one leg in 6), the mirror with its DAC alone 4.4%: Mref's small gate area sets
   most of it. On pending.
 - The wide-swing mirror holds x near 0.44 V; M1 compresses sooner than in the first cut (input P1dB
-  -5.7 dBm at tt on the schematic core, -2.25 dBm before). No row bounds P1dB; IIP3 keeps +1.9 dBm
-  at worst.
+  -5.3 dBm at tt on the schematic core, -2.25 dBm before). No row bounds P1dB; IIP3 keeps +1.2 dBm
+  at worst (ss).
 - S22 is poor (-3.0 to -4.5 dB over the band); the specification sets no output-match row (R21).
 - The sign-off's extraction counts the MIM plates' capacitance twice (R25); the rows hold on it and
   on the project's shielded extraction alike, and Cex sits between the two.
