@@ -164,7 +164,6 @@ Further figures of the same runs (sign-off's extraction unless stated):
   clean clone of commit 5ce2b86 with an empty HOME, 2026-12-25, on this machine's 8 cores): green
   in 27 min 59 s, 166 CPU-minutes (user 9451 s + sys 507 s from `time`; 203 CPU-minutes before
   the issue "Integration margins"), 106 tests passed, all five sign-off runs SIGNOFF PASS.
-  TWO_CORE_RUN
 
 ## Set-up
 
