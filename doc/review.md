@@ -77,3 +77,17 @@ sign-off run's figures (rows returns_*, ss_bias_code, band_centred).
 | R32 the D and RF_OUT lanes couple magnetically | layout/kolvar_macro.tcl: a VSS lane between the RF_OUT and D lanes and one east of D's, tied to the core's VSS riser beside its D bus by a VSS run over D's run, so the band bank's return runs beside D's route; the remaining coupling as KRDO (K = 0.17, its partial-inductance calculation beside it) with the routes' L, R and C recomputed in the top level; sp at the worst S21 point (ff, -40 C, 1.62 V) with K | the tank loop's flux through RF_OUT's route -0.008 nH per A (-0.058 before); D-RF_OUT capacitance none (5.4 fF before); D's route 0.120 nH (0.25 before); the ff die keeps F = 4 at every point with Ld 2.80 nH; `signoff run signoff/kolvar_macro.toml` SIGNOFF PASS ("Kolvar macro: design") |
 | R33 the LEF lets a chip's router run over the RF core | Magic's `lef write -hide -pinonly` with the cell's OBS_BBOX set to the macro's box, li1 and metal1 rewritten to the box; tests/test_lef.py reads the built LEF (`make pytest` builds it) and fails on any open area of li1 and metal1 to metal5 beyond the pins and the writer's spacing round them, and on small LEF texts with a layer left open | passes (tests); the sign-off's LEF check passes (SIGNOFF PASS, kolvar_macro.toml); open before: li1 98%, metal1 96%, metal2 95%, metal3 63%, metal4 61%, metal5 89% of the macro; the datasheet says no routing runs over the macro |
 | R34 the nominal slow die is already a reported die | row band_centred (final_peak_reported = 0 for the nominal die of tt, ss and ff); Ld 2.74 -> 2.80 nH after the lanes and Ls changed (its trials beside Ld in the top level) | final peaks 1.977 / 2.015 / 2.001 GHz at tt / ss / ff against half steps of 25.5 / 20.3 / 25.2 MHz: none reported (the ss die was at 2.023 GHz with 21.9 MHz) |
+
+## Review of the mixer plan: M1 to M5
+
+Planned: the issue on the mixer that shares the bias (after the issue on the model as a stand-in
+for the macro) takes each of these; nothing of the mixer is built yet, so no test or run stands
+for them here.
+
+| finding | test or run | result |
+|---|---|---|
+| M1 the mixer's noise figure was taken from an unterminated source | planned: the mixer's own DSB NF with a 50 ohm source and RT across the port | not built yet |
+| M2 at 1.62 V and 105 C the stack had no room for the LO range | planned: the mixer's rows at its corners, with the LO's divider bounding the gate swing | not built yet |
+| M3 the LNA's trim and rows did not carry over to the chain's load | planned: kolvar_rx's trim at IF, as tester steps, each chain bench on its own die | not built yet |
+| M4 the chain's gain and power did not add up | planned: the chain's gain and the front end's power as rows of signoff/kolvar_rx.toml | not built yet |
+| M5 averaging frozen-LO noise is wrong for flicker and misses a white term | planned: the noise method term by term on the mixer's design page, checked against injected tones | not built yet |
