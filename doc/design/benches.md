@@ -32,8 +32,11 @@ makes the bench exit non-zero and print no figures.
   starts), and a current that still drifts at 16 to 20 us drifts the same at either bound, so the
   settle test fails as before (test_ramp_settle_test_at_the_decks_step runs both bounds on an RC of
   0.5 us, settled, and of 5 us, not settled). The settled currents equal the 20 ns bound's to 1e-9
-  at tt and 1.3e-7 at ss, -40 C, 1.62 V (where the bias lines settle slowest), and every figure
-  of the benches is unchanged (CI's cost, below).
+  at tt and 1.3e-7 at ss, -40 C, 1.62 V (where the bias lines settle slowest). The sp bench's
+  figures at the 27 points did not move: `signoff sim signoff/kolvar.toml sp` at the 27 points with
+  the 20 ns bound and the sign-off run of the CI run of commit 5ce2b86 with the 200 ns bound agree
+  to the printed digits (S21 least 10.476 dB, NF worst 3.275 dB, S11 worst -12.688 dB, every
+  code; CI's cost, below).
 - The sp deck at the trim point: when the measure point is the trim point (27 C, 1.8 V: each
   corner's point there and the 30 mismatch samples of s21_mismatch), part 2's op and ramp would be
   part 1's to the last digit (the same circuit, codes and point; the 2026-12-25 runs wrote equal
@@ -138,6 +141,20 @@ makes the bench exit non-zero and print no figures.
   `option method=gear`.
 
 ## Run times
+
+CI's cost (issue "Integration margins", part 6). The clean-clone CI run of commit 5ce2b86 (empty
+HOME, 8 cores, 2026-12-25) took 27 min 59 s and 166 CPU-minutes (user + sys of `time .ci/run`;
+203 before), against the issue's 130. By run folder (the ngspice runs' wall time under 8 busy
+cores, from their files' times): the sp bench's trim 11 s, step 2 of the trim 13 s, sp.cir 12 s,
+noise.cir 4 s a run, 186 such runs (150 in signoff/kolvar.toml, 27 shielded, 9 in the returns
+bench); the model bench's tone transients 8 minutes a corner; iip3 2 minutes a corner; startup
+under 1 minute. Kept: the ramps at 200 ns steps (above), the sp deck's trim-point check run once
+where it would repeat (above), and the model bench's supply currents read from each .sp run's own
+operating point (`option keepopinfo`, the same solution as a separate `op`). Tried and not kept:
+step 2 of the trim at one .sp point a code (7.55 s against 8.05 s a run alone: the operating point
+at each code, not the sweep, costs the time), and a reuse of the trim's runs across benches within a
+sign-off run (each bench trims its own die, and benches share no results). The miss stands on
+signoff/pending.
 
 From `signoff sim signoff/kolvar.toml BENCH --corner tt --at temp=27 --at vdd=1.8 --samples 0` on
 the schematic: trim about 2 s, sp about 7 s, iip3 about 77 s. The figures of these runs are in
