@@ -163,7 +163,10 @@ Further figures of the same runs (sign-off's extraction unless stated):
   together; `make model` at one corner about 7 to 12 minutes. The whole CI run (`.ci/run` on a
   clean clone of commit 5ce2b86 with an empty HOME, 2026-12-25, on this machine's 8 cores): green
   in 27 min 59 s, 166 CPU-minutes (user 9451 s + sys 507 s from `time`; 203 CPU-minutes before
-  the issue "Integration margins"), 106 tests passed, all five sign-off runs SIGNOFF PASS.
+  the issue "Integration margins"), 106 tests passed, all five sign-off runs SIGNOFF PASS. The
+  same commit on two cores (`taskset -c 6,7 .ci/run`, clean clone, empty HOME), as the machine kind
+  runs it: green in 73 min 54 s of the 120 allowed, 143 CPU-minutes (user 8068 s + sys 495 s), all
+  five runs SIGNOFF PASS. Both are over the issue's 130 CPU-minutes (on the pending list).
 
 ## Set-up
 
