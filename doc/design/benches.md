@@ -144,7 +144,8 @@ makes the bench exit non-zero and print no figures.
 
 CI's cost (issue "Integration margins", part 6). The clean-clone CI run of commit 5ce2b86 (empty
 HOME, 8 cores, 2026-12-25) took 27 min 59 s and 166 CPU-minutes (user + sys of `time .ci/run`;
-203 before), against the issue's 130. By run folder (the ngspice runs' wall time under 8 busy
+203 before), against the issue's 130; on two cores (`taskset -c 6,7 .ci/run`, the same commit)
+73 min 54 s and 143 CPU-minutes. By run folder (the ngspice runs' wall time under 8 busy
 cores, from their files' times): the sp bench's trim 11 s, step 2 of the trim 13 s, sp.cir 12 s,
 noise.cir 4 s a run, 186 such runs (150 in signoff/kolvar.toml, 27 shielded, 9 in the returns
 bench); the model bench's tone transients 8 minutes a corner; iip3 2 minutes a corner; startup
