@@ -60,6 +60,7 @@ TOUCHSTONE = ROOT / "build" / "datasheet"
 BAND_LO, BAND_HI, F_CENTRE = 1.83e9, 2.17e9, 2.0e9
 SETTLE = 0.01              # start-up time: the current within 1% of its settled value, for good
 INDUCTOR_POINT = (-40.0, 1.62)
+RETURNS_POINT = INDUCTOR_POINT      # the returns rows' point (signoff/kolvar.toml), where S21 is least
 INDUCTOR_CORNERS = ("tt", "ss")
 RETURNS_CASES = {"gnd_0p1": "ground return 0.1 nH", "ls_m10": "Ls -10%", "ls_p10": "Ls +10%"}
 
@@ -755,7 +756,7 @@ def read_returns(base, corners):
     Run}, every case's figures present, each case on the run's netlist."""
     out = {}
     for c in corners:
-        run = bench_run(base, "returns", c.name, *INDUCTOR_POINT, "returns_gnd_0p1/sp")
+        run = bench_run(base, "returns", c.name, *RETURNS_POINT, "returns_gnd_0p1/sp")
         for case in RETURNS_CASES:
             label = stack_label(run.folder / f"returns_{case}" / "sp" / "stack.spice", base)
             if label != run.netlist:
