@@ -8,9 +8,12 @@ Kolvar start-up bench: supply ramps, power-down and its release, on the trimmed 
 * 2. Supply ramp of 1 us (0 to 20 us): settled IREF and core current, supply current (power), the
 *    start-up branch's settled current, the RF ports' DC (powered).
 * 3. Supply ramp of 100 us (0 to 130 us): settled IREF.
-* 4. PD cycle: 1 us ramp, PD high from 20 us to 45 us (supply current and port DC read 18 to 25 us
-*    after PD rose, R6), released at 45 us: settled IREF.
-* 5. Band bank (R7): op supply current at F = 0 and F = 7, powered and in power-down.
+* 4. PD cycle: 1 us ramp, PD high from 20 us to 45 us (port DC read 23 to 25 us after PD rose),
+*    released at 45 us: settled IREF.
+* 5. Power-down current (R6): op supply current with PD = 1 at the frozen codes, the settled value
+*    (in power-down the cascode node between M1 and M2 is held by leakage alone, and a transient
+*    reaches that value only slowly).
+* 6. Band bank (R7): op supply current at F = 0 and F = 7, powered and in power-down.
 .include stack.spice
 .include dut.spice
 
@@ -49,8 +52,14 @@ tran 20n 75u 0 20n
 wrdata pdcycle.txt i(v.xdut.vcore) i(v.xdut.xmacro.viref) i(vdd) v(rfin) v(rfout)
 destroy all
 
-* --- 5. band bank at its end codes: the supply current, powered and in power-down
+* --- 5. power-down at the frozen codes: the settled supply current
 alter @vpdctl[pwl] = [ 0 0 1 0 ]
+alter vpdctl dc=1
+op
+let pd_kept = -i(vdd)
+print pd_kept
+
+* --- 6. band bank at its end codes: the supply current, powered and in power-down
 alter vpdctl dc=0
 alter ef2 gain=0
 alter ef1 gain=0

@@ -1042,8 +1042,9 @@ def render(ctx):
     L += ["## Supply, power-down and start-up", "",
           "The start-up bench at each corner's own point with its trimmed codes (printed figures "
           f"of startup/<corner>/command.log), {labels(c.startup for c in corners)}. Power is the "
-          "supply's current after a 1 us supply ramp times VDD; power-down current is read 18 to "
-          "25 us after PD rises. The start ratio is IREF after each event over IREF with the "
+          "supply's current after a 1 us supply ramp times VDD; power-down current is the supply's "
+          "current at the operating point with PD = 1 at the trimmed codes, the value it settles "
+          "to. The start ratio is IREF after each event over IREF with the "
           "start-up branch removed and the loop kicked on (three events: 1 us ramp, 100 us ramp, "
           "power-down release). Start-up times are taken by the datasheet from the bench's "
           "transients (events/ramp_meas.txt, events/pdcycle.txt): the time after which the core "

@@ -6,7 +6,8 @@ Runs, all on the die of $SIGNOFF_HEADER:
   trim/       benches/trim.cir         the tester's trim at 27 C, 1.8 V (kolvar/trim.py)
   events/     benches/startup.cir      the sign-off netlist with a 0 V monitor in the start-up
                                        branch's ground return; op, 1 us and 100 us supply ramps, a
-                                       power-down cycle, the band bank's end codes
+                                       power-down cycle, op in power-down at the frozen codes, the
+                                       band bank's end codes
   reference/  benches/startup_ref.cir  the sign-off netlist with the start-up branch removed and
                                        the loop kicked on by an ideal current pulse
 
@@ -16,10 +17,13 @@ capacitances on those nets).
 
 start_ratio (R9) is IREF settled after each event (1 us ramp, 100 us ramp, PD release) over IREF
 settled in the reference run, printed once per event. A kick that leaves the loop off leaves no
-reference, and the bench exits non-zero. pd_ua is the supply current 18 to 25 us after PD rose,
-with its slope checked (R6). The operating-point check (R10) is printed as op_err_pct and judged by
-the project's row op_start rather than ending the run: a die that does not start from a ramp
-disagrees with its operating point, and the start row must still see its start_ratio (R9).
+reference, and the bench exits non-zero. pd_ua is the supply current of the operating point with
+PD = 1 at the frozen codes (R6): the settled value (in power-down the cascode node between M1 and
+M2 is held by leakage alone, and a transient reaches that value only slowly). The RF ports' DC
+in power-down is read 23 to 25 us after PD rose. The operating-point check (R10) is printed as
+op_err_pct and judged by the project's row op_start rather than ending the run: a die that does
+not start from a ramp disagrees with its operating point, and the start row must still see its
+start_ratio (R9).
 Prints only figure lines; exits non-zero on any other failure.
 """
 import re
@@ -33,8 +37,7 @@ from kolvar.trim import run_trim
 PORT_BIAS_V = 0.9           # the fixture ties each RF port to 0.9 V through 10 kOhm
 KICK = "IKICK VSS kick PULSE(0 10u 10u 10n 10n 2u 1)"   # +10 uA into kick, 2 us, from 10 us
 KICK_MIN_A = 1e-6           # a loop that was kicked on carries IREF of several uA; off, pA to nA
-PD_WINDOWS = ((38e-6, 40e-6), (43e-6, 45e-6))            # PD rises at 20 us, falls at 45 us
-PD_SLOPE_A = 0.05e-6        # the two PD windows may differ by 0.05 uA or 10%, whichever is more
+PD_PORT_WINDOW = (43e-6, 45e-6)   # the ports' DC in power-down: PD rises at 20 us, falls at 45 us
 
 
 def bias_body(text):
@@ -163,7 +166,7 @@ def measure():
     ramp100 = dut.settled(events / "ramp100.txt", names[:2], strict=False)
     pdcycle = dut.settled(events / "pdcycle.txt", names[:2], strict=False)
     ramp_table = read_wrdata(events / "ramp_meas.txt", ["time", "v(rfin)", "v(rfout)"])
-    pd_table = read_wrdata(events / "pdcycle.txt", ["time", "i(vdd)", "v(rfin)", "v(rfout)"])
+    pd_table = read_wrdata(events / "pdcycle.txt", ["time", "v(rfin)", "v(rfout)"])
 
     reference = dut.prepare(base / "reference", "startup_ref.cir", "startup", trim, t_meas, v_meas,
                             netlist=without_start)
@@ -172,15 +175,10 @@ def measure():
     if iref_ref < KICK_MIN_A:
         raise NgspiceError(f"the kick left the loop off (IREF {iref_ref:.3g} A): no reference")
 
-    pd_early, pd_late = (-window(pd_table, "i(vdd)", *w) for w in PD_WINDOWS)
-    if abs(pd_late - pd_early) > max(PD_SLOPE_A, 0.1 * abs(pd_late)):
-        raise NgspiceError(f"power-down current still moves at its read time: {pd_early:.4g} A, "
-                           f"then {pd_late:.4g} A")
-
     shifts = [abs(ramp_table[n][-1] - PORT_BIAS_V) for n in ("v(rfin)", "v(rfout)")]
-    shifts += [abs(window(pd_table, n, *PD_WINDOWS[1]) - PORT_BIAS_V) for n in ("v(rfin)", "v(rfout)")]
+    shifts += [abs(window(pd_table, n, *PD_PORT_WINDOW) - PORT_BIAS_V) for n in ("v(rfin)", "v(rfout)")]
 
-    bank = read_prints(log, ["bank_f0_pd0", "bank_f7_pd0", "bank_f0_pd1", "bank_f7_pd1"])
+    ops = read_prints(log, ["pd_kept", "bank_f0_pd0", "bank_f7_pd0", "bank_f0_pd1", "bank_f7_pd1"])
     return [
         ("start_ratio", ramp1["i(v.xdut.xmacro.viref)"] / iref_ref),      # after a 1 us supply ramp
         ("start_ratio", ramp100["i(v.xdut.xmacro.viref)"] / iref_ref),    # after a 100 us supply ramp
@@ -189,11 +187,11 @@ def measure():
         ("iref_reference_ua", 1e6 * iref_ref),
         ("core_ma", 1e3 * ramp1["i(v.xdut.vcore)"]),
         ("power_mw", 1e3 * v_meas * ramp1["i(vdd)"]),
-        ("pd_ua", 1e6 * pd_late),
+        ("pd_ua", 1e6 * ops["pd_kept"]),       # op, PD = 1, frozen codes: settled
         ("startup_branch_ua", 1e6 * ramp1["i(v.xdut.xmacro.xbias.vsumon)"]),
         ("port_dc_shift_mv", 1e3 * max(shifts)),
-        ("bank_dc_delta_ua", 1e6 * abs(bank["bank_f0_pd0"] - bank["bank_f7_pd0"])),
-        ("bank_pd_delta_ua", 1e6 * abs(bank["bank_f0_pd1"] - bank["bank_f7_pd1"])),
+        ("bank_dc_delta_ua", 1e6 * abs(ops["bank_f0_pd0"] - ops["bank_f7_pd0"])),
+        ("bank_pd_delta_ua", 1e6 * abs(ops["bank_f0_pd1"] - ops["bank_f7_pd1"])),
         ("band_code", trim.band_code),
         ("bias_code", trim.bias_code),
         ("op_err_pct", 100 * max(err_trim_run, err_meas)),

@@ -42,7 +42,7 @@ constant-gm bias, a 4-bit bias trim, a 3-bit band trim and power-down. 50 ohm in
 | model S21 at 2.0 GHz against the extracted circuit, worst of 128 codes | <= 0.5 dB | 0.031 dB | 0.035 dB | ff | |
 | stretch: NF at typical | <= 3.0 dB | 2.63 dB | | | |
 | stretch: S11 | <= -10 dB | -13.71 dB | -12.69 dB | ff, -40 C, 1.98 V | -11.91 dB (met) |
-| reported: power-down current, ff at 105 C | | | 0.012 uA | ff | |
+| reported: power-down current, ff at 105 C, settled (operating point, PD = 1, trimmed codes) | | | 0.015 uA | ff | |
 | reported: core current sigma/mean, 30 samples | | | 3.9 % | tt | |
 | reported: model IIP3 and P1dB against the circuit (schematic core), worst of 16 bias codes | | 0.50 / 0.50 dB | 0.74 / 0.74 dB | ff | |
 | own row: S21, 30 mismatch samples at each corner, -40 C, 1.62 V | >= 10 dB | | 10.14 dB | ff, sample 5 | |
@@ -64,7 +64,9 @@ corners tt, ss and ff and, for the rows that ask it, every combination of -40, 2
 1.62, 1.8, 1.98 V; typical is tt at 27 C, 1.8 V. All from the CI run of commit 5ce2b86 on a clean
 clone with an empty HOME (`.ci/run`, whose `make test` runs `make signoff`: `signoff run` of
 signoff/kolvar_core.toml, kolvar_bias.toml, kolvar_macro.toml, kolvar.toml and
-kolvar_shielded.toml, all five SIGNOFF PASS), 2026-12-25. Caveats:
+kolvar_shielded.toml, all five SIGNOFF PASS), 2026-12-25, but the power-down row, which is from the
+start-up bench as it reads that current now (`signoff sim signoff/kolvar.toml startup --corner
+tt,ss,ff --samples 0`, 2026-12-25: 0.00075 uA at tt, 0.00060 uA at ss, 0.0151 uA at ff). Caveats:
 
 - The benches simulate the two drawn leaves, the core and the bias, as Magic extracted them
   (capacitance only): no row is "on the schematic" (the sign-off's values.csv labels them

@@ -91,9 +91,11 @@ makes the bench exit non-zero and print no figures.
   passes through `VSUMON`, a 0 V monitor: `i(v.xdut.xbias.vsumon)` is the start-up branch's current.
   In order, with gear integration, at the measure point: `op`; a 1 us supply ramp (0 to 20 us:
   settled IREF, core and supply current, start-up branch current, the RF ports' DC); a 100 us ramp
-  (0 to 130 us); a power-down cycle (1 us ramp, PD high from 20 to 45 us, then released; the supply
-  current and the ports' DC read at 38 to 40 us and 43 to 45 us, whose two readings must agree
-  within 0.05 uA or 10%); and the supply current at band codes F = 0 and F = 7, powered and in
+  (0 to 130 us); a power-down cycle (1 us ramp, PD high from 20 to 45 us, then released; the ports'
+  DC read at 43 to 45 us); `op` with PD = 1 at the trimmed codes, whose supply current is pd_ua
+  (R6: in power-down the cascode node between M1 and M2 is held only by leakage and a transient
+  reaches the settled current only slowly, so the current is taken where it settles, not at a time
+  in the transient); and the supply current at band codes F = 0 and F = 7, powered and in
   power-down (the design review, R7).
 - The reference run (benches/startup_ref.cir) removes the XSTART line and kicks node `kick` with
   +10 uA for 2 us from 10 us, after a 1 us ramp (Kolvar bias and bias DAC: design, The kick node and

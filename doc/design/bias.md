@@ -156,7 +156,9 @@ time at which IREF first reaches 90% of it (the start-up branch starts the loop 
 - In the macro's rows (`signoff run signoff/kolvar.toml` of the same `make signoff`), every bench
   simulates this extraction. The start-up bench at each corner's own point: IREF 42.484 uA (tt),
   28.737 uA (ss), 63.687 uA (ff) after a 1 us ramp, start_ratio 1.000 for every event at every
-  corner (the start row), power-down supply current 0.0008 / 0.0006 / 0.012 uA. The planted fault
+  corner (the start row). Power-down supply current, settled (the operating point with PD = 1 at
+  the trimmed codes): 0.00075 / 0.00060 / 0.0151 uA at tt / ss / ff (the start-up bench,
+  `signoff sim signoff/kolvar.toml startup --corner tt,ss,ff --samples 0`, 2026-12-25). The planted fault
   (the injector's drain cut from pg, in the layout and the schematic alike:
   tests/cases/startup_disconnected.patch) leaves the loop off: start_ratio 1.5e-6 at tt.
 - Power-down on the extraction (design-time scratch DC op, deck not kept; tt, 27 C, 1.8 V, PD =
@@ -377,9 +379,9 @@ at -40, 27, 105 C and 1.62, 1.8, 1.98 V; not sign-off figures.
   1.98 V, which x and Mref's drain follow together.
 - Mismatch (tt, 27 C, 1.8 V, B = 8, seeds 1 to 30): IREF sigma/mean 1.9%, IOUT 1.9%, mirror ratio
   3.4%, core current 3.6% before the trim.
-- Power-down (startup bench, `signoff sim signoff/kolvar.toml startup --corner tt` and `--corner
-  ff`, schematic): pd_ua 0.0005 uA at tt and 0.010 uA at ff, 105 C; supply power 10.14 mW at tt
-  after trim (B = 8); start_ratio 1.000 at every event at both corners.
+- Start-up bench (`signoff sim signoff/kolvar.toml startup --corner tt` and `--corner ff`,
+  schematic): supply power 10.14 mW at tt after trim (B = 8); start_ratio 1.000 at every event at
+  both corners.
 
 ## Open points
 
