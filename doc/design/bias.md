@@ -157,8 +157,8 @@ time at which IREF first reaches 90% of it (the start-up branch starts the loop 
   simulates this extraction. The start-up bench at each corner's own point: IREF 42.484 uA (tt),
   28.737 uA (ss), 63.687 uA (ff) after a 1 us ramp, start_ratio 1.000 for every event at every
   corner (the start row). Power-down supply current, settled (the operating point with PD = 1 at
-  the trimmed codes): 0.00075 / 0.00060 / 0.0151 uA at tt / ss / ff (the start-up bench,
-  `signoff sim signoff/kolvar.toml startup --corner tt,ss,ff --samples 0`, 2026-12-25). The planted fault
+  the trimmed codes): 0.00075 / 0.00060 / 0.0151 uA at tt / ss / ff (the start-up bench, `signoff
+  sim signoff/kolvar.toml startup --corner tt,ss,ff --samples 0`, 2026-12-25). The planted fault
   (the injector's drain cut from pg, in the layout and the schematic alike:
   tests/cases/startup_disconnected.patch) leaves the loop off: start_ratio 1.5e-6 at tt.
 - Power-down on the extraction (design-time scratch DC op, deck not kept; tt, 27 C, 1.8 V, PD =

@@ -76,8 +76,8 @@ at Vds = Vgs, and the core current moved +-11% over 1.62 to 1.98 V.
   and nr are clamped; x and nm sit between off devices, held only by their leakage. No DC path: the
   settled supply current (pd_ua, the operating point with PD = 1 at the trimmed codes) is
   0.00075 uA at tt, 0.00060 uA at ss and 0.0151 uA at ff, 105 C (startup bench, extracted leaves,
-  `signoff sim signoff/kolvar.toml startup --corner tt,ss,ff --samples 0`, 2026-12-25), and the port_dc row holds (startup bench, `make signoff` of
-  2026-12-24).
+  `signoff sim signoff/kolvar.toml startup --corner tt,ss,ff --samples 0`, 2026-12-25), and the
+  port_dc row holds (startup bench, `make signoff` of 2026-12-24).
 
 Mirror ratio: N = 132 / 7 = 18.9 drawn; Ls's series loss (1.26 ohm) and RSTRAP degenerate M1 a
 little, so the ratio falls a little with the code (17.6 at B = 8 in the first re-centring). The
