@@ -83,10 +83,10 @@ Every row of the sign-off table (build/signoff/kolvar/spec/table.md, values from
 | Verilog-A model against the extracted core: S21 at 2.0 GHz, worst over all trim codes | at most 0.5 dB | 0.031 dB | 0.0349 dB | ff (105 C, 1.98 V) | met | model against the extracted core | spec/model/ff |
 | noise figure at typical, most over the band (stretch or reported) | at most 3 dB | 2.6311 dB | 2.6311 dB | tt (27 C, 1.8 V) | met (stretch) | extracted | spec/sp/tt |
 | S11 stretch goal, most over the band (stretch or reported) | at most -10 dB | -13.707 dB | -12.688 dB | ff, -40 C, 1.98 V | met (stretch) | extracted | spec/sp/ff_temp_-40_vdd_1.98 |
-| supply current in power-down, reported at the fast corner and 105 C (stretch or reported) | reported | not taken at tt, 27 C, 1.8 V | 0.012039 uA | ff (105 C, 1.98 V) | measured (stretch) | extracted | spec/startup/ff |
+| supply current in power-down, reported at the fast corner and 105 C (stretch or reported) | reported | not taken at tt, 27 C, 1.8 V | 0.015075 uA | ff (105 C, 1.98 V) | measured (stretch) | extracted | spec/startup/ff |
 | core current after trim, sigma over mean of the mismatch samples (a ratio) (stretch or reported) | reported | not taken at tt, 27 C, 1.8 V | 0.039441 | tt, sigma/mean of 30 samples | measured (stretch) | extracted | spec/sp/tt_sample_* |
-| Verilog-A model against the circuit: IIP3, worst over all trim codes (stretch or reported) | reported | 0.4998 dB | 0.4998 dB | tt (27 C, 1.8 V) | measured (stretch) | model against the schematic core | spec/model/tt |
-| Verilog-A model against the circuit: input 1 dB compression point, worst over all trim codes (stretch or reported) | reported | 0.4998 dB | 0.4998 dB | tt (27 C, 1.8 V) | measured (stretch) | model against the schematic core | spec/model/tt |
+| Verilog-A model against the circuit: IIP3, worst over all trim codes (stretch or reported) | reported | 0.4997 dB | 0.4997 dB | tt (27 C, 1.8 V) | measured (stretch) | model against the schematic core | spec/model/tt |
+| Verilog-A model against the circuit: input 1 dB compression point, worst over all trim codes (stretch or reported) | reported | 0.4997 dB | 0.4997 dB | tt (27 C, 1.8 V) | measured (stretch) | model against the schematic core | spec/model/tt |
 | largest DC shift of RF_IN or RF_OUT from 0.9 V through 10 kOhm, powered and in power-down | at most 10 mV | 2e-08 mV | 3.04e-06 mV | ss (-40 C, 1.62 V) | met | extracted | spec/startup/ss |
 | start-up bench: operating point against the settled supply-ramp transient (worst current) | at most 2 % | 3.5711e-08 % | 0.00028723 % | ss (-40 C, 1.62 V) | met | extracted | spec/startup/ss |
 | reference mirror with its DAC: core current over IREF x (2 + B), sigma over mean of the mismatch samples (a ratio) (stretch or reported) | reported | not taken at tt, 27 C, 1.8 V | 0.043797 | tt, sigma/mean of 30 samples | measured (stretch) | extracted | spec/sp/tt_sample_* |
@@ -153,13 +153,13 @@ The Edwards-Sinsky factor mu over 0.01 to 20 GHz (sp_bench/sp/sp_wide.txt, 100 p
 
 ## Supply, power-down and start-up
 
-The start-up bench at each corner's own point with its trimmed codes (printed figures of startup/<corner>/command.log), extracted. Power is the supply's current after a 1 us supply ramp times VDD; power-down current is read 18 to 25 us after PD rises. The start ratio is IREF after each event over IREF with the start-up branch removed and the loop kicked on (three events: 1 us ramp, 100 us ramp, power-down release). Start-up times are taken by the datasheet from the bench's transients (events/ramp_meas.txt, events/pdcycle.txt): the time after which the core current stays within 1% of its settled value (the mean of the run's last tenth), from the start of the 1 us supply ramp and from PD's fall.
+The start-up bench at each corner's own point with its trimmed codes (printed figures of startup/<corner>/command.log), extracted. Power is the supply's current after a 1 us supply ramp times VDD; power-down current is the supply's current at the operating point with PD = 1 at the trimmed codes, the value it settles to. The start ratio is IREF after each event over IREF with the start-up branch removed and the loop kicked on (three events: 1 us ramp, 100 us ramp, power-down release). Start-up times are taken by the datasheet from the bench's transients (events/ramp_meas.txt, events/pdcycle.txt): the time after which the core current stays within 1% of its settled value (the mean of the run's last tenth), from the start of the 1 us supply ramp and from PD's fall.
 
 | corner and point | power | core current | IREF | power-down current | start ratio (3 events) | start-up after the ramp | after PD release | run folder |
 |---|---|---|---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 8.81 mW | 4.538 mA | 42.48 uA | 0.786 nA | 1.0000, 1.0000, 1.0000 | 5.19 us | 4.48 us | build/signoff/kolvar/spec/startup/tt |
-| ss, -40 C, 1.62 V | 9.43 mW | 5.435 mA | 28.74 uA | 0.637 nA | 1.0000, 1.0000, 1.0000 | 6.12 us | 5.28 us | build/signoff/kolvar/spec/startup/ss |
-| ff, 105 C, 1.98 V | 10.04 mW | 4.661 mA | 63.69 uA | 12 nA | 1.0000, 1.0000, 1.0000 | 4.30 us | 3.68 us | build/signoff/kolvar/spec/startup/ff |
+| tt, 27 C, 1.8 V | 8.81 mW | 4.538 mA | 42.48 uA | 0.75 nA | 1.0000, 1.0000, 1.0000 | 5.19 us | 4.48 us | build/signoff/kolvar/spec/startup/tt |
+| ss, -40 C, 1.62 V | 9.43 mW | 5.435 mA | 28.74 uA | 0.6 nA | 1.0000, 1.0000, 1.0000 | 6.12 us | 5.28 us | build/signoff/kolvar/spec/startup/ss |
+| ff, 105 C, 1.98 V | 10.04 mW | 4.661 mA | 63.69 uA | 15.1 nA | 1.0000, 1.0000, 1.0000 | 4.30 us | 3.68 us | build/signoff/kolvar/spec/startup/ff |
 
 ## Trim
 
