@@ -65,8 +65,9 @@ corners tt, ss and ff and, for the rows that ask it, every combination of -40, 2
 clone with an empty HOME (`.ci/run`, whose `make test` runs `make signoff`: `signoff run` of
 signoff/kolvar_core.toml, kolvar_bias.toml, kolvar_macro.toml, kolvar.toml and
 kolvar_shielded.toml, all five SIGNOFF PASS), 2026-12-25, but the power-down row, which is from the
-start-up bench as it reads that current now (`signoff sim signoff/kolvar.toml startup --corner
-tt,ss,ff --samples 0`, 2026-12-25: 0.00075 uA at tt, 0.00060 uA at ss, 0.0151 uA at ff). Caveats:
+CI run of commit 3007f4e (the same command, clean clone, empty HOME, 2026-12-25, all five SIGNOFF
+PASS), whose start-up bench reads the settled current (0.00075 uA at tt, 0.00060 uA at ss, 0.0151 uA
+at ff). Caveats:
 
 - The benches simulate the two drawn leaves, the core and the bias, as Magic extracted them
   (capacitance only): no row is "on the schematic" (the sign-off's values.csv labels them
@@ -168,7 +169,10 @@ Further figures of the same runs (sign-off's extraction unless stated):
   the issue "Integration margins"), 106 tests passed, all five sign-off runs SIGNOFF PASS. The
   same commit on two cores (`taskset -c 6,7 .ci/run`, clean clone, empty HOME), as the machine kind
   runs it: green in 73 min 54 s of the 120 allowed, 143 CPU-minutes (user 8068 s + sys 495 s), all
-  five runs SIGNOFF PASS. Both are over the issue's 130 CPU-minutes (on the pending list).
+  five runs SIGNOFF PASS. Both are over the issue's 130 CPU-minutes (on the pending list). The CI
+  run of commit 3007f4e (the start-up bench's power-down read; clean clone, empty HOME, 8 cores,
+  2026-12-25): green in 25 min 19 s, 172 CPU-minutes (user 9765 s + sys 560 s), 106 tests passed,
+  all five runs SIGNOFF PASS.
 
 ## Set-up
 
